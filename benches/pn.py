@@ -1,0 +1,336 @@
+"""Phase noise at 10 MHz offset, a Leeson estimate from .noise, the tank Q and the amplitude."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spice  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+OFFSET = 10e6
+BAND_CODE = 3
+VTUNE = 0.6
+SETTLE = 2e-9
+STOP = 4e-9
+MIN_AMPLITUDE = 0.1
+MIN_CROSSINGS = 40
+
+
+# Arithmetic
+
+def leeson(f0, q, amplitude, rp, factor, kelvin, offset=OFFSET):
+    """Single-sideband phase noise in dBc/Hz, with Ps = amplitude^2 / (2 Rp) in the tank loss."""
+    for name, value in (("f0", f0), ("Q", q), ("amplitude", amplitude), ("Rp", rp),
+                        ("F", factor), ("T", kelvin), ("offset", offset)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"{name} = {value} can't go into Leeson's formula")
+    power = amplitude ** 2 / (2 * rp)
+    return 10 * math.log10(2 * factor * BOLTZMANN * kelvin / power * (1 + (f0 / (2 * q * offset)) ** 2))
+
+
+def loaded_tank(full, passive):
+    """The tank as the oscillator sees it: the susceptance of the whole circuit, the loss of the cut one.
+
+    Grounding the pair gates for AC also takes their gate and Miller capacitance off the tank,
+    so the cut circuit alone resonates far above the carrier.
+    """
+    full = np.asarray(full, dtype=complex)
+    passive = np.asarray(passive, dtype=complex)
+    if full.shape != passive.shape or np.any(full == 0) or np.any(passive == 0):
+        raise MeasureError("the two AC sweeps do not match or hold a zero impedance")
+    return 1 / ((1 / passive).real + 1j * (1 / full).imag)
+
+
+def resonance(freq, impedance):
+    """Resonance of a sampled tank impedance: frequency, Rp and Q.
+
+    We take the largest |Z| sample and the zero crossing of the susceptance nearest to it.
+    A loss that falls with frequency moves the |Z| peak above that crossing, so we allow any
+    crossing inside the -3 dB band. Q = (f0/2)|d(phase)/df| there, which for Y = G + jB is
+    f0/(2G) dB/df.
+    """
+    freq = np.asarray(freq, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if freq.ndim != 1 or freq.shape != impedance.shape or len(freq) < 3:
+        raise MeasureError("the AC sweep needs at least three points with one impedance each")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(impedance))):
+        raise MeasureError("the AC sweep holds a value that is not finite")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("the AC sweep frequencies do not rise")
+    if np.any(impedance == 0):
+        raise MeasureError("the AC sweep holds a zero impedance")
+
+    magnitude = np.abs(impedance)
+    peak = int(np.argmax(magnitude))
+    if peak == 0 or peak == len(freq) - 1:
+        raise MeasureError(f"|Z| peaks at the sweep edge ({freq[peak] / 1e9:.3f} GHz), not at a resonance")
+
+    admittance = 1 / impedance
+    susceptance = admittance.imag
+    band = magnitude >= magnitude[peak] / math.sqrt(2)
+    crossings = [k for k in range(len(freq) - 1)
+                 if susceptance[k] <= 0 < susceptance[k + 1] and band[k] and band[k + 1]]
+    if not crossings:
+        raise MeasureError(f"the susceptance does not cross zero near the |Z| peak ({freq[peak] / 1e9:.3f} GHz)")
+    k = min(crossings, key=lambda k: abs(k - peak))
+
+    step = freq[k + 1] - freq[k]
+    fraction = -susceptance[k] / (susceptance[k + 1] - susceptance[k])
+    f0 = freq[k] + fraction * step
+    conductance = admittance.real[k] + fraction * (admittance.real[k + 1] - admittance.real[k])
+    if conductance <= 0:
+        raise MeasureError(f"the tank conductance at {f0 / 1e9:.3f} GHz is {conductance:.3g} S, not a loss")
+    slope = (susceptance[k + 1] - susceptance[k]) / step
+    return f0, 1 / conductance, f0 * slope / (2 * conductance)
+
+
+def noise_factor(freq, onoise, impedance, f0, kelvin):
+    """Total output noise over the noise of the tank loss alone (4kT Re Z), at f0."""
+    freq = np.asarray(freq, dtype=float)
+    onoise = np.asarray(onoise, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if freq.ndim != 1 or freq.shape != onoise.shape or freq.shape != impedance.shape or len(freq) < 2:
+        raise MeasureError("the noise sweep and the AC sweep must have the same points")
+    if not (np.all(np.isfinite(onoise)) and np.all(np.isfinite(impedance))):
+        raise MeasureError("the noise sweep holds a value that is not finite")
+    if np.any(onoise <= 0):
+        raise MeasureError("the noise sweep holds an output noise that is not positive")
+    if not freq[0] <= f0 <= freq[-1]:
+        raise MeasureError(f"{f0 / 1e9:.3f} GHz is outside the noise sweep")
+    if not kelvin > 0:
+        raise MeasureError(f"T = {kelvin} K")
+
+    thermal = 4 * BOLTZMANN * kelvin * impedance.real
+    if np.any(thermal <= 0):
+        raise MeasureError("Re(Z) is not positive across the noise sweep")
+    return float(np.interp(f0, freq, onoise ** 2 / thermal))
+
+
+def read_sweep(path, names):
+    """Frequency and the named columns of a wrdata file from an AC or noise sweep."""
+    columns = measure.read_wrdata(path, names)
+    freq = columns.pop("time")
+    if len(freq) < 3 or np.any(np.diff(freq) <= 0):
+        raise MeasureError(f"{path} is not a rising frequency sweep")
+    return freq, columns
+
+
+# Netlists
+
+def subcircuit(text, name):
+    """The lines of one .subckt in a netlist, continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.strip())
+    inside = None
+    for line in joined:
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt" and words[1].lower() == name:
+            inside = [line]
+        elif inside is not None:
+            inside.append(line)
+            if words and words[0].lower() == ".ends":
+                return inside
+    raise MeasureError(f"the netlist has no complete .subckt {name}")
+
+
+def cut_pair(lines):
+    """The vco with its cross-coupling cut for AC only.
+
+    Each pair gate is fed from the opposite drain through 1 H and held to VSS by 1 F, so the
+    DC operating point is the oscillator's own while at the carrier the gates are grounded.
+    """
+    ports = lines[0].split()[2:]
+    if "vss" not in [port.lower() for port in ports]:
+        raise MeasureError("the vco has no VSS port")
+    cut = [" ".join([".subckt", "vco_cut"] + ports)]
+    pair = 0
+    for line in lines[1:]:
+        words = line.split()
+        positional = [word for word in words[1:] if "=" not in word]
+        nodes = [node.lower() for node in positional[:-1]]
+        if (words[:1] and words[0][0].lower() == "x" and len(nodes) == 4 and "mos" in positional[-1].lower()
+                and {nodes[0], nodes[1]} == {"tankp", "tankn"}):
+            gate = f"pn_gate{pair}"
+            cut.append(" ".join([words[0], positional[0], gate] + words[3:]))
+            cut.append(f"lpn_cut{pair} {positional[1]} {gate} 1")
+            cut.append(f"cpn_cut{pair} {gate} VSS 1")
+            pair += 1
+        else:
+            cut.append(line)
+    if pair != 2:
+        raise MeasureError(f"the vco has {pair} cross-coupled devices between TANKP and TANKN, not 2")
+    return cut
+
+
+def cut_top(text):
+    """hak24e as hak24e_cut, with vco_cut in place of vco."""
+    lines = subcircuit(text, "hak24e")
+    words = lines[0].split()
+    top = [" ".join([words[0], "hak24e_cut"] + words[2:])]
+    swapped = 0
+    for line in lines[1:]:
+        words = line.split()
+        positional = [word for word in words if "=" not in word]
+        if words and words[0][0].lower() == "x" and positional[-1].lower() == "vco":
+            index = len(positional) - 1
+            words[index] = "vco_cut"
+            swapped += 1
+        top.append(" ".join(words))
+    if swapped != 1:
+        raise MeasureError(f"hak24e places {swapped} vco instances, not 1")
+    return top
+
+
+# Decks
+
+def wiring(top):
+    vdd = spice.corner_parameter("vdd")
+    lines = [
+        "VSUP vdd_source 0 {vdd}",
+        "RSUP vdd_source vdd 0.1",
+        "VSUPPA vddpa_source 0 {vddpa}",
+        "RSUPPA vddpa_source vddpa 0.1",
+        "IREF vdd iref 100u",
+        f"VTUNESRC vtune_source 0 {VTUNE}",
+        "RTUNE vtune_source vtune 10k",
+        "RLOAD rfout 0 50",
+    ]
+
+    # pins through kit buffers
+    levels = {"b2": BAND_CODE >> 2 & 1, "b1": BAND_CODE >> 1 & 1, "b0": BAND_CODE & 1, "en_osc": 1, "en_pa": 1}
+    for pin, level in levels.items():
+        lines.append(f"V{pin}_in {pin}_in 0 {level * vdd}")
+        lines.append(f"XDRV_{pin} {pin} {pin}_in vdd_source 0 sg13g2_buf_4")
+
+    lines.append(f"X1 vdd vddpa 0 iref vtune b2 b1 b0 en_osc en_pa rfout {top}")
+    return lines
+
+
+def transient(folder):
+    data = folder / "pn_tran.txt"
+    data.unlink(missing_ok=True)
+    body = wiring("hak24e") + [
+        "IKICK x1.tankn x1.tankp pwl(0 0 30p 0 31p 200u 32p 0)",
+        ".options method=trap",
+        ".control",
+        "save v(x1.tankp) v(x1.tankn)",
+        f"tran 0.5p {STOP} 0 0.5p",
+        "let vdiff = v(x1.tankp) - v(x1.tankn)",
+        f"wrdata {data.name} vdiff",
+        ".endc",
+    ]
+    spice.run("pn_tran", "\n".join(body))
+    columns = measure.read_wrdata(data, ["vdiff"])
+    t, v = columns["time"], columns["vdiff"]
+    f0, _ = measure.carrier(t, v, SETTLE, MIN_AMPLITUDE, MIN_CROSSINGS)
+    return f0, abs(measure.fundamental(t, v, f0, SETTLE))
+
+
+def sweep_impedance(folder, name, top, sweep, elements=(), analyses=(), saved=()):
+    """Differential impedance across TANKP and TANKN of one top level, and the run's log."""
+    data = folder / f"{name}_ac.txt"
+    data.unlink(missing_ok=True)
+    body = list(elements) + wiring(top) + [
+        "IIN x1.tankn x1.tankp dc 0 ac 1",
+        ".control",
+        " ".join(["save v(x1.tankp) v(x1.tankn)"] + list(saved)),
+        f"ac {sweep}",
+        "let zr = real(v(x1.tankp) - v(x1.tankn))",
+        "let zi = imag(v(x1.tankp) - v(x1.tankn))",
+        f"wrdata {data.name} zr zi",
+    ] + list(analyses) + [".endc"]
+    log = spice.run(name, "\n".join(body))
+    freq, columns = read_sweep(data, ["zr", "zi"])
+    return freq, columns["zr"] + 1j * columns["zi"], log
+
+
+def small_signal(folder, center, kelvin, points=801):
+    """Impedance of the oscillator and of its cut copy, and the cut copy's .noise, over +-25 % of center."""
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    cut = folder / "pn_cut_cells.sp"
+    cut.write_text("\n".join(cut_pair(subcircuit(netlist, "vco")) + [""]
+                             + cut_top((spice.CELLS / "hak24e.sp").read_text())) + "\n")
+    sweep = f"lin {points} {0.75 * center:.6g} {1.25 * center:.6g}"
+
+    freq, full, _ = sweep_impedance(folder, "pn_full", "hak24e", sweep)
+
+    noise_data = folder / "pn_noise.txt"
+    noise_data.unlink(missing_ok=True)
+    elements = [
+        f'.include "{cut}"',
+        "XRCHK_PPD rcheck_ppd 0 0 rppd w=0.5u l=9.5u",
+        "ICHK_PPD 0 rcheck_ppd dc 0 ac 1",
+        "XRCHK_HIGH rcheck_high 0 0 rhigh w=0.5u l=6.8u",
+        "ICHK_HIGH 0 rcheck_high dc 0 ac 1",
+    ]
+    analyses = [
+        f"noise v(x1.tankp,x1.tankn) IIN {sweep}",
+        "setplot noise1",
+        f"wrdata {noise_data.name} onoise_spectrum",
+
+        # poly resistor noise check
+        "ac lin 1 1meg 1meg",
+        "let rppd_ohm = real(v(rcheck_ppd))",
+        "let rhigh_ohm = real(v(rcheck_high))",
+        "print rppd_ohm rhigh_ohm",
+        "noise v(rcheck_ppd) ICHK_PPD lin 1 1meg 1meg",
+        "let rppd_noise = onoise_spectrum",
+        "print rppd_noise",
+        "noise v(rcheck_high) ICHK_HIGH lin 1 1meg 1meg",
+        "let rhigh_noise = onoise_spectrum",
+        "print rhigh_noise",
+    ]
+    cut_freq, passive, log = sweep_impedance(folder, "pn_cut", "hak24e_cut", sweep, elements, analyses,
+                                                ["v(rcheck_ppd)", "v(rcheck_high)"])
+    noise_freq, noise = read_sweep(noise_data, ["onoise_spectrum"])
+    if not (np.allclose(freq, cut_freq, rtol=1e-9) and np.allclose(freq, noise_freq, rtol=1e-9)):
+        raise MeasureError("the AC and noise sweeps have different frequencies")
+
+    # The poly resistors load the tank, so a silent model would pull F down.
+    check = spice.values(log, ["rppd_ohm", "rhigh_ohm", "rppd_noise", "rhigh_noise"])
+    for kind in ("rppd", "rhigh"):
+        ratio = check[f"{kind}_noise"] ** 2 / (4 * BOLTZMANN * kelvin * check[f"{kind}_ohm"])
+        if not 0.8 < ratio < 1.25:
+            raise MeasureError(f"{kind} makes {ratio:.3g} times its thermal noise in .noise")
+
+    return freq, full, passive, noise["onoise_spectrum"]
+
+
+def main():
+    folder = spice.workdir()
+    kelvin = spice.corner_parameter("temp") + 273.15
+
+    f0, amplitude = transient(folder)
+    freq, full, passive, onoise = small_signal(folder, f0, kelvin)
+
+    tank = loaded_tank(full, passive)
+    resonant, rp, q = resonance(freq, tank)
+    factor = noise_factor(freq, onoise, passive, resonant, kelvin)
+    estimate = leeson(f0, q, amplitude, rp, factor, kelvin)
+
+    print(f"* pn_est_dbchz is a Leeson estimate at {OFFSET / 1e6:g} MHz, not a periodic noise simulation", flush=True)
+    print(f"* small-signal tank resonance {resonant / 1e9:.4g} GHz, carrier {f0 / 1e9:.4g} GHz", flush=True)
+    spice.figure("pn_est_dbchz", estimate)
+    spice.figure("pn_f0_ghz", f0 / 1e9)
+    spice.figure("pn_q", q)
+    spice.figure("pn_rp_ohm", rp)
+    spice.figure("pn_amp_v", amplitude)
+    spice.figure("pn_factor", factor)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, spice.SimulationError) as error:
+        print(f"pn: {error}", file=sys.stderr)
+        sys.exit(1)

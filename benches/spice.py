@@ -1,0 +1,82 @@
+"""ngspice decks for the command benches: the corner's header, the cells, one run each."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+class SimulationError(Exception):
+    pass
+
+
+def workdir():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/bench"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def corner_parameter(name, default=None):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        if default is None:
+            raise SimulationError(f"SIGNOFF_{name.upper()} is not set; run the bench through signoff")
+        return default
+    return float(value)
+
+
+def cell_includes():
+    """The corner's models and the cells under test, as signoff hands them over, then our top level."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set; run the bench through signoff")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise SimulationError(f"{path} is missing")
+    return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{CELLS / "hak24e.sp"}"']
+
+
+def run(name, body, minutes=20):
+    """Write NAME.sp into the run folder, run ngspice on it and return the log. Any error raises."""
+    folder = workdir()
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(f"* {name}\n" + "\n".join(cell_includes()) + "\n" + body.strip() + "\n.end\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice on {deck} ran over {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    errors = [line.strip() for line in text.split("\n")
+              if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open", line)]
+    if done.returncode != 0 or errors:
+        raise SimulationError(f"ngspice failed on {deck}: {errors[0] if errors else f'exit code {done.returncode}'}")
+    return text
+
+
+def values(text, names):
+    """The last 'name = number' that the log prints for each name. A missing or unreadable one raises."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+        if not matches:
+            raise SimulationError(f"the run printed no value for {name}")
+        try:
+            found[name] = float(matches[-1])
+        except ValueError:
+            raise SimulationError(f"{name} = {matches[-1]} is not a number") from None
+        if not math.isfinite(found[name]):
+            raise SimulationError(f"{name} = {matches[-1]} is not finite")
+    return found
+
+
+def figure(name, value):
+    """Print one figure as signoff reads it."""
+    print(f"{name} = {value:.6g}", flush=True)

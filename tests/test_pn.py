@@ -1,0 +1,197 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import pn  # noqa: E402
+
+
+def parallel_rlc(freq, r, l, c):
+    w = 2 * np.pi * np.asarray(freq)
+    return 1 / (1 / r + 1j * w * c + 1 / (1j * w * l))
+
+
+def capacitance(f0, l):
+    return 1 / ((2 * math.pi * f0) ** 2 * l)
+
+
+# Leeson
+
+def test_leeson_hand_case():
+    # f0 24 GHz, Q 8, 1 V across 500 ohm, F 2, 300 K, 10 MHz:
+    # Ps = 1 mW, 2FkT/Ps = 1.6568e-17, (f0/(2 Q df))^2 = 150^2, so -124.285 dBc/Hz
+    assert pn.leeson(24e9, 8, 1.0, 500, 2, 300) == pytest.approx(-124.2853, abs=0.001)
+
+
+def test_leeson_tracks_each_part():
+    base = pn.leeson(24e9, 8, 1.0, 500, 2, 300)
+    assert pn.leeson(24e9, 16, 1.0, 500, 2, 300) == pytest.approx(base - 6.02, abs=0.01)
+    assert pn.leeson(24e9, 8, 2.0, 500, 2, 300) == pytest.approx(base - 6.02, abs=0.01)
+    assert pn.leeson(24e9, 8, 1.0, 1000, 2, 300) == pytest.approx(base + 3.01, abs=0.01)
+    assert pn.leeson(24e9, 8, 1.0, 500, 4, 300) == pytest.approx(base + 3.01, abs=0.01)
+
+
+@pytest.mark.parametrize("bad", [0, -1, float("nan"), float("inf")])
+def test_leeson_refuses_bad_parts(bad):
+    with pytest.raises(pn.MeasureError):
+        pn.leeson(24e9, bad, 1.0, 500, 2, 300)
+    with pytest.raises(pn.MeasureError):
+        pn.leeson(24e9, 8, 1.0, 500, bad, 300)
+
+
+# Resonance and Q
+
+@pytest.mark.parametrize("r", [200.0, 400.0])
+def test_q_of_parallel_rlc(r):
+    l = 0.2e-9
+    c = capacitance(24e9, l)
+    q = r / (2 * math.pi * 24e9 * l)
+    freq = np.linspace(18e9, 30e9, 801)
+
+    f0, rp, found = pn.resonance(freq, parallel_rlc(freq, r, l, c))
+    assert f0 == pytest.approx(24e9, rel=1e-4)
+    assert rp == pytest.approx(r, rel=0.01)
+    assert found == pytest.approx(q, rel=0.01)
+
+
+def test_resonance_allows_a_falling_loss():
+    # the loss halves across the sweep, so |Z| peaks above B = 0
+    l = 0.2e-9
+    c = capacitance(24e9, l)
+    freq = np.linspace(18e9, 30e9, 801)
+    r = np.linspace(300, 600, 801)
+    impedance = parallel_rlc(freq, r, l, c)
+    assert freq[np.argmax(np.abs(impedance))] > 24.02e9
+
+    f0, rp, q = pn.resonance(freq, impedance)
+    assert f0 == pytest.approx(24e9, rel=1e-4)
+    assert rp == pytest.approx(450, rel=0.01)
+    assert q == pytest.approx(450 / (2 * math.pi * 24e9 * l), rel=0.01)
+
+
+@pytest.mark.parametrize("big, small", [((20e9, 800.0), (27e9, 300.0)), ((27e9, 800.0), (20e9, 300.0))],
+                         ids=["larger first", "larger second"])
+def test_resonance_takes_the_larger_peak(big, small):
+    l = 0.1e-9
+    freq = np.linspace(17e9, 31e9, 1401)
+    impedance = sum(parallel_rlc(freq, r, l, capacitance(f, l)) for f, r in (big, small))
+
+    f0, rp, _ = pn.resonance(freq, impedance)
+    assert f0 == pytest.approx(big[0], rel=0.01)
+    assert rp == pytest.approx(big[1], rel=0.05)
+
+
+def test_resonance_refuses_an_edge_peak():
+    freq = np.linspace(18e9, 22e9, 101)
+    with pytest.raises(pn.MeasureError, match="edge"):
+        pn.resonance(freq, parallel_rlc(freq, 400, 0.2e-9, capacitance(24e9, 0.2e-9)))
+
+
+def test_resonance_refuses_garbled_sweeps():
+    freq = np.linspace(18e9, 30e9, 101)
+    impedance = parallel_rlc(freq, 400, 0.2e-9, capacitance(24e9, 0.2e-9))
+    with pytest.raises(pn.MeasureError):
+        pn.resonance(freq[:-1], impedance)
+    with pytest.raises(pn.MeasureError):
+        pn.resonance(freq[::-1], impedance)
+    broken = impedance.copy()
+    broken[40] = np.nan
+    with pytest.raises(pn.MeasureError):
+        pn.resonance(freq, broken)
+    with pytest.raises(pn.MeasureError):
+        pn.resonance([], [])
+
+
+def test_loaded_tank_takes_loss_and_susceptance_apart():
+    full = 1 / np.array([-0.003 + 0.001j])
+    passive = 1 / np.array([0.002 - 0.004j])
+    assert 1 / pn.loaded_tank(full, passive)[0] == pytest.approx(0.002 + 0.001j)
+
+
+# Noise factor
+
+def test_noise_factor_from_a_known_excess():
+    kelvin = 300.0
+    l = 0.2e-9
+    freq = np.linspace(18e9, 30e9, 801)
+    impedance = parallel_rlc(freq, 400, l, capacitance(24e9, l))
+    onoise = np.sqrt(3 * 4 * pn.BOLTZMANN * kelvin * impedance.real)
+    assert pn.noise_factor(freq, onoise, impedance, 24e9, kelvin) == pytest.approx(3, rel=1e-6)
+
+
+def test_noise_factor_refuses_bad_noise():
+    kelvin = 300.0
+    l = 0.2e-9
+    freq = np.linspace(18e9, 30e9, 11)
+    impedance = parallel_rlc(freq, 400, l, capacitance(24e9, l))
+    onoise = np.sqrt(4 * pn.BOLTZMANN * kelvin * impedance.real)
+    for broken in (onoise[:-1], np.where(freq > 24e9, np.nan, onoise), -onoise, np.zeros_like(onoise)):
+        with pytest.raises(pn.MeasureError):
+            pn.noise_factor(freq, broken, impedance, 24e9, kelvin)
+    with pytest.raises(pn.MeasureError, match="outside"):
+        pn.noise_factor(freq, onoise, impedance, 31e9, kelvin)
+
+
+# ngspice sweep files
+
+def test_read_sweep(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" 1.80e+10  2.07e+01  1.80e+10  7.96e+01\n"
+                    " 1.81e+10  2.08e+01  1.81e+10  7.97e+01\n"
+                    " 1.82e+10  2.09e+01  1.82e+10  7.98e+01\n")
+    freq, columns = pn.read_sweep(path, ["zr", "zi"])
+    assert list(freq) == [1.80e10, 1.81e10, 1.82e10]
+    assert list(columns["zi"]) == [79.6, 79.7, 79.8]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " 1.80e+10  2.1e-09\n 1.81e+10  nan\n 1.82e+10  2.2e-09\n",
+    " 1.80e+10  2.1e-09\n 1.81e+10\n 1.82e+10  2.2e-09\n",
+    " 1.80e+10  2.1e-09\n 1.81e+10  2.1e-09x\n 1.82e+10  2.2e-09\n",
+    " 1.80e+10  2.1e-09  1.80e+10  1.0\n 1.81e+10  2.1e-09  1.81e+10  1.0\n",
+    " 1.80e+10  2.1e-09\n 1.81e+10  2.2e-09\n",
+], ids=["empty", "nan", "short row", "garbled", "extra columns", "two points"])
+def test_read_sweep_refuses_garbled_output(tmp_path, text):
+    path = tmp_path / "noise.txt"
+    path.write_text(text)
+    with pytest.raises(pn.MeasureError):
+        pn.read_sweep(path, ["onoise_spectrum"])
+
+
+def test_read_sweep_refuses_a_missing_file(tmp_path):
+    with pytest.raises(pn.MeasureError, match="missing"):
+        pn.read_sweep(tmp_path / "noise.txt", ["onoise_spectrum"])
+
+
+# Cut netlist
+
+VCO = """* vco
+.subckt vco VDD VSS VTUNE B2 B1 B0 EN_OSC VBP TANKP TANKN CT
+XMP TANKP TANKN VSS VSS sg13_lv_nmos w=24u
++ l=0.13u ng=12
+XMN TANKN TANKP VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
+XVP VTUNE TANKP VTUNE VSS sg13_lv_nmos w=8u l=0.5u ng=8
+.ends vco
+"""
+
+
+def test_cut_pair_grounds_the_gates_for_ac():
+    cut = pn.cut_pair(pn.subcircuit(VCO, "vco"))
+    assert cut[0].startswith(".subckt vco_cut VDD VSS")
+    assert "XMP TANKP pn_gate0 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12" in cut
+    assert "lpn_cut0 TANKN pn_gate0 1" in cut
+    assert "cpn_cut0 pn_gate0 VSS 1" in cut
+    assert "XMN TANKN pn_gate1 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12" in cut
+    assert "XVP VTUNE TANKP VTUNE VSS sg13_lv_nmos w=8u l=0.5u ng=8" in cut
+    assert cut[-1] == ".ends vco"
+
+
+def test_cut_pair_needs_both_devices():
+    with pytest.raises(pn.MeasureError, match="1 cross-coupled"):
+        pn.cut_pair(pn.subcircuit(VCO.replace("XMN TANKN TANKP", "XMN TANKN VBP"), "vco"))
+    with pytest.raises(pn.MeasureError, match="no complete"):
+        pn.subcircuit(VCO.replace(".ends vco", ""), "vco")

@@ -1,0 +1,114 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import stab
+
+CASES = Path(__file__).resolve().parent / "cases"
+BAND = np.linspace(1e9, 40e9, 781)
+
+
+def two_port(s11, s21, s12, s22, frequency=BAND):
+    s = np.empty((len(frequency), 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = s11, s21, s12, s22
+    return s
+
+
+def round_trip(tmp_path, s, frequency=BAND):
+    path = tmp_path / "net.s2p"
+    stab.write_touchstone(path, frequency, s)
+    return stab.read_touchstone(path)
+
+
+def test_attenuator(tmp_path):
+    network = round_trip(tmp_path, two_port(0, 0.5, 0.5, 0))
+
+    # K = (1 + |S21 S12|^2) / (2 |S21 S12|) = 1.0625 / 0.5
+    assert stab.k_min(network) == pytest.approx(2.125, abs=0.01)
+    assert stab.s_db(network, 2, 1) == pytest.approx(-6.0206, abs=0.01)
+    assert stab.s_db(network, 1, 2) == pytest.approx(-6.0206, abs=0.01)
+
+
+@pytest.mark.parametrize("dip", [0, len(BAND) - 1])
+def test_dip_at_either_end(tmp_path, dip):
+    through = np.full(len(BAND), 0.5)
+    through[dip] = 0.8
+    network = round_trip(tmp_path, two_port(0, through, through, 0))
+
+    # 0.8 both ways gives K = 1.4096 / 1.28
+    assert stab.k_min(network) == pytest.approx(1.1013, abs=0.001)
+
+
+def test_dip_outside_band_is_ignored(tmp_path):
+    frequency = np.concatenate(([0.5e9], BAND, [45e9]))
+    through = np.full(len(frequency), 0.5)
+    through[[0, -1]] = 0.8
+    network = round_trip(tmp_path, two_port(0, through, through, 0, frequency), frequency)
+
+    assert stab.k_min(network) == pytest.approx(2.125, abs=0.001)
+
+
+def test_short_sweep_or_uncoupled_ports_raise(tmp_path):
+    with pytest.raises(stab.StabilityError, match="short of"):
+        stab.k_min(round_trip(tmp_path, two_port(0, 0.5, 0.5, 0, BAND[:-1]), BAND[:-1]))
+    with pytest.raises(stab.StabilityError, match="not finite"):
+        stab.k_min(round_trip(tmp_path, two_port(0, 0.5, 0, 0)))
+
+
+def test_swapped_ports(tmp_path):
+    s = two_port(0.2, 0.5, 0.1, 0.3)
+    forward = round_trip(tmp_path, s)
+    backward = round_trip(tmp_path, s[:, ::-1, ::-1])
+
+    assert stab.s_db(forward, 2, 1) == pytest.approx(-6.0206, abs=0.01)
+    assert stab.s_db(forward, 1, 2) == pytest.approx(-20.0, abs=0.01)
+    assert stab.s_db(forward, 1, 1) == pytest.approx(-13.979, abs=0.01)
+    assert stab.s_db(backward, 2, 1) == pytest.approx(-20.0, abs=0.01)
+    assert stab.s_db(backward, 1, 2) == pytest.approx(-6.0206, abs=0.01)
+    assert stab.s_db(backward, 1, 1) == pytest.approx(-10.458, abs=0.01)
+
+
+def test_carrier_must_be_a_point(tmp_path):
+    frequency = np.linspace(1e9, 40e9, 157)
+    network = round_trip(tmp_path, two_port(0, 0.5, 0.5, 0, frequency), frequency)
+
+    with pytest.raises(stab.StabilityError, match="no point at"):
+        stab.s_db(network, 2, 1)
+
+
+def test_ngspice_sweep(tmp_path):
+    frequency, s = stab.read_sweep(CASES / "stab_sweep.sdata")
+    network = round_trip(tmp_path, s, frequency)
+
+    # s_2_1 = -1.164 + 0.807j and s_1_2 = 0.0027 - 0.0942j at 24.15 GHz
+    assert list(frequency) == [24.15e9, 35.6e9]
+    assert stab.s_db(network, 2, 1) == pytest.approx(3.0226, abs=0.01)
+    assert stab.s_db(network, 1, 2) == pytest.approx(-20.512, abs=0.01)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("absent.s2p", "is missing"),
+    ("stab_garbled.s2p", "not a readable Touchstone file"),
+])
+def test_bad_touchstone(name, message):
+    with pytest.raises(stab.StabilityError, match=message):
+        stab.read_touchstone(CASES / name)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("absent.sdata", "is missing"),
+    ("stab_garbled.sdata", "four complex S values"),
+])
+def test_bad_sweep(name, message):
+    with pytest.raises(stab.StabilityError, match=message):
+        stab.read_sweep(CASES / name)
+
+
+def test_inductor_values():
+    top = CASES / "stab_top.sp"
+
+    assert stab.inductor("XLBUF", "VDD", "BUFD", top) == "190p"
+    assert stab.inductor("XLN", "SWG", "NEUT", top) == "0.45n"
+    with pytest.raises(stab.StabilityError, match="no single line"):
+        stab.inductor("XLN", "SWG", "DRAIN", top)
