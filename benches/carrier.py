@@ -19,6 +19,7 @@ STEP = 0.5e-12
 PULL_STEP = 0.2e-12
 TRIM_STOP = 4e-9
 TRIM_SETTLE = 1.8e-9
+TRIM_TOLERANCE = 10e6
 TX_STOP = 5e-9
 TX_SETTLE = 3e-9
 KICK = 0.5e-9
@@ -62,7 +63,7 @@ def driver(pin, level):
     return f"v{pin}in {pin}_in 0 {level}\nxdrive_{pin} {pin} {pin}_in vlogic 0 sg13g2_buf_4"
 
 
-def bench(code, vtune, load="rl rfout 0 50", en_osc="dc {vdd}", en_pa="dc {vdd}"):
+def bench(code, vtune, load="rl rfout 0 50", en_osc="dc {vdd}", en_pa="dc {vdd}", top="hak24e"):
     bits = [(code >> bit) & 1 for bit in (2, 1, 0)]
     pins = [driver(name, f"dc {{{bit}*vdd}}") for name, bit in zip(("b2", "b1", "b0"), bits)]
     return "\n".join([
@@ -73,7 +74,7 @@ def bench(code, vtune, load="rl rfout 0 50", en_osc="dc {vdd}", en_pa="dc {vdd}"
         "iref vdd iref 100u",
         f"vtunes vtunes 0 {vtune:.6g}", "rtune vtunes vtune 10k",
         *pins, driver("en_osc", en_osc), driver("en_pa", en_pa),
-        "xdut vdd vddpa 0 iref vtune b2 b1 b0 en_osc en_pa rfout hak24e",
+        f"xdut vdd vddpa 0 iref vtune b2 b1 b0 en_osc en_pa rfout {top}",
         load,
     ])
 
@@ -119,6 +120,8 @@ def operating_figures(waves, hertz, start):
     pout_w = port ** 2 / 2 / 50
     supply_pa = -measure.average(time, waves["ipa"], start) * vddpa
     supply_core = -measure.average(time, waves["idd"], start) * vdd
+    if supply_pa <= 0 or supply_core <= 0:
+        raise measure.MeasureError(f"supply power is not positive (core {supply_core:.3g} W, output stage {supply_pa:.3g} W)")
     gate, drain, buffer = waves["swg"], waves["drain"], waves["bufd"]
     window = time >= start
     return {
@@ -138,7 +141,7 @@ def operating_figures(waves, hertz, start):
 
 
 def tx():
-    code, vtune, _ = trim.trim(trim_measure(), TARGET_HZ)
+    code, vtune, _ = trim.trim(trim_measure(), TARGET_HZ, tolerance_hz=TRIM_TOLERANCE)
     hertz, waves = frequency(code, vtune, "tx", TX_STOP, TX_SETTLE)
     spice.figure("code", code)
     spice.figure("vtune_v", vtune)
@@ -188,7 +191,7 @@ def reflections():
 
 
 def pull():
-    code, vtune, _ = trim.trim(trim_measure(), TARGET_HZ)
+    code, vtune, _ = trim.trim(trim_measure(), TARGET_HZ, tolerance_hz=TRIM_TOLERANCE)
     for node, (magnitude, phase) in reflections().items():
         spice.figure(f"gamma_{node}_mag", magnitude)
         spice.figure(f"gamma_{node}_deg", phase)

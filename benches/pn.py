@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import carrier  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -18,8 +19,6 @@ BAND_CODE = 3
 VTUNE = 0.6
 SETTLE = 2e-9
 STOP = 4e-9
-MIN_AMPLITUDE = 0.1
-MIN_CROSSINGS = 40
 
 
 # Arithmetic
@@ -193,60 +192,23 @@ def cut_top(text):
 
 # Decks
 
-def wiring(top):
-    vdd = spice.corner_parameter("vdd")
-    lines = [
-        "VSUP vdd_source 0 {vdd}",
-        "RSUP vdd_source vdd 0.1",
-        "VSUPPA vddpa_source 0 {vddpa}",
-        "RSUPPA vddpa_source vddpa 0.1",
-        "IREF vdd iref 100u",
-        f"VTUNESRC vtune_source 0 {VTUNE}",
-        "RTUNE vtune_source vtune 10k",
-        "RLOAD rfout 0 50",
-    ]
-
-    # pins through kit buffers
-    levels = {"b2": BAND_CODE >> 2 & 1, "b1": BAND_CODE >> 1 & 1, "b0": BAND_CODE & 1, "en_osc": 1, "en_pa": 1}
-    for pin, level in levels.items():
-        lines.append(f"V{pin}_in {pin}_in 0 {level * vdd}")
-        lines.append(f"XDRV_{pin} {pin} {pin}_in vdd_source 0 sg13g2_buf_4")
-
-    lines.append(f"X1 vdd vddpa 0 iref vtune b2 b1 b0 en_osc en_pa rfout {top}")
-    return lines
+def transient():
+    """Carrier and differential fundamental amplitude of the whole circuit into 50 ohm."""
+    f0, waves = carrier.frequency(BAND_CODE, VTUNE, "pn_tran", STOP, SETTLE)
+    return f0, abs(measure.fundamental(waves["time"], waves["tankp"] - waves["tankn"], f0, SETTLE))
 
 
-def transient(folder):
-    data = folder / "pn_tran.txt"
-    data.unlink(missing_ok=True)
-    body = wiring("hak24e") + [
-        "IKICK x1.tankn x1.tankp pwl(0 0 30p 0 31p 200u 32p 0)",
-        ".options method=trap",
-        ".control",
-        "save v(x1.tankp) v(x1.tankn)",
-        f"tran 0.5p {STOP} 0 0.5p",
-        "let vdiff = v(x1.tankp) - v(x1.tankn)",
-        f"wrdata {data.name} vdiff",
-        ".endc",
-    ]
-    spice.run("pn_tran", "\n".join(body))
-    columns = measure.read_wrdata(data, ["vdiff"])
-    t, v = columns["time"], columns["vdiff"]
-    f0, _ = measure.carrier(t, v, SETTLE, MIN_AMPLITUDE, MIN_CROSSINGS)
-    return f0, abs(measure.fundamental(t, v, f0, SETTLE))
-
-
-def sweep_impedance(folder, name, top, sweep, elements=(), analyses=(), saved=()):
+def sweep_impedance(folder, name, top, sweep, elements=(), analyses=()):
     """Differential impedance across TANKP and TANKN of one top level, and the run's log."""
     data = folder / f"{name}_ac.txt"
     data.unlink(missing_ok=True)
-    body = list(elements) + wiring(top) + [
-        "IIN x1.tankn x1.tankp dc 0 ac 1",
+    body = list(elements) + [carrier.bench(BAND_CODE, VTUNE, top=top)] + [
+        "IIN xdut.tankn xdut.tankp dc 0 ac 1",
         ".control",
-        " ".join(["save v(x1.tankp) v(x1.tankn)"] + list(saved)),
+        "save v(xdut.tankp) v(xdut.tankn)",
         f"ac {sweep}",
-        "let zr = real(v(x1.tankp) - v(x1.tankn))",
-        "let zi = imag(v(x1.tankp) - v(x1.tankn))",
+        "let zr = real(v(xdut.tankp) - v(xdut.tankn))",
+        "let zi = imag(v(xdut.tankp) - v(xdut.tankn))",
         f"wrdata {data.name} zr zi",
     ] + list(analyses) + [".endc"]
     log = spice.run(name, "\n".join(body))
@@ -273,8 +235,10 @@ def small_signal(folder, center, kelvin, points=801):
         "XRCHK_HIGH rcheck_high 0 0 rhigh w=0.5u l=6.8u",
         "ICHK_HIGH 0 rcheck_high dc 0 ac 1",
     ]
+    # A save list leaves .noise nothing to write, so drop it first.
     analyses = [
-        f"noise v(x1.tankp,x1.tankn) IIN {sweep}",
+        "delete all",
+        f"noise v(xdut.tankp,xdut.tankn) IIN {sweep}",
         "setplot noise1",
         f"wrdata {noise_data.name} onoise_spectrum",
 
@@ -290,8 +254,7 @@ def small_signal(folder, center, kelvin, points=801):
         "let rhigh_noise = onoise_spectrum",
         "print rhigh_noise",
     ]
-    cut_freq, passive, log = sweep_impedance(folder, "pn_cut", "hak24e_cut", sweep, elements, analyses,
-                                                ["v(rcheck_ppd)", "v(rcheck_high)"])
+    cut_freq, passive, log = sweep_impedance(folder, "pn_cut", "hak24e_cut", sweep, elements, analyses)
     noise_freq, noise = read_sweep(noise_data, ["onoise_spectrum"])
     if not (np.allclose(freq, cut_freq, rtol=1e-9) and np.allclose(freq, noise_freq, rtol=1e-9)):
         raise MeasureError("the AC and noise sweeps have different frequencies")
@@ -310,7 +273,7 @@ def main():
     folder = spice.workdir()
     kelvin = spice.corner_parameter("temp") + 273.15
 
-    f0, amplitude = transient(folder)
+    f0, amplitude = transient()
     freq, full, passive, onoise = small_signal(folder, f0, kelvin)
 
     tank = loaded_tank(full, passive)

@@ -55,8 +55,12 @@ def pick_code(measure, target_hz, codes=8, vtune=0.6):
     return best, frequency[best]
 
 
-def tune_vtune(measure, code, target_hz, low=0.0, high=1.2, tolerance_hz=3e6, max_calls=8):
-    """VTUNE that brings the code onto the target, by regula falsi inside a bracket."""
+def tune_vtune(measure, code, target_hz, low=0.0, high=1.2, tolerance_hz=3e6, max_calls=8, inner=None):
+    """VTUNE that brings the code onto the target, by regula falsi inside a bracket.
+
+    inner is a VTUNE already measured for this code (free through the cache); the bracket
+    then starts from whichever half holds the target.
+    """
     points = [(low, measure(code, low)), (high, measure(code, high))]
     (a, fa), (b, fb) = points
     if not min(fa, fb) - tolerance_hz <= target_hz <= max(fa, fb) + tolerance_hz:
@@ -66,20 +70,32 @@ def tune_vtune(measure, code, target_hz, low=0.0, high=1.2, tolerance_hz=3e6, ma
     def error(point):
         return abs(point[1] - target_hz)
 
+    if inner is not None and min(a, b) < inner < max(a, b):
+        middle = (inner, measure(code, inner))
+        points.append(middle)
+        if (middle[1] - target_hz) * (fa - target_hz) > 0:
+            a, fa = middle
+        else:
+            b, fb = middle
+
+    # Illinois regula falsi: the C-V curve bends, so plain regula falsi creeps in from one side
+    kept = 0
     while min(error(point) for point in points) > tolerance_hz and len(points) < max_calls:
-        (x0, f0), (x1, f1) = points[-2:]
-        x = (a + b) / 2
-        if f1 != f0:
-            x = x1 + (target_hz - f1) * (x1 - x0) / (f1 - f0)
-        # a secant step that leaves the bracket falls back to bisection
+        x = (a * (fb - target_hz) - b * (fa - target_hz)) / ((fb - target_hz) - (fa - target_hz))
         if not min(a, b) < x < max(a, b):
             x = (a + b) / 2
         fx = measure(code, x)
         points.append((x, fx))
-        if (fx - target_hz) * (fa - target_hz) > 0:
-            a, fa = x, fx
-        else:
+        if (fx - target_hz) * (fb - target_hz) > 0:
             b, fb = x, fx
+            if kept == -1:
+                fa = target_hz + (fa - target_hz) / 2
+            kept = -1
+        else:
+            a, fa = x, fx
+            if kept == 1:
+                fb = target_hz + (fb - target_hz) / 2
+            kept = 1
 
     vtune, frequency = min(points, key=error)
     if error((vtune, frequency)) > 10 * tolerance_hz:
@@ -98,7 +114,7 @@ def trim(measure, target_hz, codes=8, vtune=0.6, low=0.0, high=1.2, tolerance_hz
         return min(ends) - tolerance_hz <= target_hz <= max(ends) + tolerance_hz
 
     if covers(code):
-        return (code, *tune_vtune(measure, code, target_hz, low, high, tolerance_hz, max_calls))
+        return (code, *tune_vtune(measure, code, target_hz, low, high, tolerance_hz, max_calls, vtune))
 
     # frequency falls with code, so a target above the range needs the lower code
     above = target_hz > max(measure(code, low), measure(code, high))

@@ -1,6 +1,6 @@
 * buffer: AC-coupled cascode that drives the class E switch gate
 
-* The load inductor (166 pH to VDD) sits outside. It resonates the series pair Cc and
+* The load inductor (190 pH to VDD) sits outside. It resonates the series pair Cc and
 * switch gate plus the cascode drain near 24 GHz.
 .subckt buffer VDD VSS TANKP TANKN VBN VCAS BUFD SWG
 

@@ -8,8 +8,8 @@ XLTP CT TANKP ind l=222p
 XLTN CT TANKN ind l=222p
 
 XCORE VDD VSS IREF EN_PA VBP TANKP TANKN BUFD SWG NEUT DRAIN hak24e_core
-XLBUF VDD BUFD ind l=210p
-XLN SWG NEUT ind l=438p
+XLBUF VDD BUFD ind l=190p
+XLN SWG NEUT ind l=390p
 
 XMATCH VDDPA VSS DRAIN RFOUT match
 .ends hak24e

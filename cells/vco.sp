@@ -1,11 +1,11 @@
 * vco: cross-coupled NMOS LC oscillator core, varactor and 3-bit band bank
 
-* The tank inductors (250 pH a side) sit outside in the top level. The tail current comes
+* The tank inductors (222 pH a side) sit outside in the top level. The tail current comes
 * in at the centre tap CT, so the tank common mode is the pair's Vgs.
 .subckt vco VDD VSS VTUNE B2 B1 B0 EN_OSC VBP TANKP TANKN CT
 
 * cross-coupled pair
-* 2 mA a side; the Q=10 tank is 380 ohm a side, so start-up gain is large and the
+* 2 mA a side; the Q=10 tank is about 340 ohm a side, so start-up gain is large and the
 * swing is set by the headroom at CT
 XMP TANKP TANKN VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
 XMN TANKN TANKP VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12

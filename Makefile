@@ -1,0 +1,32 @@
+# hak24e: make setup, make sim (tx at typical), make check (tests), make signoff (every configuration)
+
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup sim check signoff pending clean
+
+setup: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+sim: setup
+	signoff sim signoff/hak24e.toml tx --corner tt --samples 0
+
+check: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,19 @@
+# Design review findings
+
+The plan was reviewed before design work started and eleven faults were found. The table keeps
+each finding with the run or test that shows it closed, or says why it is still open. "CI" means
+`signoff run signoff/hak24e.toml` at the four corners on the schematic.
+
+| # | Failing case | Severity | Fix in the design | Evidence | State |
+|---|---|---|---|---|---|
+| R1 | L-section with its shunt arm at the drain can only present 50 ohm or more, so power falls below 2 dBm | high | `match` has the shunt arm across RFOUT and the series arm (1 pF, 205 pH) towards the drain | A hand AC run of the series arm and shunt arm into 50 ohm gave 23.3 + j0.15 ohm at 24.15 GHz (20 ohm plus the series inductor's loss). The planted fault that turns the L-section round is not built yet | open: the fault and a kept AC bench are pending |
+| R2 | Cgd counted in the class E shunt capacitance although L_n resonates it, so the drain rings near 70 GHz | high | C_sh (220 fF cap_cmim) completes the shunt capacitance; L_n is sized for the operating Cgd | stab prints S12 of the output stage at 24.15 GHz with and without L_n (-16.7 dB and -11.9 dB at tt). Drain and switch-current waveforms for the datasheet are not made yet | open: waveforms pending |
+| R3 | DC-feed loss not in the budget, margin to 2 dBm nearly gone at ss_hot | high | two inductors in the output path; tx prints core and output-stage supply power | tx in CI; the loss split at ss_hot is not printed yet, and ss_hot misses 2 dBm (see the pending list) | open |
+| R4 | Switch gate swing too small at ss_hot | high | cascode at 16 mA design current, 2 pF Cc (about 7x the gate at bias), gate bias 0.1 V above threshold | tx prints gate_swing_v at every corner in CI | open: ss_hot power still short |
+| R5 | Buffer DC-coupled to the tank follows the tank swing, not IREF | medium | cap_cmim coupling on both tank sides, gates biased from the mirror through rppd | tx prints ibuf_ma at every corner in CI | closed for the first cut |
+| R6 | Band bank could not reach the fast corner | high | 7, 14 and 27 fF per side (about 1.6% a step), each code tunes about 7% over 0 to 1.2 V, typical between codes 3 and 4 | tune prints the chosen code at every corner in CI. The crossings outside CI are not run yet | open: crossings pending |
+| R7 | Pull loads of 0/90/180/270 degree lines give only real loads; a trim rerun per load hides the shift | high | 100 ohm behind 50 ohm lines of 0, 45, 90 and 135 degrees, one trim into 50 ohm held for all runs | pull prints the reflection of each load from an AC run (magnitude 1/3 at 0, -90, 180 and 90 degrees at tt) | closed |
+| R8 | Integration error larger than the pulling limit | high | trap with a 0.2 ps maximum step in pull; the 50 ohm run is repeated through a matched line and the difference printed as floor_mhz | pull in CI prints floor_mhz. The step-halving run outside CI is not made yet | open: step-halving record pending |
+| R9 | A dead oscillator passed start-up and gave frequencies | high | every carrier bench gets the same seeded noise kick; the measurements refuse a tank under 0.1 V or fewer than 40 crossings; start refuses an envelope already above 10% at the edge | tests/test_measure.py (dead tank, too few crossings, already running, never settling) | closed |
+| R10 | Start-up set by the tail bias slewing, not by the tank | medium | the mirror always runs and EN_OSC closes a series PMOS in the tail | start in CI, ss_cold included | closed for the first cut |
+| R11 | Switch gate oxide and buffer drain overstressed at ff_cold | high | tx and pull print vgs_peak_v, vgd_peak_v and vbuf_peak_v | printed in CI. The project's own rows at ff_cold are not added yet, and the buffer drain swings well above VDD on its inductor (1.93 V at tt) | open |
