@@ -183,6 +183,25 @@ def s_db(network, row, column, frequency=CARRIER):
     return float(20 * np.log10(np.abs(network.s[index[0], row - 1, column - 1])))
 
 
+def drain_load():
+    """Parallel R and L that match presents to the drain at the carrier, port in 50 ohm."""
+    lines = [
+        "Vsupplypa supplypa 0 {vddpa}",
+        "Rsupplypa supplypa vddpa 0.1",
+        "XMATCH vddpa 0 drain rfout match",
+        f"Rload rfout 0 {Z0}",
+        "Idrive 0 drain dc 0 ac 1",
+        ".control",
+        f"ac lin 1 {CARRIER:g} {CARRIER:g}",
+        "let admittance = 1 / v(drain)",
+        "let match_r_ohm = 1 / real(admittance)",
+        f"let match_l_ph = -1e12 / (2 * pi * {CARRIER:g} * imag(admittance))",
+        "print match_r_ohm match_l_ph",
+        ".endc",
+    ]
+    return spice.values(spice.run("stab_match", "\n".join(lines)), ["match_r_ohm", "match_l_ph"])
+
+
 def main():
     buffer = simulate("stab_buffer", buffer_deck())
     output = simulate("stab_output", output_deck())
@@ -197,7 +216,12 @@ def main():
     spice.figure("s12_output_noln_db", s_db(bare, 1, 2))
     spice.figure("s21_buffer_db", s_db(buffer, 2, 1))
     spice.figure("s21_output_db", s_db(output, 2, 1))
+    for name, value in drain_load().items():
+        spice.figure(name, value)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (StabilityError, spice.SimulationError) as error:
+        sys.exit(f"stab: {error}")

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -112,3 +113,23 @@ def test_inductor_values():
     assert stab.inductor("XLN", "SWG", "NEUT", top) == "0.45n"
     with pytest.raises(stab.StabilityError, match="no single line"):
         stab.inductor("XLN", "SWG", "DRAIN", top)
+
+
+# Load that match presents to the drain, through ngspice with a stand-in network
+
+@pytest.mark.parametrize("element, resistance, inductance_ph", [
+    ("L1 drain vss 100p", 20.0, 100.0),
+    ("C1 drain vss 100f", 20.0, -1e12 / ((2 * math.pi * 24.15e9) ** 2 * 100e-15)),
+])
+def test_drain_load_known_network(tmp_path, monkeypatch, element, resistance, inductance_ph):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vddpa=0.36\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt match VDDPA VSS DRAIN RFOUT\nR1 drain vss {resistance}\n{element}\nR2 rfout vss 1e9\n.ends match\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    found = stab.drain_load()
+    # the 50 ohm port load sits behind a 1 Gohm stand-in, so the drain sees R alone
+    assert found["match_r_ohm"] == pytest.approx(resistance, rel=1e-3)
+    assert found["match_l_ph"] == pytest.approx(inductance_ph, rel=1e-3)

@@ -58,8 +58,9 @@ transient (ngspice has no periodic noise analysis).
 
 Other figures that the benches print at tt, for the review: switch gate swing 0.75 V, peak switch
 Vgs 1.33 V, peak |Vgd| 1.21 V, peak buffer drain 1.93 V, buffer current 11.4 mA, S12 of the
-output stage at 24.15 GHz -16.7 dB with L_n and -11.9 dB without it, repeat floor of the pull
-bench 0.05 MHz. The output-stage waveforms at tt are in `docs/tx_waveforms_tt.png`, made by
+output stage at 24.15 GHz -16.7 dB with L_n and -11.9 dB without it, the load that match
+presents to the drain (19.9 ohm in parallel with 97.7 pH), repeat floor of the pull bench
+0.05 MHz. The output-stage waveforms at tt are in `docs/tx_waveforms_tt.png`, made by
 `docs/plot_tx.py` from a tx run.
 
 ## Running it

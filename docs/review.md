@@ -6,7 +6,7 @@ each finding with the run or test that shows it closed, or says why it is still 
 
 | # | Failing case | Severity | Fix in the design | Evidence | State |
 |---|---|---|---|---|---|
-| R1 | L-section with its shunt arm at the drain can only present 50 ohm or more, so power falls below 2 dBm | high | `match` has the shunt arm across RFOUT and the series arm (1 pF, 205 pH) towards the drain | A hand AC run of the series arm and shunt arm into 50 ohm gave 23.3 + j0.15 ohm at 24.15 GHz (20 ohm plus the series inductor's loss). The planted fault that turns the L-section round is not built yet | open: the fault and a kept AC bench are pending |
+| R1 | L-section with its shunt arm at the drain can only present 50 ohm or more, so power falls below 2 dBm | high | `match` has the shunt arm across RFOUT and the series arm (1 pF, 205 pH) towards the drain | stab prints the parallel R and L that match presents to the drain at 24.15 GHz with the port in 50 ohm (19.9 ohm and 97.7 pH at tt); turned round, the section could not present less than 50 ohm. The planted fault that turns it round is not built yet | open: the fault is pending |
 | R2 | Cgd counted in the class E shunt capacitance although L_n resonates it, so the drain rings near 70 GHz | high | C_sh (220 fF cap_cmim) completes the shunt capacitance; L_n is sized for the operating Cgd | stab prints S12 of the output stage at 24.15 GHz with and without L_n (-16.7 dB and -11.9 dB at tt). Drain and switch-current waveforms for the datasheet are not made yet | open: waveforms pending |
 | R3 | DC-feed loss not in the budget, margin to 2 dBm nearly gone at ss_hot | high | two inductors in the output path; tx prints core and output-stage supply power | tx in CI; the loss split at ss_hot is not printed yet, and ss_hot misses 2 dBm (see the pending list) | open |
 | R4 | Switch gate swing too small at ss_hot | high | cascode at 16 mA design current, 2 pF Cc (about 7x the gate at bias), gate bias 0.1 V above threshold | tx prints gate_swing_v at every corner in CI | open: ss_hot power still short |
