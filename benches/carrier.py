@@ -160,11 +160,12 @@ def tune():
     spice.figure("tune_gain_ghz_v", (high - low) / 1.2 / 1e9)
 
 
-def line(degrees, termination):
+def line(degrees, termination, node="rfout", suffix=""):
+    """A termination behind a lossless 50 ohm line of so many degrees at 24.15 GHz."""
     if degrees == 0:
-        return f"rl rfout 0 {termination}"
+        return f"rl{suffix} {node} 0 {termination}"
     delay = degrees / 360 / TARGET_HZ
-    return f"tline rfout 0 far 0 z0=50 td={delay:.6g}\nrl far 0 {termination}"
+    return f"tline{suffix} {node} 0 far{suffix} 0 z0=50 td={delay:.6g}\nrl{suffix} far{suffix} 0 {termination}"
 
 
 def reflections():
@@ -172,8 +173,7 @@ def reflections():
     parts, names = [], []
     for degrees in PULL_LINES:
         node = f"p{degrees}"
-        load = line(degrees, 100).replace("rfout", node).replace("far", f"far{degrees}").replace("rl ", f"rl{degrees} ").replace("tline", f"tline{degrees}")
-        parts += [f"iac{degrees} 0 {node} dc 0 ac 1", load]
+        parts += [f"iac{degrees} 0 {node} dc 0 ac 1", line(degrees, 100, node, str(degrees))]
         names.append(node)
     control = [".control", f"ac lin 1 {TARGET_HZ:.6g} {TARGET_HZ:.6g}"]
     for node in names:
