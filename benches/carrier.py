@@ -214,8 +214,11 @@ def pull():
     spice.figure("f50_ghz", reference / 1e9)
     spice.figure("floor_mhz", abs(repeat - reference) / 1e6)
     spice.figure("shift_mhz", max(shifts) / 1e6)
+    # worst case over the four mismatched loads
     for name in ("vd_peak_v", "vgd_peak_v", "vgs_peak_v", "vbuf_peak_v"):
         spice.figure(f"{name[:-2]}_vswr_v", max(figures[name] for figures in stress))
+    spice.figure("gate_swing_vswr_v", min(figures["gate_swing_v"] for figures in stress))
+    spice.figure("ibuf_vswr_ma", min(figures["ibuf_ma"] for figures in stress))
 
 
 def start():

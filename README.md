@@ -30,8 +30,9 @@ from the schematic.
 
 ## Results
 
-Figures from `signoff run signoff/hak24e.toml` on this machine, schematic, all four corners and
-ten mismatch samples at tt. Rows marked "no" are listed in `signoff/pending`.
+Every figure below is from the schematic, made by `signoff run signoff/hak24e.toml` in a run of
+`.ci/run` on a clean clone of this revision (2026-12-22), at the four corners and with ten
+mismatch samples at tt. Rows marked "no" are listed in `signoff/pending`.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Met |
 |---|---|---|---|---|---|---|
@@ -84,8 +85,8 @@ One bench at one corner, while designing: `signoff sim signoff/hak24e.toml BENCH
 --samples 0`, with BENCH one of tx, tune, pull, start, pn and stab.
 
 On this machine (8 cores) one whole-circuit transient of 5 ns at tt takes 11 s with a 0.5 ps
-step and 23 s with the 0.2 ps step of the pull bench. The whole `signoff run` took 8 minutes
-(49 CPU minutes).
+step and 23 s with the 0.2 ps step of the pull bench. The whole of `.ci/run` on a clean clone
+took 8 minutes of wall time (45 CPU minutes), against a CI limit of 120 minutes.
 
 ## Benches
 

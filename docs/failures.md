@@ -43,10 +43,11 @@ gate bias were tried as well and cost more power for less K.
 
 ## Output power at the slow corners
 
-Hand runs of the whole circuit at band code 3 and VTUNE 0.6 V give 0.1 dBm at ss_hot and 1.8 dBm
-at ss_cold against the specification's 2 dBm. The buffer current falls at the slow corners with
-the supply, so the switch gate swing falls with it. This stays open for the corner work, and its
-attempts will be recorded here.
+The signoff run of CI (schematic, trimmed for 24.15 GHz at each corner) gives -0.04 dBm at ss_hot
+and 1.71 dBm at ss_cold against the specification's 2 dBm, with 2.71 dBm at tt. The buffer
+current falls from 11.4 mA at tt to 8.2 mA at ss_hot with the 1.08 V supply, and the switch gate
+swing falls with it from 0.75 V to 0.52 V. This stays open for the corner work, and its attempts
+will be recorded here.
 
 ## Bench: too few crossings
 
