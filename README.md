@@ -86,7 +86,8 @@ One bench at one corner, while designing: `signoff sim signoff/hak24e.toml BENCH
 
 On this machine (8 cores) one whole-circuit transient of 5 ns at tt takes 11 s with a 0.5 ps
 step and 23 s with the 0.2 ps step of the pull bench. The whole of `.ci/run` on a clean clone
-took 8 minutes of wall time (45 CPU minutes), against a CI limit of 120 minutes.
+took 7 to 8 minutes of wall time in two runs (40 to 45 CPU minutes), against a CI limit of
+120 minutes.
 
 ## Benches
 
