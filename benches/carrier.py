@@ -182,11 +182,8 @@ def reflections():
     text = spice.run("pull_loads", "\n".join(parts + control + [".endc"]))
     found = {}
     for node in names:
-        magnitude = re.search(rf"(?m)^mag\(g_{node}\)\s*=\s*(\S+)", text)
-        phase = re.search(rf"(?m)^cph\(g_{node}\)\s*=\s*(\S+)", text)
-        if not magnitude or not phase:
-            raise spice.SimulationError(f"the AC run of the pull loads printed no reflection for {node}")
-        found[node] = (float(magnitude[1]), math.degrees(float(phase[1])))
+        printed = spice.values(text, [f"mag(g_{node})", f"cph(g_{node})"])
+        found[node] = (printed[f"mag(g_{node})"], math.degrees(printed[f"cph(g_{node})"]))
     return found
 
 

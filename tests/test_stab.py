@@ -130,6 +130,6 @@ def test_drain_load_known_network(tmp_path, monkeypatch, element, resistance, in
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     found = stab.drain_load()
-    # the 50 ohm port load sits behind a 1 Gohm stand-in, so the drain sees R alone
+    # the stand-in keeps RFOUT apart from the drain, so the drain sees R and the element alone
     assert found["match_r_ohm"] == pytest.approx(resistance, rel=1e-3)
     assert found["match_l_ph"] == pytest.approx(inductance_ph, rel=1e-3)
