@@ -30,3 +30,6 @@ pending:
 
 clean:
 	rm -rf build
+
+# targets of the layout, the longer sweeps and the records
+-include mk/*.mk
