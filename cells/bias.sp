@@ -1,35 +1,34 @@
-* bias: reference mirror for the oscillator tail, buffer and switch gate
+* bias: reference mirror for the oscillator tail, buffer input, switch gate and cascode gate
 
 * The IREF diode and leg A always run, so the oscillator tail gate is settled before
-* EN_OSC. EN_PA switches legs B and C and the cascode gate.
-.subckt bias VDD VSS IREF EN_PA VBP VBN VCAS VSW
+* EN_OSC. EN_PA gates the buffer and switch bias VBN and the cascode gate VCAS.
+.subckt bias VDD VSS IREF EN_PA VBP VBN VCAS
 
-* reference diode, 100 uA
-XDREF IREF IREF VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
+* reference diode, 100 uA at 62.5 uA/um
+* Its gate voltage is the bias of the buffer input and of the switch gate, so no PMOS leg
+* stands in series with a 0.8 V diode at 1.08 V.
+XDREF IREF IREF VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
 
-* leg A: 200 uA into the PMOS diode for the oscillator tail
-XNA VBP IREF VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4
+* leg A: 300 uA into the PMOS diode for the oscillator tail
+XNA VBP IREF VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=3
 XPA VBP VBP SA VDD sg13_lv_pmos w=10u l=0.13u ng=2
 * always-on replica of the tail enable switch, so diode and tail see the same drop
 XPAS SA VSS VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
 
-* enable inverters
+* enable inverter
 XI1P ENB EN_PA VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XI1N ENB EN_PA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XI2P VCAS ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XI2N VCAS ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
-* leg B: 200 uA into the buffer diode, 1/60 of the buffer input device
-XPB VBN VBP SB VDD sg13_lv_pmos w=10u l=0.13u ng=2
-XPBS SB ENB VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
-XDB VBN VBN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDBOFF VBN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* switched copy of the reference, pulled to VSS while disabled
+* The pass device carries no DC current, so VBN equals the diode voltage.
+XPEN IREF ENB VBN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XNOFF VBN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* keeps the carrier on the switch gate bias resistor off the buffer input
+XCBN VBN VSS cap_cmim w=20u l=20u
 
-* leg C: 50 uA into the switch-gate diode
-* At 33 uA/um the gate sits about 0.1 V above threshold, so the switch conducts for a
-* little over half the period with the drive the buffer can give.
-XPC VSW VBP SCS VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
-XPCS SCS ENB VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
-XDC VSW VSW VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-XDCOFF VSW ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* cascode gate: VDD less about 30 mV, from a 31 uA sink through 1 kohm
+* The cascode then leaves the input device 70 mV above vdsat at ss_cold.
+XPCS VCT ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XRC VCT VCAS VSS rppd w=0.5u l=1.6u
+XNC VCAS IREF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends bias

@@ -1,27 +1,32 @@
 * pa_switch: class E switch with its neutralization capacitor and shunt capacitance
 
-* L_n (390 pH) runs outside from SWG to NEUT. With Cn in series it resonates the
-* operating Cgd (about 110 fF between bias and triode) near 24.15 GHz.
+* L_n (300 pH) runs outside from SWG to NEUT. With Cn in series it places the S12 null
+* of the output stage at 24.15 GHz with the Cgd seen at the gate bias.
 .subckt pa_switch VSS VSW SWG DRAIN NEUT
 
-* switch, 200 um: 3.5 ohm at full drive against R of 20 ohm
-XSW DRAIN GATE VSS VSS sg13_lv_nmos w=200u l=0.13u ng=40
+* switch, 400 um in 5 um fingers
+* 200 um was on-resistance-limited; 400 um still fits its drain junction inside C.
+XSW DRAIN GATE VSS VSS sg13_lv_nmos w=400u l=0.13u ng=80
 
-* Series gate resistance of 1.5 ohm damps the input above 30 GHz, where the neutralization
-* branch turns inductive and K fell to 0.77 without it. It costs about 0.4 dB of power.
-XRGS SWG GATE VSS rppd w=80u l=0.2u
+* Series gate resistance of 0.75 ohm damps the input above 30 GHz, where the
+* neutralization branch turns inductive.
+XRGS SWG GATE VSS rppd w=160u l=0.2u
 
-* gate bias from the mirror, 2 kohm against 26 ohm of gate reactance
-XRG VSW SWG VSS rppd w=0.5u l=3.7u
+* gate bias from the mirror, 220 ohm
+* The switch runs at high gm at its bias, and with 2 kohm the gate was nearly lossless
+* below 5 GHz, where K fell to 0.3. 220 ohm costs about 0.3 dB at ss_hot.
+XRG VSW SWG VSS rppd w=1u l=0.6u
 
-* neutralization DC block, 1 pF
-XCN NEUT DRAIN cap_cmim w=26u l=26u
+* neutralization DC block, 1 pF, with 1.7 ohm in series
+* Below resonance the branch adds Cn to Cgd. The resistor damps that loop and lifts K
+* at ff_cold from 0.8 to 1.2 near 4 GHz for another 0.3 dB.
+XCN NEUTR DRAIN cap_cmim w=26u l=26u
+XRCN NEUT NEUTR VSS rppd w=120u l=0.5u
 
-* class E shunt capacitance: 226 fF less about 40 fF of drain junction and wiring,
-* trimmed up to 220 fF for the most power with the drive the buffer gives
-XCSH DRAIN VSS cap_cmim w=12u l=12u
+* class E shunt capacitance: 226 fF less about 40 fF of drain junction and wiring
+XCSH DRAIN VSS cap_cmim w=11.1u l=11.1u
 
 * wire load estimate
-CWD DRAIN VSS 10f
-CWG SWG VSS 10f
+CWD DRAIN VSS 15f
+CWG SWG VSS 15f
 .ends pa_switch
