@@ -1,8 +1,8 @@
 * bias: reference mirror for the oscillator tail, buffer input, switch gate and cascode gate
 
 * The IREF diode and leg A always run, so the oscillator tail gate is settled before
-* EN_OSC. EN_PA gates the buffer and switch bias VBN and the cascode gate VCAS.
-.subckt bias VDD VSS IREF EN_PA VBP VBN VCAS
+* EN_OSC. EN_PA gates the buffer bias VBN, the switch gate bias VSW and the cascode gate VCAS.
+.subckt bias VDD VSS IREF EN_PA VBP VBN VCAS VSW
 
 * reference diode, 100 uA at 62.5 uA/um
 * Its gate voltage is the bias of the buffer input and of the switch gate, so no PMOS leg
@@ -20,11 +20,18 @@ XI1P ENB EN_PA VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XI1N ENB EN_PA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * switched copy of the reference, pulled to VSS while disabled
-* The pass device carries no DC current, so VBN equals the diode voltage.
-XPEN IREF ENB VBN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* No DC current flows past the diode, so VBN and VSW equal its voltage. Each step is an
+* RC filter because carrier and second harmonic on these nodes reached the tail mirror
+* and pulled the oscillator by 4 MHz of the 5.8 MHz seen into 2:1.
+XRSEP IREF IRF VSS rppd w=0.5u l=3.7u
+XCREF IRF VSS cap_cmim w=26u l=26u
+XPEN IRF ENB VBN VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XNOFF VBN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* keeps the carrier on the switch gate bias resistor off the buffer input
-XCBN VBN VSS cap_cmim w=20u l=20u
+XCBN VBN VSS cap_cmim w=36u l=36u
+
+* switch gate bias behind its own 2 kohm and 2 pF
+XRSW VBN VSW VSS rppd w=0.5u l=3.7u
+XCSW VSW VSS cap_cmim w=36u l=36u
 
 * cascode gate: VDD less about 30 mV, from a 31 uA sink through 1 kohm
 * The cascode then leaves the input device 70 mV above vdsat at ss_cold.

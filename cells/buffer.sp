@@ -22,6 +22,9 @@ XCCAS VCAS VSS cap_cmim w=45u l=45u
 XCIND TANKN INGD cap_cmim w=10u l=10u
 XRIND VBN INGD VSS rppd w=0.5u l=9.5u
 XM1D VSS INGD VSS VSS sg13_lv_nmos w=240u l=0.13u ng=120
+* MID couples into ING through Cgd of M1. An equal MIM from MID into the dummy side makes
+* that injection common mode on the tank, which cut pulling into 2:1 from 2.1 to 1.2 MHz.
+XCXN MID INGD cap_cmim w=7u l=7u
 
 * coupling to the switch gate, 1.2 pF
 XCC BUFD SWG cap_cmim w=28u l=28u
