@@ -1,5 +1,6 @@
 """Whole-circuit carrier benches: tx, tune, pull and start."""
 
+import argparse
 import math
 import re
 import sys
@@ -7,6 +8,7 @@ import sys
 import numpy as np
 
 import measure
+import netlist
 import spice
 import trim
 
@@ -16,13 +18,17 @@ BOLTZMANN = 1.380649e-23
 
 # transient settings
 STEP = 0.5e-12
-PULL_STEP = 0.2e-12
+FINE_STEP = 0.2e-12
+PULL_STEP = FINE_STEP
 TRIM_STOP = 4e-9
 TRIM_SETTLE = 1.8e-9
 TRIM_TOLERANCE = 10e6
 TX_STOP = 5e-9
 TX_SETTLE = 3e-9
 KICK = 0.5e-9
+
+# supply pushing: VDD plus and minus this fraction, code and VTUNE held
+PUSH = 0.05
 
 # pull loads: 100 ohm behind lossless 50 ohm lines at 24.15 GHz
 PULL_LINES = (0, 45, 90, 135)
@@ -63,39 +69,55 @@ def driver(pin, level):
     return f"v{pin}in {pin}_in 0 {level}\nxdrive_{pin} {pin} {pin}_in vlogic 0 sg13g2_buf_4"
 
 
-def bench(code, vtune, load="rl rfout 0 50", en_osc="dc {vdd}", en_pa="dc {vdd}", top="hak24e"):
+def dut(top="hak24e"):
+    return f"xdut vdd vddpa 0 iref vtune b2 b1 b0 en_osc en_pa rfout {top}"
+
+
+def bench(code, vtune, load="rl rfout 0 50", en_osc="dc {vsupply}", en_pa="dc {vsupply}", top="hak24e", supply=1.0):
+    """The whole circuit at the corner's VDD times supply, which the logic pins follow."""
     bits = [(code >> bit) & 1 for bit in (2, 1, 0)]
-    pins = [driver(name, f"dc {{{bit}*vdd}}") for name, bit in zip(("b2", "b1", "b0"), bits)]
+    pins = [driver(name, f"dc {{{bit}*vsupply}}") for name, bit in zip(("b2", "b1", "b0"), bits)]
     return "\n".join([
+        f".param vsupply={{vdd*{supply:.6g}}}",
         "* supplies through 0.1 ohm",
-        "vdds vdds 0 {vdd}", "rdd vdds vdd 0.1",
+        "vdds vdds 0 {vsupply}", "rdd vdds vdd 0.1",
         "vpas vpas 0 {vddpa}", "rpa vpas vddpa 0.1",
-        "vlogic vlogic 0 {vdd}",
+        "vlogic vlogic 0 {vsupply}",
         "iref vdd iref 100u",
         f"vtunes vtunes 0 {vtune:.6g}", "rtune vtunes vtune 10k",
         *pins, driver("en_osc", en_osc), driver("en_pa", en_pa),
-        f"xdut vdd vddpa 0 iref vtune b2 b1 b0 en_osc en_pa rfout {top}",
+        dut(top),
         load,
     ])
 
 
-def transient(name, circuit, stop, step, noise=KICK):
+def transient(name, circuit, stop, step, noise=KICK, nodes=()):
+    """Run and read the probes; node voltages asked for go to a second table, under waves["nodes"]."""
     table = f"{name}.txt"
-    body = "\n".join([
-        circuit, kick(noise),
-        ".options method=trap",
+    vectors = [f"v({node})" for node in nodes]
+    control = [
         ".control",
-        "save " + " ".join(PROBES[key] for key in SAVED),
+        "save " + " ".join([PROBES[key] for key in SAVED] + vectors),
         f"tran {step:.3g} {stop:.4g} 0 {step:.3g}",
         f"wrdata {table} " + " ".join(PROBES[key] for key in SAVED),
-        ".endc",
-    ])
+    ]
+    if vectors:
+        control += ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}_nodes.txt " + " ".join(vectors)]
+    body = "\n".join([circuit, kick(noise), ".options method=trap", *control, ".endc"])
     spice.run(name, body)
-    return measure.read_wrdata(spice.workdir() / table, list(SAVED))
+    waves = measure.read_wrdata(spice.workdir() / table, list(SAVED))
+    if vectors:
+        columns = measure.read_columns(spice.workdir() / f"{name}_nodes.txt", vectors)
+        waves["nodes"] = {node: columns[vector] for node, vector in zip(nodes, vectors)}
+    return waves
 
 
-def frequency(code, vtune, name, stop=TRIM_STOP, settle=TRIM_SETTLE, step=STEP, load="rl rfout 0 50"):
-    waves = transient(name, bench(code, vtune, load), stop, step)
+def frequency(code, vtune, name, stop=TRIM_STOP, settle=TRIM_SETTLE, step=STEP, load="rl rfout 0 50",
+              top="hak24e", supply=1.0, devices=(), cells=""):
+    """Carrier of one whole-circuit run. cells holds subcircuits that the deck defines itself."""
+    nodes = sorted({node for device in devices for node in (device.drain, device.gate, device.source)} - {netlist.GROUND})
+    circuit = "\n".join(part for part in (cells, bench(code, vtune, load, top=top, supply=supply)) if part)
+    waves = transient(name, circuit, stop, step, nodes=nodes)
     hertz, _ = measure.carrier(waves["time"], waves["tankp"] - waves["tankn"], settle, FLOOR_V)
     return hertz, waves
 
@@ -140,20 +162,67 @@ def operating_figures(waves, hertz, start):
     }
 
 
+def circuit_devices():
+    """Every MOS of the whole circuit under test, from the netlists this run simulates."""
+    subcircuits, _ = netlist.parse(spice.netlist_text())
+    return netlist.mos_devices(subcircuits, netlist.instance(dut()))
+
+
+def stress(waves, devices):
+    """Largest |Vgs|, |Vgd| and |Vds| of the run, each as (volts, device)."""
+    terminals = [(device.path, device.drain, device.gate, device.source) for device in devices]
+    worst = measure.device_stress(waves["nodes"], terminals)
+    return {f"{key}_max_v": worst[key] for key in ("vgs", "vgd", "vds")}
+
+
+def worst_stress(runs):
+    """The worst of several runs' stress, each figure with its device and run name."""
+    if not runs:
+        raise measure.MeasureError("no runs to take the worst stress of")
+    worst = {}
+    for run, figures in runs.items():
+        for name, (value, device) in figures.items():
+            if name not in worst or value > worst[name][0]:
+                worst[name] = (value, device, run)
+    return worst
+
+
+def print_stress(worst):
+    for name, (value, device, run) in worst.items():
+        print(f"* {name} {value:.4g} V at {device} in {run}", flush=True)
+        spice.figure(name, value)
+
+
+def pushing(low_hz, high_hz, vdd):
+    """MHz per volt from the carriers at VDD times 1 - PUSH and 1 + PUSH."""
+    if not vdd > 0:
+        raise measure.MeasureError(f"VDD of {vdd} V gives no pushing")
+    return (high_hz - low_hz) / (2 * PUSH * vdd) / 1e6
+
+
 def tx():
     code, vtune, _ = trim.trim(trim_measure(), TARGET_HZ, tolerance_hz=TRIM_TOLERANCE)
-    hertz, waves = frequency(code, vtune, "tx", TX_STOP, TX_SETTLE)
+    devices = circuit_devices()
+    hertz, waves = frequency(code, vtune, "tx", TX_STOP, TX_SETTLE, devices=devices)
     spice.figure("code", code)
     spice.figure("vtune_v", vtune)
     spice.figure("f_ghz", hertz / 1e9)
     for name, value in operating_figures(waves, hertz, TX_SETTLE).items():
         spice.figure(name, value)
+    print_stress(worst_stress({"tx": stress(waves, devices)}))
+
+    # pushing from two short runs at the fine step
+    low, _ = frequency(code, vtune, "push_low", step=FINE_STEP, supply=1 - PUSH)
+    high, _ = frequency(code, vtune, "push_high", step=FINE_STEP, supply=1 + PUSH)
+    spice.figure("f_vdd_low_ghz", low / 1e9)
+    spice.figure("f_vdd_high_ghz", high / 1e9)
+    spice.figure("push_mhz_v", pushing(low, high, spice.corner_parameter("vdd")))
 
 
 def tune():
     code, _ = trim.pick_code(trim_measure(), TARGET_HZ)
-    low, _ = frequency(code, 0.0, "tune_low")
-    high, _ = frequency(code, 1.2, "tune_high")
+    low, _ = frequency(code, 0.0, "tune_low", step=FINE_STEP)
+    high, _ = frequency(code, 1.2, "tune_high", step=FINE_STEP)
     spice.figure("code", code)
     spice.figure("fmin_ghz", min(low, high) / 1e9)
     spice.figure("fmax_ghz", max(low, high) / 1e9)
@@ -187,42 +256,73 @@ def reflections():
     return found
 
 
-def pull():
+def control_top():
+    """The top level without L_n, as a subcircuit for the deck, and the name of the inductor taken out."""
+    subcircuits, _ = netlist.parse(spice.netlist_text())
+    text, inductor = netlist.without_inductor(subcircuits, "hak24e", "neut", "hak24e_noln")
+    return text, inductor.name
+
+
+def pull(step=PULL_STEP):
     code, vtune, _ = trim.trim(trim_measure(), TARGET_HZ, tolerance_hz=TRIM_TOLERANCE)
     for node, (magnitude, phase) in reflections().items():
         spice.figure(f"gamma_{node}_mag", magnitude)
         spice.figure(f"gamma_{node}_deg", phase)
+    devices = circuit_devices()
+    noln, removed = control_top()
 
-    def run(name, load):
-        hertz, waves = frequency(code, vtune, name, TX_STOP, TX_SETTLE, PULL_STEP, load)
-        return hertz, operating_figures(waves, hertz, TX_SETTLE)
+    def run(name, load, **options):
+        return frequency(code, vtune, name, TX_STOP, TX_SETTLE, step, load, **options)
 
     reference, _ = run("pull_50", "rl rfout 0 50")
     # same load through a matched line: a different circuit and time grid for the same answer
     repeat, _ = run("pull_50_line", line(90, 50))
-    shifts, stress = [], []
+    shifts, figures, stresses = {}, [], {}
     for degrees in PULL_LINES:
-        hertz, figures = run(f"pull_{degrees}", line(degrees, 100))
-        shifts.append(abs(hertz - reference))
-        stress.append(figures)
-        spice.figure(f"shift_{degrees}_mhz", (hertz - reference) / 1e6)
+        hertz, waves = run(f"pull_{degrees}", line(degrees, 100), devices=devices)
+        shifts[degrees] = hertz - reference
+        figures.append(operating_figures(waves, hertz, TX_SETTLE))
+        stresses[f"pull_{degrees}"] = stress(waves, devices)
+
+    # control: the same trim with L_n taken out, against its own 50 ohm run
+    print(f"* control runs without {removed}", flush=True)
+    control_options = {"top": "hak24e_noln", "cells": noln}
+    control_reference, _ = run("pull_noln_50", "rl rfout 0 50", **control_options)
+    control_shifts = {}
+    for degrees in PULL_LINES:
+        hertz, _ = run(f"pull_noln_{degrees}", line(degrees, 100), **control_options)
+        control_shifts[degrees] = hertz - control_reference
+
+    for degrees in PULL_LINES:
+        spice.figure(f"shift_{degrees}_mhz", shifts[degrees] / 1e6)
+        spice.figure(f"shift_noln_{degrees}_mhz", control_shifts[degrees] / 1e6)
+    largest = max(abs(shift) for shift in shifts.values())
+    largest_control = max(abs(shift) for shift in control_shifts.values())
     spice.figure("code", code)
     spice.figure("vtune_v", vtune)
+    spice.figure("step_ps", step * 1e12)
     spice.figure("f50_ghz", reference / 1e9)
+    spice.figure("f50_noln_ghz", control_reference / 1e9)
     spice.figure("floor_mhz", abs(repeat - reference) / 1e6)
-    spice.figure("shift_mhz", max(shifts) / 1e6)
+    spice.figure("shift_mhz", largest / 1e6)
+    spice.figure("shift_noln_mhz", largest_control / 1e6)
+    if largest == 0:
+        raise measure.MeasureError("every shift is exactly zero, so the loads never reached the oscillator")
+    spice.figure("noln_ratio", largest_control / largest)
+
     # worst case over the four mismatched loads
     for name in ("vd_peak_v", "vgd_peak_v", "vgs_peak_v", "vbuf_peak_v"):
-        spice.figure(f"{name[:-2]}_vswr_v", max(figures[name] for figures in stress))
-    spice.figure("gate_swing_vswr_v", min(figures["gate_swing_v"] for figures in stress))
-    spice.figure("ibuf_vswr_ma", min(figures["ibuf_ma"] for figures in stress))
+        spice.figure(f"{name[:-2]}_vswr_v", max(each[name] for each in figures))
+    spice.figure("gate_swing_vswr_v", min(each["gate_swing_v"] for each in figures))
+    spice.figure("ibuf_vswr_ma", min(each["ibuf_ma"] for each in figures))
+    print_stress(worst_stress(stresses))
 
 
 def start():
     edge = 0.3e-9
     stop = 4.5e-9
     settle = 1.0e-9
-    enable = f"pwl(0 0 {edge:.4g} 0 {edge + 20e-12:.4g} {{vdd}})"
+    enable = f"pwl(0 0 {edge:.4g} 0 {edge + 20e-12:.4g} {{vsupply}})"
     waves = transient("start", bench(3, 0.6, en_osc=enable, en_pa="dc 0"), stop, STEP, edge + KICK)
     tank = waves["tankp"] - waves["tankn"]
     hertz, amplitude = measure.carrier(waves["time"], tank, stop - settle, FLOOR_V, min_crossings=20)
@@ -235,9 +335,16 @@ def start():
 BENCHES = {"tx": tx, "tune": tune, "pull": pull, "start": start}
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
-        sys.exit(f"usage: carrier.py {'|'.join(BENCHES)}")
+    parser = argparse.ArgumentParser(description="whole-circuit carrier benches")
+    parser.add_argument("bench", choices=list(BENCHES))
+    parser.add_argument("--step", type=float, help="pull only: maximum step of the held runs in ps")
+    arguments = parser.parse_args()
+    if arguments.step is not None and arguments.bench != "pull":
+        parser.error("--step is for pull only")
     try:
-        BENCHES[sys.argv[1]]()
-    except (measure.MeasureError, trim.TrimError, spice.SimulationError) as error:
-        sys.exit(f"{sys.argv[1]}: {error}")
+        if arguments.step is not None:
+            pull(arguments.step * 1e-12)
+        else:
+            BENCHES[arguments.bench]()
+    except (measure.MeasureError, trim.TrimError, spice.SimulationError, netlist.NetlistError) as error:
+        sys.exit(f"{arguments.bench}: {error}")

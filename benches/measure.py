@@ -185,3 +185,52 @@ def startup_time(t, v, frequency, edge, settle, floor):
     k = above[0]
     fraction = (level - amplitudes[k - 1]) / (amplitudes[k] - amplitudes[k - 1])
     return float(times[k - 1] + fraction * (times[k] - times[k - 1]) - edge)
+
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames: time, then the named vectors."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    header = lines[0].split()
+    if header != ["time"] + list(names):
+        raise MeasureError(f"{path} has the columns {' '.join(header[:4])} ..., not time and the {len(names)} vectors asked for")
+    try:
+        table = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path} holds a row that is not {len(header)} numbers: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != len(header):
+        raise MeasureError(f"{path} needs at least 2 rows of {len(header)} numbers, got shape {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise MeasureError(f"{path} time goes backwards")
+    return {"time": table[:, 0], **{name: table[:, index + 1] for index, name in enumerate(names)}}
+
+
+def device_stress(nodes, devices, ground="0"):
+    """Largest |Vgs|, |Vgd| and |Vds| over the devices, each with the device that has it.
+
+    nodes maps a node name to its sampled voltage, devices are (name, drain, gate, source).
+    """
+    if not devices:
+        raise MeasureError("no devices to take the stress of")
+
+    def voltage(node):
+        if node == ground:
+            return 0.0
+        if node not in nodes:
+            raise MeasureError(f"node {node} was not saved")
+        return np.asarray(nodes[node], dtype=float)
+
+    worst = {"vgs": (-1.0, None), "vgd": (-1.0, None), "vds": (-1.0, None)}
+    for name, drain, gate, source in devices:
+        d, g, s = voltage(drain), voltage(gate), voltage(source)
+        for key, difference in (("vgs", g - s), ("vgd", g - d), ("vds", d - s)):
+            value = float(np.max(np.abs(difference)))
+            if value > worst[key][0]:
+                worst[key] = (value, name)
+    return worst

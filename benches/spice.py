@@ -42,6 +42,16 @@ def cell_includes():
     return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{CELLS / "hak24e.sp"}"']
 
 
+def netlist_text():
+    """The cells as signoff hands them over, then our top level, as one text for parsing."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise SimulationError("SIGNOFF_NETLIST is not set; run the bench through signoff")
+    if not Path(netlist).is_file():
+        raise SimulationError(f"{netlist} is missing")
+    return Path(netlist).read_text() + "\n" + (CELLS / "hak24e.sp").read_text()
+
+
 def run(name, body, minutes=20):
     """Write NAME.sp into the run folder, run ngspice on it and return the log. Any error raises."""
     folder = workdir()

@@ -183,6 +183,34 @@ def s_db(network, row, column, frequency=CARRIER):
     return float(20 * np.log10(np.abs(network.s[index[0], row - 1, column - 1])))
 
 
+def s12_null(network, start=START, stop=STOP):
+    """Frequency of the deepest null of |S12| in the band.
+
+    A null's depth is how far it dips below the lower of the highest points on either side of it,
+    in dB, so a shallow ripple on the low skirt under 10 GHz never wins over the neutralization's
+    notch. Near a null |S12|^2 is close to a parabola in frequency, so we place it between sweep
+    points by a parabola through the lowest point and its two neighbours.
+    """
+    band = np.flatnonzero((network.f >= start * (1 - 1e-9)) & (network.f <= stop * (1 + 1e-9)))
+    if len(band) < 3:
+        raise StabilityError(f"the sweep has {len(band)} points from {start:g} to {stop:g} Hz, too few to find a null")
+    frequency = network.f[band]
+    power = np.abs(network.s[band, 0, 1]) ** 2
+    level = 10 * np.log10(np.maximum(power, 1e-300))
+    inner = np.arange(1, len(band) - 1)
+    minima = inner[(power[inner] < power[inner - 1]) & (power[inner] <= power[inner + 1])]
+    if len(minima) == 0:
+        raise StabilityError(f"|S12| has no minimum between {frequency[0]:g} and {frequency[-1]:g} Hz")
+    depths = [min(level[:k].max(), level[k + 1:].max()) - level[k] for k in minima]
+    k = minima[int(np.argmax(depths))]
+
+    below, at, above = power[k - 1], power[k], power[k + 1]
+    curvature = below - 2 * at + above
+    step = (frequency[k + 1] - frequency[k - 1]) / 2
+    offset = 0.5 * (below - above) / curvature if curvature > 0 else 0.0
+    return float(frequency[k] + offset * step)
+
+
 def drain_load():
     """Parallel R and L that match presents to the drain at the carrier, port in 50 ohm."""
     lines = [
@@ -214,6 +242,7 @@ def main():
     spice.figure("k_min", min(k_buffer, k_output))
     spice.figure("s12_output_db", s_db(output, 1, 2))
     spice.figure("s12_output_noln_db", s_db(bare, 1, 2))
+    spice.figure("s12_null_ghz", s12_null(output) / 1e9)
     spice.figure("s21_buffer_db", s_db(buffer, 2, 1))
     spice.figure("s21_output_db", s_db(output, 2, 1))
     for name, value in drain_load().items():

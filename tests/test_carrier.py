@@ -1,14 +1,19 @@
 """Known answers for the carrier benches' own arithmetic."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 import carrier
+import headroom
 import measure
+import netlist
+import records
 import spice
 
+CASES = Path(__file__).resolve().parent / "cases"
 F = 24.15e9
 
 
@@ -84,3 +89,197 @@ def test_pull_lines():
     delay = float(carrier.line(90, 100).split("td=")[1].split()[0])
     assert delay == pytest.approx(1 / (4 * F), rel=1e-4)
     assert float(carrier.line(45, 100).split("td=")[1].split()[0]) == pytest.approx(delay / 2, rel=1e-4)
+
+
+# whole-circuit benches: supply, pushing and the worst stress
+
+def test_bench_supply_and_band_pins():
+    text = carrier.bench(3, 0.6, supply=1.05)
+    assert ".param vsupply={vdd*1.05}" in text
+    assert "vdds vdds 0 {vsupply}" in text and "vlogic vlogic 0 {vsupply}" in text
+    # code 3 sets B1 and B0 only
+    assert "vb2in b2_in 0 dc {0*vsupply}" in text
+    assert "vb1in b1_in 0 dc {1*vsupply}" in text and "vb0in b0_in 0 dc {1*vsupply}" in text
+    assert ".param vsupply={vdd*1}" in carrier.bench(4, 0.6)
+
+
+def test_pushing_sign_and_scale():
+    # 24.237 GHz at 1.14 V and 24.090 GHz at 1.26 V
+    assert carrier.pushing(24.237e9, 24.090e9, 1.2) == pytest.approx(-1225.0)
+    assert carrier.pushing(24.090e9, 24.237e9, 1.2) == pytest.approx(1225.0)
+    with pytest.raises(measure.MeasureError, match="no pushing"):
+        carrier.pushing(24.1e9, 24.2e9, 0.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_stress_over_runs(order):
+    runs = [("pull_0", {"vgs_max_v": (1.2, "xa"), "vds_max_v": (1.6, "xb")}),
+            ("pull_90", {"vgs_max_v": (1.4, "xc"), "vds_max_v": (1.5, "xb")})][::order]
+    worst = carrier.worst_stress(dict(runs))
+    assert worst["vgs_max_v"] == (1.4, "xc", "pull_90")
+    assert worst["vds_max_v"] == (1.6, "xb", "pull_0")
+    with pytest.raises(measure.MeasureError, match="no runs"):
+        carrier.worst_stress({})
+
+
+# netlists: the MOS of the whole circuit and the control without L_n
+
+TOP = CASES / "top"
+
+
+def cells(monkeypatch, name):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / name))
+    monkeypatch.setattr(spice, "CELLS", TOP)
+
+
+def terminals(devices):
+    return {device.path: (device.drain, device.gate, device.source, device.bulk) for device in devices}
+
+
+def test_devices_of_the_schematic(monkeypatch):
+    cells(monkeypatch, "cells_schematic.sp")
+    found = terminals(carrier.circuit_devices())
+    assert found == {
+        "xdut.xvco.xmp": ("xdut.tankp", "xdut.tankn", "0", "0"),
+        "xdut.xvco.xsp0": ("xdut.xvco.sp0", "b0", "0", "0"),
+        "xdut.xcore.xbias.xpb": ("xdut.xcore.vbn", "xdut.vbp", "xdut.xcore.xbias.sb", "vdd"),
+        "xdut.xcore.xbias.xdb": ("xdut.xcore.vbn", "xdut.xcore.vbn", "0", "0"),
+        "xdut.xcore.xbuf.xm2": ("xdut.bufd", "xdut.xcore.vcas", "xdut.xcore.xbuf.mid", "0"),
+        "xdut.xcore.xsw.xsw": ("xdut.drain", "xdut.xcore.xsw.gate", "0", "0"),
+    }
+
+
+def test_devices_of_a_flat_extracted_core(monkeypatch):
+    cells(monkeypatch, "cells_extracted.sp")
+    found = terminals(carrier.circuit_devices())
+    assert len(found) == 6
+    assert found["xdut.xcore.x0"] == ("xdut.xcore.xbias_vbn", "xdut.xcore.xbias_vbn", "0", "0")
+    assert found["xdut.xcore.x1"] == ("xdut.xcore.xbias_vbn", "xdut.vbp", "xdut.xcore.xbias_sb", "vdd")
+    assert found["xdut.xcore.x3"] == ("xdut.drain", "xdut.xcore.xsw_gate", "0", "0")
+
+
+def test_devices_know_their_blocks(monkeypatch):
+    cells(monkeypatch, "cells_schematic.sp")
+    blocks = {device.path: device.within[-1] for device in carrier.circuit_devices()}
+    assert blocks["xdut.xcore.xbias.xdb"] == "bias" and blocks["xdut.xcore.xbuf.xm2"] == "buffer"
+    assert blocks["xdut.xvco.xmp"] == "vco"
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt top a b\nx1 a b mystery\n.ends", "which no netlist defines"),
+    (".subckt top a b\nx1 a b sg13_lv_nmos w=1u\n.ends", "2 terminals, not 4"),
+    (".subckt top a b\nx1 a b 0 0 sg13_lv_nmos w=1u", "has no .ends"),
+    (".subckt top a b\n.ends\n.subckt top a b\n.ends", "defined twice"),
+    ("+ w=1u\n.subckt top a b\n.ends", "nothing to continue"),
+    (".subckt top a b c\nx1 a b 0 0 sg13_lv_nmos\n.ends", "gives top 2 nodes for 3 ports"),
+    (".subckt top a b\nc1 a b 1f\n.ends", "no MOS under xdut"),
+])
+def test_bad_netlists(text, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        subcircuits, _ = netlist.parse(text)
+        netlist.mos_devices(subcircuits, netlist.instance("xdut n1 n2 top"))
+
+
+def test_missing_netlist(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.sp"))
+    with pytest.raises(spice.SimulationError, match="missing"):
+        carrier.circuit_devices()
+
+
+def test_control_top_drops_only_l_n(monkeypatch):
+    cells(monkeypatch, "cells_extracted.sp")
+    text, removed = carrier.control_top()
+    lines = text.splitlines()
+    assert removed == "xln"
+    assert lines[0] == ".subckt hak24e_noln vdd vddpa vss iref vtune b2 b1 b0 en_osc en_pa rfout"
+    assert not any(line.startswith("xln ") for line in lines)
+    assert "xltp ct tankp ind l=222p" in lines
+    assert "rdcreturn neut vss 1g" in lines and lines[-1] == ".ends hak24e_noln"
+
+
+@pytest.mark.parametrize("extra, message", [
+    ("XLN2 NEUT 0 ind l=1n", "2 inductors on neut"),
+    ("XCORE2 VDD VSS IREF EN_PA VBP TANKP TANKN BUFD SWG NEUT2 DRAIN hak24e_core", "2 instances with a port neut"),
+])
+def test_control_top_refuses_an_unclear_l_n(tmp_path, monkeypatch, extra, message):
+    top = tmp_path / "top"
+    top.mkdir()
+    (top / "hak24e.sp").write_text((TOP / "hak24e.sp").read_text().replace(".ends hak24e", extra + "\n.ends hak24e"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "cells_schematic.sp"))
+    monkeypatch.setattr(spice, "CELLS", top)
+    with pytest.raises(netlist.NetlistError, match=message):
+        carrier.control_top()
+
+
+# bias headroom from the operating point
+
+def test_headroom_takes_bias_and_buffer_only(monkeypatch):
+    cells(monkeypatch, "cells_schematic.sp")
+    chosen = [device.path for device in headroom.block_devices(carrier.circuit_devices())]
+    assert chosen == ["xdut.xcore.xbias.xpb", "xdut.xcore.xbias.xdb", "xdut.xcore.xbuf.xm2"]
+
+
+def test_headroom_needs_the_blocks(monkeypatch):
+    # a flat extracted core has no bias or buffer subcircuit left
+    cells(monkeypatch, "cells_extracted.sp")
+    with pytest.raises(netlist.NetlistError, match="no MOS inside a bias or buffer"):
+        headroom.block_devices(carrier.circuit_devices())
+
+
+def test_headroom_refuses_a_transient_operating_point():
+    headroom.converged((CASES / "op_converged.log").read_text())
+    with pytest.raises(spice.SimulationError, match="did not converge"):
+        headroom.converged((CASES / "op_transient.log").read_text())
+
+
+@pytest.mark.parametrize("values, tied, state, margin, flag", [
+    ({"vgs": 0.66, "vth": 0.42, "vds": 0.254, "vdss": 0.238}, False, "saturation", 0.016, True),
+    ({"vgs": 0.66, "vth": 0.42, "vds": 0.238, "vdss": 0.254}, False, "triode", -0.016, True),
+    ({"vgs": 0.56, "vth": 0.42, "vds": 0.564, "vdss": 0.252}, False, "saturation", 0.312, False),
+    ({"vgs": 0.56, "vth": 0.42, "vds": 0.303, "vdss": 0.252}, False, "saturation", 0.051, False),
+    ({"vgs": 0.56, "vth": 0.42, "vds": 0.301, "vdss": 0.252}, False, "saturation", 0.049, True),
+    ({"vgs": 1.198, "vth": 0.42, "vds": 0.041, "vdss": 0.603}, False, "switch", -0.562, True),
+    ({"vgs": 0.0, "vth": 0.42, "vds": 0.0, "vdss": 0.125}, False, "off", -0.125, False),
+    ({"vgs": 0.6, "vth": 0.42, "vds": 0.0, "vdss": 0.357}, True, "tied", -0.357, False),
+])
+def test_headroom_classify(values, tied, state, margin, flag):
+    row = headroom.classify(values, 1.2, tied=tied)
+    assert row["state"] == state
+    assert row["margin"] == pytest.approx(margin, abs=1e-9)
+    assert row["flag"] is flag
+
+
+# records of the sweeps
+
+def test_signoff_rows():
+    rows = records.signoff_rows_from(CASES / "signoff_table.md")
+    assert rows[0] == ["fundamental power delivered to the 50 ohm port, from transistors", "at least 2", "1.71 dBm",
+                       "missed on the schematic"]
+    assert rows[1][2] == "3.5636" and records.met(rows[1][3]) and not records.met(rows[0][3])
+
+
+@pytest.mark.parametrize("name, message", [("signoff_table_short.md", "5 cells, not 8"), ("empty.txt", "holds no rows"),
+                                           ("absent.md", "no table")])
+def test_signoff_rows_refuse_bad_tables(name, message):
+    with pytest.raises(records.RecordError, match=message):
+        records.signoff_rows_from(CASES / name)
+
+
+def pull_run(step, shift, code=3, vtune=0.6095):
+    figures = {"code": code, "vtune_v": vtune, "step_ps": step, "f50_ghz": 24.155, "floor_mhz": 0.05,
+               "shift_mhz": abs(shift), "shift_noln_mhz": 4.4}
+    figures.update({f"shift_{degrees}_mhz": shift * (1 - degrees / 400) for degrees in carrier.PULL_LINES})
+    return figures
+
+
+def test_pull_step_change():
+    text, difference = records.pull_step_record(pull_run(0.2, 4.54), pull_run(0.1, 4.90), "make pull-step", "abc")
+    assert difference == pytest.approx(0.36)
+    assert "| shift_mhz | 4.540 | 4.900 | +0.360 |" in text and "0.360 MHz, under the 1 MHz" in text
+    _, difference = records.pull_step_record(pull_run(0.2, 4.90), pull_run(0.1, 3.70), "make pull-step", "abc")
+    assert difference == pytest.approx(1.2)
+
+
+def test_pull_step_needs_one_trim():
+    with pytest.raises(records.RecordError, match="trimmed differently"):
+        records.pull_step_figures(pull_run(0.2, 4.5), pull_run(0.1, 4.5, code=4))

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import (MeasureError, average, carrier, envelope, fundamental, peak, power_dbm, read_wrdata,
-                     rising_crossings, startup_time, trough)
+from measure import (MeasureError, average, carrier, device_stress, envelope, fundamental, peak, power_dbm,
+                     read_columns, read_wrdata, rising_crossings, startup_time, trough)
 
 CASES = Path(__file__).resolve().parent / "cases"
 FREQUENCY = 24.15e9
@@ -194,3 +194,63 @@ def test_read_wrdata_non_finite_and_single_row(tmp_path):
     path.write_text(" 0.0 1.0\n 0.0 1.0\n")
     with pytest.raises(MeasureError, match="fewer than 2"):
         read_wrdata(path, ["tank"])
+
+
+# node tables and device stress
+
+NODE_VECTORS = ["v(xdut.drain)", "v(xdut.swg)", "v(vdd)"]
+
+
+def test_read_columns_good_file():
+    data = read_columns(CASES / "nodes.txt", NODE_VECTORS)
+    assert list(data) == ["time"] + NODE_VECTORS
+    assert data["time"] == pytest.approx([0, 1e-12, 2e-12, 3.5e-12])
+    assert data["v(xdut.swg)"] == pytest.approx([0.5, -0.2, -0.2, 0.9])
+    assert data["v(vdd)"][-1] == pytest.approx(1.201)
+
+
+@pytest.mark.parametrize("name, vectors, message", [
+    ("missing.txt", NODE_VECTORS, "missing"),
+    ("empty.txt", NODE_VECTORS, "empty"),
+    ("nodes_renamed.txt", NODE_VECTORS, "not time and the 3 vectors"),
+    ("nodes.txt", NODE_VECTORS[::-1], "not time and the 3 vectors"),
+    ("nodes.txt", NODE_VECTORS[:2], "not time and the 2 vectors"),
+    ("nodes_garbled.txt", NODE_VECTORS, "not 4 numbers"),
+])
+def test_read_columns_bad_files(name, vectors, message):
+    with pytest.raises(MeasureError, match=message):
+        read_columns(CASES / name, vectors)
+
+
+def test_device_stress_known_answer():
+    nodes = {"d": np.array([0.2, 1.4, 0.0]), "g": np.array([0.9, -0.3, 0.6]), "s": np.array([0.0, 0.1, 0.0])}
+    worst = device_stress(nodes, [("m1", "d", "g", "s")])
+    assert worst["vgs"] == (pytest.approx(0.9), "m1")
+    assert worst["vgd"] == (pytest.approx(1.7), "m1")
+    assert worst["vds"] == (pytest.approx(1.3), "m1")
+
+
+def test_device_stress_sign_and_ground():
+    # a PMOS-like device with its gate low: every difference is negative, and ground needs no vector
+    nodes = {"vdd": np.full(3, 1.2), "d": np.array([1.1, 0.4, 0.8])}
+    worst = device_stress(nodes, [("mp", "d", "0", "vdd")])
+    assert worst["vgs"] == (pytest.approx(1.2), "mp")
+    assert worst["vgd"] == (pytest.approx(1.1), "mp")
+    assert worst["vds"] == (pytest.approx(0.8), "mp")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_device_stress_picks_each_worst_in_either_order(order):
+    nodes = {"a": np.array([0.0, 1.5]), "b": np.array([0.0, 0.5]), "c": np.array([0.8, 0.0])}
+    devices = [("gate_stress", "b", "a", "0"), ("drain_stress", "c", "0", "b")][::order]
+    worst = device_stress(nodes, devices)
+    assert worst["vgs"] == (pytest.approx(1.5), "gate_stress")
+    assert worst["vgd"] == (pytest.approx(1.0), "gate_stress")
+    assert worst["vds"] == (pytest.approx(0.8), "drain_stress")
+
+
+def test_device_stress_refuses_missing_input():
+    with pytest.raises(MeasureError, match="node x was not saved"):
+        device_stress({"d": np.zeros(2)}, [("m1", "d", "x", "0")])
+    with pytest.raises(MeasureError, match="no devices"):
+        device_stress({"d": np.zeros(2)}, [])

@@ -133,3 +133,55 @@ def test_drain_load_known_network(tmp_path, monkeypatch, element, resistance, in
     # the stand-in keeps RFOUT apart from the drain, so the drain sees R and the element alone
     assert found["match_r_ohm"] == pytest.approx(resistance, rel=1e-3)
     assert found["match_l_ph"] == pytest.approx(inductance_ph, rel=1e-3)
+
+
+# S12 null of the output stage
+
+def notch(frequency, center, depth, width=2e9):
+    """|S12| with a parabolic |S12|^2 of floor depth^2 at center, 0.3 far from it."""
+    return np.sqrt(np.minimum(depth ** 2 + ((frequency - center) / width * 0.1) ** 2, 0.09))
+
+
+def test_null_between_points(tmp_path):
+    # 24.17 GHz lies between sweep points 50 MHz apart
+    network = round_trip(tmp_path, two_port(0, 0.5, notch(BAND, 24.17e9, 0.01), 0))
+    assert stab.s12_null(network) == pytest.approx(24.17e9, abs=1e6)
+
+
+@pytest.mark.parametrize("deep, shallow", [(18.3e9, 30.6e9), (30.6e9, 18.3e9)])
+def test_deepest_of_two_nulls(tmp_path, deep, shallow):
+    s12 = np.minimum(notch(BAND, deep, 0.001), notch(BAND, shallow, 0.02))
+    network = round_trip(tmp_path, two_port(0, 0.5, s12, 0))
+    assert stab.s12_null(network) == pytest.approx(deep, abs=1e6)
+
+
+def test_null_ignores_s21(tmp_path):
+    network = round_trip(tmp_path, two_port(0, notch(BAND, 20e9, 0.001), notch(BAND, 28e9, 0.01), 0))
+    assert stab.s12_null(network) == pytest.approx(28e9, abs=1e6)
+
+
+@pytest.mark.parametrize("s12", [np.linspace(0.01, 0.3, len(BAND)), np.linspace(0.3, 0.01, len(BAND))])
+def test_no_null_inside_the_band(tmp_path, s12):
+    # a falling or rising |S12| has its least value at a band edge, which is no null
+    network = round_trip(tmp_path, two_port(0, 0.5, s12, 0))
+    with pytest.raises(stab.StabilityError, match="no minimum"):
+        stab.s12_null(network)
+
+
+def test_null_needs_the_band(tmp_path):
+    frequency = np.array([0.5e9, 45e9])
+    network = round_trip(tmp_path, two_port(0, 0.5, 0.1, 0, frequency), frequency)
+    with pytest.raises(stab.StabilityError, match="too few"):
+        stab.s12_null(network)
+
+
+def test_notch_wins_over_a_ripple_on_the_low_skirt(tmp_path):
+    # the shape of the output stage at tt: |S12| rises from -46 dB at 1 GHz with a 1 dB ripple
+    # near 8 GHz, peaks near -15 dB and has a notch to -24 dB at 28.75 GHz
+    skirt = 10 ** ((-46 + 30 * np.log10(BAND / 1e9) / np.log10(20)) / 20)
+    ripple = 1 - 0.12 * np.exp(-(((BAND - 8.2e9) / 0.6e9) ** 2))
+    s12 = np.minimum(skirt * ripple, notch(BAND, 28.75e9, 0.1, width=8e9) * 0.6)
+    network = round_trip(tmp_path, two_port(0, 0.5, s12, 0))
+    level = 20 * np.log10(s12)
+    assert level[np.argmin(np.abs(BAND - 8.2e9))] < level[np.argmin(np.abs(BAND - 28.75e9))]
+    assert stab.s12_null(network) == pytest.approx(28.75e9, abs=50e6)
