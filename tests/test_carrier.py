@@ -256,6 +256,7 @@ def test_signoff_rows():
     assert rows[0] == ["fundamental power delivered to the 50 ohm port, from transistors", "at least 2", "1.71 dBm",
                        "missed on the schematic"]
     assert rows[1][2] == "3.5636" and records.met(rows[1][3]) and not records.met(rows[0][3])
+    assert rows[2][0].startswith("largest \\|Vgd\\| of any MOS") and rows[2][2] == "1.7136 V"
 
 
 @pytest.mark.parametrize("name, message", [("signoff_table_short.md", "5 cells, not 8"), ("empty.txt", "holds no rows"),
