@@ -157,15 +157,20 @@ def printed_lines(output, benches, corner):
 
 
 def met(status):
-    return status.startswith("met") or "stretch" in status
+    return status.startswith("met")
 
 
-def crossings_record(results, command, schematic_revision):
+def stretch(status):
+    return "(stretch)" in status
+
+
+def crossings_record(results, codes, command, schematic_revision):
     names = list(results)
     summary = []
     for name, (rows, _) in results.items():
-        missed = [row[0] for row in rows if not met(row[3])]
-        summary.append([name, len(rows) - len(missed), len(missed)])
+        binding = [row for row in rows if not stretch(row[3])]
+        missed = [row for row in binding if not met(row[3])]
+        summary.append([name, codes[name], len(binding) - len(missed), len(missed)])
     lines = [
         "# Crossings",
         "",
@@ -182,9 +187,11 @@ def crossings_record(results, command, schematic_revision):
         f"`signoff sim {CONFIG} {' '.join(CROSSING_BENCHES)} --corner NAME --samples 0` for each crossing.",
         "Every row of the sign-off configuration whose bench ran is judged at each crossing, including",
         "rows that CI holds at one corner only (total DC power at tt, peak drain voltage and device stress",
-        "at ff_cold), so those read as information there. A row that could not be measured counts as missed.",
+        "at ff_cold), so those read as information there. A row that could not be measured counts as missed,",
+        "and stretch rows are listed but not counted. The band code is the one that tune chose, which must",
+        "not sit at either end of the bank (0 or 7), so that the trim keeps a step in hand.",
         "",
-        markdown_table(["Crossing", "Rows met", "Rows missed or not measured"], summary),
+        markdown_table(["Crossing", "Band code", "Binding rows met", "Missed or not measured"], summary),
     ]
     for name, (rows, printed) in results.items():
         lines += ["", f"## {name}", "", markdown_table(["Row", "Limit", "Value", "Status"], rows), "",
@@ -194,14 +201,18 @@ def crossings_record(results, command, schematic_revision):
 
 def make_crossings():
     corners = [corner["name"] for corner in tomllib.loads((ROOT / CONFIG).read_text())["corner"]]
-    results = {}
+    results, codes = {}, {}
     for corner in corners:
         out = OUT / "crossings" / corner
         _, output = simulate(list(CROSSING_BENCHES), [corner], out)
         results[corner] = (signoff_rows_from(out / "spec" / "table.md"), printed_lines(output, CROSSING_BENCHES, corner))
-    (DOCS / "crossings.md").write_text(crossings_record(results, "make crossings", revision()))
+        try:
+            codes[corner] = f"{bench_figures(out, 'tune', corner, ['code'])['code']:g}"
+        except (RecordError, spice.SimulationError):
+            codes[corner] = "not measured"
+    (DOCS / "crossings.md").write_text(crossings_record(results, codes, "make crossings", revision()))
     print(f"wrote {DOCS / 'crossings.md'}")
-    missed = sum(not met(row[3]) for rows, _ in results.values() for row in rows)
+    missed = sum(not met(row[3]) and not stretch(row[3]) for rows, _ in results.values() for row in rows)
     if missed:
         raise RecordError(f"{missed} rows missed or not measured at the crossings; see docs/crossings.md")
 

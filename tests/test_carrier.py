@@ -257,6 +257,15 @@ def test_signoff_rows():
                        "missed on the schematic"]
     assert rows[1][2] == "3.5636" and records.met(rows[1][3]) and not records.met(rows[0][3])
     assert rows[2][0].startswith("largest \\|Vgd\\| of any MOS") and rows[2][2] == "1.7136 V"
+    assert not records.stretch(rows[0][3]) and records.stretch(rows[3][3]) and not records.met(rows[3][3])
+
+
+def test_crossings_summary_counts_binding_rows():
+    rows = records.signoff_rows_from(CASES / "signoff_table.md")
+    text = records.crossings_record({"ss_cold_top": (rows, ["tx ss_cold_top: pout_dbm=1.71"])}, {"ss_cold_top": "3"},
+                                    "make crossings", "abc")
+    assert "| ss_cold_top | 3 | 1 | 2 |" in text
+    assert "tx ss_cold_top: pout_dbm=1.71" in text
 
 
 @pytest.mark.parametrize("name, message", [("signoff_table_short.md", "5 cells, not 8"), ("empty.txt", "holds no rows"),
