@@ -1,55 +1,83 @@
 * vco: cross-coupled NMOS LC oscillator core, varactor and 3-bit band bank
 
 * The tank inductors (222 pH a side) sit outside in the top level. The tail current comes
-* in at the centre tap CT, so the tank common mode is the pair's Vgs.
+* in at the centre tap CT, so the tank common mode is the pair's Vgs, about 0.8 V. No tank
+* capacitor is biased from VDD: the varactor takes VTUNE and the off band bits take CT.
 .subckt vco VDD VSS VTUNE B2 B1 B0 EN_OSC VBP TANKP TANKN CT
 
 * cross-coupled pair
-* 2 mA a side; the Q=10 tank is about 340 ohm a side, so start-up gain is large and the
-* swing is set by the headroom at CT
-XMP TANKP TANKN VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
-XMN TANKN TANKP VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
+* Each um of pair adds about 3 fF a side, and the pair is the largest load on the tank after
+* the buffer, so it is kept narrow. At 12 um the loop gain runs short at ss_hot with VDD 5%
+* low, where the tail is left about 0.2 V of headroom.
+XMP TANKP TANKN SRC VSS sg13_lv_nmos w=14u l=0.13u ng=7
+XMN TANKN TANKP SRC VSS sg13_lv_nmos w=14u l=0.13u ng=7
 
-* tail source and enable switch
-* 20x the bias diode, 4 mA; wide for a low Vdsat at 1.08 V
-XTAIL CT VBP TAILS VDD sg13_lv_pmos w=200u l=0.13u ng=40
-* The switch is in series so the tail gate stays at its bias while disabled, so
-* start-up is set by the tank and not by the mirror slewing the 0.8 pF tail gate.
-XEN TAILS ENB VDD VDD sg13_lv_pmos w=200u l=0.13u ng=40
-XINVP ENB EN_OSC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XINVN ENB EN_OSC VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* tail source, 3.9 mA at tt
+* Same length as the bias diode. Its source sits at VDD while the diode sits behind an
+* always-on replica switch, so it runs at about 24 uA/um against the diode's 20.
+XTAIL CT VBP VDD VDD sg13_lv_pmos w=165u l=0.13u ng=33
 
 * second-harmonic trap on the tail node, 3 ohm at 48 GHz
 XCTAIL CT VSS cap_cmim w=26u l=26u
 
-* varactor pair, VTUNE at the virtual ground
-* inversion mode: 46 fF at high Vgs, 12 fF below threshold
-XVP VTUNE TANKP VTUNE VSS sg13_lv_nmos w=8u l=0.5u ng=8
-XVN VTUNE TANKN VTUNE VSS sg13_lv_nmos w=8u l=0.5u ng=8
+* enable switch in the pair's common source
+* Here it costs 25 mV of the tail's headroom instead of 40 mV at the top. While disabled the
+* tail holds the tank at VDD, so the enable edge only discharges the tank to its working
+* common mode and the pair has gain from the start.
+XEN SRC EN VSS VSS sg13_lv_nmos w=100u l=0.13u ng=20
+* enable buffer, closes the switch in about 0.2 ns against a start-up of 1 ns
+XI1P ENB EN_OSC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XI1N ENB EN_OSC VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XI2P EN ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
+XI2N EN ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
-* band bank, binary: 7, 14 and 27 fF a side, a 1.6% step for each LSB
-* Switch widths keep each branch Q near 12 at 24 GHz. The rhigh pull-ups hold an
-* off switch drain at VDD so its junction never forward-biases on the swing.
-XCP0 TANKP SP0 cap_cmim w=2.1u l=2.1u
-XCN0 TANKN SN0 cap_cmim w=2.1u l=2.1u
-XSP0 SP0 B0 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
-XSN0 SN0 B0 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
-XRP0 VDD SP0 VSS rhigh w=0.5u l=6.8u
-XRN0 VDD SN0 VSS rhigh w=0.5u l=6.8u
+* varactor, AC-coupled and referred to VSS
+* The gates take VTUNE through 5 kohm and the tank through 110 fF, so the C-V curve is
+* set by VTUNE alone. The NMOS inverts near 0.4 V and the PMOS (well at VSS) accumulates
+* near 0.85 V, so Kv stays within a factor of about three over 0 to 1.2 V. Frequency falls
+* as VTUNE rises. The coupling cap keeps the gate swing near 0.45 V, so the gate oxide sees
+* at most 1.63 V at VTUNE 1.2 V at ff_cold.
+XCVP TANKP VARP cap_cmim w=8.5u l=8.5u
+XCVN TANKN VARN cap_cmim w=8.5u l=8.5u
+* 5 kohm costs about 2.5% of tank Q. Its noise reaches the varactor like 2.5 kohm more in
+* series with the VTUNE source, which the phase-noise estimate does not count.
+XRVP VTUNE VARP VSS rppd w=0.5u l=9.5u
+XRVN VTUNE VARN VSS rppd w=0.5u l=9.5u
+* about 4% of tuning for each band code
+XVNP VSS VARP VSS VSS sg13_lv_nmos w=8u l=0.26u ng=8
+XVNN VSS VARN VSS VSS sg13_lv_nmos w=8u l=0.26u ng=8
+XVPP VSS VARP VSS VSS sg13_lv_pmos w=5u l=0.26u ng=5
+XVPN VSS VARN VSS VSS sg13_lv_pmos w=5u l=0.26u ng=5
 
-XCP1 TANKP SP1 cap_cmim w=3.0u l=3.0u
-XCN1 TANKN SN1 cap_cmim w=3.0u l=3.0u
-XSP1 SP1 B1 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8
-XSN1 SN1 B1 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8
-XRP1 VDD SP1 VSS rhigh w=0.5u l=6.8u
-XRN1 VDD SN1 VSS rhigh w=0.5u l=6.8u
+* band bank, binary: 11, 21 and 40 fF a side, a 1.6% step for each LSB
+* Each bit is a differential switch between its two capacitors, which needs half the width
+* of a switch to ground on each side for the same Q (about 18 at 1.2 V) and leaves less
+* capacitance behind when off. The small switches to VSS only hold the nodes at 0 V when on.
+* The rhigh pull-ups hold an off bit's nodes at the tank common mode, so no junction
+* forward-biases on the swing and the off nodes stay within 0.4 to 1.2 V at ff_cold.
+XCP0 TANKP SP0 cap_cmim w=2.74u l=2.74u
+XCN0 TANKN SN0 cap_cmim w=2.74u l=2.74u
+XS0 SP0 B0 SN0 VSS sg13_lv_nmos w=10u l=0.13u ng=5
+XDP0 SP0 B0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XDN0 SN0 B0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XRP0 CT SP0 VSS rhigh w=0.5u l=20u
+XRN0 CT SN0 VSS rhigh w=0.5u l=20u
 
-XCP2 TANKP SP2 cap_cmim w=4.2u l=4.2u
-XCN2 TANKN SN2 cap_cmim w=4.2u l=4.2u
-XSP2 SP2 B2 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=16
-XSN2 SN2 B2 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=16
-XRP2 VDD SP2 VSS rhigh w=0.5u l=6.8u
-XRN2 VDD SN2 VSS rhigh w=0.5u l=6.8u
+XCP1 TANKP SP1 cap_cmim w=3.68u l=3.68u
+XCN1 TANKN SN1 cap_cmim w=3.68u l=3.68u
+XS1 SP1 B1 SN1 VSS sg13_lv_nmos w=20u l=0.13u ng=10
+XDP1 SP1 B1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XDN1 SN1 B1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XRP1 CT SP1 VSS rhigh w=0.5u l=20u
+XRN1 CT SN1 VSS rhigh w=0.5u l=20u
+
+XCP2 TANKP SP2 cap_cmim w=5.15u l=5.15u
+XCN2 TANKN SN2 cap_cmim w=5.15u l=5.15u
+XS2 SP2 B2 SN2 VSS sg13_lv_nmos w=40u l=0.13u ng=20
+XDP2 SP2 B2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XDN2 SN2 B2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XRP2 CT SP2 VSS rhigh w=0.5u l=20u
+XRN2 CT SN2 VSS rhigh w=0.5u l=20u
 
 * supply decoupling
 XCDEC VDD VSS cap_cmim w=26u l=26u
@@ -58,4 +86,13 @@ XCDEC VDD VSS cap_cmim w=26u l=26u
 CWP TANKP VSS 5f
 CWN TANKN VSS 5f
 CWT CT VSS 5f
+CWS SRC VSS 3f
+CWVP VARP VSS 3f
+CWVN VARN VSS 3f
+CWB0 SP0 VSS 1f
+CWB1 SN0 VSS 1f
+CWB2 SP1 VSS 1f
+CWB3 SN1 VSS 1f
+CWB4 SP2 VSS 1f
+CWB5 SN2 VSS 1f
 .ends vco
