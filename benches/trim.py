@@ -1,11 +1,18 @@
 """Band code and VTUNE search against a measure(code, vtune) -> Hz callback."""
 
+import math
+
 
 class TrimError(Exception):
     pass
 
 
+CHANNEL_HZ = 200e6
+
+
 def _cached(measure):
+    if getattr(measure, "cached", False):
+        return measure
     results = {}
 
     def lookup(code, vtune):
@@ -14,52 +21,84 @@ def _cached(measure):
             results[key] = measure(code, vtune)
         return results[key]
 
+    lookup.cached = True
     return lookup
 
 
-def pick_code(measure, target_hz, codes=8, vtune=0.6):
-    """The band code whose frequency at vtune is nearest the target."""
-    frequency = {}
+def span(measure, code, low=0.0, high=1.2):
+    """Lowest and highest frequency of one code over VTUNE low to high.
+
+    Each code tunes monotonically, so its two ends bound it. The sign of the tuning gain
+    does not matter.
+    """
+    ends = measure(code, low), measure(code, high)
+    if not all(math.isfinite(end) and end > 0 for end in ends):
+        raise TrimError(f"code {code} gave {ends[0]} Hz at {low} V and {ends[1]} Hz at {high} V")
+    return min(ends), max(ends)
+
+
+def margin(fmin, fmax, target_hz, channel_hz=CHANNEL_HZ):
+    """How far a code's range reaches past both edges of the channel around the target."""
+    return min(target_hz - channel_hz / 2 - fmin, fmax - (target_hz + channel_hz / 2))
+
+
+def pick_code(measure, target_hz, codes=8, low=0.0, high=1.2, channel_hz=CHANNEL_HZ):
+    """The band code with the most margin to both channel edges, and that margin in Hz.
+
+    The margin of a code is the smaller of two distances, one that grows with the code and
+    one that shrinks, because frequency falls with code. So it peaks where the middle of the
+    code's range crosses the target. A bisection finds that crossing, and the codes on both
+    sides of it are measured too: at most log2(codes) + 2 codes of two runs each.
+    """
+    measure = _cached(measure)
+    spans = {}
 
     def at(code):
-        if code not in frequency:
-            frequency[code] = measure(code, vtune)
-        return frequency[code]
+        if code not in spans:
+            spans[code] = span(measure, code, low, high)
+        return spans[code]
 
-    # highest code still at or above the target, since frequency falls with code
-    low, high = 0, codes - 1
-    while low < high:
-        middle = (low + high + 1) // 2
-        if at(middle) >= target_hz:
-            low = middle
+    def middle(code):
+        fmin, fmax = at(code)
+        return (fmin + fmax) / 2
+
+    # last code whose range is centred at or above the target
+    first, last = 0, codes - 1
+    while first < last:
+        mid = (first + last + 1) // 2
+        if middle(mid) >= target_hz:
+            first = mid
         else:
-            high = middle - 1
+            last = mid - 1
 
-    # neighbours also serve as a check that the curve really falls
-    for code in (low - 1, low, low + 1):
+    # both neighbours, also to check that the curve really falls around the answer
+    for code in (first - 1, first, first + 1):
         if 0 <= code < codes:
             at(code)
-    measured = sorted(frequency)
+    measured = sorted(spans)
     for lower, higher in zip(measured, measured[1:]):
-        if frequency[lower] <= frequency[higher]:
-            raise TrimError(f"frequency does not fall with band code: {frequency[lower] / 1e9:.4f} GHz at code {lower}, "
-                            f"{frequency[higher] / 1e9:.4f} GHz at code {higher} (vtune {vtune} V)")
+        if not middle(lower) > middle(higher):
+            raise TrimError(f"frequency does not fall with band code: code {lower} spans "
+                            f"{at(lower)[0] / 1e9:.4f} to {at(lower)[1] / 1e9:.4f} GHz, code {higher} spans "
+                            f"{at(higher)[0] / 1e9:.4f} to {at(higher)[1] / 1e9:.4f} GHz")
 
-    if 0 in frequency and target_hz - frequency[0] > 0.03 * target_hz:
-        raise TrimError(f"target {target_hz / 1e9:.4f} GHz is above code 0 ({frequency[0] / 1e9:.4f} GHz) by more than 3 %")
-    last = codes - 1
-    if last in frequency and frequency[last] - target_hz > 0.03 * target_hz:
-        raise TrimError(f"target {target_hz / 1e9:.4f} GHz is below code {last} ({frequency[last] / 1e9:.4f} GHz) by more than 3 %")
+    top, bottom = at(0) if 0 in spans else None, at(codes - 1) if codes - 1 in spans else None
+    if top is not None and target_hz > top[1]:
+        raise TrimError(f"target {target_hz / 1e9:.4f} GHz is above code 0, which reaches {top[1] / 1e9:.4f} GHz")
+    if bottom is not None and target_hz < bottom[0]:
+        raise TrimError(f"target {target_hz / 1e9:.4f} GHz is below code {codes - 1}, "
+                        f"which reaches {bottom[0] / 1e9:.4f} GHz")
 
-    best = min(frequency, key=lambda code: abs(frequency[code] - target_hz))
-    return best, frequency[best]
+    best = max((code for code in (first, first + 1) if code < codes),
+               key=lambda code: margin(*at(code), target_hz, channel_hz))
+    return best, margin(*at(best), target_hz, channel_hz)
 
 
 def tune_vtune(measure, code, target_hz, low=0.0, high=1.2, tolerance_hz=3e6, max_calls=8, inner=None):
     """VTUNE that brings the code onto the target, by regula falsi inside a bracket.
 
     inner is a VTUNE already measured for this code (free through the cache); the bracket
-    then starts from whichever half holds the target.
+    then starts from whichever half holds the target. max_calls counts the two ends.
     """
     points = [(low, measure(code, low)), (high, measure(code, high))]
     (a, fa), (b, fb) = points
@@ -104,27 +143,12 @@ def tune_vtune(measure, code, target_hz, low=0.0, high=1.2, tolerance_hz=3e6, ma
     return vtune, frequency
 
 
-def trim(measure, target_hz, codes=8, vtune=0.6, low=0.0, high=1.2, tolerance_hz=3e6, max_calls=8):
-    """Band code, VTUNE and the frequency reached for the target."""
+def trim(measure, target_hz, codes=8, low=0.0, high=1.2, tolerance_hz=3e6, max_calls=8, channel_hz=CHANNEL_HZ):
+    """Band code, VTUNE and the frequency reached for the target.
+
+    The code is the one with the most margin to the channel edges. Its two ends come from
+    the cache, so the VTUNE search adds at most max_calls - 2 runs.
+    """
     measure = _cached(measure)
-    code, _ = pick_code(measure, target_hz, codes, vtune)
-
-    def covers(candidate):
-        ends = measure(candidate, low), measure(candidate, high)
-        return min(ends) - tolerance_hz <= target_hz <= max(ends) + tolerance_hz
-
-    if covers(code):
-        return (code, *tune_vtune(measure, code, target_hz, low, high, tolerance_hz, max_calls, vtune))
-
-    # frequency falls with code, so a target above the range needs the lower code
-    above = target_hz > max(measure(code, low), measure(code, high))
-    neighbour = code - 1 if above else code + 1
-    if 0 <= neighbour < codes and covers(neighbour):
-        return (neighbour, *tune_vtune(measure, neighbour, target_hz, low, high, tolerance_hz, max_calls))
-
-    spans = []
-    for candidate in (code, neighbour):
-        if 0 <= candidate < codes:
-            ends = measure(candidate, low), measure(candidate, high)
-            spans.append(f"code {candidate} spans {min(ends) / 1e9:.4f} to {max(ends) / 1e9:.4f} GHz")
-    raise TrimError(f"no band code covers {target_hz / 1e9:.4f} GHz: " + ", ".join(spans))
+    code, _ = pick_code(measure, target_hz, codes, low, high, channel_hz)
+    return (code, *tune_vtune(measure, code, target_hz, low, high, tolerance_hz, max_calls))

@@ -2,18 +2,21 @@ import math
 
 import pytest
 
-from trim import TrimError, pick_code, trim, tune_vtune
+from trim import TrimError, margin, pick_code, span, trim, tune_vtune
 
 TARGET = 24.15e9
+STEP = 0.016
+RANGE = 0.04
 
 
-def linear_table(f0):
-    return lambda code, vtune: f0 * (1 - 0.016 * code) * (1 + 0.035 * (vtune - 0.6) / 1.2)
+def linear_table(f0, tuning=RANGE, sign=1):
+    """Code 0 centred on f0, a 1.6 % step per code and the given fractional range over 0 to 1.2 V."""
+    return lambda code, vtune: f0 * (1 - STEP * code) * (1 + sign * tuning * (vtune - 0.6) / 1.2)
 
 
-def between_codes(fraction):
-    """f0 that puts the target this fraction of the way from code 3 to code 4 at vtune = 0.6."""
-    return TARGET / ((1 - 0.016 * 3) * (1 - fraction) + (1 - 0.016 * 4) * fraction)
+def centred_between(fraction):
+    """f0 that puts the target this fraction of the way from the centre of code 3 to that of code 4."""
+    return TARGET / ((1 - STEP * 3) * (1 - fraction) + (1 - STEP * 4) * fraction)
 
 
 class Counter:
@@ -26,59 +29,114 @@ class Counter:
         return self.table(code, vtune)
 
 
+# margin
+
+def test_margin_by_hand():
+    # range 23.9 to 24.6 GHz: 150 MHz below the lower edge, 350 MHz above the upper one
+    assert margin(23.9e9, 24.6e9, TARGET) == pytest.approx(150e6)
+    assert margin(23.7e9, 24.3e9, TARGET) == pytest.approx(50e6)
+    assert margin(24.1e9, 24.9e9, TARGET) == pytest.approx(-50e6)
+
+
+def test_span_takes_either_sign_of_gain():
+    rising, falling = linear_table(25e9), linear_table(25e9, sign=-1)
+    assert span(rising, 2) == pytest.approx(span(falling, 2))
+    low, high = span(falling, 2)
+    assert high - low == pytest.approx(25e9 * (1 - STEP * 2) * RANGE)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), 0.0, -1e9])
+def test_span_refuses_a_broken_run(value):
+    with pytest.raises(TrimError, match="code 1 gave"):
+        span(lambda code, vtune: value if vtune > 1 else 24e9, 1)
+
+
 # pick_code
 
 @pytest.mark.parametrize("fraction, expected", [(0.3, 3), (0.7, 4)])
-def test_pick_code_nearer_wins_on_either_side(fraction, expected):
-    measure = Counter(linear_table(between_codes(fraction)))
-    code, frequency = pick_code(measure, TARGET)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pick_code_most_margin_on_either_side(fraction, expected, sign):
+    table = linear_table(centred_between(fraction), sign=sign)
+    measure = Counter(table)
+    code, found = pick_code(measure, TARGET)
     assert code == expected
-    assert frequency == measure.table(expected, 0.6)
-    assert len(measure.calls) < 8
-    assert len(set(measure.calls)) == len(measure.calls)
+    assert found == pytest.approx(margin(*span(table, expected), TARGET))
+    assert found > margin(*span(table, 7 - expected), TARGET)
+    assert len(set(measure.calls)) <= 10
 
 
 @pytest.mark.parametrize("target_code", range(8))
 def test_pick_code_every_code(target_code):
-    table = linear_table(25e9)
+    table = linear_table(25.5e9)
     measure = Counter(table)
-    assert pick_code(measure, table(target_code, 0.6) * 1.001)[0] == target_code
-    assert len(measure.calls) <= 6
+    centre = sum(span(table, target_code)) / 2
+    assert pick_code(measure, centre)[0] == target_code
+    assert len(set(measure.calls)) <= 10
+
+
+def test_pick_code_prefers_margin_to_the_nearest_code_at_mid_range():
+    # The C-V step sits low, so the curve is flat above 0.6 V. Code 3 is nearest the target
+    # at 0.6 V but reaches past the upper channel edge by 16 MHz only; code 2 has room.
+    f0 = 25.5e9
+
+    def table(code, vtune):
+        return f0 * (1 - STEP * code) * (1 - 0.05 * math.exp(-vtune / 0.25))
+
+    near = min(range(8), key=lambda code: abs(table(code, 0.6) - TARGET))
+    assert near == 3
+    assert 0 < margin(*span(table, 3), TARGET) < 20e6
+    code, found = pick_code(table, TARGET)
+    assert code == 2
+    assert found == pytest.approx(423.8e6, rel=1e-3)
+
+
+def test_pick_code_with_unequal_ranges():
+    # code 3 tunes 8 %, code 4 only 3 %, centres equally far from the target
+    def table(code, vtune):
+        tuning = 0.08 if code == 3 else 0.03
+        return linear_table(centred_between(0.5), tuning)(code, vtune)
+
+    code, found = pick_code(table, TARGET)
+    assert code == 3
+    assert found == pytest.approx(margin(*span(table, 3), TARGET))
+    assert found > margin(*span(table, 4), TARGET)
 
 
 def test_pick_code_not_falling_fails():
-    f0 = between_codes(0.5)
-    rising = lambda code, vtune: f0 * (1 + 0.016 * code)
+    f0 = centred_between(0.5)
+    rising = lambda code, vtune: f0 * (1 + STEP * code) * (1 + 0.04 * (vtune - 0.6) / 1.2)
     with pytest.raises(TrimError, match="does not fall"):
         pick_code(rising, TARGET)
 
 
 def test_pick_code_one_step_out_of_order_fails():
-    table = linear_table(between_codes(0.5))
+    table = linear_table(centred_between(0.5))
     swapped = lambda code, vtune: table({3: 4, 4: 3}.get(code, code), vtune)
     with pytest.raises(TrimError, match="does not fall"):
         pick_code(swapped, TARGET)
 
 
-@pytest.mark.parametrize("scale", [1.2, 0.8])
-def test_pick_code_out_of_reach_fails(scale):
-    with pytest.raises(TrimError, match="more than 3 %"):
+@pytest.mark.parametrize("scale, where", [(0.85, "above code 0"), (1.2, "below code 7")])
+def test_pick_code_out_of_reach_fails(scale, where):
+    with pytest.raises(TrimError, match=where):
         pick_code(linear_table(TARGET * scale), TARGET)
-
-
-def test_pick_code_just_past_the_end_is_allowed():
-    table = linear_table(TARGET / 1.02)
-    assert pick_code(table, TARGET)[0] == 0
 
 
 # tune_vtune
 
 def test_tune_vtune_linear():
-    measure = Counter(linear_table(between_codes(0.3)))
+    measure = Counter(linear_table(centred_between(0.3)))
     vtune, frequency = tune_vtune(measure, 3, TARGET)
     assert abs(frequency - TARGET) <= 3e6
     assert 0.0 < vtune < 0.6
     assert len(measure.calls) <= 4
+
+
+def test_tune_vtune_falling_gain():
+    measure = Counter(linear_table(centred_between(0.3), sign=-1))
+    vtune, frequency = tune_vtune(measure, 3, TARGET)
+    assert abs(frequency - TARGET) <= 3e6
+    assert 0.6 < vtune < 1.2
 
 
 def test_tune_vtune_curved_varactor():
@@ -94,7 +152,7 @@ def test_tune_vtune_curved_varactor():
 
 def test_tune_vtune_outside_range_fails():
     with pytest.raises(TrimError, match="outside"):
-        tune_vtune(linear_table(between_codes(0.3)), 0, TARGET)
+        tune_vtune(linear_table(centred_between(0.3)), 0, TARGET)
 
 
 def test_tune_vtune_gives_up_far_off():
@@ -106,29 +164,27 @@ def test_tune_vtune_gives_up_far_off():
 
 # trim
 
-def test_trim_between_codes_3_and_4():
-    measure = Counter(linear_table(between_codes(0.4)))
+@pytest.mark.parametrize("sign", [1, -1])
+def test_trim_lands_on_the_most_margin_code(sign):
+    table = linear_table(centred_between(0.6), sign=sign)
+    measure = Counter(table)
     code, vtune, frequency = trim(measure, TARGET)
-    assert code == 3
-    assert abs(frequency - TARGET) <= 3e6
-    assert measure.table(code, vtune) == frequency
-    assert len(set(measure.calls)) == len(measure.calls)
-
-
-def test_trim_moves_to_neighbour():
-    # narrow, one-sided tuning range, so the nearest code at 0.6 V cannot reach the target
-    base = 24.6e9
-    table = lambda code, vtune: base * (1 - 0.016 * code) * (1 + 0.015 * (vtune / 1.2) ** 2)
-    target = 0.996 * table(3, 0.0)
-    assert pick_code(table, target)[0] == 3
-    code, vtune, frequency = trim(table, target)
     assert code == 4
-    assert abs(frequency - target) <= 3e6
+    assert abs(frequency - TARGET) <= 3e6
+    assert table(code, vtune) == frequency
+    assert len(set(measure.calls)) == len(measure.calls)
+    assert len(measure.calls) <= 16
 
 
-def test_trim_no_code_covers_fails():
-    base = 24.6e9
-    table = lambda code, vtune: base * (1 - 0.016 * code) * (1 + 0.004 * vtune / 1.2)
-    target = (table(3, 1.2) + table(2, 0.0)) / 2
-    with pytest.raises(TrimError, match="no band code covers"):
-        trim(table, target)
+def test_trim_reuses_the_ends_of_the_chosen_code():
+    measure = Counter(linear_table(centred_between(0.3)))
+    code, _, _ = trim(measure, TARGET)
+    assert measure.calls.count((code, 0.0)) == 1
+    assert measure.calls.count((code, 1.2)) == 1
+
+
+def test_trim_gap_between_codes_fails():
+    # 1 % of tuning against a 1.6 % step leaves the target between two codes
+    table = linear_table(centred_between(0.5), tuning=0.01)
+    with pytest.raises(TrimError, match="outside"):
+        trim(table, TARGET)
