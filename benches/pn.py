@@ -1,7 +1,9 @@
-"""Phase noise at 10 MHz offset, a Leeson estimate from .noise, the tank Q and the amplitude."""
+"""Phase noise at 10 MHz offset: a Leeson estimate from .noise, the tank Q and the amplitude,
+plus the FM noise of the tuning line's source resistance through Kv."""
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -11,14 +13,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import carrier  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
+import trim  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 OFFSET = 10e6
-BAND_CODE = 3
-VTUNE = 0.6
 SETTLE = 2e-9
 STOP = 4e-9
+KV_STEP = 0.05
+VTUNE_RANGE = (0.0, 1.2)
 
 
 # Arithmetic
@@ -31,6 +34,51 @@ def leeson(f0, q, amplitude, rp, factor, kelvin, offset=OFFSET):
             raise MeasureError(f"{name} = {value} can't go into Leeson's formula")
     power = amplitude ** 2 / (2 * rp)
     return 10 * math.log10(2 * factor * BOLTZMANN * kelvin / power * (1 + (f0 / (2 * q * offset)) ** 2))
+
+
+def tuning_line(kv, resistance, kelvin, offset=OFFSET):
+    """Phase noise in dBc/Hz from the thermal noise of the VTUNE source resistance.
+
+    The noise voltage 4kTR moves the carrier by Kv per volt, and a frequency noise S_f
+    gives L = S_f / (2 fm^2). .noise of the differential tank cannot see it, because VTUNE
+    moves both varactors together.
+    """
+    for name, value in (("|Kv|", abs(kv)), ("R", resistance), ("T", kelvin), ("offset", offset)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"{name} = {value} can't go into the tuning-line noise")
+    return 10 * math.log10(kv ** 2 * 4 * BOLTZMANN * kelvin * resistance / (2 * offset ** 2))
+
+
+def combine(*levels):
+    """Sum of uncorrelated noise levels given in dB."""
+    if not levels or not all(math.isfinite(level) for level in levels):
+        raise MeasureError(f"can't add the noise levels {levels}")
+    return 10 * math.log10(sum(10 ** (level / 10) for level in levels))
+
+
+def gain(low, high):
+    """Kv in Hz/V from two (vtune, Hz) runs at the same code."""
+    (v1, f1), (v2, f2) = sorted([low, high])
+    if not all(math.isfinite(value) for value in (v1, f1, v2, f2)) or not v2 - v1 > 1e-3:
+        raise MeasureError(f"Kv needs two finite runs at different VTUNE, got {low} and {high}")
+    return (f2 - f1) / (v2 - v1)
+
+
+def around(vtune, step=KV_STEP, limits=VTUNE_RANGE):
+    """Two VTUNE values step apart, centred on vtune and kept inside the tuning range."""
+    low = min(max(vtune - step / 2, limits[0]), limits[1] - step)
+    return low, low + step
+
+
+def line_resistance(text):
+    """The VTUNE source resistance (rtune) of a carrier bench, in ohms."""
+    found = re.search(r"(?im)^rtune\s+\S+\s+\S+\s+(\S+)\s*$", text)
+    if not found:
+        raise MeasureError("the bench has no VTUNE source resistor rtune")
+    value = re.fullmatch(r"(?i)([0-9.]+(?:e[-+]?[0-9]+)?)(k|meg|m|)", found[1])
+    if not value:
+        raise MeasureError(f"rtune = {found[1]} is not a resistance")
+    return float(value[1]) * {"k": 1e3, "meg": 1e6, "m": 1e-3, "": 1.0}[value[2].lower()]
 
 
 def loaded_tank(full, passive):
@@ -192,17 +240,26 @@ def cut_top(text):
 
 # Decks
 
-def transient():
+def transient(code, vtune):
     """Carrier and differential fundamental amplitude of the whole circuit into 50 ohm."""
-    f0, waves = carrier.frequency(BAND_CODE, VTUNE, "pn_tran", STOP, SETTLE)
+    f0, waves = carrier.frequency(code, vtune, "pn_tran", STOP, SETTLE)
     return f0, abs(measure.fundamental(waves["time"], waves["tankp"] - waves["tankn"], f0, SETTLE))
 
 
-def sweep_impedance(folder, name, top, sweep, elements=(), analyses=()):
+def tuning_gain(code, vtune):
+    """Kv at the operating point, from two short whole-circuit runs at the same code."""
+    runs = []
+    for index, point in enumerate(around(vtune)):
+        hertz, _ = carrier.frequency(code, point, f"pn_kv{index}")
+        runs.append((point, hertz))
+    return gain(*runs), runs
+
+
+def sweep_impedance(folder, name, top, sweep, code, vtune, elements=(), analyses=()):
     """Differential impedance across TANKP and TANKN of one top level, and the run's log."""
     data = folder / f"{name}_ac.txt"
     data.unlink(missing_ok=True)
-    body = list(elements) + [carrier.bench(BAND_CODE, VTUNE, top=top)] + [
+    body = list(elements) + [carrier.bench(code, vtune, top=top)] + [
         "IIN xdut.tankn xdut.tankp dc 0 ac 1",
         ".control",
         "save v(xdut.tankp) v(xdut.tankn)",
@@ -216,7 +273,7 @@ def sweep_impedance(folder, name, top, sweep, elements=(), analyses=()):
     return freq, columns["zr"] + 1j * columns["zi"], log
 
 
-def small_signal(folder, center, kelvin, points=801):
+def small_signal(folder, center, kelvin, code, vtune, points=801):
     """Impedance of the oscillator and of its cut copy, and the cut copy's .noise, over +-25 % of center."""
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     cut = folder / "pn_cut_cells.sp"
@@ -224,7 +281,7 @@ def small_signal(folder, center, kelvin, points=801):
                              + cut_top((spice.CELLS / "hak24e.sp").read_text())) + "\n")
     sweep = f"lin {points} {0.75 * center:.6g} {1.25 * center:.6g}"
 
-    freq, full, _ = sweep_impedance(folder, "pn_full", "hak24e", sweep)
+    freq, full, _ = sweep_impedance(folder, "pn_full", "hak24e", sweep, code, vtune)
 
     noise_data = folder / "pn_noise.txt"
     noise_data.unlink(missing_ok=True)
@@ -254,7 +311,7 @@ def small_signal(folder, center, kelvin, points=801):
         "let rhigh_noise = onoise_spectrum",
         "print rhigh_noise",
     ]
-    cut_freq, passive, log = sweep_impedance(folder, "pn_cut", "hak24e_cut", sweep, elements, analyses)
+    cut_freq, passive, log = sweep_impedance(folder, "pn_cut", "hak24e_cut", sweep, code, vtune, elements, analyses)
     noise_freq, noise = read_sweep(noise_data, ["onoise_spectrum"])
     if not (np.allclose(freq, cut_freq, rtol=1e-9) and np.allclose(freq, noise_freq, rtol=1e-9)):
         raise MeasureError("the AC and noise sweeps have different frequencies")
@@ -273,17 +330,32 @@ def main():
     folder = spice.workdir()
     kelvin = spice.corner_parameter("temp") + 273.15
 
-    f0, amplitude = transient()
-    freq, full, passive, onoise = small_signal(folder, f0, kelvin)
+    code, vtune, _ = trim.trim(carrier.trim_measure(), carrier.TARGET_HZ, tolerance_hz=carrier.TRIM_TOLERANCE)
+    f0, amplitude = transient(code, vtune)
+    kv, runs = tuning_gain(code, vtune)
+    resistance = line_resistance(carrier.bench(code, vtune))
+    freq, full, passive, onoise = small_signal(folder, f0, kelvin, code, vtune)
 
     tank = loaded_tank(full, passive)
     resonant, rp, q = resonance(freq, tank)
     factor = noise_factor(freq, onoise, passive, resonant, kelvin)
-    estimate = leeson(f0, q, amplitude, rp, factor, kelvin)
+    tank_part = leeson(f0, q, amplitude, rp, factor, kelvin)
+    line_part = tuning_line(kv, resistance, kelvin)
+    estimate = combine(tank_part, line_part)
 
-    print(f"* pn_est_dbchz is a Leeson estimate at {OFFSET / 1e6:g} MHz, not a periodic noise simulation", flush=True)
+    print(f"* pn_est_dbchz is an estimate at {OFFSET / 1e6:g} MHz, not a periodic noise simulation: "
+          f"Leeson's form for the tank and the active devices, plus the FM noise of the "
+          f"{resistance / 1e3:g} kohm VTUNE source through Kv", flush=True)
+    print(f"* trim: code {code}, vtune {vtune:.4f} V; Kv from {runs[0][1] / 1e9:.4f} GHz at {runs[0][0]:.3f} V "
+          f"and {runs[1][1] / 1e9:.4f} GHz at {runs[1][0]:.3f} V", flush=True)
     print(f"* small-signal tank resonance {resonant / 1e9:.4g} GHz, carrier {f0 / 1e9:.4g} GHz", flush=True)
     spice.figure("pn_est_dbchz", estimate)
+    spice.figure("pn_leeson_dbchz", tank_part)
+    spice.figure("pn_tune_dbchz", line_part)
+    spice.figure("pn_kv_ghz_v", kv / 1e9)
+    spice.figure("pn_rtune_kohm", resistance / 1e3)
+    spice.figure("code", code)
+    spice.figure("vtune_v", vtune)
     spice.figure("pn_f0_ghz", f0 / 1e9)
     spice.figure("pn_q", q)
     spice.figure("pn_rp_ohm", rp)
@@ -294,6 +366,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, spice.SimulationError) as error:
+    except (MeasureError, trim.TrimError, spice.SimulationError) as error:
         print(f"pn: {error}", file=sys.stderr)
         sys.exit(1)

@@ -42,6 +42,85 @@ def test_leeson_refuses_bad_parts(bad):
         pn.leeson(24e9, 8, 1.0, 500, bad, 300)
 
 
+# Tuning line
+
+def test_tuning_line_hand_case():
+    # Kv 1.7 GHz/V, 10 kohm, 300 K, 10 MHz:
+    # Kv^2 4kTR = 2.89e18 * 1.6568e-16 = 478.8 Hz^2/Hz, over 2 fm^2 = 2e14 gives 2.394e-12
+    assert pn.tuning_line(1.7e9, 10e3, 300) == pytest.approx(-116.21, abs=0.01)
+
+
+def test_tuning_line_tracks_each_part():
+    base = pn.tuning_line(1.7e9, 10e3, 300)
+    assert pn.tuning_line(3.4e9, 10e3, 300) == pytest.approx(base + 6.02, abs=0.01)
+    assert pn.tuning_line(1.7e9, 20e3, 300) == pytest.approx(base + 3.01, abs=0.01)
+    assert pn.tuning_line(1.7e9, 10e3, 600) == pytest.approx(base + 3.01, abs=0.01)
+    assert pn.tuning_line(1.7e9, 10e3, 300, offset=20e6) == pytest.approx(base - 6.02, abs=0.01)
+    assert pn.tuning_line(-1.7e9, 10e3, 300) == pytest.approx(base)
+
+
+@pytest.mark.parametrize("bad", [0, -1, float("nan"), float("inf")])
+def test_tuning_line_refuses_bad_parts(bad):
+    if bad != -1:
+        with pytest.raises(pn.MeasureError):
+            pn.tuning_line(bad, 10e3, 300)
+    with pytest.raises(pn.MeasureError):
+        pn.tuning_line(1.7e9, bad, 300)
+    with pytest.raises(pn.MeasureError):
+        pn.tuning_line(1.7e9, 10e3, bad)
+
+
+def test_combine_adds_powers():
+    assert pn.combine(-120, -120) == pytest.approx(-116.99, abs=0.01)
+    # -116.2 and -122.4 dBc/Hz: 2.399e-12 + 5.754e-13 = 2.974e-12, so -115.27
+    assert pn.combine(-116.2, -122.4) == pytest.approx(-115.27, abs=0.01)
+    assert pn.combine(-122.4, -116.2) == pytest.approx(pn.combine(-116.2, -122.4))
+    assert pn.combine(-110) == pytest.approx(-110)
+
+
+@pytest.mark.parametrize("levels", [(), (-120, float("nan")), (float("-inf"), -120)])
+def test_combine_refuses_bad_levels(levels):
+    with pytest.raises(pn.MeasureError):
+        pn.combine(*levels)
+
+
+def test_gain_from_two_runs_in_either_order():
+    low, high = (0.6, 24.20e9), (0.65, 24.15e9)
+    assert pn.gain(low, high) == pytest.approx(-1.0e9)
+    assert pn.gain(high, low) == pytest.approx(-1.0e9)
+    assert pn.gain((0.3, 23.9e9), (0.4, 24.07e9)) == pytest.approx(1.7e9)
+
+
+@pytest.mark.parametrize("runs", [((0.6, 24e9), (0.6, 24.1e9)), ((0.6, float("nan")), (0.65, 24e9)),
+                                  ((float("inf"), 24e9), (0.65, 24e9))])
+def test_gain_refuses_bad_runs(runs):
+    with pytest.raises(pn.MeasureError):
+        pn.gain(*runs)
+
+
+@pytest.mark.parametrize("vtune, expected", [(0.6, (0.575, 0.625)), (0.0, (0.0, 0.05)), (1.2, (1.15, 1.2)),
+                                             (0.01, (0.0, 0.05))])
+def test_around_stays_in_range(vtune, expected):
+    assert pn.around(vtune) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("line, ohms", [("rtune vtunes vtune 10k", 10e3), ("RTUNE vtunes vtune 4.7K", 4.7e3),
+                                        ("rtune a b 2e4", 2e4), ("rtune a b 1meg", 1e6)])
+def test_line_resistance(line, ohms):
+    assert pn.line_resistance(f"vtunes vtunes 0 0.6\n{line}\nxdut vdd 0 hak24e\n") == pytest.approx(ohms)
+
+
+@pytest.mark.parametrize("text", ["vtunes vtunes 0 0.6\nxdut vdd 0 hak24e\n", "rtune vtunes vtune 10x\n",
+                                  "rtune vtunes vtune\n"], ids=["missing", "garbled", "no value"])
+def test_line_resistance_refuses(text):
+    with pytest.raises(pn.MeasureError):
+        pn.line_resistance(text)
+
+
+def test_line_resistance_of_the_carrier_bench():
+    assert pn.line_resistance(pn.carrier.bench(3, 0.6)) == pytest.approx(10e3)
+
+
 # Resonance and Q
 
 @pytest.mark.parametrize("r", [200.0, 400.0])
