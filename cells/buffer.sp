@@ -29,8 +29,4 @@ XCC BUFD SWG cap_cmim w=36.5u l=36.5u
 * supply decoupling for the load inductor's return
 XCDEC VDD VSS cap_cmim w=36.5u l=36.5u
 
-* wire load estimate
-CWD BUFD VSS 10f
-CWI ING VSS 3f
-CWID INGD VSS 3f
 .ends buffer

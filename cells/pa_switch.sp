@@ -21,7 +21,4 @@ XCN NEUT DRAIN cap_cmim w=26u l=26u
 * trimmed up to 220 fF for the most power with the drive the buffer gives
 XCSH DRAIN VSS cap_cmim w=12u l=12u
 
-* wire load estimate
-CWD DRAIN VSS 10f
-CWG SWG VSS 10f
 .ends pa_switch

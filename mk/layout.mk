@@ -1,0 +1,15 @@
+# hak24e_core layout: make layout, make layout-plot
+
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: layout layout-plot
+
+# Always redrawn: it takes seconds, and a planted fault patches the script in a copy.
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT_ENV) klayout -zz -r layout/core.py
+
+layout-plot: layout
+	$(KLAYOUT_ENV) klayout -zz -r docs/plot_layout.py
+
+signoff: layout
