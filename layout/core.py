@@ -56,7 +56,6 @@ BIAS_NMOS_ROW = ["DUMMY", "XNA.1", "XDREF", "XNA.2", "DUMMY",
                  "XI1N", "XI2N", "XDBOFF", "XDB", "XDC", "XDCOFF"]
 BIAS_PMOS_ROW = ["DUMMY", "XPA.1", "XPB.1", "XPC", "XPB.2", "XPA.2", "DUMMY",
                  "XPAS", "XPBS", "XPCS", "XI1P", "XI2P"]
-BIAS_TRACKS = ["IREF", "EN_PA", "VBP", "ENB", "SA", "SB", "SCS", "VSW", "VBN", "VCAS", "VSS"]
 BIAS_LEFT = ["IREF", "EN_PA", "VBP"]
 BIAS_RIGHT = ["VBN", "VCAS", "VSW"]
 
@@ -298,13 +297,22 @@ def bias_block(x, y):
     Each row has its rail above it (ntap for VDD, ptap for VSS). Sources on the rail run
     straight up to it in Metal2, every other terminal drops a Metal3 wire to its net's track.
     """
-    pitch = 0.6
-    tracks = {net: y + 0.3 + i * pitch for i, net in enumerate(BIAS_TRACKS)}
-    y_dev = y + len(BIAS_TRACKS) * pitch + 1.4
     rows = [(BIAS_PMOS_ROW, "pmos", "VDD"), (BIAS_NMOS_ROW, "nmos", "VSS")]
+
+    # one channel track for every net that is not the row's own rail, VSS last
+    nets = []
+    for row, _, rail in rows:
+        for name, _, dummy in units(row):
+            for net in ([] if dummy else MOS[name][4:7]):
+                if net != rail and net not in nets:
+                    nets.append(net)
+    nets = [net for net in nets if net != "VSS"] + ["VSS"]
+    pitch = 0.6
+    tracks = {net: y + 0.3 + i * pitch for i, net in enumerate(nets)}
+    y_dev = y + len(nets) * pitch + 1.4
     tallest = max(MOS[name][1] / MOS[name][3] for row, _, _ in rows for name, _, _ in units(row))
     y_rail = y_dev + tallest + 0.6
-    taps = {net: [] for net in BIAS_TRACKS}
+    taps = {net: [] for net in nets}
 
     cursor = x + 2.0
     spans = {}
