@@ -11,53 +11,49 @@ OUTPUT = os.environ.get("CORE_GDS", "build/gds/hak24e_core.gds")
 # Devices of cells/bias.sp, cells/buffer.sp and cells/pa_switch.sp (um)
 # MOS: kind, w, l, ng, drain, gate, source (bulk is VSS for nmos, VDD for pmos)
 MOS = {
-    "XDREF": ("nmos", 4, 0.5, 2, "IREF", "IREF", "VSS"),
-    "XNA": ("nmos", 8, 0.5, 4, "VBP", "IREF", "VSS"),
+    "XDREF": ("nmos", 1.6, 0.13, 1, "IREF", "IREF", "VSS"),
+    "XNA": ("nmos", 4.8, 0.13, 3, "VBP", "IREF", "VSS"),
     "XPA": ("pmos", 10, 0.13, 2, "VBP", "VBP", "SA"),
     "XPAS": ("pmos", 10, 0.13, 2, "SA", "VSS", "VDD"),
     "XI1P": ("pmos", 2, 0.13, 1, "ENB", "EN_PA", "VDD"),
     "XI1N": ("nmos", 1, 0.13, 1, "ENB", "EN_PA", "VSS"),
-    "XI2P": ("pmos", 4, 0.13, 2, "VCAS", "ENB", "VDD"),
-    "XI2N": ("nmos", 2, 0.13, 1, "VCAS", "ENB", "VSS"),
-    "XPB": ("pmos", 10, 0.13, 2, "VBN", "VBP", "SB"),
-    "XPBS": ("pmos", 10, 0.13, 2, "SB", "ENB", "VDD"),
-    "XDB": ("nmos", 1, 0.13, 1, "VBN", "VBN", "VSS"),
-    "XDBOFF": ("nmos", 1, 0.13, 1, "VBN", "ENB", "VSS"),
-    "XPC": ("pmos", 2.5, 0.13, 1, "VSW", "VBP", "SCS"),
-    "XPCS": ("pmos", 2.5, 0.13, 1, "SCS", "ENB", "VDD"),
-    "XDC": ("nmos", 1.5, 0.13, 1, "VSW", "VSW", "VSS"),
-    "XDCOFF": ("nmos", 2, 0.13, 1, "VSW", "ENB", "VSS"),
-    "XM1": ("nmos", 80, 0.13, 40, "MID", "ING", "VSS"),
-    "XM2": ("nmos", 160, 0.13, 40, "BUFD", "VCAS", "MID"),
-    "XM1D": ("nmos", 80, 0.13, 40, "VSS", "INGD", "VSS"),
-    "XSW": ("nmos", 200, 0.13, 40, "DRAIN", "GATE", "VSS"),
+    "XPEN": ("pmos", 2, 0.13, 1, "IREF", "ENB", "VBN"),
+    "XNOFF": ("nmos", 1, 0.13, 1, "VBN", "ENB", "VSS"),
+    "XPCS": ("pmos", 2, 0.13, 1, "VCT", "ENB", "VDD"),
+    "XNC": ("nmos", 0.5, 0.13, 1, "VCAS", "IREF", "VSS"),
+    "XM1": ("nmos", 240, 0.13, 120, "MID", "ING", "VSS"),
+    "XM2": ("nmos", 400, 0.13, 120, "BUFD", "VCAS", "MID"),
+    "XM1D": ("nmos", 240, 0.13, 120, "VSS", "INGD", "VSS"),
+    "XSW": ("nmos", 400, 0.13, 80, "DRAIN", "GATE", "VSS"),
 }
 # rppd: w, l, first terminal, second terminal
 RES = {
+    "XRC": (0.5, 1.6, "VCT", "VCAS"),
     "XRIN": (0.5, 9.5, "VBN", "ING"),
     "XRIND": (0.5, 9.5, "VBN", "INGD"),
-    "XRGS": (80, 0.2, "SWG", "GATE"),
-    "XRG": (0.5, 3.7, "VSW", "SWG"),
+    "XRGS": (160, 0.2, "SWG", "GATE"),
+    "XRG": (1, 0.6, "VBN", "SWG"),
+    "XRCN": (120, 0.5, "NEUT", "NEUTR"),
 }
 # cmim: w, l, top plate, bottom plate
 CAP = {
+    "XCBN": (20, 20, "VBN", "VSS"),
     "XCIN": (10, 10, "TANKP", "ING"),
     "XCIND": (10, 10, "TANKN", "INGD"),
-    "XCCAS": (26, 26, "VCAS", "VSS"),
-    "XCC": (36.5, 36.5, "BUFD", "SWG"),
+    "XCCAS": (45, 45, "VCAS", "VSS"),
+    "XCC": (28, 28, "BUFD", "SWG"),
     "XCDEC": (36.5, 36.5, "VDD", "VSS"),
-    "XCN": (26, 26, "NEUT", "DRAIN"),
-    "XCSH": (12, 12, "DRAIN", "VSS"),
+    "XCN": (26, 26, "NEUTR", "DRAIN"),
+    "XCSH": (11.1, 11.1, "DRAIN", "VSS"),
 }
 
 # Bias rows, left to right. A name with a suffix is one unit of a device split into
 # equal parallel parts, and DUMMY is a shorted device that LVS drops.
-BIAS_NMOS_ROW = ["DUMMY", "XNA.1", "XDREF", "XNA.2", "DUMMY",
-                 "XI1N", "XI2N", "XDBOFF", "XDB", "XDC", "XDCOFF"]
-BIAS_PMOS_ROW = ["DUMMY", "XPA.1", "XPB.1", "XPC", "XPB.2", "XPA.2", "DUMMY",
-                 "XPAS", "XPBS", "XPCS", "XI1P", "XI2P"]
+BIAS_NMOS_ROW = ["DUMMY", "XNA.1", "XDREF", "XNA.2", "XNA.3", "DUMMY", "XNC", "XI1N", "XNOFF"]
+BIAS_PMOS_ROW = ["DUMMY", "XPA.1", "XPA.2", "DUMMY", "XPAS", "XI1P", "XPEN", "XPCS"]
+BIAS_RESISTORS = ["XRC"]
 BIAS_LEFT = ["IREF", "EN_PA", "VBP"]
-BIAS_RIGHT = ["VBN", "VCAS", "VSW"]
+BIAS_RIGHT = ["VBN", "VCAS"]
 
 # Layers
 ACTIV, GATPOLY, CONT, NSD, M1, PSD = (1, 0), (5, 0), (6, 0), (7, 0), (8, 0), (14, 0)
@@ -160,12 +156,19 @@ class Mos:
 
         gap = 0.3
         height = (self.wf - gap * (len(bands) - 1)) / len(bands)
-        for index, terminal in enumerate(bands):
-            b0 = y + index * (height + gap)
-            b1 = b0 + height
+        spans = [(y + index * (height + gap), y + index * (height + gap) + height) for index in range(len(bands))]
+        self.extent = self.wf + 0.62
+        if height < 0.35:
+            # A finger too short for two bands keeps the lower band and takes the upper one
+            # above the channel, where the strips reach it in Metal1.
+            if len(bands) != 2 or gates != "bottom":
+                sys.exit(f"core.py: a {w} um {kind} of {ng} fingers is too narrow for its bands")
+            spans = [(y, y + self.wf), (y + self.wf + 0.3, y + self.wf + 0.65)]
+            self.extent = self.wf + 0.65
+        for terminal, (b0, b1) in zip(bands, spans):
             strips = [s for k, s in enumerate(self.strips) if (k % 2 == 0) == (terminal == "S")]
             for s in strips:
-                rect(M1, s - 0.13, b0, s + 0.13, b1)
+                rect(M1, s - 0.13, min(b0, y + self.wf), s + 0.13, b1)
                 cuts(VIA1, s - 0.13, b0, s + 0.13, b1, 0.19, 0.22, 0.05, margin_x=0.035)
             pad = 0.15 if len(strips) > 1 else 0.22
             self.straps[terminal].append(rect(M2, strips[0] - pad, b0, strips[-1] + pad, b1))
@@ -186,7 +189,7 @@ class Mos:
 
     @property
     def top(self):
-        return self.y + self.wf + 0.62
+        return self.y + self.extent
 
     @property
     def bottom(self):
@@ -306,6 +309,8 @@ def bias_block(x, y):
             for net in ([] if dummy else MOS[name][4:7]):
                 if net != rail and net not in nets:
                     nets.append(net)
+    for name in BIAS_RESISTORS:
+        nets += [net for net in RES[name][2:4] if net not in nets]
     nets = [net for net in nets if net != "VSS"] + ["VSS"]
     pitch = 0.6
     tracks = {net: y + 0.3 + i * pitch for i, net in enumerate(nets)}
@@ -353,6 +358,19 @@ def bias_block(x, y):
             cursor += 3.0
         else:
             ptap(start, y_rail, cursor, y_rail + 0.6)
+
+    # resistors upright past the rows, each head dropping to its track
+    for name in BIAS_RESISTORS:
+        resistor = Res(name, cursor, y_dev - 0.6)
+        lower, upper = resistor.heads
+        rect(M1, upper.left, upper.bottom, upper.right + 0.9, upper.top)
+        for (tx, ty), net in zip(((lower.center().x, lower.center().y), (upper.right + 0.6, upper.center().y)),
+                                 RES[name][2:4]):
+            via(tx - 0.2, ty - 0.2, tx + 0.2, ty + 0.2, M1, M3)
+            vertical(tx, ty, tracks[net])
+            tap(tx, tracks[net])
+            taps[net].append(tx)
+        cursor = resistor.x1 + 1.2
     right = cursor
 
     # the channel's VSS track joins the VSS rail past the NMOS row's end
@@ -360,7 +378,7 @@ def bias_block(x, y):
     vertical(right + 0.4, tracks["VSS"], y_rail + 0.3)
     tap(right + 0.4, tracks["VSS"])
     tap(right + 0.4, y_rail + 0.3)
-    rect(M2, right - 0.5, y_rail, right + 0.7, y_rail + 0.6)
+    rect(M2, spans["nmos"][1] - 0.5, y_rail, right + 0.7, y_rail + 0.6)
 
     for net, y_track in tracks.items():
         xs = taps[net]
@@ -371,6 +389,35 @@ def bias_block(x, y):
             "pmos": spans["pmos"], "nmos": spans["nmos"]}
 
 
+
+
+def resistor_stack(name, parts, count, x, y, direction):
+    """count of the equal parts of an rppd, stacked from y upwards (direction 1) or downwards (-1).
+
+    The head nearest y is the second terminal and the heads alternate outwards, so neighbouring
+    parts share one Metal1 join. Returns the joins by net and the stack's height.
+    """
+    _, length, first, second = RES[name]
+    height = max(length, RPPD_MIN_L) + 1.22
+    stack = []
+    for index in range(count):
+        if direction > 0:
+            stack.append(Res(name, x, y + index * (height + 0.4), split=parts).heads)
+        else:
+            stack.append(Res(name, x, y - height - index * (height + 0.4), split=parts).heads[::-1])
+    joins = {first: [], second: [stack[0][0]]}
+    for index, (_, far) in enumerate(stack):
+        if index + 1 < count:
+            near = stack[index + 1][0]
+            far = rect(M1, far.left, min(far.bottom, near.bottom), far.right, max(far.top, near.top))
+        joins[first if index % 2 == 0 else second].append(far)
+    return joins, count * (height + 0.4)
+
+
+def rppd_height(name):
+    return max(RES[name][1], RPPD_MIN_L) + 1.22
+
+
 # Floorplan
 
 bias = bias_block(0, 0)
@@ -378,8 +425,21 @@ spine = (bias["top"] + 0.4, bias["top"] + 1.6)
 rect(M2, bias["nmos"][0], bias["rail"], bias["nmos"][1], spine[1])
 via(bias["nmos"][0], spine[0], bias["nmos"][1], spine[1], M2, M3)
 
+# Bias outputs leave the channel on Metal4 for a bus above the spine, VCAS under VBN
+vcas_y = spine[1] + 0.8
+vbn_y = spine[1] + 2.6
+exits = {}
+for index, net in enumerate(BIAS_RIGHT):
+    x = bias["right"] + 0.6 + index * 0.9
+    y_track = bias["tracks"][net]
+    rect(M2, bias["right"] - 1.0, y_track - 0.15, x + 0.3, y_track + 0.15)
+    via(x - 0.3, y_track - 0.15, x + 0.3, y_track + 0.15, M2, M4)
+    exits[net] = x
+rect(M4, exits["VBN"] - 0.3, bias["tracks"]["VBN"], exits["VBN"] + 0.3, vbn_y + 0.3)
+rect(M4, exits["VCAS"] - 0.3, bias["tracks"]["VCAS"], exits["VCAS"] + 0.3, vcas_y + 0.3)
+
 cin_w, cin_h = cap_size("XCIN")
-axis = spine[1] + 16.0
+axis = spine[1] + 17.0
 x_res = cin_w + 1.6
 x_buf = x_res + 2.7
 row = mos_width("XM1")
@@ -416,21 +476,18 @@ for device, capacitor, name, side in ((m1, cin, "XRIN", 1), (m1d, cind, "XRIND",
     middle_y = strap.center().y
     rect(M5, capacitor.x1 - 1.0, middle_y - 0.6, capacitor.x1 + 1.3, middle_y + 0.6)
     via(capacitor.x1 + 0.3, middle_y - 0.6, capacitor.x1 + 1.3, middle_y + 0.6, M2, M5)
-    _, length, _, _ = RES[name]
     if side > 0:
-        resistor = Res(name, x_res, strap.bottom - 0.17)
-        near, far = resistor.heads
+        near, far = Res(name, x_res, strap.bottom - 0.17).heads
     else:
-        resistor = Res(name, x_res, strap.top + 0.17 - length - 1.22)
-        far, near = resistor.heads
+        far, near = Res(name, x_res, strap.top + 0.17 - rppd_height(name)).heads
     cuts(VIA1, near.left, near.bottom, near.right, near.top, 0.19, 0.22, 0.05)
     gate_feeds.append(far)
 
-# VBN riser along the resistors
+# VBN riser along the resistors, down to the bus
 vbn_x = x_res + 0.45
 for head in gate_feeds:
     via(head.left - 0.02, head.bottom, head.right + 0.02, head.top, M1, M4)
-rect(M4, vbn_x - 0.25, gate_feeds[1].bottom, vbn_x + 0.25, gate_feeds[0].top)
+rect(M4, vbn_x - 0.25, vbn_y - 0.3, vbn_x + 0.25, gate_feeds[0].top)
 
 # Coupling capacitor and BUFD on TopMetal1
 _, cc_h = cap_size("XCC")
@@ -438,35 +495,23 @@ x_cc = m1.x1 + 2.5
 bufd = m2.straps["D"][0]
 cc = Cap("XCC", x_cc, bufd.center().y - cc_h / 2)
 via(bufd.left, bufd.bottom, bufd.right, bufd.top, M2, TM1)
-rect(TM1, bufd.left, bufd.bottom, x_cc + 1.5, bufd.top)
+rect(TM1, bufd.left, bufd.bottom, x_cc + 1.5, max(bufd.top, bufd.bottom + 1.7))
 label(TM1, "BUFD", x_cc - 1.0, bufd.center().y)
 
-# VCAS from the cascode gate strap to the bias and the bypass
+# VCAS: bus, a Metal3 hop under the VBN bus, then up past the cascode gate to the bypass
 vcas = m2.gate_straps[0]
-rect(M2, vcas.left, vcas.bottom, m2.x1 + 1.4, vcas.top)
-via(m2.x1 + 0.8, vcas.bottom, m2.x1 + 1.4, vcas.top, M2, M4)
-
-# Bias outputs leave the channel on Metal4
-exits = {}
-for index, net in enumerate(BIAS_RIGHT):
-    x = bias["right"] + 0.6 + index * 0.9
-    y_track = bias["tracks"][net]
-    rect(M2, bias["right"] - 1.0, y_track - 0.15, x + 0.3, y_track + 0.15)
-    via(x - 0.3, y_track - 0.15, x + 0.3, y_track + 0.15, M2, M4)
-    exits[net] = x
-
-vbn_y = spine[1] + 1.0
-rect(M4, exits["VBN"] - 0.3, bias["tracks"]["VBN"], exits["VBN"] + 0.3, vbn_y + 0.3)
-rect(M4, vbn_x - 0.25, vbn_y - 0.3, exits["VBN"] + 0.3, vbn_y + 0.3)
-rect(M4, vbn_x - 0.25, vbn_y - 0.3, vbn_x + 0.25, gate_feeds[1].top)
-
-ccas = Cap("XCCAS", x_cc, cc.y1 + 1.8)
-island = (ccas.x1 + 1.0, ccas.y0 + 0.6)
-rect(M4, exits["VCAS"] - 0.3, bias["tracks"]["VCAS"], exits["VCAS"] + 0.3, island[1] + 0.85)
-rect(M4, m2.x1 + 0.8, vcas.bottom, exits["VCAS"] + 0.3, vcas.top)
-rect(M4, exits["VCAS"] - 0.3, island[1] + 0.2, island[0] + 1.7, island[1] + 1.5)
+x_v = m2.x1 + 1.1
+rect(M2, vcas.left, vcas.bottom, x_v + 0.3, vcas.top)
+via(x_v - 0.3, vcas.bottom, x_v + 0.3, vcas.top, M2, M4)
+rect(M4, exits["VCAS"] - 0.3, vcas_y - 0.3, x_v + 0.3, vcas_y + 0.3)
+via(x_v - 0.3, vcas_y - 0.3, x_v + 0.3, vcas_y + 0.3, M3, M4)
+rect(M3, x_v - 0.3, vcas_y - 0.3, x_v + 0.3, vbn_y + 1.2)
+via(x_v - 0.3, vbn_y + 0.6, x_v + 0.3, vbn_y + 1.2, M3, M4)
+island = (x_v - 0.85, cc.y1 + 1.2)
+rect(M4, x_v - 0.3, vbn_y + 0.6, x_v + 0.3, island[1] + 0.85)
 via(island[0], island[1], island[0] + 1.7, island[1] + 1.7, M4, TM1)
-rect(TM1, ccas.mim[2] - 2.0, island[1], island[0] + 1.7, island[1] + 1.7)
+ccas = Cap("XCCAS", x_v - cap_size("XCCAS")[0] / 2, island[1] + 2.0)
+rect(TM1, island[0], island[1], island[0] + 1.7, ccas.mim[1] + 2.0)
 
 # Decoupling: VDD top plate, VSS bottom plate
 cdec = Cap("XCDEC", 0, cin.y1 + 1.5)
@@ -481,20 +526,24 @@ label(M4, "VDD", (vdd_x[0] + vdd_x[1]) / 2, bias["rail"] + 2.0)
 rect(M5, riser[0], cdec.y0 - 1.2, riser[1] + 1.0, cdec.y0 + 0.6)
 via(riser[0], cdec.y0 - 1.2, riser[1] + 1.0, cdec.y0 - 0.1, M3, M5)
 rect(M3, riser[0], spine[0], riser[1], cdec.y0 - 0.1)
-rect(M5, cdec.x1 - 0.6, ccas.y0 + 2.0, ccas.x0 + 0.6, ccas.y0 + 4.0)
+overlap = (max(cdec.y0, ccas.y0) + 1.0, min(cdec.y1, ccas.y1) - 1.0)
+rect(M5, cdec.x1 - 0.6, overlap[0], ccas.x0 + 0.6, min(overlap[0] + 2.0, overlap[1]))
+
+# VBN bypass right of the bias block: top plate to the bus, bottom plate to the spine
+cbn = Cap("XCBN", exits["VCAS"] + 1.5, 0.0)
+rect(M5, cbn.x1 - 0.6, spine[0], cbn.x1 + 2.0, spine[1])
+via(cbn.x1 + 0.5, spine[0], cbn.x1 + 2.0, spine[1], M3, M5)
+via(cbn.x1 + 3.0, vbn_y - 0.85, cbn.x1 + 4.7, vbn_y + 0.85, M4, TM1)
+rect(TM1, cbn.mim[2] - 2.0, vbn_y - 0.85, cbn.x1 + 4.7, vbn_y + 0.85)
 
 # Output switch: source bands top and bottom, drain band between, gate straps on both sides
 
-sw_w, sw_l, sw_ng = MOS["XSW"][1:4]
-finger = sw_w / sw_ng
-x_sw = cc.x1 + 4.0
-rgs_w, rgs_l, _, _ = RES["XRGS"]
-parts = 2 * math.ceil(rgs_w / (2 * mos_width("XSW")))
-# the PCell never draws an rppd shorter than its minimum, whatever the table says
-height = max(rgs_l, RPPD_MIN_L) + 1.22
-stack_height = parts // 2 * (height + 0.4)
-below = 0.62 + 0.5 + stack_height + 1.9 + 1.2 + cap_size("XCSH")[1] + 1.4
-y_sw = max(axis + 5.5, spine[1] + 0.5 + below)
+finger = MOS["XSW"][1] / MOS["XSW"][3]
+x_sw = cc.x1 + 4.0 + RES["XRG"][0]
+rgs_parts = 2 * math.ceil(RES["XRGS"][0] / (2 * mos_width("XSW")))
+rgs_stack = rgs_parts // 2 * (rppd_height("XRGS") + 0.4)
+below = 0.62 + 0.5 + rgs_stack + 1.9 + 1.2 + cap_size("XCSH")[1] + 1.4
+y_sw = max(axis + 5.5, vbn_y + 1.0 + below)
 sw = mos("XSW", x_sw, y_sw, bands=("S", "D", "S"), gates="both")
 x0, x1 = sw.x0, sw.x1
 
@@ -515,28 +564,17 @@ via(x0, y_sw, x1, y_sw + finger, M4, TM1)
 rect(M4, x0 - 0.5, y_sw, x1 + 0.5, y_sw + finger)
 rect(TM1, x0 - 0.5, y_sw, x1 + 1.0, y_sw + finger)
 
-# gate resistor in equal parts stacked above and below the row; the heads alternate
-# GATE, SWG, SWG, GATE, ... away from the gate strap
-part_w = rgs_w / parts
-x_part = (x0 + x1) / 2 - (part_w + 0.4) / 2
+# gate resistor in equal parts, half above and half below the row
+rgs_w = RES["XRGS"][0] / rgs_parts
+x_part = (x0 + x1) / 2 - (rgs_w + 0.4) / 2
 joins = {"GATE": [], "SWG": []}
 for side, strap in ((1, sw.gate_straps[0]), (-1, sw.gate_straps[1])):
-    stack = []
-    for index in range(parts // 2):
-        if side > 0:
-            y_part = strap.top + 0.5 + index * (height + 0.4)
-        else:
-            y_part = strap.bottom - 0.5 - height - index * (height + 0.4)
-        heads = Res("XRGS", x_part, y_part, split=parts).heads
-        stack.append(heads if side > 0 else heads[::-1])
-    near = stack[0][0]
+    start = strap.top + 0.5 if side > 0 else strap.bottom - 0.5
+    found, _ = resistor_stack("XRGS", rgs_parts, rgs_parts // 2, x_part, start, side)
+    near = found["GATE"][0]
     rect(M1, near.left, min(strap.bottom, near.bottom), near.right, max(strap.top, near.top))
-    for index, (_, outer) in enumerate(stack):
-        net = "SWG" if index % 2 == 0 else "GATE"
-        if index + 1 < len(stack):
-            inner = stack[index + 1][0]
-            outer = rect(M1, outer.left, min(outer.bottom, inner.bottom), outer.right, max(outer.top, inner.top))
-        joins[net].append(outer)
+    for net in joins:
+        joins[net] += found[net]
 
 # GATE bar past the row's right end
 bar = (x1 + 1.5, x1 + 2.1)
@@ -546,49 +584,65 @@ for head in joins["GATE"]:
 for strap in sw.gate_straps:
     rect(M2, strap.left, strap.bottom, bar[1], strap.top)
     via(bar[0], strap.bottom, bar[1], strap.top, M2, M3)
-gate_span = [b.bottom for b in joins["GATE"]] + [b.top for b in joins["GATE"]] + [y_sw - 0.62, y_sw + finger + 0.62]
-rect(M3, bar[0], min(gate_span), bar[1], max(gate_span))
+rect(M3, bar[0], min(b.bottom for b in joins["GATE"]), bar[1], max(b.top for b in joins["GATE"]))
 
-# SWG from the coupling capacitor's bottom plate
+# SWG from the coupling capacitor's bottom plate, and its bias resistor from VBN
+rg_w = RES["XRG"][0]
+swg_left = x0 - 2.8 - rg_w - 0.4
 swg_heads = joins["SWG"]
 for head in swg_heads:
-    rect(M1, x0 - 3.4, head.bottom, head.right, head.top)
+    rect(M1, swg_left, head.bottom, head.right, head.top)
     via(x0 - 2.4, head.bottom, x0 - 1.4, head.top, M1, M5)
 swg = rect(M5, cc.x1 - 0.6, min(b.bottom for b in swg_heads), x0 - 1.4, max(b.top for b in swg_heads))
 label(M5, "SWG", (cc.x1 + x0 - 1.4) / 2, (swg.bottom + swg.top) / 2)
 
+lowest = min(swg_heads, key=lambda box: box.bottom)
+rg = Res("XRG", swg_left, lowest.bottom + 0.01 - rppd_height("XRG") + 0.18)
+rect(M1, rg.heads[1].left, rg.heads[1].bottom, x0 - 2.4, lowest.top)
+vbn_head = rg.heads[0]
+via(vbn_head.left - 0.02, vbn_head.bottom, vbn_head.right + 0.02, vbn_head.top, M1, M4)
+x_rg = vbn_head.center().x
+rect(M4, x_rg - 0.3, vbn_y - 0.3, x_rg + 0.3, vbn_head.top)
+rect(M4, vbn_x - 0.25, vbn_y - 0.3, x_rg + 0.3, vbn_y + 0.3)
+
 # substrate tie and the VSS strip down to the spine
-low = y_sw - 0.62 - 0.5 - stack_height
+low = y_sw - 0.62 - 0.5 - rgs_stack
 tie = (low - 1.6, low - 1.0)
 ptap(x0, tie[0], x1, tie[1])
 via(x0, tie[0], x1, tie[1], M2, M3)
 # narrower than 10 um, so it keeps the ordinary spacing to the drain band
 centre = (x0 + x1) / 2
 rect(M3, centre - 4.5, spine[0], centre + 4.5, source.top)
-rect(M3, riser[0], spine[0], x1, spine[1])
+rect(M3, riser[0], spine[0], centre + 4.5, spine[1])
 label(M3, "VSS", riser[0] + 0.35, (spine[0] + spine[1]) / 2)
 
-# switch-gate bias resistor from VSW, hung below the lowest SWG join
-_, rg_l, _, _ = RES["XRG"]
-lowest = min(swg_heads, key=lambda box: box.bottom)
-rg = Res("XRG", x0 - 3.4, lowest.bottom + 0.01 - rg_l - 0.74)
-rect(M1, rg.heads[1].left, rg.heads[1].bottom, x0 - 2.4, lowest.top)
-vsw = rg.heads[0]
-via(vsw.left - 0.02, vsw.bottom, vsw.right + 0.02, vsw.top, M1, M4)
-rect(M4, exits["VSW"] - 0.3, bias["tracks"]["VSW"], exits["VSW"] + 0.3, vsw.top)
-rect(M4, exits["VSW"] - 0.3, vsw.bottom, vsw.right + 0.02, vsw.top)
-
-# shunt capacitor under the switch, neutralization capacitor beside it
+# shunt capacitor under the switch
 csh_w, csh_h = cap_size("XCSH")
-csh = Cap("XCSH", (x0 + x1) / 2 - csh_w / 2, tie[0] - 1.2 - csh_h)
+csh = Cap("XCSH", centre - csh_w / 2, tie[0] - 1.2 - csh_h)
 rect(M5, csh.x0, csh.y0 - 1.4, csh.x1, csh.y0 + 0.6)
 via(csh.x0 + 1.0, csh.y0 - 1.4, csh.x1 - 1.0, csh.y0 - 0.2, M3, M5)
-rect(TM1, (x0 + x1) / 2 - 2.0, csh.mim[3] - 3.0, (x0 + x1) / 2 + 2.0, y_sw + finger)
+rect(TM1, centre - 2.0, csh.mim[3] - 3.0, centre + 2.0, y_sw + finger)
 
+# neutralization capacitor beside the switch, its series resistor in parts under it
 cn = Cap("XCN", x1 + 3.0, y_sw - 3.0)
 rect(M5, x1, y_sw, cn.x0 + 0.6, y_sw + finger)
 label(M5, "DRAIN", x1 + 2.3, y_sw + finger / 2)
-label(TM1, "NEUT", (cn.mim[0] + cn.mim[2]) / 2, (cn.mim[1] + cn.mim[3]) / 2)
+
+rcn_parts = math.ceil(RES["XRCN"][0] / (cn.x1 - cn.x0 - 1.0))
+x_rcn = cn.x0 + 1.0
+rcn, _ = resistor_stack("XRCN", rcn_parts, rcn_parts, x_rcn, cn.y0 - 1.0, -1)
+neutr_bar = (cn.x1 + 0.9, cn.x1 + 1.5)
+neut_bar = (x_rcn - 1.2, x_rcn - 0.6)
+for net, (left, right) in (("NEUTR", neutr_bar), ("NEUT", neut_bar)):
+    for head in rcn[net]:
+        rect(M1, min(head.left, left), head.bottom, max(head.right, right), head.top)
+        via(left, head.bottom, right, head.top, M1, M3)
+    rect(M3, left, min(b.bottom for b in rcn[net]), right, max(b.top for b in rcn[net]))
+neutr_island = (cn.x1 + 0.3, cn.y0 + 1.0)
+rect(M3, neutr_bar[0], max(b.top for b in rcn["NEUTR"]), neutr_bar[1], neutr_island[1] + 1.0)
+via(neutr_island[0], neutr_island[1], neutr_island[0] + 1.7, neutr_island[1] + 1.7, M3, TM1)
+rect(TM1, cn.mim[2] - 2.0, neutr_island[1], neutr_island[0] + 1.7, neutr_island[1] + 1.7)
+label(M3, "NEUT", (neut_bar[0] + neut_bar[1]) / 2, min(b.bottom for b in rcn["NEUT"]) + 0.3, width=0.3)
 
 # Ports of the bias channel and the tank inputs
 for net in BIAS_LEFT:
