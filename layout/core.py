@@ -557,12 +557,13 @@ rect(M2, x1 + 0.4, y_sw, x1 + 1.0, y_sw + finger)
 source = sw.straps["S"][0]
 via(source.left, source.bottom, source.right, source.top, M2, M3)
 
-# drain up to TopMetal1
+# drain up to TopMetal1, kept over the drain band to spare capacitance to the source straps
 drain = sw.straps["D"][0]
 via(drain.left, drain.bottom, drain.right, drain.top, M2, M4)
-via(x0, y_sw, x1, y_sw + finger, M4, TM1)
-rect(M4, x0 - 0.5, y_sw, x1 + 0.5, y_sw + finger)
-rect(TM1, x0 - 0.5, y_sw, x1 + 1.0, y_sw + finger)
+plate = (drain.center().y - 0.85, drain.center().y + 0.85)
+via(x0, plate[0], x1, plate[1], M4, TM1)
+rect(M4, x0 - 0.5, plate[0], x1 + 0.5, plate[1])
+rect(TM1, x0 - 0.5, plate[0], x1 + 1.0, plate[1])
 
 # gate resistor in equal parts, half above and half below the row
 rgs_w = RES["XRGS"][0] / rgs_parts
@@ -621,12 +622,12 @@ csh_w, csh_h = cap_size("XCSH")
 csh = Cap("XCSH", centre - csh_w / 2, tie[0] - 1.2 - csh_h)
 rect(M5, csh.x0, csh.y0 - 1.4, csh.x1, csh.y0 + 0.6)
 via(csh.x0 + 1.0, csh.y0 - 1.4, csh.x1 - 1.0, csh.y0 - 0.2, M3, M5)
-rect(TM1, centre - 2.0, csh.mim[3] - 3.0, centre + 2.0, y_sw + finger)
+rect(TM1, centre - 2.0, csh.mim[3] - 3.0, centre + 2.0, plate[1])
 
 # neutralization capacitor beside the switch, its series resistor in parts under it
 cn = Cap("XCN", x1 + 3.0, y_sw - 3.0)
-rect(M5, x1, y_sw, cn.x0 + 0.6, y_sw + finger)
-label(M5, "DRAIN", x1 + 2.3, y_sw + finger / 2)
+rect(M5, x1, plate[0], cn.x0 + 0.6, plate[1])
+label(M5, "DRAIN", x1 + 2.3, drain.center().y)
 
 rcn_parts = math.ceil(RES["XRCN"][0] / (cn.x1 - cn.x0 - 1.0))
 x_rcn = cn.x0 + 1.0
