@@ -60,8 +60,10 @@ ACTIV, GATPOLY, CONT, NSD, M1, PSD = (1, 0), (5, 0), (6, 0), (7, 0), (8, 0), (14
 NWELL, VIA1, M2, VIA2, M3, VIA3 = (31, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0)
 M4, VIA4, M5, TOPVIA1, TM1 = (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)
 METALS = [M1, M2, M3, M4, M5, TM1]
-CUTS = {M1: (VIA1, 0.19, 0.29, 0.05), M2: (VIA2, 0.19, 0.29, 0.05), M3: (VIA3, 0.19, 0.29, 0.05),
-        M4: (VIA4, 0.19, 0.29, 0.05), M5: (TOPVIA1, 0.42, 0.42, 0.42)}
+# cut above each metal: layer, size, space, space in large arrays, enclosure
+CUTS = {M1: (VIA1, 0.19, 0.22, 0.29, 0.05), M2: (VIA2, 0.19, 0.22, 0.29, 0.05),
+        M3: (VIA3, 0.19, 0.22, 0.29, 0.05), M4: (VIA4, 0.19, 0.22, 0.29, 0.05),
+        M5: (TOPVIA1, 0.42, 0.42, 0.42, 0.42)}
 PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2), M4: (50, 2), M5: (67, 2), TM1: (126, 2)}
 GRID = 0.005
 RPPD_MIN_L = 0.5
@@ -81,27 +83,24 @@ def rect(layer, x0, y0, x1, y1):
     return box
 
 
-def cuts(layer, x0, y0, x1, y1, size, space, margin, margin_x=None):
-    """An array of square cuts centred in a box, inset by margin (margin_x across, if given)."""
-    x0, x1 = sorted((x0, x1))
-    y0, y1 = sorted((y0, y1))
-    if margin_x is not None:
-        x0, x1 = x0 + margin_x - margin, x1 - margin_x + margin
-    pitch = size + space
-    columns = int((x1 - x0 - 2 * margin - size) / pitch + 1e-6) + 1
-    rows = int((y1 - y0 - 2 * margin - size) / pitch + 1e-6) + 1
-    if columns < 1 or rows < 1 or x1 - x0 < size + 2 * margin - 1e-6 or y1 - y0 < size + 2 * margin - 1e-6:
+def cuts(layer, x0, y0, x1, y1, size, space, margin, margin_x=None, wide_space=None):
+    """An array of square cuts centred in a box, inset by margin (margin_x across, if given).
+
+    An array of more than three cuts each way takes wide_space.
+    """
+    width = abs(x1 - x0) - 2 * (margin if margin_x is None else margin_x)
+    height = abs(y1 - y0) - 2 * margin
+    if width < size - 1e-6 or height < size - 1e-6:
         sys.exit(f"core.py: no room for a cut of {layer} in ({x0}, {y0}; {x1}, {y1})")
-    # Arrays of more than three by three need the wider spacing, smaller ones take the narrow one.
-    if columns <= 3 or rows <= 3:
-        space = min(space, 0.22) if size < 0.4 else space
-        pitch = size + space
-        columns = int((x1 - x0 - 2 * margin - size) / pitch + 1e-6) + 1
-        rows = int((y1 - y0 - 2 * margin - size) / pitch + 1e-6) + 1
-        if columns > 3 and rows > 3:
-            pitch = size + 0.29
-            columns = int((x1 - x0 - 2 * margin - size) / pitch + 1e-6) + 1
-            rows = int((y1 - y0 - 2 * margin - size) / pitch + 1e-6) + 1
+
+    def fit(extent, pitch):
+        return int((extent - size) / pitch + 1e-6) + 1
+
+    pitch = size + space
+    columns, rows = fit(width, pitch), fit(height, pitch)
+    if wide_space and columns > 3 and rows > 3:
+        pitch = size + wide_space
+        columns, rows = fit(width, pitch), fit(height, pitch)
     left = math.ceil(((x0 + x1) / 2 - ((columns - 1) * pitch + size) / 2) / GRID - 1e-6) * GRID
     bottom = math.ceil(((y0 + y1) / 2 - ((rows - 1) * pitch + size) / 2) / GRID - 1e-6) * GRID
     for i in range(columns):
@@ -117,8 +116,8 @@ def via(x0, y0, x1, y1, lower, upper):
     for metal in METALS[first:last + 1]:
         rect(metal, x0, y0, x1, y1)
     for metal in METALS[first:last]:
-        layer, size, space, margin = CUTS[metal]
-        cuts(layer, x0, y0, x1, y1, size, space, margin)
+        layer, size, space, wide_space, margin = CUTS[metal]
+        cuts(layer, x0, y0, x1, y1, size, space, margin, wide_space=wide_space)
 
 
 def label(layer, text, x, y, width=0.4):
@@ -159,8 +158,8 @@ class Mos:
         spans = [(y + index * (height + gap), y + index * (height + gap) + height) for index in range(len(bands))]
         self.extent = self.wf + 0.62
         if height < 0.35:
-            # A finger too short for two bands keeps the lower band and takes the upper one
-            # above the channel, where the strips reach it in Metal1.
+            # A finger too short for two bands keeps the lower band on the active area and
+            # moves the upper one above it, where the strips reach it in Metal1.
             if len(bands) != 2 or gates != "bottom":
                 sys.exit(f"core.py: a {w} um {kind} of {ng} fingers is too narrow for its bands")
             spans = [(y, y + self.wf), (y + self.wf + 0.3, y + self.wf + 0.65)]
@@ -246,26 +245,18 @@ def cap_size(name):
 
 
 class Res:
-    """An rppd PCell with its lower left corner at (x, y), upright or turned a quarter.
+    """An upright rppd PCell with its lower left corner at (x, y). heads holds its bottom and
+    top Metal1 heads."""
 
-    heads holds the two Metal1 heads: bottom and top when upright, left and right when turned.
-    """
-
-    def __init__(self, name, x, y, turned=False, split=1):
-        w, l, self.first, self.second = RES[name]
+    def __init__(self, name, x, y, split=1):
+        w, l, _, _ = RES[name]
         w = w / split
         cell = layout.create_cell("rppd", "SG13_dev", {"w": um(w), "l": um(l), "b": "0"})
-        if turned:
-            trans = db.DTrans(db.DTrans.R90, db.DVector(x + l + 0.61, y + 0.2))
-            top.insert(db.DCellInstArray(cell.cell_index(), trans))
-            self.heads = (rect(M1, x + 0.18, y + 0.22, x + 0.48, y + w + 0.18),
-                          rect(M1, x + l + 0.74, y + 0.22, x + l + 1.04, y + w + 0.18))
-            self.x1, self.y1 = x + l + 1.22, y + w + 0.4
-        else:
-            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x + 0.2, y + 0.61))))
-            self.heads = (rect(M1, x + 0.22, y + 0.18, x + w + 0.18, y + 0.48),
-                          rect(M1, x + 0.22, y + l + 0.74, x + w + 0.18, y + l + 1.04))
-            self.x1, self.y1 = x + w + 0.4, y + l + 1.22
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x + 0.2, y + 0.61))))
+        l = max(l, RPPD_MIN_L)
+        self.heads = (rect(M1, x + 0.22, y + 0.18, x + w + 0.18, y + 0.48),
+                      rect(M1, x + 0.22, y + l + 0.74, x + w + 0.18, y + l + 1.04))
+        self.x1, self.y1 = x + w + 0.4, y + l + 1.22
 
 
 def tap(x, y, lower=M2, upper=M3):
