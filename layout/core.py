@@ -17,7 +17,7 @@ MOS = {
     "XPAS": ("pmos", 10, 0.13, 2, "SA", "VSS", "VDD"),
     "XI1P": ("pmos", 2, 0.13, 1, "ENB", "EN_PA", "VDD"),
     "XI1N": ("nmos", 1, 0.13, 1, "ENB", "EN_PA", "VSS"),
-    "XPEN": ("pmos", 2, 0.13, 1, "IREF", "ENB", "VBN"),
+    "XPEN": ("pmos", 2, 0.13, 1, "IRF", "ENB", "VBN"),
     "XNOFF": ("nmos", 1, 0.13, 1, "VBN", "ENB", "VSS"),
     "XPCS": ("pmos", 2, 0.13, 1, "VCT", "ENB", "VDD"),
     "XNC": ("nmos", 0.5, 0.13, 1, "VCAS", "IREF", "VSS"),
@@ -29,15 +29,20 @@ MOS = {
 # rppd: w, l, first terminal, second terminal
 RES = {
     "XRC": (0.5, 1.6, "VCT", "VCAS"),
+    "XRSEP": (0.5, 3.7, "IREF", "IRF"),
+    "XRSW": (0.5, 3.7, "VBN", "VSW"),
     "XRIN": (0.5, 9.5, "VBN", "ING"),
     "XRIND": (0.5, 9.5, "VBN", "INGD"),
     "XRGS": (160, 0.2, "SWG", "GATE"),
-    "XRG": (1, 0.6, "VBN", "SWG"),
+    "XRG": (1, 0.6, "VSW", "SWG"),
     "XRCN": (120, 0.5, "NEUT", "NEUTR"),
 }
 # cmim: w, l, top plate, bottom plate
 CAP = {
-    "XCBN": (20, 20, "VBN", "VSS"),
+    "XCREF": (26, 26, "IRF", "VSS"),
+    "XCBN": (36, 36, "VBN", "VSS"),
+    "XCSW": (36, 36, "VSW", "VSS"),
+    "XCXN": (7, 7, "MID", "INGD"),
     "XCIN": (10, 10, "TANKP", "ING"),
     "XCIND": (10, 10, "TANKN", "INGD"),
     "XCCAS": (45, 45, "VCAS", "VSS"),
@@ -51,9 +56,9 @@ CAP = {
 # equal parallel parts, and DUMMY is a shorted device that LVS drops.
 BIAS_NMOS_ROW = ["DUMMY", "XNA.1", "XDREF", "XNA.2", "XNA.3", "DUMMY", "XNC", "XI1N", "XNOFF"]
 BIAS_PMOS_ROW = ["DUMMY", "XPA.1", "XPA.2", "DUMMY", "XPAS", "XI1P", "XPEN", "XPCS"]
-BIAS_RESISTORS = ["XRC"]
+BIAS_RESISTORS = ["XRC", "XRSEP", "XRSW"]
 BIAS_LEFT = ["IREF", "EN_PA", "VBP"]
-BIAS_RIGHT = ["VBN", "VCAS"]
+BIAS_RIGHT = ["VBN", "VCAS", "VSW", "IRF"]
 
 # Layers
 ACTIV, GATPOLY, CONT, NSD, M1, PSD = (1, 0), (5, 0), (6, 0), (7, 0), (8, 0), (14, 0)
@@ -416,9 +421,9 @@ spine = (bias["top"] + 0.4, bias["top"] + 1.6)
 rect(M2, bias["nmos"][0], bias["rail"], bias["nmos"][1], spine[1])
 via(bias["nmos"][0], spine[0], bias["nmos"][1], spine[1], M2, M3)
 
-# Bias outputs leave the channel on Metal4 for a bus above the spine, VCAS under VBN
-vcas_y = spine[1] + 0.8
-vbn_y = spine[1] + 2.6
+# Bias outputs leave the channel on Metal4. VSW, VCAS and VBN run right on a bus above the
+# spine, in that order upwards, so that no riser crosses a line below its own.
+bus = {"VSW": spine[1] + 0.8, "VCAS": spine[1] + 1.8, "VBN": spine[1] + 2.8}
 exits = {}
 for index, net in enumerate(BIAS_RIGHT):
     x = bias["right"] + 0.6 + index * 0.9
@@ -426,11 +431,21 @@ for index, net in enumerate(BIAS_RIGHT):
     rect(M2, bias["right"] - 1.0, y_track - 0.15, x + 0.3, y_track + 0.15)
     via(x - 0.3, y_track - 0.15, x + 0.3, y_track + 0.15, M2, M4)
     exits[net] = x
-rect(M4, exits["VBN"] - 0.3, bias["tracks"]["VBN"], exits["VBN"] + 0.3, vbn_y + 0.3)
-rect(M4, exits["VCAS"] - 0.3, bias["tracks"]["VCAS"], exits["VCAS"] + 0.3, vcas_y + 0.3)
+for net, y_bus in bus.items():
+    rect(M4, exits[net] - 0.3, bias["tracks"][net], exits[net] + 0.3, y_bus + 0.3)
+
+# reference filter capacitor right of the exits, its top plate on the IRF exit
+x_irf = exits["IRF"]
+ref_island = (x_irf - 0.3, bias["tracks"]["IRF"] + 1.0)
+rect(M4, x_irf - 0.3, bias["tracks"]["IRF"], x_irf + 0.3, ref_island[1] + 1.0)
+via(ref_island[0], ref_island[1], ref_island[0] + 1.7, ref_island[1] + 1.7, M4, TM1)
+cref = Cap("XCREF", ref_island[0] + 2.0, 0.0)
+rect(TM1, ref_island[0], ref_island[1], cref.mim[0] + 2.0, ref_island[1] + 1.7)
+rect(M5, cref.x1 - 0.6, spine[0], cref.x1 + 1.8, spine[1])
+via(cref.x1 + 0.3, spine[0], cref.x1 + 1.8, spine[1], M3, M5)
 
 cin_w, cin_h = cap_size("XCIN")
-axis = spine[1] + 17.0
+axis = max(spine[1] + 17.0, cref.y1 + 4.5)
 x_res = cin_w + 1.6
 x_buf = x_res + 2.7
 row = mos_width("XM1")
@@ -474,58 +489,60 @@ for device, capacitor, name, side in ((m1, cin, "XRIN", 1), (m1d, cind, "XRIND",
     cuts(VIA1, near.left, near.bottom, near.right, near.top, 0.19, 0.22, 0.05)
     gate_feeds.append(far)
 
-# VBN riser along the resistors, down to the bus
+# VBN riser along the resistors, from the bus up to its bypass above the input capacitor
 vbn_x = x_res + 0.45
 for head in gate_feeds:
     via(head.left - 0.02, head.bottom, head.right + 0.02, head.top, M1, M4)
-rect(M4, vbn_x - 0.25, vbn_y - 0.3, vbn_x + 0.25, gate_feeds[0].top)
+cbn = Cap("XCBN", 0, cin.y1 + 3.5)
+vbn_island = (vbn_x - 1.2, cbn.y0 - 2.0)
+rect(M4, vbn_x - 0.25, bus["VBN"] - 0.3, vbn_x + 0.25, vbn_island[1] + 0.5)
+rect(M4, exits["VBN"] - 0.3, bus["VBN"] - 0.3, vbn_x - 0.25, bus["VBN"] + 0.3)
+via(vbn_island[0], vbn_island[1], vbn_island[0] + 1.7, vbn_island[1] + 1.7, M4, TM1)
+rect(TM1, vbn_island[0], vbn_island[1], vbn_island[0] + 1.7, cbn.mim[1] + 2.0)
+
+# VSS riser from the spine to the bypass's bottom plate
+rect(M3, riser[0], spine[0], riser[1], cbn.y0 - 0.1)
+rect(M5, riser[0], cbn.y0 - 1.2, riser[1], cbn.y0 + 0.6)
+via(riser[0], cbn.y0 - 1.2, riser[1], cbn.y0 - 0.1, M3, M5)
+
+# MID into the dummy input through the cross capacitor right of the rows
+x_v = m2.x1 + 1.1
+cxn = Cap("XCXN", x_v + 2.0, axis - cap_size("XCXN")[1] / 2)
+ingd = m1d.gate_straps[0]
+rect(M2, ingd.left, ingd.bottom, cxn.x0 - 0.1, ingd.top)
+via(cxn.x0 - 1.0, ingd.center().y - 0.5, cxn.x0 - 0.1, ingd.center().y + 0.5, M2, M5)
+rect(M5, cxn.x0 - 1.0, ingd.center().y - 0.5, cxn.x0 + 0.6, ingd.center().y + 0.5)
+mid_down = (m1.x1 + 0.45, m1.x1 + 0.85)
+mid_island = (cxn.x0 + 1.0, cxn.y0 - 2.0)
+rect(M3, middle[0].right - 0.5, middle[0].bottom, mid_down[1], middle[0].top)
+rect(M3, mid_down[0], mid_island[1], mid_down[1], middle[0].top)
+rect(M3, mid_down[0], mid_island[1], mid_island[0] + 1.7, mid_island[1] + 1.7)
+via(mid_island[0], mid_island[1], mid_island[0] + 1.7, mid_island[1] + 1.7, M3, TM1)
+rect(TM1, mid_island[0], mid_island[1], mid_island[0] + 1.7, cxn.mim[1] + 2.0)
 
 # Coupling capacitor and BUFD on TopMetal1
 _, cc_h = cap_size("XCC")
-x_cc = m1.x1 + 2.5
+x_cc = cxn.x1 + 2.0
 bufd = m2.straps["D"][0]
 cc = Cap("XCC", x_cc, bufd.center().y - cc_h / 2)
 via(bufd.left, bufd.bottom, bufd.right, bufd.top, M2, TM1)
 rect(TM1, bufd.left, bufd.bottom, x_cc + 1.5, max(bufd.top, bufd.bottom + 1.7))
 label(TM1, "BUFD", x_cc - 1.0, bufd.center().y)
 
-# VCAS: bus, a Metal3 hop under the VBN bus, then up past the cascode gate to the bypass
+# VCAS: bus, then up past the cascode gate strap to the bypass above the coupling capacitor
 vcas = m2.gate_straps[0]
-x_v = m2.x1 + 1.1
 rect(M2, vcas.left, vcas.bottom, x_v + 0.3, vcas.top)
 via(x_v - 0.3, vcas.bottom, x_v + 0.3, vcas.top, M2, M4)
-rect(M4, exits["VCAS"] - 0.3, vcas_y - 0.3, x_v + 0.3, vcas_y + 0.3)
-via(x_v - 0.3, vcas_y - 0.3, x_v + 0.3, vcas_y + 0.3, M3, M4)
-rect(M3, x_v - 0.3, vcas_y - 0.3, x_v + 0.3, vbn_y + 1.2)
-via(x_v - 0.3, vbn_y + 0.6, x_v + 0.3, vbn_y + 1.2, M3, M4)
-island = (x_v - 0.85, cc.y1 + 1.2)
-rect(M4, x_v - 0.3, vbn_y + 0.6, x_v + 0.3, island[1] + 0.85)
-via(island[0], island[1], island[0] + 1.7, island[1] + 1.7, M4, TM1)
-ccas = Cap("XCCAS", x_v - cap_size("XCCAS")[0] / 2, island[1] + 2.0)
-rect(TM1, island[0], island[1], island[0] + 1.7, ccas.mim[1] + 2.0)
+rect(M4, exits["VCAS"] - 0.3, bus["VCAS"] - 0.3, x_v + 0.3, bus["VCAS"] + 0.3)
+vcas_island = (x_v - 0.85, cc.y1 + 1.2)
+rect(M4, x_v - 0.3, bus["VCAS"] - 0.3, x_v + 0.3, vcas_island[1] + 0.85)
+via(vcas_island[0], vcas_island[1], vcas_island[0] + 1.7, vcas_island[1] + 1.7, M4, TM1)
+ccas = Cap("XCCAS", x_v - cap_size("XCCAS")[0] / 2, vcas_island[1] + 2.0)
+rect(TM1, vcas_island[0], vcas_island[1], vcas_island[0] + 1.7, ccas.mim[1] + 2.0)
 
-# Decoupling: VDD top plate, VSS bottom plate
-cdec = Cap("XCDEC", 0, cin.y1 + 1.5)
-vdd_x = (-2.8, -0.8)
-rect(M2, 0.0, bias["rail"], bias["pmos"][0], bias["rail"] + 0.6)
-via(0.0, bias["rail"], 1.4, bias["rail"] + 0.6, M2, M4)
-rect(M4, vdd_x[0], bias["rail"], 1.4, bias["rail"] + 0.6)
-rect(M4, vdd_x[0], bias["rail"], vdd_x[1], cdec.y0 + 3.0)
-via(vdd_x[0], cdec.y0 + 1.0, vdd_x[1], cdec.y0 + 3.0, M4, TM1)
-rect(TM1, vdd_x[0], cdec.y0 + 1.0, cdec.mim[0] + 2.0, cdec.y0 + 3.0)
-label(M4, "VDD", (vdd_x[0] + vdd_x[1]) / 2, bias["rail"] + 2.0)
-rect(M5, riser[0], cdec.y0 - 1.2, riser[1] + 1.0, cdec.y0 + 0.6)
-via(riser[0], cdec.y0 - 1.2, riser[1] + 1.0, cdec.y0 - 0.1, M3, M5)
-rect(M3, riser[0], spine[0], riser[1], cdec.y0 - 0.1)
-overlap = (max(cdec.y0, ccas.y0) + 1.0, min(cdec.y1, ccas.y1) - 1.0)
-rect(M5, cdec.x1 - 0.6, overlap[0], ccas.x0 + 0.6, min(overlap[0] + 2.0, overlap[1]))
-
-# VBN bypass right of the bias block: top plate to the bus, bottom plate to the spine
-cbn = Cap("XCBN", exits["VCAS"] + 1.5, 0.0)
-rect(M5, cbn.x1 - 0.6, spine[0], cbn.x1 + 2.0, spine[1])
-via(cbn.x1 + 0.5, spine[0], cbn.x1 + 2.0, spine[1], M3, M5)
-via(cbn.x1 + 3.0, vbn_y - 0.85, cbn.x1 + 4.7, vbn_y + 0.85, M4, TM1)
-rect(TM1, cbn.mim[2] - 2.0, vbn_y - 0.85, cbn.x1 + 4.7, vbn_y + 0.85)
+# bottom plates of the bypasses joined to the VBN bypass's
+overlap = (max(cbn.y0, ccas.y0) + 1.0, min(cbn.y1, ccas.y1) - 1.0)
+rect(M5, cbn.x1 - 0.6, overlap[0], ccas.x0 + 0.6, min(overlap[0] + 2.0, overlap[1]))
 
 # Output switch: source bands top and bottom, drain band between, gate straps on both sides
 
@@ -534,7 +551,7 @@ x_sw = cc.x1 + 4.0 + RES["XRG"][0]
 rgs_parts = 2 * math.ceil(RES["XRGS"][0] / (2 * mos_width("XSW")))
 rgs_stack = rgs_parts // 2 * (rppd_height("XRGS") + 0.4)
 below = 0.62 + 0.5 + rgs_stack + 1.9 + 1.2 + cap_size("XCSH")[1] + 1.4
-y_sw = max(axis + 5.5, vbn_y + 1.0 + below)
+y_sw = max(axis + 5.5, bus["VBN"] + 1.0 + below)
 sw = mos("XSW", x_sw, y_sw, bands=("S", "D", "S"), gates="both")
 x0, x1 = sw.x0, sw.x1
 
@@ -578,7 +595,7 @@ for strap in sw.gate_straps:
     via(bar[0], strap.bottom, bar[1], strap.top, M2, M3)
 rect(M3, bar[0], min(b.bottom for b in joins["GATE"]), bar[1], max(b.top for b in joins["GATE"]))
 
-# SWG from the coupling capacitor's bottom plate, and its bias resistor from VBN
+# SWG from the coupling capacitor's bottom plate, and its bias resistor from VSW
 rg_w = RES["XRG"][0]
 swg_left = x0 - 2.8 - rg_w - 0.4
 swg_heads = joins["SWG"]
@@ -591,11 +608,10 @@ label(M5, "SWG", (cc.x1 + x0 - 1.4) / 2, (swg.bottom + swg.top) / 2)
 lowest = min(swg_heads, key=lambda box: box.bottom)
 rg = Res("XRG", swg_left, lowest.bottom + 0.01 - rppd_height("XRG") + 0.18)
 rect(M1, rg.heads[1].left, rg.heads[1].bottom, x0 - 2.4, lowest.top)
-vbn_head = rg.heads[0]
-via(vbn_head.left - 0.02, vbn_head.bottom, vbn_head.right + 0.02, vbn_head.top, M1, M4)
-x_rg = vbn_head.center().x
-rect(M4, x_rg - 0.3, vbn_y - 0.3, x_rg + 0.3, vbn_head.top)
-rect(M4, vbn_x - 0.25, vbn_y - 0.3, x_rg + 0.3, vbn_y + 0.3)
+vsw_head = rg.heads[0]
+via(vsw_head.left - 0.02, vsw_head.bottom, vsw_head.right + 0.02, vsw_head.top, M1, M4)
+x_rg = vsw_head.center().x
+rect(M4, exits["VSW"] - 0.3, bus["VSW"] - 0.3, x_rg + 0.3, bus["VSW"] + 0.3)
 
 # substrate tie and the VSS strip down to the spine
 low = y_sw - 0.62 - 0.5 - rgs_stack
@@ -635,6 +651,35 @@ rect(M3, neutr_bar[0], max(b.top for b in rcn["NEUTR"]), neutr_bar[1], neutr_isl
 via(neutr_island[0], neutr_island[1], neutr_island[0] + 1.7, neutr_island[1] + 1.7, M3, TM1)
 rect(TM1, cn.mim[2] - 2.0, neutr_island[1], neutr_island[0] + 1.7, neutr_island[1] + 1.7)
 label(M3, "NEUT", (neut_bar[0] + neut_bar[1]) / 2, min(b.bottom for b in rcn["NEUT"]) + 0.3, width=0.3)
+
+# Supply decoupling and the VSW bypass above the switch, right of the VCAS bypass
+
+y_top = max(ccas.y0, max(b.top for b in joins["GATE"] + joins["SWG"]) + 3.0, cn.y1 + 0.5)
+cdec = Cap("XCDEC", ccas.x1 + 3.0, y_top)
+csw = Cap("XCSW", cdec.x1 + 3.0, y_top)
+for left, right in ((ccas, cdec), (cdec, csw)):
+    y_join = max(left.y0, right.y0) + 1.0
+    rect(M5, left.x1 - 0.6, y_join, right.x0 + 0.6, y_join + 2.0)
+
+# VSW goes on from the gate bias resistor to its bypass
+vsw_island = (csw.x0 + 1.0, csw.y0 - 2.0)
+rect(M4, x_rg - 0.3, bus["VSW"] - 0.3, x_rg + 0.3, vsw_island[1] - 1.0)
+rect(M4, x_rg - 0.3, vsw_island[1] - 1.6, vsw_island[0] + 1.0, vsw_island[1] - 1.0)
+rect(M4, vsw_island[0] + 0.4, vsw_island[1] - 1.6, vsw_island[0] + 1.0, vsw_island[1] + 0.5)
+via(vsw_island[0], vsw_island[1], vsw_island[0] + 1.7, vsw_island[1] + 1.7, M4, TM1)
+rect(TM1, vsw_island[0], vsw_island[1], vsw_island[0] + 1.7, csw.mim[1] + 2.0)
+
+# VDD: from the PMOS rail up the left edge, across under the bypasses to the decoupling
+vdd_x = (-2.8, -0.8)
+vdd_y = (cbn.y1 - 4.0, cbn.y1 - 2.0)
+rect(M2, 0.0, bias["rail"], bias["pmos"][0], bias["rail"] + 0.6)
+via(0.0, bias["rail"], 1.4, bias["rail"] + 0.6, M2, M4)
+rect(M4, vdd_x[0], bias["rail"], 1.4, bias["rail"] + 0.6)
+rect(M4, vdd_x[0], bias["rail"], vdd_x[1], vdd_y[1])
+rect(M4, vdd_x[0], vdd_y[0], cdec.x0 - 0.5, vdd_y[1])
+via(cdec.x0 - 2.3, vdd_y[0], cdec.x0 - 0.6, vdd_y[1], M4, TM1)
+rect(TM1, cdec.x0 - 2.3, vdd_y[0], cdec.mim[0] + 2.0, vdd_y[1])
+label(M4, "VDD", (vdd_x[0] + vdd_x[1]) / 2, bias["rail"] + 2.0)
 
 # Ports of the bias channel and the tank inputs
 for net in BIAS_LEFT:
