@@ -524,7 +524,8 @@ rect(TM1, mid_island[0], mid_island[1], mid_island[0] + 1.7, cxn.mim[1] + 2.0)
 _, cc_h = cap_size("XCC")
 x_cc = cxn.x1 + 2.0
 bufd = m2.straps["D"][0]
-cc = Cap("XCC", x_cc, bufd.center().y - cc_h / 2)
+# its top edge just clears the bridge, so the bypass above it sits low
+cc = Cap("XCC", x_cc, bufd.bottom + 2.3 - cc_h)
 via(bufd.left, bufd.bottom, bufd.right, bufd.top, M2, TM1)
 rect(TM1, bufd.left, bufd.bottom, x_cc + 1.5, max(bufd.top, bufd.bottom + 1.7))
 label(TM1, "BUFD", x_cc - 1.0, bufd.center().y)
@@ -632,11 +633,12 @@ via(csh.x0 + 1.0, csh.y0 - 1.4, csh.x1 - 1.0, csh.y0 - 0.2, M3, M5)
 rect(TM1, centre - 2.0, csh.mim[3] - 3.0, centre + 2.0, plate[1])
 
 # neutralization capacitor beside the switch, its series resistor in parts under it
-cn = Cap("XCN", x1 + 3.0, y_sw - 3.0)
+rcn_parts = math.ceil(RES["XRCN"][0] / (cap_size("XCN")[0] - 1.0))
+rcn_height = rcn_parts * (rppd_height("XRCN") + 0.4)
+cn = Cap("XCN", x1 + 3.0, max(spine[1] + 1.5 + rcn_height, plate[1] + 1.0 - cap_size("XCN")[1]))
 rect(M5, x1, plate[0], cn.x0 + 0.6, plate[1])
 label(M5, "DRAIN", x1 + 2.3, drain.center().y)
 
-rcn_parts = math.ceil(RES["XRCN"][0] / (cn.x1 - cn.x0 - 1.0))
 x_rcn = cn.x0 + 1.0
 rcn, _ = resistor_stack("XRCN", rcn_parts, rcn_parts, x_rcn, cn.y0 - 1.0, -1)
 neutr_bar = (cn.x1 + 0.9, cn.x1 + 1.5)
