@@ -417,6 +417,8 @@ def rppd_height(name):
 # Floorplan
 
 bias = bias_block(0, 0)
+
+# VSS spine in Metal3 along the top of the bias block, fed from the NMOS rail
 spine = (bias["top"] + 0.4, bias["top"] + 1.6)
 rect(M2, bias["nmos"][0], bias["rail"], bias["nmos"][1], spine[1])
 via(bias["nmos"][0], spine[0], bias["nmos"][1], spine[1], M2, M3)
