@@ -26,7 +26,4 @@ XRCN NEUT NEUTR VSS rppd w=120u l=0.5u
 * class E shunt capacitance: 226 fF less about 40 fF of drain junction and wiring
 XCSH DRAIN VSS cap_cmim w=11.1u l=11.1u
 
-* wire load estimate
-CWD DRAIN VSS 15f
-CWG SWG VSS 15f
 .ends pa_switch

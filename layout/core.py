@@ -1,0 +1,695 @@
+"""hak24e_core drawn from the kit's PCells: bias, buffer and output switch with their capacitors."""
+
+import math
+import os
+import sys
+
+import klayout.db as db
+
+OUTPUT = os.environ.get("CORE_GDS", "build/gds/hak24e_core.gds")
+
+# Devices of cells/bias.sp, cells/buffer.sp and cells/pa_switch.sp (um)
+# MOS: kind, w, l, ng, drain, gate, source (bulk is VSS for nmos, VDD for pmos)
+MOS = {
+    "XDREF": ("nmos", 1.6, 0.13, 1, "IREF", "IREF", "VSS"),
+    "XNA": ("nmos", 4.8, 0.13, 3, "VBP", "IREF", "VSS"),
+    "XPA": ("pmos", 10, 0.13, 2, "VBP", "VBP", "SA"),
+    "XPAS": ("pmos", 10, 0.13, 2, "SA", "VSS", "VDD"),
+    "XI1P": ("pmos", 2, 0.13, 1, "ENB", "EN_PA", "VDD"),
+    "XI1N": ("nmos", 1, 0.13, 1, "ENB", "EN_PA", "VSS"),
+    "XPEN": ("pmos", 2, 0.13, 1, "IRF", "ENB", "VBN"),
+    "XNOFF": ("nmos", 1, 0.13, 1, "VBN", "ENB", "VSS"),
+    "XPCS": ("pmos", 2, 0.13, 1, "VCT", "ENB", "VDD"),
+    "XNC": ("nmos", 0.5, 0.13, 1, "VCAS", "IREF", "VSS"),
+    "XM1": ("nmos", 240, 0.13, 120, "MID", "ING", "VSS"),
+    "XM2": ("nmos", 400, 0.13, 120, "BUFD", "VCAS", "MID"),
+    "XM1D": ("nmos", 240, 0.13, 120, "VSS", "INGD", "VSS"),
+    "XSW": ("nmos", 400, 0.13, 80, "DRAIN", "GATE", "VSS"),
+}
+# rppd: w, l, first terminal, second terminal
+RES = {
+    "XRC": (0.5, 1.6, "VCT", "VCAS"),
+    "XRSEP": (0.5, 3.7, "IREF", "IRF"),
+    "XRSW": (0.5, 3.7, "VBN", "VSW"),
+    "XRIN": (0.5, 9.5, "VBN", "ING"),
+    "XRIND": (0.5, 9.5, "VBN", "INGD"),
+    "XRGS": (160, 0.2, "SWG", "GATE"),
+    "XRG": (1, 0.6, "VSW", "SWG"),
+    "XRCN": (120, 0.5, "NEUT", "NEUTR"),
+}
+# cmim: w, l, top plate, bottom plate
+CAP = {
+    "XCREF": (26, 26, "IRF", "VSS"),
+    "XCBN": (36, 36, "VBN", "VSS"),
+    "XCSW": (36, 36, "VSW", "VSS"),
+    "XCXN": (7, 7, "MID", "INGD"),
+    "XCIN": (10, 10, "TANKP", "ING"),
+    "XCIND": (10, 10, "TANKN", "INGD"),
+    "XCCAS": (45, 45, "VCAS", "VSS"),
+    "XCC": (28, 28, "BUFD", "SWG"),
+    "XCDEC": (36.5, 36.5, "VDD", "VSS"),
+    "XCN": (26, 26, "NEUTR", "DRAIN"),
+    "XCSH": (11.1, 11.1, "DRAIN", "VSS"),
+}
+
+# Bias rows, left to right. A name with a suffix is one unit of a device split into
+# equal parallel parts, and DUMMY is a shorted device that LVS drops.
+BIAS_NMOS_ROW = ["DUMMY", "XNA.1", "XDREF", "XNA.2", "XNA.3", "DUMMY", "XNC", "XI1N", "XNOFF"]
+BIAS_PMOS_ROW = ["DUMMY", "XPA.1", "XPA.2", "DUMMY", "XPAS", "XI1P", "XPEN", "XPCS"]
+BIAS_RESISTORS = ["XRC", "XRSEP", "XRSW"]
+BIAS_LEFT = ["IREF", "EN_PA", "VBP"]
+BIAS_RIGHT = ["VBN", "VCAS", "VSW", "IRF"]
+
+# Layers
+ACTIV, GATPOLY, CONT, NSD, M1, PSD = (1, 0), (5, 0), (6, 0), (7, 0), (8, 0), (14, 0)
+NWELL, VIA1, M2, VIA2, M3, VIA3 = (31, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0)
+M4, VIA4, M5, TOPVIA1, TM1 = (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)
+METALS = [M1, M2, M3, M4, M5, TM1]
+# cut above each metal: layer, size, space, space in large arrays, enclosure
+CUTS = {M1: (VIA1, 0.19, 0.22, 0.29, 0.05), M2: (VIA2, 0.19, 0.22, 0.29, 0.05),
+        M3: (VIA3, 0.19, 0.22, 0.29, 0.05), M4: (VIA4, 0.19, 0.22, 0.29, 0.05),
+        M5: (TOPVIA1, 0.42, 0.42, 0.42, 0.42)}
+PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2), M4: (50, 2), M5: (67, 2), TM1: (126, 2)}
+GRID = 0.005
+RPPD_MIN_L = 0.5
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("hak24e_core")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(layer, x0, y0, x1, y1):
+    box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+    top.shapes(layout.layer(*layer)).insert(box)
+    return box
+
+
+def cuts(layer, x0, y0, x1, y1, size, space, margin, margin_x=None, wide_space=None):
+    """An array of square cuts centred in a box, inset by margin (margin_x across, if given).
+
+    An array of more than three cuts each way takes wide_space.
+    """
+    width = abs(x1 - x0) - 2 * (margin if margin_x is None else margin_x)
+    height = abs(y1 - y0) - 2 * margin
+    if width < size - 1e-6 or height < size - 1e-6:
+        sys.exit(f"core.py: no room for a cut of {layer} in ({x0}, {y0}; {x1}, {y1})")
+
+    def fit(extent, pitch):
+        return int((extent - size) / pitch + 1e-6) + 1
+
+    pitch = size + space
+    columns, rows = fit(width, pitch), fit(height, pitch)
+    if wide_space and columns > 3 and rows > 3:
+        pitch = size + wide_space
+        columns, rows = fit(width, pitch), fit(height, pitch)
+    left = math.ceil(((x0 + x1) / 2 - ((columns - 1) * pitch + size) / 2) / GRID - 1e-6) * GRID
+    bottom = math.ceil(((y0 + y1) / 2 - ((rows - 1) * pitch + size) / 2) / GRID - 1e-6) * GRID
+    for i in range(columns):
+        for j in range(rows):
+            x = snap(left + i * pitch)
+            y = snap(bottom + j * pitch)
+            rect(layer, x, y, x + size, y + size)
+
+
+def via(x0, y0, x1, y1, lower, upper):
+    """Metal on every level from lower to upper over the box, with the cuts between."""
+    first, last = METALS.index(lower), METALS.index(upper)
+    for metal in METALS[first:last + 1]:
+        rect(metal, x0, y0, x1, y1)
+    for metal in METALS[first:last]:
+        layer, size, space, wide_space, margin = CUTS[metal]
+        cuts(layer, x0, y0, x1, y1, size, space, margin, wide_space=wide_space)
+
+
+def label(layer, text, x, y, width=0.4):
+    rect(layer, x - width / 2, y - width / 2, x + width / 2, y + width / 2)
+    pin = layout.layer(*PIN[layer])
+    top.shapes(pin).insert(db.DBox(x - width / 2, y - width / 2, x + width / 2, y + width / 2))
+    top.shapes(pin).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+# Transistors
+
+class Mos:
+    """One PCell transistor with a gate strap and Metal2 straps on its source and drain bands.
+
+    Strip k of the PCell's source/drain strips is a source for even k and a drain for odd k.
+    bands lists the terminals of the horizontal bands from bottom to top; gates is "top",
+    "bottom" or "both".
+    """
+
+    def __init__(self, kind, w, l, ng, x, y, bands=("S", "D"), gates="top"):
+        self.y = y
+        self.wf = w / ng
+        pitch = l + 0.38
+        cell = layout.create_cell(kind, "SG13_dev", {"w": um(w), "l": um(l), "ng": str(ng)})
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+        self.strips = [x + 0.15 + k * pitch for k in range(ng + 1)]
+        self.gate_x = [x + 0.34 + k * pitch + l / 2 for k in range(ng)]
+        self.x0, self.x1 = x, x + 0.3 + ng * pitch
+        self.straps = {"S": [], "D": []}
+        self.gate_straps = []
+
+        gap = 0.3
+        height = (self.wf - gap * (len(bands) - 1)) / len(bands)
+        spans = [(y + index * (height + gap), y + index * (height + gap) + height) for index in range(len(bands))]
+        self.extent = self.wf + 0.62
+        if height < 0.35:
+            # A finger too short for two bands keeps the lower band on the active area and
+            # moves the upper one above it, where the strips reach it in Metal1.
+            if len(bands) != 2 or gates != "bottom":
+                sys.exit(f"core.py: a {w} um {kind} of {ng} fingers is too narrow for its bands")
+            spans = [(y, y + self.wf), (y + self.wf + 0.3, y + self.wf + 0.65)]
+            self.extent = self.wf + 0.65
+        for terminal, (b0, b1) in zip(bands, spans):
+            strips = [s for k, s in enumerate(self.strips) if (k % 2 == 0) == (terminal == "S")]
+            for s in strips:
+                rect(M1, s - 0.13, min(b0, y + self.wf), s + 0.13, b1)
+                cuts(VIA1, s - 0.13, b0, s + 0.13, b1, 0.19, 0.22, 0.05, margin_x=0.035)
+            pad = 0.15 if len(strips) > 1 else 0.22
+            self.straps[terminal].append(rect(M2, strips[0] - pad, b0, strips[-1] + pad, b1))
+
+        sides = {"top": [1], "bottom": [-1], "both": [1, -1]}[gates]
+        for side in sides:
+            edge = y + self.wf if side > 0 else y
+            g0 = min(self.gate_x[0] - l / 2, self.gate_x[0] - 0.15)
+            g1 = max(self.gate_x[-1] + l / 2, self.gate_x[-1] + 0.15)
+            rect(GATPOLY, g0, edge + side * 0.1, g1, edge + side * 0.62)
+            for gx in self.gate_x:
+                rect(CONT, gx - 0.08, edge + side * 0.32, gx + 0.08, edge + side * 0.48)
+            s0 = min(self.gate_x[0] - 0.13, self.gate_x[-1] - 0.3)
+            s1 = max(self.gate_x[-1] + 0.13, self.gate_x[0] + 0.3)
+            rect(M1, s0, edge + side * 0.27, s1, edge + side * 0.62)
+            cuts(VIA1, s0, edge + side * 0.27, s1, edge + side * 0.62, 0.19, 0.22, 0.05)
+            self.gate_straps.append(rect(M2, s0, edge + side * 0.27, s1, edge + side * 0.62))
+
+    @property
+    def top(self):
+        return self.y + self.extent
+
+    @property
+    def bottom(self):
+        return self.y - 0.62
+
+
+def mos(name, x, y, split=1, **options):
+    kind, w, l, ng, *_ = MOS[name]
+    return Mos(kind, w / split, l, ng // split, x, y, **options)
+
+
+def mos_width(name, split=1):
+    kind, w, l, ng, *_ = MOS[name]
+    return 0.3 + (ng // split) * (l + 0.38)
+
+
+def ptap(x0, y0, x1, y1):
+    """Substrate tie: p+ Activ with a contact row, Metal1 and Metal2 over it."""
+    rect(ACTIV, x0, y0, x1, y1)
+    rect(PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    cuts(CONT, x0, y0, x1, y1, 0.16, 0.18, 0.07)
+    rect(M1, x0, y0, x1, y1)
+    cuts(VIA1, x0, y0, x1, y1, 0.19, 0.22, 0.05)
+    rect(M2, x0, y0, x1, y1)
+
+
+def ntap(x0, y0, x1, y1):
+    """NWell tie: n+ Activ inside the well, with Metal1 and Metal2 over it."""
+    rect(ACTIV, x0, y0, x1, y1)
+    cuts(CONT, x0, y0, x1, y1, 0.16, 0.18, 0.07)
+    rect(M1, x0, y0, x1, y1)
+    cuts(VIA1, x0, y0, x1, y1, 0.19, 0.22, 0.05)
+    rect(M2, x0, y0, x1, y1)
+
+
+# Passives
+
+class Cap:
+    """A cmim PCell. The top plate is TopMetal1 and the bottom plate Metal5, which reaches
+    0.6 um past the MIM on every side."""
+
+    def __init__(self, name, x, y):
+        w, l, _, _ = CAP[name]
+        cell = layout.create_cell("cmim", "SG13_dev", {"w": um(w), "l": um(l)})
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x + 0.6, y + 0.6))))
+        self.x0, self.y0 = x, y
+        self.x1, self.y1 = x + w + 1.2, y + l + 1.2
+        self.mim = (x + 0.6, y + 0.6, x + 0.6 + w, y + 0.6 + l)
+
+
+def cap_size(name):
+    w, l, *_ = CAP[name]
+    return w + 1.2, l + 1.2
+
+
+class Res:
+    """An upright rppd PCell with its lower left corner at (x, y). heads holds its bottom and
+    top Metal1 heads."""
+
+    def __init__(self, name, x, y, split=1):
+        w, l, _, _ = RES[name]
+        w = w / split
+        cell = layout.create_cell("rppd", "SG13_dev", {"w": um(w), "l": um(l), "b": "0"})
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x + 0.2, y + 0.61))))
+        l = max(l, RPPD_MIN_L)
+        self.heads = (rect(M1, x + 0.22, y + 0.18, x + w + 0.18, y + 0.48),
+                      rect(M1, x + 0.22, y + l + 0.74, x + w + 0.18, y + l + 1.04))
+        self.x1, self.y1 = x + w + 0.4, y + l + 1.22
+
+
+def tap(x, y, lower=M2, upper=M3):
+    """A single cut stack centred on (x, y)."""
+    via(x - 0.145, y - 0.145, x + 0.145, y + 0.145, lower, upper)
+
+
+def vertical(x, y0, y1, layer=M3, width=0.28):
+    rect(layer, x - width / 2, min(y0, y1) - 0.145, x + width / 2, max(y0, y1) + 0.145)
+
+
+def units(row):
+    """Each entry of a row with its device, its split count and, for a dummy, the device it copies."""
+    placed = []
+    for index, entry in enumerate(row):
+        if entry == "DUMMY":
+            neighbour = row[index + 1] if index + 1 < len(row) and row[index + 1] != "DUMMY" else row[index - 1]
+            name = neighbour.split(".")[0]
+            dummy = True
+        else:
+            name, dummy = entry.split(".")[0], False
+        split = sum(1 for other in row if other.split(".")[0] == name)
+        placed.append((name, split, dummy))
+    return placed
+
+
+# Bias block
+
+def bias_block(x, y):
+    """PMOS row on the left, NMOS row on the right, both above one Metal2 channel.
+
+    Each row has its rail above it (ntap for VDD, ptap for VSS). Sources on the rail run
+    straight up to it in Metal2, every other terminal drops a Metal3 wire to its net's track.
+    """
+    rows = [(BIAS_PMOS_ROW, "pmos", "VDD"), (BIAS_NMOS_ROW, "nmos", "VSS")]
+
+    # one channel track for every net that is not the row's own rail, VSS last
+    nets = []
+    for row, _, rail in rows:
+        for name, _, dummy in units(row):
+            for net in ([] if dummy else MOS[name][4:7]):
+                if net != rail and net not in nets:
+                    nets.append(net)
+    for name in BIAS_RESISTORS:
+        nets += [net for net in RES[name][2:4] if net not in nets]
+    nets = [net for net in nets if net != "VSS"] + ["VSS"]
+    pitch = 0.6
+    tracks = {net: y + 0.3 + i * pitch for i, net in enumerate(nets)}
+    y_dev = y + len(nets) * pitch + 1.4
+    tallest = max(MOS[name][1] / MOS[name][3] for row, _, _ in rows for name, _, _ in units(row))
+    y_rail = y_dev + tallest + 0.6
+    taps = {net: [] for net in nets}
+
+    cursor = x + 2.0
+    spans = {}
+    for row, kind, rail in rows:
+        start = cursor
+        for name, split, dummy in units(row):
+            device = mos(name, cursor + 0.6, y_dev, split=split, bands=("D", "S"), gates="bottom")
+            if dummy:
+                drain = gate = source = rail
+            else:
+                _, _, _, _, drain, gate, source = MOS[name]
+
+            # gate strap reaches left for its tap
+            strap = device.gate_straps[0]
+            rect(M2, device.x0 - 0.6, strap.bottom, strap.right, strap.top)
+            terminals = [(device.x0 - 0.45, strap.center().y, gate),
+                         (device.strips[1], device.straps["D"][0].center().y, drain)]
+            source_strap = device.straps["S"][0]
+            if source == rail:
+                rect(M2, source_strap.left, source_strap.bottom, source_strap.right, y_rail)
+            else:
+                terminals.append((device.strips[0], source_strap.center().y, source))
+
+            for tx, ty, net in terminals:
+                tap(tx, ty)
+                if net == rail:
+                    vertical(tx, ty, y_rail + 0.3)
+                    tap(tx, y_rail + 0.3)
+                else:
+                    vertical(tx, ty, tracks[net])
+                    tap(tx, tracks[net])
+                    taps[net].append(tx)
+            cursor = device.x1 + 0.6
+        spans[kind] = (start, cursor)
+        if kind == "pmos":
+            ntap(start, y_rail, cursor, y_rail + 0.6)
+            rect(NWELL, start - 0.4, y_dev - 1.0, cursor + 0.4, y_rail + 1.0)
+            cursor += 3.0
+        else:
+            ptap(start, y_rail, cursor, y_rail + 0.6)
+
+    # resistors upright past the rows, each head dropping to its track
+    for name in BIAS_RESISTORS:
+        resistor = Res(name, cursor, y_dev - 0.6)
+        lower, upper = resistor.heads
+        rect(M1, upper.left, upper.bottom, upper.right + 0.9, upper.top)
+        for (tx, ty), net in zip(((lower.center().x, lower.center().y), (upper.right + 0.6, upper.center().y)),
+                                 RES[name][2:4]):
+            via(tx - 0.2, ty - 0.2, tx + 0.2, ty + 0.2, M1, M3)
+            vertical(tx, ty, tracks[net])
+            tap(tx, tracks[net])
+            taps[net].append(tx)
+        cursor = resistor.x1 + 1.2
+    right = cursor
+
+    # the channel's VSS track joins the VSS rail past the NMOS row's end
+    taps["VSS"].append(right + 0.4)
+    vertical(right + 0.4, tracks["VSS"], y_rail + 0.3)
+    tap(right + 0.4, tracks["VSS"])
+    tap(right + 0.4, y_rail + 0.3)
+    rect(M2, spans["nmos"][1] - 0.5, y_rail, right + 0.7, y_rail + 0.6)
+
+    for net, y_track in tracks.items():
+        xs = taps[net]
+        left = x if net in BIAS_LEFT else min(xs) - 0.3
+        end = right + 1.0 if net in BIAS_RIGHT else max(xs) + 0.3
+        rect(M2, left, y_track - 0.15, end, y_track + 0.15)
+    return {"tracks": tracks, "right": right + 1.0, "top": y_rail + 1.0, "rail": y_rail,
+            "pmos": spans["pmos"], "nmos": spans["nmos"]}
+
+
+
+
+def resistor_stack(name, parts, count, x, y, direction):
+    """count of the equal parts of an rppd, stacked from y upwards (direction 1) or downwards (-1).
+
+    The head nearest y is the second terminal and the heads alternate outwards, so neighbouring
+    parts share one Metal1 join. Returns the joins by net and the stack's height.
+    """
+    _, length, first, second = RES[name]
+    height = max(length, RPPD_MIN_L) + 1.22
+    stack = []
+    for index in range(count):
+        if direction > 0:
+            stack.append(Res(name, x, y + index * (height + 0.4), split=parts).heads)
+        else:
+            stack.append(Res(name, x, y - height - index * (height + 0.4), split=parts).heads[::-1])
+    joins = {first: [], second: [stack[0][0]]}
+    for index, (_, far) in enumerate(stack):
+        if index + 1 < count:
+            near = stack[index + 1][0]
+            far = rect(M1, far.left, min(far.bottom, near.bottom), far.right, max(far.top, near.top))
+        joins[first if index % 2 == 0 else second].append(far)
+    return joins, count * (height + 0.4)
+
+
+def rppd_height(name):
+    return max(RES[name][1], RPPD_MIN_L) + 1.22
+
+
+# Floorplan
+
+bias = bias_block(0, 0)
+
+# VSS spine in Metal3 along the top of the bias block, fed from the NMOS rail
+spine = (bias["top"] + 0.4, bias["top"] + 1.6)
+rect(M2, bias["nmos"][0], bias["rail"], bias["nmos"][1], spine[1])
+via(bias["nmos"][0], spine[0], bias["nmos"][1], spine[1], M2, M3)
+
+# Bias outputs leave the channel on Metal4. VSW, VCAS and VBN run right on a bus above the
+# spine, in that order upwards, so that no riser crosses a line below its own.
+bus = {"VSW": spine[1] + 0.8, "VCAS": spine[1] + 1.8, "VBN": spine[1] + 2.8}
+exits = {}
+for index, net in enumerate(BIAS_RIGHT):
+    x = bias["right"] + 0.6 + index * 0.9
+    y_track = bias["tracks"][net]
+    rect(M2, bias["right"] - 1.0, y_track - 0.15, x + 0.3, y_track + 0.15)
+    via(x - 0.3, y_track - 0.15, x + 0.3, y_track + 0.15, M2, M4)
+    exits[net] = x
+for net, y_bus in bus.items():
+    rect(M4, exits[net] - 0.3, bias["tracks"][net], exits[net] + 0.3, y_bus + 0.3)
+
+# reference filter capacitor right of the exits, its top plate on the IRF exit
+x_irf = exits["IRF"]
+ref_island = (x_irf - 0.3, bias["tracks"]["IRF"] + 1.0)
+rect(M4, x_irf - 0.3, bias["tracks"]["IRF"], x_irf + 0.3, ref_island[1] + 1.0)
+via(ref_island[0], ref_island[1], ref_island[0] + 1.7, ref_island[1] + 1.7, M4, TM1)
+cref = Cap("XCREF", ref_island[0] + 2.0, 0.0)
+rect(TM1, ref_island[0], ref_island[1], cref.mim[0] + 2.0, ref_island[1] + 1.7)
+rect(M5, cref.x1 - 0.6, spine[0], cref.x1 + 1.8, spine[1])
+via(cref.x1 + 0.3, spine[0], cref.x1 + 1.8, spine[1], M3, M5)
+
+cin_w, cin_h = cap_size("XCIN")
+axis = max(spine[1] + 17.0, cref.y1 + 4.5)
+x_res = cin_w + 1.6
+x_buf = x_res + 2.7
+row = mos_width("XM1")
+
+# Buffer: input device and its dummy mirrored about the axis, cascode above
+
+ptap(x_buf - 0.5, axis - 0.3, x_buf + row + 0.5, axis + 0.3)
+m1 = mos("XM1", x_buf, axis + 0.85, bands=("S", "D"), gates="top")
+m1d = mos("XM1D", x_buf, axis - 0.85 - MOS["XM1D"][1] / MOS["XM1D"][3], bands=("D", "S"), gates="bottom")
+m2 = mos("XM2", x_buf, m1.top + 0.6, bands=("S", "D"), gates="top")
+for strap in (m1.straps["S"][0], m1d.straps["S"][0]):
+    rect(M2, strap.left, strap.bottom, strap.right, axis)
+
+# MID between the input drain and the cascode source
+middle = m1.straps["D"][0], m2.straps["S"][0]
+for strap in middle:
+    via(strap.left, strap.bottom, strap.right, strap.top, M2, M3)
+rect(M3, middle[0].left, middle[0].bottom, middle[0].right, middle[1].top)
+
+# dummy drain and source to VSS, and on to the VSS riser left of the rows
+dummy = m1d.straps["D"][0], m1d.straps["S"][0]
+for strap in dummy:
+    via(strap.left, strap.bottom, strap.right, strap.top, M2, M3)
+riser = (x_buf - 1.3, x_buf - 0.6)
+rect(M3, riser[0], dummy[0].bottom, dummy[0].right, dummy[1].top)
+
+# input coupling and gate feed, ING above the axis and INGD below
+cin = Cap("XCIN", 0, axis + 1.0)
+cind = Cap("XCIND", 0, axis - 1.0 - cin_h)
+gate_feeds = []
+for device, capacitor, name, side in ((m1, cin, "XRIN", 1), (m1d, cind, "XRIND", -1)):
+    strap = device.gate_straps[0]
+    rect(M2, capacitor.x1 + 0.3, strap.bottom, strap.right, strap.top)
+    middle_y = strap.center().y
+    rect(M5, capacitor.x1 - 1.0, middle_y - 0.6, capacitor.x1 + 1.3, middle_y + 0.6)
+    via(capacitor.x1 + 0.3, middle_y - 0.6, capacitor.x1 + 1.3, middle_y + 0.6, M2, M5)
+    if side > 0:
+        near, far = Res(name, x_res, strap.bottom - 0.17).heads
+    else:
+        far, near = Res(name, x_res, strap.top + 0.17 - rppd_height(name)).heads
+    cuts(VIA1, near.left, near.bottom, near.right, near.top, 0.19, 0.22, 0.05)
+    gate_feeds.append(far)
+
+# VBN riser along the resistors, from the bus up to its bypass above the input capacitor
+vbn_x = x_res + 0.45
+for head in gate_feeds:
+    via(head.left - 0.02, head.bottom, head.right + 0.02, head.top, M1, M4)
+cbn = Cap("XCBN", 0, cin.y1 + 3.5)
+vbn_island = (vbn_x - 1.2, cbn.y0 - 2.0)
+rect(M4, vbn_x - 0.25, bus["VBN"] - 0.3, vbn_x + 0.25, vbn_island[1] + 0.5)
+rect(M4, exits["VBN"] - 0.3, bus["VBN"] - 0.3, vbn_x - 0.25, bus["VBN"] + 0.3)
+via(vbn_island[0], vbn_island[1], vbn_island[0] + 1.7, vbn_island[1] + 1.7, M4, TM1)
+rect(TM1, vbn_island[0], vbn_island[1], vbn_island[0] + 1.7, cbn.mim[1] + 2.0)
+
+# VSS riser from the spine to the bypass's bottom plate
+rect(M3, riser[0], spine[0], riser[1], cbn.y0 - 0.1)
+rect(M5, riser[0], cbn.y0 - 1.2, riser[1], cbn.y0 + 0.6)
+via(riser[0], cbn.y0 - 1.2, riser[1], cbn.y0 - 0.1, M3, M5)
+
+# MID into the dummy input through the cross capacitor right of the rows
+x_v = m2.x1 + 1.1
+cxn = Cap("XCXN", x_v + 2.0, axis - cap_size("XCXN")[1] / 2)
+ingd = m1d.gate_straps[0]
+rect(M2, ingd.left, ingd.bottom, cxn.x0 - 0.1, ingd.top)
+via(cxn.x0 - 1.0, ingd.center().y - 0.5, cxn.x0 - 0.1, ingd.center().y + 0.5, M2, M5)
+rect(M5, cxn.x0 - 1.0, ingd.center().y - 0.5, cxn.x0 + 0.6, ingd.center().y + 0.5)
+mid_down = (m1.x1 + 0.45, m1.x1 + 0.85)
+mid_island = (cxn.x0 + 1.0, cxn.y0 - 2.0)
+rect(M3, middle[0].right - 0.5, middle[0].bottom, mid_down[1], middle[0].top)
+rect(M3, mid_down[0], mid_island[1], mid_down[1], middle[0].top)
+rect(M3, mid_down[0], mid_island[1], mid_island[0] + 1.7, mid_island[1] + 1.7)
+via(mid_island[0], mid_island[1], mid_island[0] + 1.7, mid_island[1] + 1.7, M3, TM1)
+rect(TM1, mid_island[0], mid_island[1], mid_island[0] + 1.7, cxn.mim[1] + 2.0)
+
+# Coupling capacitor and BUFD on TopMetal1
+_, cc_h = cap_size("XCC")
+x_cc = cxn.x1 + 2.0
+bufd = m2.straps["D"][0]
+# its top edge just clears the bridge, so the bypass above it sits low
+cc = Cap("XCC", x_cc, bufd.bottom + 2.3 - cc_h)
+via(bufd.left, bufd.bottom, bufd.right, bufd.top, M2, TM1)
+rect(TM1, bufd.left, bufd.bottom, x_cc + 1.5, max(bufd.top, bufd.bottom + 1.7))
+label(TM1, "BUFD", x_cc - 1.0, bufd.center().y)
+
+# VCAS: bus, then up past the cascode gate strap to the bypass above the coupling capacitor
+vcas = m2.gate_straps[0]
+rect(M2, vcas.left, vcas.bottom, x_v + 0.3, vcas.top)
+via(x_v - 0.3, vcas.bottom, x_v + 0.3, vcas.top, M2, M4)
+rect(M4, exits["VCAS"] - 0.3, bus["VCAS"] - 0.3, x_v + 0.3, bus["VCAS"] + 0.3)
+vcas_island = (x_v - 0.85, cc.y1 + 1.2)
+rect(M4, x_v - 0.3, bus["VCAS"] - 0.3, x_v + 0.3, vcas_island[1] + 0.85)
+via(vcas_island[0], vcas_island[1], vcas_island[0] + 1.7, vcas_island[1] + 1.7, M4, TM1)
+ccas = Cap("XCCAS", x_v - cap_size("XCCAS")[0] / 2, vcas_island[1] + 2.0)
+rect(TM1, vcas_island[0], vcas_island[1], vcas_island[0] + 1.7, ccas.mim[1] + 2.0)
+
+# bottom plates of the bypasses joined to the VBN bypass's
+overlap = (max(cbn.y0, ccas.y0) + 1.0, min(cbn.y1, ccas.y1) - 1.0)
+rect(M5, cbn.x1 - 0.6, overlap[0], ccas.x0 + 0.6, min(overlap[0] + 2.0, overlap[1]))
+
+# Output switch: source bands top and bottom, drain band between, gate straps on both sides
+
+finger = MOS["XSW"][1] / MOS["XSW"][3]
+x_sw = cc.x1 + 4.0 + RES["XRG"][0]
+rgs_parts = 2 * math.ceil(RES["XRGS"][0] / (2 * mos_width("XSW")))
+rgs_stack = rgs_parts // 2 * (rppd_height("XRGS") + 0.4)
+below = 0.62 + 0.5 + rgs_stack + 1.9 + 1.2 + cap_size("XCSH")[1] + 1.4
+y_sw = max(axis + 5.5, bus["VBN"] + 1.0 + below)
+sw = mos("XSW", x_sw, y_sw, bands=("S", "D", "S"), gates="both")
+x0, x1 = sw.x0, sw.x1
+
+# source straps joined round the row ends into a ring
+for strap in sw.straps["S"]:
+    rect(M2, x0 - 1.0, strap.bottom, x1 + 1.0, strap.top)
+rect(M2, x0 - 1.0, y_sw, x0 - 0.4, y_sw + finger)
+rect(M2, x1 + 0.4, y_sw, x1 + 1.0, y_sw + finger)
+
+# source strap to VSS
+source = sw.straps["S"][0]
+via(source.left, source.bottom, source.right, source.top, M2, M3)
+
+# drain up to TopMetal1, kept over the drain band to spare capacitance to the source straps
+drain = sw.straps["D"][0]
+via(drain.left, drain.bottom, drain.right, drain.top, M2, M4)
+plate = (drain.center().y - 0.85, drain.center().y + 0.85)
+via(x0, plate[0], x1, plate[1], M4, TM1)
+rect(M4, x0 - 0.5, plate[0], x1 + 0.5, plate[1])
+rect(TM1, x0 - 0.5, plate[0], x1 + 1.0, plate[1])
+
+# gate resistor in equal parts, half above and half below the row
+rgs_w = RES["XRGS"][0] / rgs_parts
+x_part = (x0 + x1) / 2 - (rgs_w + 0.4) / 2
+joins = {"GATE": [], "SWG": []}
+for side, strap in ((1, sw.gate_straps[0]), (-1, sw.gate_straps[1])):
+    start = strap.top + 0.5 if side > 0 else strap.bottom - 0.5
+    found, _ = resistor_stack("XRGS", rgs_parts, rgs_parts // 2, x_part, start, side)
+    near = found["GATE"][0]
+    rect(M1, near.left, min(strap.bottom, near.bottom), near.right, max(strap.top, near.top))
+    for net in joins:
+        joins[net] += found[net]
+
+# GATE bar past the row's right end
+bar = (x1 + 1.5, x1 + 2.1)
+for head in joins["GATE"]:
+    rect(M1, head.left, head.bottom, bar[1], head.top)
+    via(bar[0], head.bottom, bar[1], head.top, M1, M3)
+for strap in sw.gate_straps:
+    rect(M2, strap.left, strap.bottom, bar[1], strap.top)
+    via(bar[0], strap.bottom, bar[1], strap.top, M2, M3)
+rect(M3, bar[0], min(b.bottom for b in joins["GATE"]), bar[1], max(b.top for b in joins["GATE"]))
+
+# SWG from the coupling capacitor's bottom plate, and its bias resistor from VSW
+rg_w = RES["XRG"][0]
+swg_left = x0 - 2.8 - rg_w - 0.4
+swg_heads = joins["SWG"]
+for head in swg_heads:
+    rect(M1, swg_left, head.bottom, head.right, head.top)
+    via(x0 - 2.4, head.bottom, x0 - 1.4, head.top, M1, M5)
+swg = rect(M5, cc.x1 - 0.6, min(b.bottom for b in swg_heads), x0 - 1.4, max(b.top for b in swg_heads))
+label(M5, "SWG", (cc.x1 + x0 - 1.4) / 2, (swg.bottom + swg.top) / 2)
+
+lowest = min(swg_heads, key=lambda box: box.bottom)
+rg = Res("XRG", swg_left, lowest.bottom + 0.01 - rppd_height("XRG") + 0.18)
+rect(M1, rg.heads[1].left, rg.heads[1].bottom, x0 - 2.4, lowest.top)
+vsw_head = rg.heads[0]
+via(vsw_head.left - 0.02, vsw_head.bottom, vsw_head.right + 0.02, vsw_head.top, M1, M4)
+x_rg = vsw_head.center().x
+rect(M4, exits["VSW"] - 0.3, bus["VSW"] - 0.3, x_rg + 0.3, bus["VSW"] + 0.3)
+
+# substrate tie and the VSS strip down to the spine
+low = y_sw - 0.62 - 0.5 - rgs_stack
+tie = (low - 1.6, low - 1.0)
+ptap(x0, tie[0], x1, tie[1])
+via(x0, tie[0], x1, tie[1], M2, M3)
+# narrower than 10 um, so it keeps the ordinary spacing to the drain band
+centre = (x0 + x1) / 2
+rect(M3, centre - 4.5, spine[0], centre + 4.5, source.top)
+rect(M3, riser[0], spine[0], centre + 4.5, spine[1])
+label(M3, "VSS", riser[0] + 0.35, (spine[0] + spine[1]) / 2)
+
+# shunt capacitor under the switch
+csh_w, csh_h = cap_size("XCSH")
+csh = Cap("XCSH", centre - csh_w / 2, tie[0] - 1.2 - csh_h)
+rect(M5, csh.x0, csh.y0 - 1.4, csh.x1, csh.y0 + 0.6)
+via(csh.x0 + 1.0, csh.y0 - 1.4, csh.x1 - 1.0, csh.y0 - 0.2, M3, M5)
+rect(TM1, centre - 2.0, csh.mim[3] - 3.0, centre + 2.0, plate[1])
+
+# neutralization capacitor beside the switch, its series resistor in parts under it
+rcn_parts = math.ceil(RES["XRCN"][0] / (cap_size("XCN")[0] - 1.0))
+rcn_height = rcn_parts * (rppd_height("XRCN") + 0.4)
+cn = Cap("XCN", x1 + 3.0, max(spine[1] + 1.5 + rcn_height, plate[1] + 1.0 - cap_size("XCN")[1]))
+rect(M5, x1, plate[0], cn.x0 + 0.6, plate[1])
+label(M5, "DRAIN", x1 + 2.3, drain.center().y)
+
+x_rcn = cn.x0 + 1.0
+rcn, _ = resistor_stack("XRCN", rcn_parts, rcn_parts, x_rcn, cn.y0 - 1.0, -1)
+neutr_bar = (cn.x1 + 0.9, cn.x1 + 1.5)
+neut_bar = (x_rcn - 1.2, x_rcn - 0.6)
+for net, (left, right) in (("NEUTR", neutr_bar), ("NEUT", neut_bar)):
+    for head in rcn[net]:
+        rect(M1, min(head.left, left), head.bottom, max(head.right, right), head.top)
+        via(left, head.bottom, right, head.top, M1, M3)
+    rect(M3, left, min(b.bottom for b in rcn[net]), right, max(b.top for b in rcn[net]))
+neutr_island = (cn.x1 + 0.3, cn.y0 + 1.0)
+rect(M3, neutr_bar[0], max(b.top for b in rcn["NEUTR"]), neutr_bar[1], neutr_island[1] + 1.0)
+via(neutr_island[0], neutr_island[1], neutr_island[0] + 1.7, neutr_island[1] + 1.7, M3, TM1)
+rect(TM1, cn.mim[2] - 2.0, neutr_island[1], neutr_island[0] + 1.7, neutr_island[1] + 1.7)
+label(M3, "NEUT", (neut_bar[0] + neut_bar[1]) / 2, min(b.bottom for b in rcn["NEUT"]) + 0.3, width=0.3)
+
+# Supply decoupling and the VSW bypass above the switch, right of the VCAS bypass
+
+y_top = max(ccas.y0, max(b.top for b in joins["GATE"] + joins["SWG"]) + 3.0, cn.y1 + 0.5)
+cdec = Cap("XCDEC", ccas.x1 + 3.0, y_top)
+csw = Cap("XCSW", cdec.x1 + 3.0, y_top)
+for left, right in ((ccas, cdec), (cdec, csw)):
+    y_join = max(left.y0, right.y0) + 1.0
+    rect(M5, left.x1 - 0.6, y_join, right.x0 + 0.6, y_join + 2.0)
+
+# VSW goes on from the gate bias resistor to its bypass
+vsw_island = (csw.x0 + 1.0, csw.y0 - 2.0)
+rect(M4, x_rg - 0.3, bus["VSW"] - 0.3, x_rg + 0.3, vsw_island[1] - 1.0)
+rect(M4, x_rg - 0.3, vsw_island[1] - 1.6, vsw_island[0] + 1.0, vsw_island[1] - 1.0)
+rect(M4, vsw_island[0] + 0.4, vsw_island[1] - 1.6, vsw_island[0] + 1.0, vsw_island[1] + 0.5)
+via(vsw_island[0], vsw_island[1], vsw_island[0] + 1.7, vsw_island[1] + 1.7, M4, TM1)
+rect(TM1, vsw_island[0], vsw_island[1], vsw_island[0] + 1.7, csw.mim[1] + 2.0)
+
+# VDD: from the PMOS rail up the left edge, across under the bypasses to the decoupling
+vdd_x = (-2.8, -0.8)
+vdd_y = (cbn.y1 - 4.0, cbn.y1 - 2.0)
+rect(M2, 0.0, bias["rail"], bias["pmos"][0], bias["rail"] + 0.6)
+via(0.0, bias["rail"], 1.4, bias["rail"] + 0.6, M2, M4)
+rect(M4, vdd_x[0], bias["rail"], 1.4, bias["rail"] + 0.6)
+rect(M4, vdd_x[0], bias["rail"], vdd_x[1], vdd_y[1])
+rect(M4, vdd_x[0], vdd_y[0], cdec.x0 - 0.5, vdd_y[1])
+via(cdec.x0 - 2.3, vdd_y[0], cdec.x0 - 0.6, vdd_y[1], M4, TM1)
+rect(TM1, cdec.x0 - 2.3, vdd_y[0], cdec.mim[0] + 2.0, vdd_y[1])
+label(M4, "VDD", (vdd_x[0] + vdd_x[1]) / 2, bias["rail"] + 2.0)
+
+# Ports of the bias channel and the tank inputs
+for net in BIAS_LEFT:
+    label(M2, net, 0.3, bias["tracks"][net], width=0.3)
+label(TM1, "TANKP", (cin.mim[0] + cin.mim[2]) / 2, (cin.mim[1] + cin.mim[3]) / 2)
+label(TM1, "TANKN", (cind.mim[0] + cind.mim[2]) / 2, (cind.mim[1] + cind.mim[3]) / 2)
+
+os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+layout.write(OUTPUT)
