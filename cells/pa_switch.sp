@@ -10,7 +10,7 @@ XSW DRAIN GATE VSS VSS sg13_lv_nmos w=400u l=0.13u ng=80
 
 * Series gate resistance of 0.75 ohm damps the input above 30 GHz, where the
 * neutralization branch turns inductive.
-XRGS SWG GATE VSS rppd w=160u l=0.2u
+XRGS SWG GATE VSS rppd w=262u l=0.5u
 
 * gate bias from the mirror, 220 ohm
 * The switch runs at high gm at its bias, and with 2 kohm the gate was nearly lossless

@@ -33,7 +33,7 @@ RES = {
     "XRSW": (0.5, 3.7, "VBN", "VSW"),
     "XRIN": (0.5, 9.5, "VBN", "ING"),
     "XRIND": (0.5, 9.5, "VBN", "INGD"),
-    "XRGS": (160, 0.2, "SWG", "GATE"),
+    "XRGS": (262, 0.5, "SWG", "GATE"),
     "XRG": (1, 0.6, "VSW", "SWG"),
     "XRCN": (120, 0.5, "NEUT", "NEUTR"),
 }
