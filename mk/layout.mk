@@ -13,3 +13,12 @@ layout-plot: layout
 	$(KLAYOUT_ENV) klayout -zz -r docs/plot_layout.py
 
 signoff: layout
+
+# Magic's extraction with the fingers merged back, which signoff simulates in place of its
+# own finger-by-finger netlist (about 80 times slower in ngspice)
+.PHONY: extracted
+extracted: layout
+	signoff extract signoff/core.toml hak24e_core
+	python3 layout/merge_fingers.py build/extracted/hak24e_core.spice build/extracted/hak24e_core_merged.spice
+
+signoff: extracted
