@@ -32,13 +32,13 @@ XI2P EN ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
 XI2N EN ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * varactor, AC-coupled and referred to VSS
-* The gates take VTUNE through 5 kohm and the tank through 110 fF, so the C-V curve is
+* The gates take VTUNE through 5 kohm and the tank through 97 fF, so the C-V curve is
 * set by VTUNE alone. The NMOS inverts near 0.4 V and the PMOS (well at VSS) accumulates
 * near 0.85 V, so Kv stays within a factor of about three over 0 to 1.2 V. Frequency falls
 * as VTUNE rises. The coupling cap keeps the gate swing near 0.45 V, so the gate oxide sees
-* at most 1.63 V at VTUNE 1.2 V at ff_cold.
-XCVP TANKP VARP cap_cmim w=8.5u l=8.5u
-XCVN TANKN VARN cap_cmim w=8.5u l=8.5u
+* at most 1.64 V at VTUNE 1.2 V at ff_cold.
+XCVP TANKP VARP cap_cmim w=8u l=8u
+XCVN TANKN VARN cap_cmim w=8u l=8u
 * 5 kohm costs about 2.5% of tank Q. Its noise reaches the varactor like 2.5 kohm more in
 * series with the VTUNE source, which the phase-noise estimate does not count.
 XRVP VTUNE VARP VSS rppd w=0.5u l=9.5u
