@@ -71,7 +71,11 @@ def around(vtune, step=KV_STEP, limits=VTUNE_RANGE):
 
 
 def line_resistance(text):
-    """The VTUNE source resistance (rtune) of a carrier bench, in ohms."""
+    """The VTUNE source resistance (rtune) of a carrier bench, in ohms.
+
+    Only the bench's source is counted. Resistance inside the oscillator on the tuning path
+    adds to the tuning-line noise and is left out.
+    """
     found = re.search(r"(?im)^rtune\s+\S+\s+\S+\s+(\S+)\s*$", text)
     if not found:
         raise MeasureError("the bench has no VTUNE source resistor rtune")
