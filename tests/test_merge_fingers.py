@@ -1,0 +1,60 @@
+"""Known answers for merging the fingers of Magic's extraction."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+import merge_fingers  # noqa: E402
+
+NETLIST = """* stand-in extraction
+.subckt cell A B G VSS
+X0 A G B VSS sg13_lv_nmos ad=0.3p pd=2u as=0.2p ps=1u w=2u l=0.13u pre_layout=0
+X1 B G A VSS sg13_lv_nmos ad=0.5p pd=3u as=0p ps=0 w=2u l=0.13u pre_layout=0
+X2 A B VSS VSS sg13_lv_nmos ad=0.3p pd=2u as=0.3p ps=2u w=2u l=0.13u pre_layout=0
+X3 A B VSS rppd l=0.5u w=20u b=0
+X4 B A VSS rppd l=0.5u w=30u b=0
+X5 A VSS cap_cmim l=5u w=5u
+Cw0 A VSS 1.5e-15
+.ends
+"""
+
+
+def devices(lines):
+    return {line.split()[0]: line for line in lines if line[:1] == "X"}
+
+
+def test_fingers_with_swapped_diffusions_merge():
+    merged = devices(merge_fingers.merge(NETLIST))
+    assert set(merged) == {"X0", "X2", "X3", "X5"}
+    assert "w=4u" in merged["X0"] and "ng=2" in merged["X0"]
+    # X1's source is net A, X0's drain: so ad gathers 0.3p + 0p, as gathers 0.2p + 0.5p
+    assert "ad=0.3p" in merged["X0"] and "as=0.7p" in merged["X0"]
+    assert "pd=2u" in merged["X0"] and "ps=4u" in merged["X0"]
+
+
+def test_other_gate_stays_apart():
+    merged = devices(merge_fingers.merge(NETLIST))
+    assert "ng=1" in merged["X2"] and "w=2u" in merged["X2"]
+
+
+def test_resistor_parts_merge_in_either_order():
+    merged = devices(merge_fingers.merge(NETLIST))
+    assert "w=50u" in merged["X3"]
+    reversed_parts = NETLIST.replace("X3 A B VSS rppd l=0.5u w=20u", "X3 B A VSS rppd l=0.5u w=20u")
+    assert "w=50u" in devices(merge_fingers.merge(reversed_parts))["X3"]
+
+
+def test_capacitors_kept():
+    lines = merge_fingers.merge(NETLIST)
+    assert "Cw0 A VSS 1.5e-15" in lines and "X5 A VSS cap_cmim l=5u w=5u" in lines
+
+
+def test_garbled_inputs_fail():
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge(NETLIST.replace(".ends", ""))
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge(NETLIST.replace("ad=0.5p", "ad=0.5q"))
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge(NETLIST.replace("X2 A B VSS VSS sg13_lv_nmos", "X2 A B VSS sg13_lv_nmos"))
