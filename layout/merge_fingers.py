@@ -73,7 +73,9 @@ def merge(text):
             if len(nodes) != 4:
                 raise MergeError(f"{name} has {len(nodes)} nodes, not 4")
             drain, gate, source, bulk = nodes
-            key = (model, parameters.get("l"), parameters.get("w"), gate, bulk, frozenset((drain, source)))
+            # finger width, so devices drawn with other fingers stay apart
+            finger = number(parameters.get("w", "0")) / int(parameters.get("ng", "1"))
+            key = (model, parameters.get("l"), round(finger * 1e9), gate, bulk, frozenset((drain, source)))
             devices.setdefault(key, []).append((name, drain, source, parameters))
         elif model in RESISTORS:
             if len(nodes) != 3:
@@ -84,7 +86,7 @@ def merge(text):
             kept.append(line)
 
     out = [lines[header[0]]]
-    for (model, length, width, gate, bulk, _), fingers in devices.items():
+    for (model, length, _, gate, bulk, _), fingers in devices.items():
         name, drain, source, first = fingers[0]
         areas = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
         for _, finger_drain, finger_source, parameters in fingers:
@@ -92,11 +94,12 @@ def merge(text):
                 target = "d" if node == drain else "s"
                 areas["a" + target] += number(parameters.get("a" + side, "0"))
                 areas["p" + target] += number(parameters.get("p" + side, "0"))
-        total = number(width) * len(fingers)
+        total = sum(number(parameters["w"]) for _, _, _, parameters in fingers)
+        count = sum(int(parameters.get("ng", "1")) for _, _, _, parameters in fingers)
         extra = " ".join(f"{key}={value}" for key, value in first.items()
                          if key not in ("w", "l", "ng", "ad", "as", "pd", "ps"))
         out.append(f"{name} {drain} {gate} {source} {bulk} {model} w={engineering(total, 'u')} l={length} "
-                   f"ng={len(fingers)} ad={engineering(areas['ad'], 'p')} as={engineering(areas['as'], 'p')} "
+                   f"ng={count} ad={engineering(areas['ad'], 'p')} as={engineering(areas['as'], 'p')} "
                    f"pd={engineering(areas['pd'], 'u')} ps={engineering(areas['ps'], 'u')} {extra}".rstrip())
     for (model, length, bend, substrate, _), parts in resistors.items():
         name, nodes, first = parts[0]

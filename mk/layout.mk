@@ -18,7 +18,7 @@ signoff: layout
 # own finger-by-finger netlist (about 80 times slower in ngspice)
 .PHONY: extracted
 extracted: layout
-	signoff extract signoff/core.toml hak24e_core
+	signoff extract layout/extract.toml hak24e_core
 	python3 layout/merge_fingers.py build/extracted/hak24e_core.spice build/extracted/hak24e_core_merged.spice
 
 signoff: extracted

@@ -58,3 +58,9 @@ def test_garbled_inputs_fail():
         merge_fingers.merge(NETLIST.replace("ad=0.5p", "ad=0.5q"))
     with pytest.raises(merge_fingers.MergeError):
         merge_fingers.merge(NETLIST.replace("X2 A B VSS VSS sg13_lv_nmos", "X2 A B VSS sg13_lv_nmos"))
+
+
+def test_merged_netlist_merges_to_itself():
+    once = merge_fingers.merge(NETLIST)
+    twice = merge_fingers.merge("\n".join(once))
+    assert devices(twice) == devices(once)

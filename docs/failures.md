@@ -43,11 +43,76 @@ gate bias were tried as well and cost more power for less K.
 
 ## Output power at the slow corners
 
-The signoff run of CI (schematic, trimmed for 24.15 GHz at each corner) gives -0.04 dBm at ss_hot
-and 1.71 dBm at ss_cold against the specification's 2 dBm, with 2.71 dBm at tt. The buffer
-current falls from 11.4 mA at tt to 8.2 mA at ss_hot with the 1.08 V supply, and the switch gate
-swing falls with it from 0.75 V to 0.52 V. This stays open for the corner work, and its attempts
-will be recorded here.
+The first cut's signoff run (schematic, trimmed for 24.15 GHz at each corner) gave -0.04 dBm at
+ss_hot and 1.71 dBm at ss_cold against the specification's 2 dBm. The attempts below are in
+order. Hand runs are plain ngspice decks outside signoff; the tx figures are `signoff sim
+signoff/hak24e.toml tx --corner C --samples 0` on the schematic at the commit named.
+
+1. Switch alone with an ideal gate sine (hand runs). 400 um with C_sh 186 fF and L_n 290 pH gave
+   2.60 dBm at ss_hot for a 0.65 V swing on a 0.55 V bias and 3.24 dBm for 0.55 V on 0.70 V. A
+   lower class E resistance (16 or 13 ohm) gained nothing, so the 400 um switch is on-resistance
+   and drive limited, not load limited. The same runs showed that the neutralization branch costs
+   efficiency: 35.5% with L_n against 53% without it at the same drive.
+2. New bias and a wider cascode (commit 7bce4ee). The reference diode now runs at the buffer's
+   current density and also biases the switch gate, and VCAS comes from a leg 30 mV under VDD.
+   The cascode is 240/400 um. tx gave 3.70 dBm at tt, 2.18 dBm at ss_hot, 3.29 dBm at ss_cold
+   and 4.35 dBm at ff_cold. The gate swing at ss_hot was 0.31 V against the 0.65 V aimed for.
+   The buffer drain cannot swing further at 1.08 V without the cascode device leaving
+   saturation, and a series inductor or a gate-side resonator before the gate both gave less
+   swing (hand runs, Q of 10), so the power is won with the higher gate bias instead.
+3. Stability and pulling repairs (commit 35ae116) cost 0.3 dB each through the 220 ohm gate
+   bias and the 1.7 ohm in the neutralization branch, and tx gave 2.04 dBm at ss_hot. An
+   interstage inductor at the cascode node gained 0.6 dB at ss_hot in a hand run but made the
+   buffer unstable (K of -5 at 13 GHz), and with enough series resistance to damp it the gain
+   was gone.
+
+## Gate drive short of the target
+
+The target was 0.65 V of gate swing at ss_hot. A hand run of buffer and output stage with an
+ideal tank sine of 0.59 V gave 0.42 to 0.47 V, and the whole circuit 0.28 to 0.31 V. The cascode
+drain sits at VDD on its inductor, and at 1.08 V its trough must stay about 0.5 V up to keep the
+cascode device out of triode, so the drain swings 0.55 V at most and Cc divides that further.
+Most of the lost current goes into the capacitance of the cascode node (8.8 mA of the 12.8 mA
+fundamental at ss_hot). The power is instead won by biasing the switch gate at the reference
+diode's 62.5 uA/um.
+
+## Tank pulled down by the wider buffer input
+
+With M1 at 240 um the buffer input loads each tank side with about 107 fF instead of 67 fF, and
+code 0 fell to 22.83 GHz at tt (VTUNE 0.6 V). The tank inductors went from 222 pH to 192 pH.
+
+## Output stage unstable below 5 GHz
+
+With the 400 um switch biased at 62.5 uA/um and its gate fed through 2 kohm, stab gave K = 0.32
+at 2.5 GHz for the output stage and -11.5 at 2.95 GHz for the buffer at tt. The gate is nearly
+lossless there, and below resonance the neutralization branch adds Cn to Cgd. A 200 ohm gate
+bias alone left K at 0.82 at ff_cold, a series RC in the gate did not help, and 3.4 ohm in the
+neutralization branch cost 0.9 dB. A 220 ohm gate bias with 1.7 ohm in the branch gives K of
+1.42 at tt and 1.21 at ff_cold for about 0.6 dB at ss_hot (hand runs of the stab decks).
+
+## Pulling through the bias
+
+Into 2:1 the carrier moved 5.8 MHz at tt with L_n and 4.4 MHz without it. Stiffening VBN and
+IREF with ideal capacitors in a hand run cut the shift to 1.2 MHz, so the carrier on the switch
+gate reached the tail mirror through the 220 ohm gate bias and the reference node. RC filters on
+VSW, VBN and the reference side gave 2.1 MHz with L_n and 3.9 MHz without it. A 75 fF MIM from
+the cascode node into the dummy input then made the M1 Cgd injection common mode on the tank:
+1.2 MHz with L_n and 1.4 MHz without it (hand runs at tt, code and VTUNE held). The pull control
+therefore no longer shows the neutralization at work, because the buffer now isolates on its
+own. We keep the lower pulling and show the neutralization in S12 and in the gate swing's
+variation with load instead.
+
+## Extracted core too slow to simulate
+
+Magic writes each finger as a device, 467 MOS in the core, and one 4 ns whole-circuit run took
+14 minutes instead of about 10 seconds. `layout/merge_fingers.py` merges the parallel fingers and
+resistor parts of Magic's netlist back into multi-finger devices and keeps every extracted
+capacitor, and both configurations point `extracted` at that netlist.
+
+## Switch gate resistor shorter than the kit allows
+
+XRGS was drawn 0.2 um long, under rppd's 0.5 um minimum, and the PCell quietly drew 0.5 um, so
+LVS failed. It is now 262 um wide and 0.5 um long for the same 0.76 ohm.
 
 ## Bench: too few crossings
 
