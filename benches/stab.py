@@ -14,6 +14,9 @@ START = 1e9
 STOP = 40e9
 POINTS = 781
 CARRIER = 24.15e9
+# The match gives the output stage a deep S12 dip near 14 GHz whether L_n is there or not, so
+# the neutralization's null is looked for around the carrier only.
+NULL_BAND = (0.75 * CARRIER, 1.33 * CARRIER)
 TANK_COMMON_MODE = 0.7
 Z0 = 50
 S_VECTORS = ["s_1_1", "s_2_1", "s_1_2", "s_2_2"]
@@ -242,7 +245,7 @@ def main():
     spice.figure("k_min", min(k_buffer, k_output))
     spice.figure("s12_output_db", s_db(output, 1, 2))
     spice.figure("s12_output_noln_db", s_db(bare, 1, 2))
-    spice.figure("s12_null_ghz", s12_null(output) / 1e9)
+    spice.figure("s12_null_ghz", s12_null(output, *NULL_BAND) / 1e9)
     spice.figure("s21_buffer_db", s_db(buffer, 2, 1))
     spice.figure("s21_output_db", s_db(output, 2, 1))
     for name, value in drain_load().items():

@@ -9,7 +9,7 @@ XLTN CT TANKN ind l=192p
 
 XCORE VDD VSS IREF EN_PA VBP TANKP TANKN BUFD SWG NEUT DRAIN hak24e_core
 XLBUF VDD BUFD ind l=85p
-XLN SWG NEUT ind l=300p
+XLN SWG NEUT ind l=340p
 
 XMATCH VDDPA VSS DRAIN RFOUT match
 .ends hak24e

@@ -1,6 +1,6 @@
 * pa_switch: class E switch with its neutralization capacitor and shunt capacitance
 
-* L_n (300 pH) runs outside from SWG to NEUT. With Cn in series it places the S12 null
+* L_n (340 pH) runs outside from SWG to NEUT. With Cn in series it places the S12 null
 * of the output stage at 24.15 GHz with the Cgd seen at the gate bias.
 .subckt pa_switch VSS VSW SWG DRAIN NEUT
 
@@ -23,7 +23,8 @@ XRG VSW SWG VSS rppd w=1u l=0.6u
 XCN NEUTR DRAIN cap_cmim w=26u l=26u
 XRCN NEUT NEUTR VSS rppd w=120u l=0.5u
 
-* class E shunt capacitance: 226 fF less about 40 fF of drain junction and wiring
-XCSH DRAIN VSS cap_cmim w=11.1u l=11.1u
+* class E shunt capacitance: 226 fF less the switch's drain junction and the drawn drain
+* wiring (about 106 fF extracted), trimmed for power on the extracted core
+XCSH DRAIN VSS cap_cmim w=5.5u l=5.5u
 
 .ends pa_switch

@@ -49,7 +49,7 @@ CAP = {
     "XCC": (28, 28, "BUFD", "SWG"),
     "XCDEC": (36.5, 36.5, "VDD", "VSS"),
     "XCN": (26, 26, "NEUTR", "DRAIN"),
-    "XCSH": (11.1, 11.1, "DRAIN", "VSS"),
+    "XCSH": (5.5, 5.5, "DRAIN", "VSS"),
 }
 
 # Bias rows, left to right. A name with a suffix is one unit of a device split into

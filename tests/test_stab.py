@@ -185,3 +185,11 @@ def test_notch_wins_over_a_ripple_on_the_low_skirt(tmp_path):
     level = 20 * np.log10(s12)
     assert level[np.argmin(np.abs(BAND - 8.2e9))] < level[np.argmin(np.abs(BAND - 28.75e9))]
     assert stab.s12_null(network) == pytest.approx(28.75e9, abs=50e6)
+
+
+def test_null_near_the_carrier_only(tmp_path):
+    # a deeper dip of the match near 14 GHz stays outside the band searched
+    s12 = np.minimum(notch(BAND, 14.4e9, 0.001), notch(BAND, 24.4e9, 0.03))
+    network = round_trip(tmp_path, two_port(0, 0.5, s12, 0))
+    assert stab.s12_null(network) == pytest.approx(14.4e9, abs=1e6)
+    assert stab.s12_null(network, *stab.NULL_BAND) == pytest.approx(24.4e9, abs=1e6)
