@@ -318,18 +318,38 @@ def pull(step=PULL_STEP):
     print_stress(worst_stress(stresses))
 
 
+START_EDGE = 0.3e-9
+START_STOP = 5.8e-9
+START_SETTLE = 1.0e-9
+
+
+def startup_figures(time, tank, edge=START_EDGE, stop=START_STOP, settle=START_SETTLE):
+    """Start-up figures of one run, or for a tank that never rose above the floor a lower bound.
+
+    A dead oscillator has no frequency or amplitude to report, but its start-up time is known to
+    exceed the whole observed window, which is longer than the 5 ns limit. We print that bound so
+    the row fails by value: an error exit would leave signoff with no figure at all.
+    """
+    time = np.asarray(time, dtype=float)
+    tank = np.asarray(tank, dtype=float)
+    after = time >= edge
+    if not np.any(after):
+        raise measure.MeasureError(f"no samples after the enable edge at {edge:.3g} s")
+    if np.abs(tank[after]).max() < FLOOR_V:
+        return {"t90_ns": (time[-1] - edge) * 1e9}, True
+    hertz, amplitude = measure.carrier(time, tank, stop - settle, FLOOR_V, min_crossings=20)
+    t90 = measure.startup_time(time, tank, hertz, edge, settle, FLOOR_V)
+    return {"f_ghz": hertz / 1e9, "amplitude_v": amplitude, "t90_ns": t90 * 1e9}, False
+
+
 def start():
-    edge = 0.3e-9
-    stop = 4.5e-9
-    settle = 1.0e-9
-    enable = f"pwl(0 0 {edge:.4g} 0 {edge + 20e-12:.4g} {{vsupply}})"
-    waves = transient("start", bench(3, 0.6, en_osc=enable, en_pa="dc 0"), stop, STEP, edge + KICK)
-    tank = waves["tankp"] - waves["tankn"]
-    hertz, amplitude = measure.carrier(waves["time"], tank, stop - settle, FLOOR_V, min_crossings=20)
-    t90 = measure.startup_time(waves["time"], tank, hertz, edge, settle, FLOOR_V)
-    spice.figure("f_ghz", hertz / 1e9)
-    spice.figure("amplitude_v", amplitude)
-    spice.figure("t90_ns", t90 * 1e9)
+    enable = f"pwl(0 0 {START_EDGE:.4g} 0 {START_EDGE + 20e-12:.4g} {{vsupply}})"
+    waves = transient("start", bench(3, 0.6, en_osc=enable, en_pa="dc 0"), START_STOP, STEP, START_EDGE + KICK)
+    figures, dead = startup_figures(waves["time"], waves["tankp"] - waves["tankn"])
+    if dead:
+        print(f"* dead tank: under {FLOOR_V} V for the whole run, so t90_ns is only a lower bound", flush=True)
+    for name, value in figures.items():
+        spice.figure(name, value)
 
 
 BENCHES = {"tx": tx, "tune": tune, "pull": pull, "start": start}

@@ -9,10 +9,12 @@
 * stands in series with a 0.8 V diode at 1.08 V.
 XDREF IREF IREF VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
 
-* leg A: 300 uA into the PMOS diode for the oscillator tail
-XNA VBP IREF VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=3
+* leg A: 280 uA into the PMOS diode for the oscillator tail
+* Set for tank swing at ss_hot, which drives the buffer, against the pair's 1.65 V at ff_cold.
+XNA VBP IREF VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=3
 XPA VBP VBP SA VDD sg13_lv_pmos w=10u l=0.13u ng=2
-* always-on replica of the tail enable switch, so diode and tail see the same drop
+* always-on series PMOS under the diode; the tail has none, so it runs about 35% denser
+* than the diode, which the leg current above allows for
 XPAS SA VSS VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
 
 * enable inverter
@@ -35,7 +37,7 @@ XCSW VSW VSS cap_cmim w=36u l=36u
 
 * cascode gate: VDD less about 30 mV, from a 31 uA sink through 1 kohm
 * The cascode then leaves the input device 70 mV above vdsat at ss_cold.
-XPCS VCT ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XPCS VCT ENB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3
 XRC VCT VCAS VSS rppd w=0.5u l=1.6u
 XNC VCAS IREF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends bias

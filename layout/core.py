@@ -12,14 +12,14 @@ OUTPUT = os.environ.get("CORE_GDS", "build/gds/hak24e_core.gds")
 # MOS: kind, w, l, ng, drain, gate, source (bulk is VSS for nmos, VDD for pmos)
 MOS = {
     "XDREF": ("nmos", 1.6, 0.13, 1, "IREF", "IREF", "VSS"),
-    "XNA": ("nmos", 4.8, 0.13, 3, "VBP", "IREF", "VSS"),
+    "XNA": ("nmos", 4.5, 0.13, 3, "VBP", "IREF", "VSS"),
     "XPA": ("pmos", 10, 0.13, 2, "VBP", "VBP", "SA"),
     "XPAS": ("pmos", 10, 0.13, 2, "SA", "VSS", "VDD"),
     "XI1P": ("pmos", 2, 0.13, 1, "ENB", "EN_PA", "VDD"),
     "XI1N": ("nmos", 1, 0.13, 1, "ENB", "EN_PA", "VSS"),
     "XPEN": ("pmos", 2, 0.13, 1, "IRF", "ENB", "VBN"),
     "XNOFF": ("nmos", 1, 0.13, 1, "VBN", "ENB", "VSS"),
-    "XPCS": ("pmos", 2, 0.13, 1, "VCT", "ENB", "VDD"),
+    "XPCS": ("pmos", 6, 0.13, 3, "VCT", "ENB", "VDD"),
     "XNC": ("nmos", 0.5, 0.13, 1, "VCAS", "IREF", "VSS"),
     "XM1": ("nmos", 240, 0.13, 120, "MID", "ING", "VSS"),
     "XM2": ("nmos", 400, 0.13, 120, "BUFD", "VCAS", "MID"),

@@ -293,3 +293,41 @@ def test_pull_step_change():
 def test_pull_step_needs_one_trim():
     with pytest.raises(records.RecordError, match="trimmed differently"):
         records.pull_step_figures(pull_run(0.2, 4.5), pull_run(0.1, 4.5, code=4))
+
+
+# Start-up figures
+
+def ringing(time, edge, tau=0.3e-9, amplitude=1.2):
+    """A tank that grows from the edge with time constant tau and settles at amplitude."""
+    grow = np.where(time > edge, 1 - np.exp(-(time - edge) / tau), 0.0)
+    return amplitude * grow * np.sin(2 * math.pi * F * time)
+
+
+def test_startup_of_a_live_tank():
+    time = np.linspace(0, carrier.START_STOP, 60001)
+    figures, dead = carrier.startup_figures(time, ringing(time, carrier.START_EDGE))
+    assert not dead
+    # 90% of final at tau * ln(10), about 0.69 ns, to within a period
+    assert figures["t90_ns"] == pytest.approx(0.3 * math.log(10), abs=0.05)
+    assert figures["f_ghz"] == pytest.approx(F / 1e9, rel=1e-3)
+
+
+def test_dead_tank_reports_a_failing_lower_bound():
+    time = np.linspace(0, carrier.START_STOP, 60001)
+    figures, dead = carrier.startup_figures(time, 1e-6 * np.sin(2 * math.pi * F * time))
+    assert dead
+    assert set(figures) == {"t90_ns"}
+    assert figures["t90_ns"] == pytest.approx((carrier.START_STOP - carrier.START_EDGE) * 1e9)
+    assert figures["t90_ns"] > 5
+
+
+def test_tank_that_starts_late_is_not_called_dead():
+    time = np.linspace(0, carrier.START_STOP, 60001)
+    figures, dead = carrier.startup_figures(time, ringing(time, 2.0e-9, tau=0.2e-9))
+    assert not dead and figures["t90_ns"] == pytest.approx(1.7 + 0.2 * math.log(10), abs=0.05)
+
+
+def test_startup_needs_samples_after_the_edge():
+    time = np.linspace(0, 0.2e-9, 100)
+    with pytest.raises(measure.MeasureError):
+        carrier.startup_figures(time, np.zeros_like(time))

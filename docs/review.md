@@ -17,3 +17,21 @@ each finding with the run or test that shows it closed, or says why it is still 
 | R9 | A dead oscillator passed start-up and gave frequencies | high | every carrier bench gets the same seeded noise kick; the measurements refuse a tank under 0.1 V or fewer than 40 crossings; start refuses an envelope already above 10% at the edge | tests/test_measure.py (dead tank, too few crossings, already running, never settling) | closed |
 | R10 | Start-up set by the tail bias slewing, not by the tank | medium | the mirror always runs and EN_OSC closes a series PMOS in the tail | start in CI, ss_cold included | closed for the first cut |
 | R11 | Switch gate oxide and buffer drain overstressed at ff_cold | high | tx and pull print vgs_peak_v, vgd_peak_v and vbuf_peak_v | printed in CI. The project's own rows at ff_cold are not added yet, and the buffer drain swings well above VDD on its inductor (1.93 V at tt) | open |
+
+## Review of the first cut
+
+The first cut was reviewed as landed, and eight more findings came out of it. Figures marked
+"hand run" come from plain ngspice decks outside signoff and are recorded in
+`docs/failures.md`; "CI" means `signoff run signoff/hak24e.toml` at the four corners on the
+extracted core, whose figures are in the README.
+
+| # | Failing case | Severity | Fix in the design | Evidence | State |
+|---|---|---|---|---|---|
+| R12 | The 200 um switch limits output power whatever the drive | high | switch of 400 um in 5 um fingers, C_sh 46 fF beside the extracted drain wiring, L_n 340 pH, switch gate biased at the reference diode's density | tx in CI at every corner (output power, efficiency, peak drain); the switch alone with an ideal gate sine in a hand run | closed, see the README for the ss_hot margin |
+| R13 | The bias chain leaves saturation at 1.08 V | high | the reference diode biases the buffer input and the switch gate directly, so no PMOS leg sits under a 0.8 V diode; the cascode runs at 37 uA/um under a VCAS leg 30 mV below VDD | `make headroom` (`docs/headroom.md`), operating points at the four corners | open: leg A (XNA) keeps 13 to 17 mV at the slow corners, see the pending list |
+| R14 | The neutralization does not isolate; pulling comes through the buffer | high | L_n at the S12 null on the extracted core; RC filters on VSW, VBN and the reference side; a 75 fF MIM from the cascode node into the dummy input | stab prints s12_null_ghz and S12 at f0 with and without L_n; pull prints each shift with its control without L_n | closed for the pulling itself; the control now pulls about as little, see `docs/failures.md` |
+| R15 | Off band switches see 1.72 V at ff_cold | high | each band bit is a differential switch whose off nodes sit at the tank common mode through rhigh | tx and pull print the largest Vgs, Vgd and Vds of every MOS, held at 1.65 V at ff_cold by the project's own rows | see the stress rows in the README |
+| R16 | The phase-noise estimate leaves out the tuning line | medium | pn adds the FM noise of the 10 kohm VTUNE source through Kv from its own runs and prints each part | pn in CI | closed |
+| R17 | Tuning reaches 24.25 GHz at ss_cold only at the rail | medium | the trim picks the code with the most margin to both channel edges; the varactor is AC-coupled with an NMOS and a PMOS so Kv stays within a factor of three; tune measures at 0.2 ps | tune in CI prints the code and both ends; `docs/crossings.md` | closed |
+| R18 | Supply pushing is -1.24 GHz/V | medium | nothing that sets the frequency is biased from VDD: the tail sits on VDD with the enable switch in the pair source, the varactor is referred to VSS | tx prints push_mhz_v at every corner | closed, see the README |
+| R19 | The second harmonic at the port is -16 dBc | medium | none yet; a trap at 2f0 is weighed against its loss once the datasheet reports H2 and H3 at every corner | not printed yet | open: datasheet |
