@@ -7,7 +7,7 @@ of the whole circuit (band code 3, VTUNE 0.6 V, both enables high) at each CI co
 the model's own, with the polarity and the source and drain taken as the device sees them, so a
 PMOS reads positive as well.
 
-This record was made by `make headroom` on revision e4dccbb, from the schematic. Each
+This record was made by `make headroom` on revision 3c092bd, from the schematic. Each
 operating point converged. A run where ngspice falls back to a transient operating point fails
 and leaves no record.
 
@@ -20,7 +20,7 @@ have no saturation to keep and are never flagged.
 |---|---|---|
 | tt | xdut.xcore.xbias.xpen | xdut.xcore.xbias.xpas, xdut.xcore.xbias.xi1n, xdut.xcore.xbias.xpcs |
 | ss_hot | xdut.xcore.xbias.xna, xdut.xcore.xbias.xpen | xdut.xcore.xbias.xpas, xdut.xcore.xbias.xi1n, xdut.xcore.xbias.xpcs |
-| ss_cold | xdut.xcore.xbias.xna, xdut.xcore.xbias.xpen, xdut.xcore.xbuf.xm1 | xdut.xcore.xbias.xpas, xdut.xcore.xbias.xi1n, xdut.xcore.xbias.xpcs |
+| ss_cold | xdut.xcore.xbias.xna, xdut.xcore.xbias.xpen | xdut.xcore.xbias.xpas, xdut.xcore.xbias.xi1n, xdut.xcore.xbias.xpcs |
 | ff_cold | xdut.xcore.xbias.xpen | xdut.xcore.xbias.xpas, xdut.xcore.xbias.xi1n, xdut.xcore.xbias.xpcs |
 
 ## tt (VDD 1.2 V)
@@ -28,17 +28,17 @@ have no saturation to keep and are never flagged.
 | Device | Block | State | Vgs (V) | Vds (V) | Vdsat (V) | Margin (mV) | Flag |
 |---|---|---|---|---|---|---|---|
 | xdut.xcore.xbias.xdref | bias | saturation | 0.730 | 0.730 | 0.256 | 474 |  |
-| xdut.xcore.xbias.xna | bias | saturation | 0.730 | 0.448 | 0.256 | 192 |  |
-| xdut.xcore.xbias.xpa | bias | saturation | 0.694 | 0.694 | 0.267 | 427 |  |
-| xdut.xcore.xbias.xpas | bias | switch | 1.198 | 0.056 | 0.603 | -547 | under 50 mV |
+| xdut.xcore.xbias.xna | bias | saturation | 0.730 | 0.462 | 0.255 | 206 |  |
+| xdut.xcore.xbias.xpa | bias | saturation | 0.684 | 0.684 | 0.261 | 424 |  |
+| xdut.xcore.xbias.xpas | bias | switch | 1.198 | 0.052 | 0.603 | -550 | under 50 mV |
 | xdut.xcore.xbias.xi1p | bias | off | -0.002 | 1.198 | 0.124 | 1074 |  |
 | xdut.xcore.xbias.xi1n | bias | switch | 1.200 | 0.000 | 0.504 | -504 | under 50 mV |
 | xdut.xcore.xbias.xpen | bias | triode | 0.730 | 0.000 | 0.240 | -240 | under 50 mV |
 | xdut.xcore.xbias.xnoff | bias | off | 0.000 | 0.730 | 0.125 | 605 |  |
-| xdut.xcore.xbias.xpcs | bias | switch | 1.198 | 0.031 | 0.603 | -572 | under 50 mV |
-| xdut.xcore.xbias.xnc | bias | saturation | 0.730 | 1.138 | 0.254 | 885 |  |
-| xdut.xcore.xbuf.xm1 | buffer | saturation | 0.730 | 0.454 | 0.257 | 197 |  |
-| xdut.xcore.xbuf.xm2 | buffer | saturation | 0.685 | 0.726 | 0.211 | 515 |  |
+| xdut.xcore.xbias.xpcs | bias | switch | 1.198 | 0.010 | 0.603 | -592 | under 50 mV |
+| xdut.xcore.xbias.xnc | bias | saturation | 0.730 | 1.159 | 0.254 | 905 |  |
+| xdut.xcore.xbuf.xm1 | buffer | saturation | 0.730 | 0.471 | 0.257 | 214 |  |
+| xdut.xcore.xbuf.xm2 | buffer | saturation | 0.688 | 0.709 | 0.212 | 497 |  |
 | xdut.xcore.xbuf.xm1d | buffer | tied | 0.730 | 0.000 | 0.256 | -256 |  |
 
 ## ss_hot (VDD 1.08 V)
@@ -46,17 +46,17 @@ have no saturation to keep and are never flagged.
 | Device | Block | State | Vgs (V) | Vds (V) | Vdsat (V) | Margin (mV) | Flag |
 |---|---|---|---|---|---|---|---|
 | xdut.xcore.xbias.xdref | bias | saturation | 0.764 | 0.764 | 0.270 | 493 |  |
-| xdut.xcore.xbias.xna | bias | saturation | 0.764 | 0.282 | 0.270 | 13 | under 50 mV |
-| xdut.xcore.xbias.xpa | bias | saturation | 0.722 | 0.722 | 0.286 | 437 |  |
-| xdut.xcore.xbias.xpas | bias | switch | 1.078 | 0.074 | 0.505 | -431 | under 50 mV |
+| xdut.xcore.xbias.xna | bias | saturation | 0.764 | 0.297 | 0.269 | 28 | under 50 mV |
+| xdut.xcore.xbias.xpa | bias | saturation | 0.712 | 0.712 | 0.280 | 432 |  |
+| xdut.xcore.xbias.xpas | bias | switch | 1.078 | 0.069 | 0.505 | -436 | under 50 mV |
 | xdut.xcore.xbias.xi1p | bias | off | -0.002 | 1.078 | 0.143 | 935 |  |
 | xdut.xcore.xbias.xi1n | bias | switch | 1.080 | 0.000 | 0.416 | -416 | under 50 mV |
 | xdut.xcore.xbias.xpen | bias | triode | 0.764 | 0.000 | 0.277 | -277 | under 50 mV |
 | xdut.xcore.xbias.xnoff | bias | off | 0.000 | 0.764 | 0.140 | 623 |  |
-| xdut.xcore.xbias.xpcs | bias | switch | 1.078 | 0.041 | 0.508 | -467 | under 50 mV |
-| xdut.xcore.xbias.xnc | bias | saturation | 0.764 | 1.008 | 0.266 | 741 |  |
-| xdut.xcore.xbuf.xm1 | buffer | saturation | 0.764 | 0.324 | 0.271 | 53 |  |
-| xdut.xcore.xbuf.xm2 | buffer | saturation | 0.683 | 0.737 | 0.219 | 519 |  |
+| xdut.xcore.xbias.xpcs | bias | switch | 1.078 | 0.014 | 0.508 | -494 | under 50 mV |
+| xdut.xcore.xbias.xnc | bias | saturation | 0.764 | 1.035 | 0.266 | 769 |  |
+| xdut.xcore.xbuf.xm1 | buffer | saturation | 0.764 | 0.347 | 0.271 | 76 |  |
+| xdut.xcore.xbuf.xm2 | buffer | saturation | 0.689 | 0.715 | 0.220 | 495 |  |
 | xdut.xcore.xbuf.xm1d | buffer | tied | 0.764 | 0.000 | 0.271 | -271 |  |
 
 ## ss_cold (VDD 1.08 V)
@@ -64,17 +64,17 @@ have no saturation to keep and are never flagged.
 | Device | Block | State | Vgs (V) | Vds (V) | Vdsat (V) | Margin (mV) | Flag |
 |---|---|---|---|---|---|---|---|
 | xdut.xcore.xbias.xdref | bias | saturation | 0.807 | 0.807 | 0.238 | 570 |  |
-| xdut.xcore.xbias.xna | bias | saturation | 0.807 | 0.254 | 0.237 | 17 | under 50 mV |
-| xdut.xcore.xbias.xpa | bias | saturation | 0.761 | 0.761 | 0.224 | 537 |  |
-| xdut.xcore.xbias.xpas | bias | switch | 1.078 | 0.063 | 0.432 | -369 | under 50 mV |
+| xdut.xcore.xbias.xna | bias | saturation | 0.807 | 0.267 | 0.236 | 31 | under 50 mV |
+| xdut.xcore.xbias.xpa | bias | saturation | 0.752 | 0.752 | 0.218 | 534 |  |
+| xdut.xcore.xbias.xpas | bias | switch | 1.078 | 0.059 | 0.432 | -373 | under 50 mV |
 | xdut.xcore.xbias.xi1p | bias | off | -0.002 | 1.078 | 0.095 | 984 |  |
 | xdut.xcore.xbias.xi1n | bias | switch | 1.080 | 0.000 | 0.374 | -374 | under 50 mV |
 | xdut.xcore.xbias.xpen | bias | triode | 0.807 | 0.000 | 0.219 | -219 | under 50 mV |
 | xdut.xcore.xbias.xnoff | bias | off | 0.000 | 0.807 | 0.092 | 716 |  |
-| xdut.xcore.xbias.xpcs | bias | switch | 1.078 | 0.035 | 0.431 | -397 | under 50 mV |
-| xdut.xcore.xbias.xnc | bias | saturation | 0.807 | 1.015 | 0.231 | 784 |  |
-| xdut.xcore.xbuf.xm1 | buffer | saturation | 0.807 | 0.279 | 0.238 | 41 | under 50 mV |
-| xdut.xcore.xbuf.xm2 | buffer | saturation | 0.736 | 0.783 | 0.186 | 596 |  |
+| xdut.xcore.xbias.xpcs | bias | switch | 1.078 | 0.011 | 0.431 | -420 | under 50 mV |
+| xdut.xcore.xbias.xnc | bias | saturation | 0.807 | 1.039 | 0.231 | 807 |  |
+| xdut.xcore.xbuf.xm1 | buffer | saturation | 0.807 | 0.299 | 0.238 | 60 |  |
+| xdut.xcore.xbuf.xm2 | buffer | saturation | 0.740 | 0.763 | 0.188 | 576 |  |
 | xdut.xcore.xbuf.xm1d | buffer | tied | 0.807 | 0.000 | 0.238 | -238 |  |
 
 ## ff_cold (VDD 1.32 V)
@@ -82,15 +82,15 @@ have no saturation to keep and are never flagged.
 | Device | Block | State | Vgs (V) | Vds (V) | Vdsat (V) | Margin (mV) | Flag |
 |---|---|---|---|---|---|---|---|
 | xdut.xcore.xbias.xdref | bias | saturation | 0.699 | 0.699 | 0.248 | 452 |  |
-| xdut.xcore.xbias.xna | bias | saturation | 0.699 | 0.621 | 0.248 | 373 |  |
-| xdut.xcore.xbias.xpa | bias | saturation | 0.657 | 0.657 | 0.246 | 411 |  |
-| xdut.xcore.xbias.xpas | bias | switch | 1.318 | 0.040 | 0.705 | -665 | under 50 mV |
+| xdut.xcore.xbias.xna | bias | saturation | 0.699 | 0.633 | 0.247 | 386 |  |
+| xdut.xcore.xbias.xpa | bias | saturation | 0.648 | 0.648 | 0.240 | 408 |  |
+| xdut.xcore.xbias.xpas | bias | switch | 1.318 | 0.037 | 0.705 | -667 | under 50 mV |
 | xdut.xcore.xbias.xi1p | bias | off | -0.002 | 1.318 | 0.108 | 1210 |  |
 | xdut.xcore.xbias.xi1n | bias | switch | 1.320 | 0.000 | 0.623 | -623 | under 50 mV |
 | xdut.xcore.xbias.xpen | bias | triode | 0.699 | 0.000 | 0.210 | -210 | under 50 mV |
 | xdut.xcore.xbias.xnoff | bias | off | 0.000 | 0.699 | 0.106 | 594 |  |
-| xdut.xcore.xbias.xpcs | bias | switch | 1.318 | 0.022 | 0.704 | -682 | under 50 mV |
-| xdut.xcore.xbias.xnc | bias | saturation | 0.699 | 1.267 | 0.248 | 1019 |  |
-| xdut.xcore.xbuf.xm1 | buffer | saturation | 0.699 | 0.586 | 0.249 | 337 |  |
-| xdut.xcore.xbuf.xm2 | buffer | saturation | 0.681 | 0.713 | 0.207 | 506 |  |
+| xdut.xcore.xbias.xpcs | bias | switch | 1.318 | 0.007 | 0.704 | -697 | under 50 mV |
+| xdut.xcore.xbias.xnc | bias | saturation | 0.699 | 1.282 | 0.248 | 1034 |  |
+| xdut.xcore.xbuf.xm1 | buffer | saturation | 0.699 | 0.598 | 0.249 | 350 |  |
+| xdut.xcore.xbuf.xm2 | buffer | saturation | 0.683 | 0.700 | 0.208 | 493 |  |
 | xdut.xcore.xbuf.xm1d | buffer | tied | 0.699 | 0.000 | 0.248 | -248 |  |
