@@ -324,18 +324,19 @@ START_SETTLE = 1.0e-9
 
 
 def startup_figures(time, tank, edge=START_EDGE, stop=START_STOP, settle=START_SETTLE):
-    """Start-up figures of one run, or for a tank that never rose above the floor a lower bound.
+    """Start-up figures of one run, or for a tank that is not running at the end a lower bound.
 
-    A dead oscillator has no frequency or amplitude to report, but its start-up time is known to
-    exceed the whole observed window, which is longer than the 5 ns limit. We print that bound so
-    the row fails by value: an error exit would leave signoff with no figure at all.
+    A tank under the floor over the last settle window never reached a final amplitude, so it has
+    no frequency or amplitude to report, but its start-up time exceeds the whole observed window,
+    which is longer than the 5 ns limit. We print that bound so the row fails by value: an error
+    exit would leave signoff with no figure at all.
     """
     time = np.asarray(time, dtype=float)
     tank = np.asarray(tank, dtype=float)
     after = time >= edge
     if not np.any(after):
         raise measure.MeasureError(f"no samples after the enable edge at {edge:.3g} s")
-    if np.abs(tank[after]).max() < FLOOR_V:
+    if np.abs(tank[time >= stop - settle]).max() < FLOOR_V:
         return {"t90_ns": (time[-1] - edge) * 1e9}, True
     hertz, amplitude = measure.carrier(time, tank, stop - settle, FLOOR_V, min_crossings=20)
     t90 = measure.startup_time(time, tank, hertz, edge, settle, FLOOR_V)

@@ -331,3 +331,11 @@ def test_startup_needs_samples_after_the_edge():
     time = np.linspace(0, 0.2e-9, 100)
     with pytest.raises(measure.MeasureError):
         carrier.startup_figures(time, np.zeros_like(time))
+
+
+def test_tank_that_dies_after_the_edge_reports_the_bound():
+    # running before the edge and decaying after it, as with the enable polarity swapped
+    time = np.linspace(0, carrier.START_STOP, 60001)
+    decay = np.where(time < carrier.START_EDGE, 1.0, np.exp(-(time - carrier.START_EDGE) / 0.2e-9))
+    figures, dead = carrier.startup_figures(time, 1.2 * decay * np.sin(2 * math.pi * F * time))
+    assert dead and figures["t90_ns"] > 5

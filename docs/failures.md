@@ -65,6 +65,10 @@ signoff/hak24e.toml tx --corner C --samples 0` on the schematic at the commit na
    interstage inductor at the cascode node gained 0.6 dB at ss_hot in a hand run but made the
    buffer unstable (K of -5 at 13 GHz), and with enough series resistance to damp it the gain
    was gone.
+4. On the extracted core (commit e4dccbb, `signoff run signoff/hak24e.toml`) the drawn drain
+   wiring let C_sh drop from 186 fF to 46 fF and L_n went to 340 pH for the null. Output power
+   was 3.13 dBm at ss_hot and 4.49 dBm at tt, the ss_hot target of 3 dBm met for the first time.
+   With leg A trimmed for device stress (below), tx at ss_hot gave 3.15 dBm on commit 3c092bd.
 
 ## Gate drive short of the target
 
@@ -113,6 +117,62 @@ capacitor, and both configurations point `extracted` at that netlist.
 
 XRGS was drawn 0.2 um long, under rppd's 0.5 um minimum, and the PCell quietly drew 0.5 um, so
 LVS failed. It is now 262 um wide and 0.5 um long for the same 0.76 ohm.
+
+## Oscillator pair over 1.65 V at ff_cold
+
+With leg A at 300 uA the tank swung far enough at ff_cold that the pair saw 1.669 V Vgs and Vds
+(`signoff run`, commit e4dccbb), over the project's own 1.65 V rows. Leg A went to 280 uA and
+tx at ff_cold then gave 1.61 V, with 3.15 dBm still at ss_hot (commit 3c092bd).
+
+## Enable fault not caught
+
+The planted fault that swaps the oscillator enable left a dead tank, and the start bench exited
+with an error on it. signoff takes an error exit as no value rather than a failed row, so the
+fault was never caught. A first repair that looked for a tank that never rose above the floor
+still missed it, because the swapped enable lets the tank run before the edge and die after it.
+start now runs for 5.8 ns and, when the tank is under the 0.1 V floor over the last nanosecond,
+prints the 5.5 ns it watched as a lower bound on t90, which fails the 5 ns row.
+
+## Band switches over 1.65 V
+
+The off band switches saw 1.70 to 1.74 V at ff_cold because rhigh pull-ups held their drains at
+VDD and the tank swing added on top. Each bit is now a differential switch whose off nodes are
+pulled to the tank common mode (CT) through 65 kohm, and every band device stays at or below
+1.34 V at ff_cold (hand transients at codes 0, 4 and 7).
+
+## Varactor and band step
+
+The kit's thick-oxide varactor stopped every transient above about 55 C with a timestep error,
+so the varactor is a pair of thin-oxide MOS devices (NMOS in inversion, PMOS in accumulation),
+AC-coupled through 97 fF and fed from VTUNE through 5 kohm. A DC-coupled NMOS alone kept its
+transition near 0.35 V and Kv fell to 0.09 GHz/V above 1 V. The first band step was 0.84%
+instead of 1.6% because an off switch to ground left much of its MIM on the tank; larger MIMs
+and differential switches fixed that. 110 fF of varactor coupling let the gate oxide reach
+1.655 V at ff_cold with VTUNE at 1.2 V, and 97 fF gives 1.641 V.
+
+## Start-up with a narrow pair
+
+With a 14 um pair and the enable switch at the top of the tail, start-up took 3.6 ns at ss_cold
+because the tank common mode only settled after the start-up kick had ended. The enable switch
+now sits in the pair's common source and the tank is precharged while disabled (1.06 ns). Pairs
+of 10 and 12 um did not start at ss_hot with VDD 5% low.
+
+## Supply pushing
+
+The first cut pushed -1.23 GHz/V at tt. Moving the band bias off VDD, AC-coupling the varactor
+and taking the enable switch out of the tail's headroom brought it to about -240 MHz/V at tt,
+-28 MHz/V at ss_hot and -252 MHz/V at ff_cold (tx). A local low-density tail mirror made it
+worse (-973 MHz/V) and so did level-shifted pair gates (-540 MHz/V at tt), so both were dropped.
+The tt figure is still over the 200 MHz/V target and stands in the pending list.
+
+## Layout
+
+The drawn core first failed DRC on via arrays rounded to the grid cut by cut (V2.b), on stacked
+resistor parts 0.3 um apart (pSD.b, EXTB.b), on a 20 um wide VSS strip 0.3 um from the drain
+band (M3.f) and on a 1.52 um TopMetal1 bridge (TM1.a). Each was fixed in `layout/core.py`: arrays
+snapped as a whole, 0.4 um gaps, a 9 um strip and a 1.7 um bridge. As the core grew, the bottom
+plate of C_sh, the VSS track's tie and a VSW riser came loose, so their positions are now
+computed from stack heights and rail ends.
 
 ## Bench: too few crossings
 
