@@ -101,10 +101,10 @@ IREF with ideal capacitors in a hand run cut the shift to 1.2 MHz, so the carrie
 gate reached the tail mirror through the 220 ohm gate bias and the reference node. RC filters on
 VSW, VBN and the reference side gave 2.1 MHz with L_n and 3.9 MHz without it. A 75 fF MIM from
 the cascode node into the dummy input then made the M1 Cgd injection common mode on the tank:
-1.2 MHz with L_n and 1.4 MHz without it (hand runs at tt, code and VTUNE held). The pull control
-therefore no longer shows the neutralization at work, because the buffer now isolates on its
-own. We keep the lower pulling and show the neutralization in S12 and in the gate swing's
-variation with load instead.
+1.2 MHz with L_n and 1.4 MHz without it (hand runs at tt on the schematic core, code and VTUNE
+held). On the extracted core with L_n at its null, the CI run of revision 69d1eea gives 0.90 MHz
+with L_n against 2.15 MHz without it at tt, and the control is at least twice the shift at every
+corner but ff_cold (1.55 against 1.92 MHz).
 
 ## Extracted core too slow to simulate
 

@@ -29,7 +29,7 @@ extracted core, whose figures are in the README.
 |---|---|---|---|---|---|
 | R12 | The 200 um switch limits output power whatever the drive | high | switch of 400 um in 5 um fingers, C_sh 46 fF beside the extracted drain wiring, L_n 340 pH, switch gate biased at the reference diode's density | tx in CI at every corner (output power, efficiency, peak drain); the switch alone with an ideal gate sine in a hand run | closed, see the README for the ss_hot margin |
 | R13 | The bias chain leaves saturation at 1.08 V | high | the reference diode biases the buffer input and the switch gate directly, so no PMOS leg sits under a 0.8 V diode; the cascode runs at 37 uA/um under a VCAS leg 30 mV below VDD | `make headroom` (`docs/headroom.md`), operating points at the four corners | open: leg A (XNA) keeps 28 and 31 mV at ss_hot and ss_cold, see the pending list; M1 keeps 76 and 60 mV |
-| R14 | The neutralization does not isolate; pulling comes through the buffer | high | L_n at the S12 null on the extracted core; RC filters on VSW, VBN and the reference side; a 75 fF MIM from the cascode node into the dummy input | stab prints s12_null_ghz and S12 at f0 with and without L_n; pull prints each shift with its control without L_n | closed for the pulling itself; the control now pulls about as little, see `docs/failures.md` |
+| R14 | The neutralization does not isolate; pulling comes through the buffer | high | L_n at the S12 null on the extracted core; RC filters on VSW, VBN and the reference side; a 75 fF MIM from the cascode node into the dummy input | stab prints s12_null_ghz and S12 at f0 with and without L_n; pull prints each shift with its control without L_n | closed: S12 null at 23.5 to 24.7 GHz, and the control without L_n pulls at least twice as far at every corner but ff_cold (1.55 against 1.92 MHz), see the pending list |
 | R15 | Off band switches see 1.72 V at ff_cold | high | each band bit is a differential switch whose off nodes sit at the tank common mode through rhigh | tx and pull print the largest Vgs, Vgd and Vds of every MOS, held at 1.65 V at ff_cold by the project's own rows | see the stress rows in the README |
 | R16 | The phase-noise estimate leaves out the tuning line | medium | pn adds the FM noise of the 10 kohm VTUNE source through Kv from its own runs and prints each part | pn in CI | closed |
 | R17 | Tuning reaches 24.25 GHz at ss_cold only at the rail | medium | the trim picks the code with the most margin to both channel edges; the varactor is AC-coupled with an NMOS and a PMOS so Kv stays within a factor of three; tune measures at 0.2 ps | tune in CI prints the code and both ends; `docs/crossings.md` | closed |
