@@ -12,17 +12,22 @@ import netlist  # noqa: E402
 import spice  # noqa: E402
 
 BLOCKS = ("bias", "buffer")
+# the oscillator's tail is a mirror device too; the rest of the vco is pair, varactor and switches
+TAIL = ("vco", "xtail")
 MARGIN_V = 0.05
 # a gate this close to a rail marks an enable switch, which is meant to sit in triode
 SWITCH_FRACTION = 0.9
+# a conducting device that carries less than this passes a bias voltage and keeps no ratio
+PASS_CURRENT_A = 1e-9
 BAND_CODE = 3
 VTUNE = 0.6
 PARAMETERS = ("vgs", "vth", "vds", "vdss", "ids")
 TABLE = "headroom.json"
 
 
-def block_devices(devices, blocks=BLOCKS):
-    chosen = [device for device in devices if set(device.within) & set(blocks)]
+def block_devices(devices, blocks=BLOCKS, tail=TAIL):
+    chosen = [device for device in devices if set(device.within) & set(blocks)
+              or (device.within[-1:] == tail[:1] and device.path.rsplit(".", 1)[-1] == tail[1])]
     if not chosen:
         raise netlist.NetlistError(f"no MOS inside a {' or '.join(blocks)} subcircuit")
     return chosen
@@ -42,7 +47,8 @@ def converged(log):
 def classify(values, vdd, tied=False, margin=MARGIN_V):
     """State and flag of one device from its polarity-corrected vgs, vth, vds and vdss.
 
-    A device with drain and source on one net (a dummy or a varactor) has no saturation to keep.
+    A device with drain and source on one net (a dummy or a varactor) has no saturation to keep,
+    and neither has a conducting pass switch that carries no current (ids from the model, any sign).
     """
     headroom = values["vds"] - values["vdss"]
     if tied:
@@ -51,11 +57,13 @@ def classify(values, vdd, tied=False, margin=MARGIN_V):
         state = "off"
     elif values["vgs"] >= SWITCH_FRACTION * vdd:
         state = "switch"
+    elif abs(values["ids"]) < PASS_CURRENT_A:
+        state = "pass"
     elif headroom < 0:
         state = "triode"
     else:
         state = "saturation"
-    return {**values, "margin": headroom, "state": state, "flag": state not in ("off", "tied") and headroom < margin}
+    return {**values, "margin": headroom, "state": state, "flag": state not in ("off", "tied", "pass") and headroom < margin}
 
 
 def operating_point(devices):

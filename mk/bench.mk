@@ -2,11 +2,11 @@
 
 .PHONY: headroom crossings pull-step
 
-headroom: setup
+headroom: setup extracted
 	$(PYTHON) benches/records.py headroom
 
-crossings: setup
+crossings: setup extracted
 	$(PYTHON) benches/records.py crossings
 
-pull-step: setup
+pull-step: setup extracted
 	$(PYTHON) benches/records.py pull-step

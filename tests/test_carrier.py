@@ -142,6 +142,7 @@ def test_devices_of_the_schematic(monkeypatch):
     assert found == {
         "xdut.xvco.xmp": ("xdut.tankp", "xdut.tankn", "0", "0"),
         "xdut.xvco.xsp0": ("xdut.xvco.sp0", "b0", "0", "0"),
+        "xdut.xvco.xtail": ("xdut.ct", "xdut.vbp", "vdd", "vdd"),
         "xdut.xcore.xbias.xpb": ("xdut.xcore.vbn", "xdut.vbp", "xdut.xcore.xbias.sb", "vdd"),
         "xdut.xcore.xbias.xdb": ("xdut.xcore.vbn", "xdut.xcore.vbn", "0", "0"),
         "xdut.xcore.xbuf.xm2": ("xdut.bufd", "xdut.xcore.vcas", "xdut.xcore.xbuf.mid", "0"),
@@ -213,10 +214,10 @@ def test_control_top_refuses_an_unclear_l_n(tmp_path, monkeypatch, extra, messag
 
 # bias headroom from the operating point
 
-def test_headroom_takes_bias_and_buffer_only(monkeypatch):
+def test_headroom_takes_bias_buffer_and_tail_only(monkeypatch):
     cells(monkeypatch, "cells_schematic.sp")
     chosen = [device.path for device in headroom.block_devices(carrier.circuit_devices())]
-    assert chosen == ["xdut.xcore.xbias.xpb", "xdut.xcore.xbias.xdb", "xdut.xcore.xbuf.xm2"]
+    assert chosen == ["xdut.xvco.xtail", "xdut.xcore.xbias.xpb", "xdut.xcore.xbias.xdb", "xdut.xcore.xbuf.xm2"]
 
 
 def test_headroom_needs_the_blocks(monkeypatch):
@@ -233,14 +234,19 @@ def test_headroom_refuses_a_transient_operating_point():
 
 
 @pytest.mark.parametrize("values, tied, state, margin, flag", [
-    ({"vgs": 0.66, "vth": 0.42, "vds": 0.254, "vdss": 0.238}, False, "saturation", 0.016, True),
-    ({"vgs": 0.66, "vth": 0.42, "vds": 0.238, "vdss": 0.254}, False, "triode", -0.016, True),
-    ({"vgs": 0.56, "vth": 0.42, "vds": 0.564, "vdss": 0.252}, False, "saturation", 0.312, False),
-    ({"vgs": 0.56, "vth": 0.42, "vds": 0.303, "vdss": 0.252}, False, "saturation", 0.051, False),
-    ({"vgs": 0.56, "vth": 0.42, "vds": 0.301, "vdss": 0.252}, False, "saturation", 0.049, True),
-    ({"vgs": 1.198, "vth": 0.42, "vds": 0.041, "vdss": 0.603}, False, "switch", -0.562, True),
-    ({"vgs": 0.0, "vth": 0.42, "vds": 0.0, "vdss": 0.125}, False, "off", -0.125, False),
-    ({"vgs": 0.6, "vth": 0.42, "vds": 0.0, "vdss": 0.357}, True, "tied", -0.357, False),
+    ({"vgs": 0.66, "vth": 0.42, "vds": 0.254, "vdss": 0.238, "ids": 2e-4}, False, "saturation", 0.016, True),
+    ({"vgs": 0.66, "vth": 0.42, "vds": 0.238, "vdss": 0.254, "ids": 2e-4}, False, "triode", -0.016, True),
+    ({"vgs": 0.56, "vth": 0.42, "vds": 0.564, "vdss": 0.252, "ids": 2e-4}, False, "saturation", 0.312, False),
+    ({"vgs": 0.56, "vth": 0.42, "vds": 0.303, "vdss": 0.252, "ids": 2e-4}, False, "saturation", 0.051, False),
+    ({"vgs": 0.56, "vth": 0.42, "vds": 0.301, "vdss": 0.252, "ids": 2e-4}, False, "saturation", 0.049, True),
+    ({"vgs": 1.198, "vth": 0.42, "vds": 0.041, "vdss": 0.603, "ids": 3e-4}, False, "switch", -0.562, True),
+    ({"vgs": 0.0, "vth": 0.42, "vds": 0.0, "vdss": 0.125, "ids": 0.0}, False, "off", -0.125, False),
+    ({"vgs": 0.6, "vth": 0.42, "vds": 0.0, "vdss": 0.357, "ids": 0.0}, True, "tied", -0.357, False),
+    # a pass switch that carries no current, either sign, keeps no ratio
+    ({"vgs": 0.73, "vth": 0.42, "vds": 0.0, "vdss": 0.24, "ids": 2e-12}, False, "pass", -0.24, False),
+    ({"vgs": 0.73, "vth": 0.42, "vds": 0.0, "vdss": 0.24, "ids": -2e-12}, False, "pass", -0.24, False),
+    # a microamp is a real current, so the same device in triode is flagged
+    ({"vgs": 0.73, "vth": 0.42, "vds": 0.01, "vdss": 0.24, "ids": 1e-6}, False, "triode", -0.23, True),
 ])
 def test_headroom_classify(values, tied, state, margin, flag):
     row = headroom.classify(values, 1.2, tied=tied)

@@ -2,6 +2,7 @@
 .subckt vco VDD VSS VTUNE B2 B1 B0 EN_OSC VBP TANKP TANKN CT
 XMP TANKP TANKN VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
 XSP0 SP0 B0 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XTAIL CT VBP VDD VDD sg13_lv_pmos w=165u l=0.13u ng=33
 XCP0 TANKP SP0 cap_cmim w=2.1u l=2.1u
 CWT CT VSS 5f
 .ends vco
