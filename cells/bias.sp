@@ -12,9 +12,10 @@ XDREF IREF IREF VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
 * leg A: 280 uA into the PMOS diode for the oscillator tail
 * Set for tank swing at ss_hot, which drives the buffer, against the pair's 1.65 V at ff_cold.
 XNA VBP IREF VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=3
-XPA VBP VBP SA VDD sg13_lv_pmos w=10u l=0.13u ng=2
-* always-on series PMOS under the diode; the tail has none, so it runs about 35% denser
-* than the diode, which the leg current above allows for
+* The diode runs at 14 uA/um, so VBP stays high enough to keep XNA 100 mV clear of
+* triode at 1.08 V. The tail copies it at its own ratio.
+XPA VBP VBP SA VDD sg13_lv_pmos w=20u l=0.13u ng=4
+* always-on series PMOS under the diode; the tail has none, which the leg current allows for
 XPAS SA VSS VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
 
 * enable inverter
@@ -26,7 +27,7 @@ XI1N ENB EN_PA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * RC filter because carrier and second harmonic on these nodes reached the tail mirror
 * and pulled the oscillator by 4 MHz of the 5.8 MHz seen into 2:1.
 XRSEP IREF IRF VSS rppd w=0.5u l=3.7u
-XCREF IRF VSS cap_cmim w=26u l=26u
+XCREF IRF VSS cap_cmim w=24.4u l=25.5u
 XPEN IRF ENB VBN VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XNOFF VBN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XCBN VBN VSS cap_cmim w=36u l=36u

@@ -12,10 +12,10 @@
 XMP TANKP TANKN SRC VSS sg13_lv_nmos w=14u l=0.13u ng=7
 XMN TANKN TANKP SRC VSS sg13_lv_nmos w=14u l=0.13u ng=7
 
-* tail source, 3.9 mA at tt
-* Same length as the bias diode. Its source sits at VDD while the diode sits behind an
-* always-on replica switch, so it runs at about 24 uA/um against the diode's 20.
-XTAIL CT VBP VDD VDD sg13_lv_pmos w=165u l=0.13u ng=33
+* tail source
+* Wide and at low density, so its vdsat stays low. At 1.08 V the pair's Vgs still leaves it
+* under 0.2 V, so it runs in triode at the slow corners and sets the tank swing there.
+XTAIL CT VBP VDD VDD sg13_lv_pmos w=285u l=0.13u ng=57
 
 * second-harmonic trap on the tail node, 3 ohm at 48 GHz
 XCTAIL CT VSS cap_cmim w=26u l=26u

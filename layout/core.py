@@ -13,7 +13,7 @@ OUTPUT = os.environ.get("CORE_GDS", "build/gds/hak24e_core.gds")
 MOS = {
     "XDREF": ("nmos", 1.6, 0.13, 1, "IREF", "IREF", "VSS"),
     "XNA": ("nmos", 4.5, 0.13, 3, "VBP", "IREF", "VSS"),
-    "XPA": ("pmos", 10, 0.13, 2, "VBP", "VBP", "SA"),
+    "XPA": ("pmos", 20, 0.13, 4, "VBP", "VBP", "SA"),
     "XPAS": ("pmos", 10, 0.13, 2, "SA", "VSS", "VDD"),
     "XI1P": ("pmos", 2, 0.13, 1, "ENB", "EN_PA", "VDD"),
     "XI1N": ("nmos", 1, 0.13, 1, "ENB", "EN_PA", "VSS"),
@@ -39,7 +39,7 @@ RES = {
 }
 # cmim: w, l, top plate, bottom plate
 CAP = {
-    "XCREF": (26, 26, "IRF", "VSS"),
+    "XCREF": (24.4, 25.5, "IRF", "VSS"),
     "XCBN": (36, 36, "VBN", "VSS"),
     "XCSW": (36, 36, "VSW", "VSS"),
     "XCXN": (7, 7, "MID", "INGD"),
