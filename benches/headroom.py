@@ -18,7 +18,8 @@ MARGIN_V = 0.05
 # a gate this close to a rail marks an enable switch, which is meant to sit in triode
 SWITCH_FRACTION = 0.9
 # a conducting device that carries less than this passes a bias voltage and keeps no ratio
-PASS_CURRENT_A = 1e-9
+# (the smallest leg runs 31 uA, and off-state leakage reaches nanoamps at ff_cold)
+PASS_CURRENT_A = 1e-7
 BAND_CODE = 3
 VTUNE = 0.6
 PARAMETERS = ("vgs", "vth", "vds", "vdss", "ids")

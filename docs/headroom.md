@@ -1,39 +1,41 @@
 # Bias headroom
 
-Every MOS of the bias and buffer subcircuits should keep its drain-source voltage at least
+Every MOS of the bias and buffer subcircuits, and the oscillator's tail, should keep its drain-source voltage at least
 50 mV above its saturation voltage at the operating point, so that the mirror
 ratios and the buffer current hold at the low supply. The table below comes from one operating point
 of the whole circuit (band code 3, VTUNE 0.6 V, both enables high) at each CI corner. Voltages are
 the model's own, with the polarity and the source and drain taken as the device sees them, so a
 PMOS reads positive as well.
 
-This record was made by `make headroom` on revision 3c092bd, from the schematic. Each
+This record was made by `make headroom` on revision 8e5c0f6-dirty, from the schematic. Each
 operating point converged. A run where ngspice falls back to a transient operating point fails
 and leaves no record.
 
 A device is flagged when it conducts and its margin is under 50 mV. An enable switch (gate at a
 rail, |Vgs| at least 90% of VDD) is meant to sit in triode and is listed as a switch, so
-its flag needs no action. Devices that are off, or whose drain and source are one net (dummies),
-have no saturation to keep and are never flagged.
+its flag needs no action. Devices that are off, whose drain and source are one net (dummies), or
+that conduct but carry no current (the pass switch on VBN) have no saturation to keep and are
+never flagged.
 
 | Corner | Flagged mirror and buffer devices | Enable switches in triode |
 |---|---|---|
-| tt | xdut.xcore.xbias.xpen | xdut.xcore.xbias.xpas, xdut.xcore.xbias.xi1n, xdut.xcore.xbias.xpcs |
-| ss_hot | xdut.xcore.xbias.xna, xdut.xcore.xbias.xpen | xdut.xcore.xbias.xpas, xdut.xcore.xbias.xi1n, xdut.xcore.xbias.xpcs |
-| ss_cold | xdut.xcore.xbias.xna, xdut.xcore.xbias.xpen | xdut.xcore.xbias.xpas, xdut.xcore.xbias.xi1n, xdut.xcore.xbias.xpcs |
+| tt | xdut.xvco.xtail | xdut.xcore.xbias.xpas, xdut.xcore.xbias.xi1n, xdut.xcore.xbias.xpcs |
+| ss_hot | xdut.xvco.xtail | xdut.xcore.xbias.xpas, xdut.xcore.xbias.xi1n, xdut.xcore.xbias.xpcs |
+| ss_cold | xdut.xvco.xtail | xdut.xcore.xbias.xpas, xdut.xcore.xbias.xi1n, xdut.xcore.xbias.xpcs |
 | ff_cold | xdut.xcore.xbias.xpen | xdut.xcore.xbias.xpas, xdut.xcore.xbias.xi1n, xdut.xcore.xbias.xpcs |
 
 ## tt (VDD 1.2 V)
 
 | Device | Block | State | Vgs (V) | Vds (V) | Vdsat (V) | Margin (mV) | Flag |
 |---|---|---|---|---|---|---|---|
+| xdut.xvco.xtail | vco | saturation | 0.660 | 0.253 | 0.241 | 12 | under 50 mV |
 | xdut.xcore.xbias.xdref | bias | saturation | 0.730 | 0.730 | 0.256 | 474 |  |
-| xdut.xcore.xbias.xna | bias | saturation | 0.730 | 0.462 | 0.255 | 206 |  |
-| xdut.xcore.xbias.xpa | bias | saturation | 0.684 | 0.684 | 0.261 | 424 |  |
-| xdut.xcore.xbias.xpas | bias | switch | 1.198 | 0.052 | 0.603 | -550 | under 50 mV |
+| xdut.xcore.xbias.xna | bias | saturation | 0.730 | 0.538 | 0.255 | 283 |  |
+| xdut.xcore.xbias.xpa | bias | saturation | 0.606 | 0.606 | 0.213 | 393 |  |
+| xdut.xcore.xbias.xpas | bias | switch | 1.198 | 0.054 | 0.603 | -549 | under 50 mV |
 | xdut.xcore.xbias.xi1p | bias | off | -0.002 | 1.198 | 0.124 | 1074 |  |
 | xdut.xcore.xbias.xi1n | bias | switch | 1.200 | 0.000 | 0.504 | -504 | under 50 mV |
-| xdut.xcore.xbias.xpen | bias | triode | 0.730 | 0.000 | 0.240 | -240 | under 50 mV |
+| xdut.xcore.xbias.xpen | bias | pass | 0.730 | 0.000 | 0.240 | -240 |  |
 | xdut.xcore.xbias.xnoff | bias | off | 0.000 | 0.730 | 0.125 | 605 |  |
 | xdut.xcore.xbias.xpcs | bias | switch | 1.198 | 0.010 | 0.603 | -592 | under 50 mV |
 | xdut.xcore.xbias.xnc | bias | saturation | 0.730 | 1.159 | 0.254 | 905 |  |
@@ -45,17 +47,18 @@ have no saturation to keep and are never flagged.
 
 | Device | Block | State | Vgs (V) | Vds (V) | Vdsat (V) | Margin (mV) | Flag |
 |---|---|---|---|---|---|---|---|
+| xdut.xvco.xtail | vco | triode | 0.704 | 0.134 | 0.269 | -135 | under 50 mV |
 | xdut.xcore.xbias.xdref | bias | saturation | 0.764 | 0.764 | 0.270 | 493 |  |
-| xdut.xcore.xbias.xna | bias | saturation | 0.764 | 0.297 | 0.269 | 28 | under 50 mV |
-| xdut.xcore.xbias.xpa | bias | saturation | 0.712 | 0.712 | 0.280 | 432 |  |
-| xdut.xcore.xbias.xpas | bias | switch | 1.078 | 0.069 | 0.505 | -436 | under 50 mV |
+| xdut.xcore.xbias.xna | bias | saturation | 0.764 | 0.374 | 0.269 | 104 |  |
+| xdut.xcore.xbias.xpa | bias | saturation | 0.631 | 0.631 | 0.233 | 399 |  |
+| xdut.xcore.xbias.xpas | bias | switch | 1.078 | 0.073 | 0.505 | -432 | under 50 mV |
 | xdut.xcore.xbias.xi1p | bias | off | -0.002 | 1.078 | 0.143 | 935 |  |
 | xdut.xcore.xbias.xi1n | bias | switch | 1.080 | 0.000 | 0.416 | -416 | under 50 mV |
-| xdut.xcore.xbias.xpen | bias | triode | 0.764 | 0.000 | 0.277 | -277 | under 50 mV |
+| xdut.xcore.xbias.xpen | bias | pass | 0.764 | 0.000 | 0.277 | -277 |  |
 | xdut.xcore.xbias.xnoff | bias | off | 0.000 | 0.764 | 0.140 | 623 |  |
 | xdut.xcore.xbias.xpcs | bias | switch | 1.078 | 0.014 | 0.508 | -494 | under 50 mV |
 | xdut.xcore.xbias.xnc | bias | saturation | 0.764 | 1.035 | 0.266 | 769 |  |
-| xdut.xcore.xbuf.xm1 | buffer | saturation | 0.764 | 0.347 | 0.271 | 76 |  |
+| xdut.xcore.xbuf.xm1 | buffer | saturation | 0.764 | 0.347 | 0.271 | 75 |  |
 | xdut.xcore.xbuf.xm2 | buffer | saturation | 0.689 | 0.715 | 0.220 | 495 |  |
 | xdut.xcore.xbuf.xm1d | buffer | tied | 0.764 | 0.000 | 0.271 | -271 |  |
 
@@ -63,16 +66,17 @@ have no saturation to keep and are never flagged.
 
 | Device | Block | State | Vgs (V) | Vds (V) | Vdsat (V) | Margin (mV) | Flag |
 |---|---|---|---|---|---|---|---|
+| xdut.xvco.xtail | vco | triode | 0.747 | 0.132 | 0.206 | -74 | under 50 mV |
 | xdut.xcore.xbias.xdref | bias | saturation | 0.807 | 0.807 | 0.238 | 570 |  |
-| xdut.xcore.xbias.xna | bias | saturation | 0.807 | 0.267 | 0.236 | 31 | under 50 mV |
-| xdut.xcore.xbias.xpa | bias | saturation | 0.752 | 0.752 | 0.218 | 534 |  |
-| xdut.xcore.xbias.xpas | bias | switch | 1.078 | 0.059 | 0.432 | -373 | under 50 mV |
+| xdut.xcore.xbias.xna | bias | saturation | 0.807 | 0.332 | 0.236 | 95 |  |
+| xdut.xcore.xbias.xpa | bias | saturation | 0.685 | 0.685 | 0.175 | 510 |  |
+| xdut.xcore.xbias.xpas | bias | switch | 1.078 | 0.062 | 0.432 | -370 | under 50 mV |
 | xdut.xcore.xbias.xi1p | bias | off | -0.002 | 1.078 | 0.095 | 984 |  |
 | xdut.xcore.xbias.xi1n | bias | switch | 1.080 | 0.000 | 0.374 | -374 | under 50 mV |
-| xdut.xcore.xbias.xpen | bias | triode | 0.807 | 0.000 | 0.219 | -219 | under 50 mV |
+| xdut.xcore.xbias.xpen | bias | pass | 0.807 | 0.000 | 0.219 | -219 |  |
 | xdut.xcore.xbias.xnoff | bias | off | 0.000 | 0.807 | 0.092 | 716 |  |
 | xdut.xcore.xbias.xpcs | bias | switch | 1.078 | 0.011 | 0.431 | -420 | under 50 mV |
-| xdut.xcore.xbias.xnc | bias | saturation | 0.807 | 1.039 | 0.231 | 807 |  |
+| xdut.xcore.xbias.xnc | bias | saturation | 0.807 | 1.038 | 0.231 | 807 |  |
 | xdut.xcore.xbuf.xm1 | buffer | saturation | 0.807 | 0.299 | 0.238 | 60 |  |
 | xdut.xcore.xbuf.xm2 | buffer | saturation | 0.740 | 0.763 | 0.188 | 576 |  |
 | xdut.xcore.xbuf.xm1d | buffer | tied | 0.807 | 0.000 | 0.238 | -238 |  |
@@ -81,10 +85,11 @@ have no saturation to keep and are never flagged.
 
 | Device | Block | State | Vgs (V) | Vds (V) | Vdsat (V) | Margin (mV) | Flag |
 |---|---|---|---|---|---|---|---|
+| xdut.xvco.xtail | vco | saturation | 0.613 | 0.400 | 0.216 | 185 |  |
 | xdut.xcore.xbias.xdref | bias | saturation | 0.699 | 0.699 | 0.248 | 452 |  |
-| xdut.xcore.xbias.xna | bias | saturation | 0.699 | 0.633 | 0.247 | 386 |  |
-| xdut.xcore.xbias.xpa | bias | saturation | 0.648 | 0.648 | 0.240 | 408 |  |
-| xdut.xcore.xbias.xpas | bias | switch | 1.318 | 0.037 | 0.705 | -667 | under 50 mV |
+| xdut.xcore.xbias.xna | bias | saturation | 0.699 | 0.705 | 0.247 | 458 |  |
+| xdut.xcore.xbias.xpa | bias | saturation | 0.574 | 0.574 | 0.193 | 381 |  |
+| xdut.xcore.xbias.xpas | bias | switch | 1.318 | 0.038 | 0.705 | -666 | under 50 mV |
 | xdut.xcore.xbias.xi1p | bias | off | -0.002 | 1.318 | 0.108 | 1210 |  |
 | xdut.xcore.xbias.xi1n | bias | switch | 1.320 | 0.000 | 0.623 | -623 | under 50 mV |
 | xdut.xcore.xbias.xpen | bias | triode | 0.699 | 0.000 | 0.210 | -210 | under 50 mV |
