@@ -7,7 +7,7 @@ of the whole circuit (band code 3, VTUNE 0.6 V, both enables high) at each CI co
 the model's own, with the polarity and the source and drain taken as the device sees them, so a
 PMOS reads positive as well.
 
-This record was made by `make headroom` on revision 8e5c0f6-dirty, from the schematic. Each
+This record was made by `make headroom` on revision 26e0a95, from the schematic. Each
 operating point converged. A run where ngspice falls back to a transient operating point fails
 and leaves no record.
 
@@ -22,7 +22,7 @@ never flagged.
 | tt | xdut.xvco.xtail | xdut.xcore.xbias.xpas, xdut.xcore.xbias.xi1n, xdut.xcore.xbias.xpcs |
 | ss_hot | xdut.xvco.xtail | xdut.xcore.xbias.xpas, xdut.xcore.xbias.xi1n, xdut.xcore.xbias.xpcs |
 | ss_cold | xdut.xvco.xtail | xdut.xcore.xbias.xpas, xdut.xcore.xbias.xi1n, xdut.xcore.xbias.xpcs |
-| ff_cold | xdut.xcore.xbias.xpen | xdut.xcore.xbias.xpas, xdut.xcore.xbias.xi1n, xdut.xcore.xbias.xpcs |
+| ff_cold | none | xdut.xcore.xbias.xpas, xdut.xcore.xbias.xi1n, xdut.xcore.xbias.xpcs |
 
 ## tt (VDD 1.2 V)
 
@@ -92,7 +92,7 @@ never flagged.
 | xdut.xcore.xbias.xpas | bias | switch | 1.318 | 0.038 | 0.705 | -666 | under 50 mV |
 | xdut.xcore.xbias.xi1p | bias | off | -0.002 | 1.318 | 0.108 | 1210 |  |
 | xdut.xcore.xbias.xi1n | bias | switch | 1.320 | 0.000 | 0.623 | -623 | under 50 mV |
-| xdut.xcore.xbias.xpen | bias | triode | 0.699 | 0.000 | 0.210 | -210 | under 50 mV |
+| xdut.xcore.xbias.xpen | bias | pass | 0.699 | 0.000 | 0.210 | -210 |  |
 | xdut.xcore.xbias.xnoff | bias | off | 0.000 | 0.699 | 0.106 | 594 |  |
 | xdut.xcore.xbias.xpcs | bias | switch | 1.318 | 0.007 | 0.704 | -697 | under 50 mV |
 | xdut.xcore.xbias.xnc | bias | saturation | 0.699 | 1.282 | 0.248 | 1034 |  |
