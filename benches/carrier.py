@@ -34,6 +34,12 @@ PUSH = 0.05
 PULL_LINES = (0, 45, 90, 135)
 
 SAVED = ("tankp", "tankn", "rfout", "drain", "swg", "bufd", "ibuf", "idd", "ipa")
+
+# inductors of the tx run's power split: the tank pair carries the oscillator's supply current,
+# the rest lose power in their series resistance
+SPLIT_INDUCTORS = {"tank_p": "xdut.xltp", "tank_n": "xdut.xltn", "feed": "xdut.xmatch.xldc",
+                   "series": "xdut.xmatch.xls", "neut": "xdut.xln"}
+SUPPLY_OHMS = 0.1
 PROBES = {"tankp": "v(xdut.tankp)", "tankn": "v(xdut.tankn)", "rfout": "v(rfout)", "drain": "v(xdut.drain)",
           "swg": "v(xdut.swg)", "bufd": "v(xdut.bufd)", "ibuf": "i(l.xdut.xlbuf.l1)", "idd": "i(vdds)", "ipa": "i(vpas)"}
 
@@ -91,33 +97,53 @@ def bench(code, vtune, load="rl rfout 0 50", en_osc="dc {vsupply}", en_pa="dc {v
     ])
 
 
-def transient(name, circuit, stop, step, noise=KICK, nodes=()):
-    """Run and read the probes; node voltages asked for go to a second table, under waves["nodes"]."""
+def transient(name, circuit, stop, step, noise=KICK, nodes=(), inductors=None):
+    """Run and read the probes.
+
+    Node voltages asked for go to a second table, under waves["nodes"]. Inductors asked for, as
+    {key: instance path of an ind}, give their currents under waves["inductors"] and the series
+    resistance that ngspice used under waves["ohms"].
+    """
     table = f"{name}.txt"
     vectors = [f"v({node})" for node in nodes]
+    inductors = inductors or {}
+    currents = [f"i(l.{path}.l1)" for path in inductors.values()]
+    resistances = [f"@r.{path}.r1[resistance]" for path in inductors.values()]
     control = [
         ".control",
-        "save " + " ".join([PROBES[key] for key in SAVED] + vectors),
+        "save " + " ".join([PROBES[key] for key in SAVED] + vectors + currents),
         f"tran {step:.3g} {stop:.4g} 0 {step:.3g}",
         f"wrdata {table} " + " ".join(PROBES[key] for key in SAVED),
     ]
+    if vectors or currents:
+        control += ["set wr_singlescale", "set wr_vecnames"]
     if vectors:
-        control += ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}_nodes.txt " + " ".join(vectors)]
+        control.append(f"wrdata {name}_nodes.txt " + " ".join(vectors))
+    if currents:
+        control.append(f"wrdata {name}_inductors.txt " + " ".join(currents))
+        control += [f"print {resistance}" for resistance in resistances]
     body = "\n".join([circuit, kick(noise), ".options method=trap", *control, ".endc"])
-    spice.run(name, body)
+    log = spice.run(name, body)
     waves = measure.read_wrdata(spice.workdir() / table, list(SAVED))
     if vectors:
         columns = measure.read_columns(spice.workdir() / f"{name}_nodes.txt", vectors)
         waves["nodes"] = {node: columns[vector] for node, vector in zip(nodes, vectors)}
+    if currents:
+        columns = measure.read_columns(spice.workdir() / f"{name}_inductors.txt", currents)
+        waves["inductors"] = {key: columns[current] for key, current in zip(inductors, currents)}
+        ohms = spice.values(log, resistances)
+        waves["ohms"] = {key: ohms[resistance] for key, resistance in zip(inductors, resistances)}
     return waves
 
 
 def frequency(code, vtune, name, stop=TRIM_STOP, settle=TRIM_SETTLE, step=STEP, load="rl rfout 0 50",
-              top="hak24e", supply=1.0, devices=(), cells=""):
+              top="hak24e", supply=1.0, devices=(), cells="", inductors=None):
     """Carrier of one whole-circuit run. cells holds subcircuits that the deck defines itself."""
     nodes = sorted({node for device in devices for node in (device.drain, device.gate, device.source)} - {netlist.GROUND})
+    if inductors:
+        nodes = sorted(set(nodes) | {"xdut.drain"})
     circuit = "\n".join(part for part in (cells, bench(code, vtune, load, top=top, supply=supply)) if part)
-    waves = transient(name, circuit, stop, step, nodes=nodes)
+    waves = transient(name, circuit, stop, step, nodes=nodes, inductors=inductors)
     hertz, _ = measure.carrier(waves["time"], waves["tankp"] - waves["tankn"], settle, FLOOR_V)
     return hertz, waves
 
@@ -162,6 +188,56 @@ def operating_figures(waves, hertz, start):
     }
 
 
+def power_split(waves, hertz, start, vdd, vddpa):
+    """DC power of each block and the output stage's losses, in mW, from one run's currents.
+
+    The oscillator draws its current through the tank pair, the buffer through its load, and the
+    bias takes the rest of the core supply. At the drain every path but the switch is measured,
+    so the switch's dissipation is what the balance leaves. The neutralization branch is fed from
+    both gate and drain, and only the drain's share counts against the output stage.
+    """
+    time = waves["time"]
+    currents = waves["inductors"]
+
+    def mean(values):
+        return measure.average(time, values, start)
+
+    def loss(key):
+        return mean(currents[key] ** 2) * waves["ohms"][key]
+
+    core = -mean(waves["idd"]) * vdd
+    oscillator = mean(currents["tank_p"] + currents["tank_n"]) * vdd
+    buffer = mean(waves["ibuf"]) * vdd
+    supply_pa = -mean(waves["ipa"]) * vddpa
+    port = abs(measure.fundamental(time, waves["rfout"], hertz, start)) ** 2 / 2 / 50
+    # the branch current flows from the gate side into the drain node
+    neutralization_drain = -mean(waves["nodes"]["xdut.drain"] * currents["neut"])
+    figures = {
+        "pdc_osc_mw": oscillator,
+        "pdc_buf_mw": buffer,
+        "pdc_bias_mw": core - oscillator - buffer,
+        "loss_feed_mw": loss("feed"),
+        "loss_series_mw": loss("series"),
+        "loss_neut_mw": loss("neut"),
+        "neut_from_drain_mw": neutralization_drain,
+        "loss_supply_mw": mean(waves["ipa"] ** 2) * SUPPLY_OHMS,
+    }
+    figures["loss_switch_mw"] = (supply_pa - port - figures["loss_feed_mw"] - figures["loss_series_mw"]
+                                 - neutralization_drain - figures["loss_supply_mw"])
+    if not (oscillator > 0 and buffer > 0 and figures["pdc_bias_mw"] > 0):
+        raise measure.MeasureError(f"a block's DC power is not positive (oscillator {oscillator:.3g} W, buffer {buffer:.3g} W,"
+                                   f" bias {figures['pdc_bias_mw']:.3g} W)")
+    return {name: 1e3 * value for name, value in figures.items()}
+
+
+def harmonics_dbc(waves, hertz, start):
+    """Second and third harmonic at the port against the carrier."""
+    time, port = waves["time"], waves["rfout"]
+    carrier_v = abs(measure.harmonic(time, port, hertz, 1, start))
+    return {f"h{order}_dbc": 20 * math.log10(max(abs(measure.harmonic(time, port, hertz, order, start)), 1e-15) / carrier_v)
+            for order in (2, 3)}
+
+
 def circuit_devices():
     """Every MOS of the whole circuit under test, from the netlists this run simulates."""
     subcircuits, _ = netlist.parse(spice.netlist_text())
@@ -203,11 +279,14 @@ def pushing(low_hz, high_hz, vdd):
 def tx():
     code, vtune, _ = trim.trim(trim_measure(), TARGET_HZ, tolerance_hz=TRIM_TOLERANCE)
     devices = circuit_devices()
-    hertz, waves = frequency(code, vtune, "tx", TX_STOP, TX_SETTLE, devices=devices)
+    hertz, waves = frequency(code, vtune, "tx", TX_STOP, TX_SETTLE, devices=devices, inductors=SPLIT_INDUCTORS)
     spice.figure("code", code)
     spice.figure("vtune_v", vtune)
     spice.figure("f_ghz", hertz / 1e9)
     for name, value in operating_figures(waves, hertz, TX_SETTLE).items():
+        spice.figure(name, value)
+    vdd, vddpa = spice.corner_parameter("vdd"), spice.corner_parameter("vddpa")
+    for name, value in {**power_split(waves, hertz, TX_SETTLE, vdd, vddpa), **harmonics_dbc(waves, hertz, TX_SETTLE)}.items():
         spice.figure(name, value)
     print_stress(worst_stress({"tx": stress(waves, devices)}))
 

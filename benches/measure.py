@@ -121,6 +121,20 @@ def fundamental(t, v, frequency, start, stop=None):
     return 2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
 
 
+def harmonic(t, v, frequency, order, start, stop=None):
+    """Complex peak amplitude at order times frequency, over whole periods of the fundamental."""
+    if order < 1 or int(order) != order:
+        raise MeasureError(f"harmonic order {order} is not a positive whole number")
+    t = np.asarray(t, dtype=float)
+    period = 1.0 / frequency
+    start = max(start, t[0])
+    stop = t[-1] if stop is None else min(stop, t[-1])
+    periods = math.floor((stop - start) / period + 1e-9)
+    if periods < 4:
+        raise MeasureError(f"only {max(periods, 0)} whole periods of {frequency:.4g} Hz fit between {start:.4g} s and {stop:.4g} s, need 4")
+    return fundamental(t, v, order * frequency, stop - periods * period, stop)
+
+
 def average(t, v, start, stop=None):
     times, values = _window(t, v, start, stop, ends=True)
     return float(np.trapezoid(values, times) / (times[-1] - times[0]))

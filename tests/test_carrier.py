@@ -345,3 +345,61 @@ def test_tank_that_dies_after_the_edge_reports_the_bound():
     decay = np.where(time < carrier.START_EDGE, 1.0, np.exp(-(time - carrier.START_EDGE) / 0.2e-9))
     figures, dead = carrier.startup_figures(time, 1.2 * decay * np.sin(2 * math.pi * F * time))
     assert dead and figures["t90_ns"] > 5
+
+
+# power split of the tx run
+
+def split_waves(neutralization=0.0):
+    time = np.linspace(0.0, 2e-9, 20001)
+    phase = 2 * np.pi * 24e9 * time
+    return {
+        "time": time,
+        "idd": np.full_like(time, -20e-3),
+        "ibuf": np.full_like(time, 8e-3),
+        "ipa": np.full_like(time, -30e-3),
+        "rfout": 0.5 * np.cos(phase),
+        "inductors": {"tank_p": np.full_like(time, 4e-3), "tank_n": np.full_like(time, 5e-3),
+                      "feed": np.full_like(time, 30e-3), "series": 10e-3 * np.cos(phase),
+                      "neut": neutralization * np.cos(phase)},
+        "ohms": {"tank_p": 2.9, "tank_n": 2.9, "feed": 1.5, "series": 3.1, "neut": 5.2},
+        "nodes": {"xdut.drain": 0.36 + 0.4 * np.cos(phase)},
+    }
+
+
+def test_power_split_of_known_currents():
+    split = carrier.power_split(split_waves(), 24e9, 0.5e-9, 1.2, 0.36)
+    assert split["pdc_osc_mw"] == pytest.approx(1.2 * 9.0, rel=1e-3)
+    assert split["pdc_buf_mw"] == pytest.approx(1.2 * 8.0, rel=1e-3)
+    assert split["pdc_bias_mw"] == pytest.approx(1.2 * 3.0, rel=1e-3)
+    assert split["loss_feed_mw"] == pytest.approx(1e3 * 30e-3 ** 2 * 1.5, rel=1e-3)
+    # a sine's mean square is half its peak squared
+    assert split["loss_series_mw"] == pytest.approx(1e3 * 10e-3 ** 2 / 2 * 3.1, rel=1e-2)
+    port_mw = 1e3 * 0.5 ** 2 / 2 / 50
+    balance = 0.36 * 30.0 - port_mw - split["loss_feed_mw"] - split["loss_series_mw"] - split["loss_supply_mw"]
+    assert split["loss_switch_mw"] == pytest.approx(balance, rel=1e-3)
+    assert split["loss_supply_mw"] == pytest.approx(1e3 * 30e-3 ** 2 * 0.1, rel=1e-3)
+
+
+def test_power_split_charges_only_the_drain_share_of_the_branch():
+    # a branch current in phase with the drain takes power out of the drain node, so the switch's share falls
+    plain = carrier.power_split(split_waves(), 24e9, 0.5e-9, 1.2, 0.36)
+    fed = carrier.power_split(split_waves(neutralization=-5e-3), 24e9, 0.5e-9, 1.2, 0.36)
+    assert fed["neut_from_drain_mw"] == pytest.approx(1e3 * 0.4 * 5e-3 / 2, rel=1e-2)
+    assert plain["loss_switch_mw"] - fed["loss_switch_mw"] == pytest.approx(fed["neut_from_drain_mw"], rel=1e-3)
+    assert fed["loss_neut_mw"] == pytest.approx(1e3 * 5e-3 ** 2 / 2 * 5.2, rel=1e-2)
+
+
+def test_power_split_refuses_a_negative_block():
+    waves = split_waves()
+    waves["idd"] = np.full_like(waves["time"], -10e-3)
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        carrier.power_split(waves, 24e9, 0.5e-9, 1.2, 0.36)
+
+
+def test_harmonics_of_the_port():
+    waves = split_waves()
+    phase = 2 * np.pi * 24e9 * waves["time"]
+    waves["rfout"] = 0.5 * np.cos(phase) + 0.005 * np.cos(2 * phase) + 0.05 * np.sin(3 * phase)
+    found = carrier.harmonics_dbc(waves, 24e9, 0.5e-9)
+    assert found["h2_dbc"] == pytest.approx(-40.0, abs=0.1)
+    assert found["h3_dbc"] == pytest.approx(-20.0, abs=0.1)

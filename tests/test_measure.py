@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import (MeasureError, average, carrier, device_stress, envelope, fundamental, peak, power_dbm,
+from measure import (MeasureError, average, carrier, device_stress, envelope, fundamental, harmonic, peak, power_dbm,
                      read_columns, read_wrdata, rising_crossings, startup_time, trough)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -81,6 +81,22 @@ def test_fundamental_ignores_dc_and_harmonics():
     phase = 2 * np.pi * FREQUENCY * t
     v = 1.2 + AMPLITUDE * np.cos(phase) + 0.3 * np.cos(2 * phase) + 0.1 * np.sin(3 * phase)
     assert fundamental(t, v, FREQUENCY, start=0.5e-9) == pytest.approx(AMPLITUDE, rel=5e-3, abs=5e-3)
+
+
+def test_harmonics_of_a_known_wave():
+    t = uneven_time(2e-9)
+    phase = 2 * np.pi * FREQUENCY * t
+    v = 1.2 + AMPLITUDE * np.cos(phase) + 0.3 * np.cos(2 * phase) + 0.1 * np.sin(3 * phase)
+    assert abs(harmonic(t, v, FREQUENCY, 1, start=0.5e-9)) == pytest.approx(AMPLITUDE, rel=5e-3)
+    assert abs(harmonic(t, v, FREQUENCY, 2, start=0.5e-9)) == pytest.approx(0.3, rel=1e-2)
+    assert abs(harmonic(t, v, FREQUENCY, 3, start=0.5e-9)) == pytest.approx(0.1, rel=2e-2)
+    assert math.degrees(np.angle(harmonic(t, v, FREQUENCY, 3, start=0.5e-9))) == pytest.approx(-90, abs=2)
+
+
+def test_harmonic_needs_a_whole_order():
+    t = uneven_time(2e-9)
+    with pytest.raises(MeasureError, match="not a positive whole number"):
+        harmonic(t, np.sin(2 * np.pi * FREQUENCY * t), FREQUENCY, 1.5, start=0.5e-9)
 
 
 def test_fundamental_needs_four_periods():

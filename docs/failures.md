@@ -124,6 +124,30 @@ With leg A at 300 uA the tank swung far enough at ff_cold that the pair saw 1.66
 (`signoff run`, commit e4dccbb), over the project's own 1.65 V rows. Leg A went to 280 uA and
 tx at ff_cold then gave 1.61 V, with 3.15 dBm still at ss_hot (commit 3c092bd).
 
+## Leg A and the oscillator tail under vdsat at 1.08 V
+
+`make headroom` on commit 3c092bd left XNA, the NMOS of leg A, 28 mV over vdsat at ss_hot and
+31 mV at ss_cold against 50 mV. VBP is set by the tail's own Vsg, so it can only rise if the
+PMOS diode and the tail run at a lower density.
+
+1. A wider series PMOS under the diode lifted VBP but cut the tail current, and cost 0.18 dB at
+   ss_hot (hand run, commit 3c092bd).
+2. The diode doubled to 20 um (14 uA/um) with the tail widened from 165 to 330 um (hand runs
+   of `make headroom` and `signoff sim ... tx --schematic` on the working tree). XNA then
+   kept 104 mV at ss_hot and 95 mV at ss_cold, and ss_hot gained 0.4 dB on the schematic core,
+   but the pair saw 1.73 V at ff_cold. At 300 um it was 1.654 V, and at 285 um 1.618 V (base
+   1.612 V) with 2.08 dBm at ss_hot on the schematic core against 1.85 dBm before. The 285 um
+   tail went in on commit 8e5c0f6. The wider diode row pushed the reference capacitor into the
+   MID island's TopMetal1 spacing, so XCREF is now 24.4 by 25.5 um (0.93 pF) instead of 26 by 26.
+
+The same record now lists the tail, which the plan also holds to 50 mV, and it does not meet it:
+-135 mV at ss_hot, -74 mV at ss_cold and 12 mV at tt. The pair's Vgs at the tail current puts
+CT at 0.89 V in a tx run at ss_hot (schematic), so the tail keeps under 0.2 V at 1.08 V whatever
+its width. A 24 um pair (hand run of `make headroom`, 165 um tail) only moved the tail from
+0.157 to 0.222 V at ss_hot, for 30 fF more on each tank side. The tail works as a triode
+source at the slow corners. Holding it in saturation at 1.08 V needs a different oscillator
+core, which stays open in the pending list.
+
 ## Enable fault not caught
 
 The planted fault that swaps the oscillator enable left a dead tank, and the start bench exited
