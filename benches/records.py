@@ -31,6 +31,10 @@ def revision():
     return found.stdout.strip() or "unknown"
 
 
+# taken when the sweep starts, because the tree may change while it runs
+STARTED_AT = revision()
+
+
 def simulate(benches, corners, out, schematic=False):
     """signoff sim of some benches at some corners, two at a time. Returns its exit code and output."""
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--samples", "0", "-j", "2", "--out", str(out)]
@@ -128,7 +132,7 @@ def make_headroom():
     if code != 0:
         raise RecordError(f"signoff sim exited with {code}")
     command = "make headroom"
-    (DOCS / "headroom.md").write_text(headroom_record(tables, command, revision()))
+    (DOCS / "headroom.md").write_text(headroom_record(tables, command, STARTED_AT))
     print(f"wrote {DOCS / 'headroom.md'}")
 
 
@@ -211,7 +215,7 @@ def make_crossings():
             codes[corner] = f"{bench_figures(out, 'tune', corner, ['code'])['code']:g}"
         except (RecordError, spice.SimulationError):
             codes[corner] = "not measured"
-    (DOCS / "crossings.md").write_text(crossings_record(results, codes, "make crossings", revision()))
+    (DOCS / "crossings.md").write_text(crossings_record(results, codes, "make crossings", STARTED_AT))
     print(f"wrote {DOCS / 'crossings.md'}")
     missed = sum(not met(row[3]) and not stretch(row[3]) for rows, _ in results.values() for row in rows)
     if missed:
@@ -263,7 +267,7 @@ def make_pull_step():
     fine = bench_figures(out, "pull_fine", "tt", STEP_FIGURES + [f"shift_{degrees}_mhz" for degrees in carrier.PULL_LINES])
     if abs(coarse["step_ps"] - 0.2) > 1e-9 or abs(fine["step_ps"] - 0.1) > 1e-9:
         raise RecordError(f"the runs used {coarse['step_ps']:g} and {fine['step_ps']:g} ps, not 0.2 and 0.1 ps")
-    text, difference = pull_step_record(coarse, fine, "make pull-step", revision())
+    text, difference = pull_step_record(coarse, fine, "make pull-step", STARTED_AT)
     (DOCS / "pull-step.md").write_text(text)
     print(f"wrote {DOCS / 'pull-step.md'}")
     if difference >= STEP_LIMIT_MHZ:
