@@ -29,7 +29,8 @@ def count(text, name):
 def run(command, log, cwd):
     """Run one step, keep its log, and raise on a non-zero exit, a time-out or a fatal message."""
     try:
-        done = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=MINUTES * 60)
+        done = subprocess.run(command, cwd=cwd, capture_output=True, text=True, errors="replace",
+                              timeout=MINUTES * 60)
     except FileNotFoundError:
         raise SimulationError(f"{command[0]} is not installed") from None
     except subprocess.TimeoutExpired:
