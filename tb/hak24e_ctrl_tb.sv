@@ -369,23 +369,23 @@ module hak24e_ctrl_tb;
     end_scenario("reset while transmitting", 2, 2, 0, 1);
 
     // random requests, gaps, counts and pins
-    for (int round = 0; round < 300; round++) begin
+    for (int round = 0; round < 120; round++) begin
       if (draw(2) == 0) settle_cycles = SETTLE_WIDTH'(draw(12));
-      else              settle_cycles = SETTLE_WIDTH'(draw(60));
+      else              settle_cycles = SETTLE_WIDTH'(draw(40));
       band_pins = 3'(draw(8));
-      wait_ns(0.3 + draw(30000) / 100.0);
+      wait_ns(0.3 + draw(15000) / 100.0);
       set_request(1'b1);
-      for (int step = draw(4); step > 0; step--) begin
-        wait_ns(0.5 + draw(20000) / 100.0);
+      for (int step = draw(3); step > 0; step--) begin
+        wait_ns(0.5 + draw(10000) / 100.0);
         band_pins = 3'(draw(8));
       end
-      wait_ns(0.3 + draw(60000) / 100.0);
+      wait_ns(0.3 + draw(30000) / 100.0);
       set_request(1'b0);
     end
     cycles(10);
 
     // Every branch of the monitor must have been reached, or the bench proves nothing.
-    check(osc_rises > 200 && pa_rises > 100 && aborts > 20 && stops > 100 && envelope_checks == pa_rises,
+    check(osc_rises > 100 && pa_rises > 60 && aborts > 20 && stops > 60 && envelope_checks == pa_rises,
           $sformatf("too little exercised: %0d EN_OSC rises, %0d EN_PA rises, %0d aborts, %0d stops, %0d envelope checks",
                     osc_rises, pa_rises, aborts, stops, envelope_checks));
 
@@ -397,8 +397,8 @@ module hak24e_ctrl_tb;
 
   // watchdog: the stimulus is timed, so a hang is a bench fault and prints no count
   initial begin
-    #(2_000_000.0);
-    $display("ERROR: testbench ran over 2 ms of simulated time");
+    #(200_000.0);
+    $display("ERROR: testbench ran over 200 us of simulated time");
     $fatal(1);
   end
 

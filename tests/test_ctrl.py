@@ -60,7 +60,7 @@ def test_run_fails_on_exit_code(tmp_path):
 
 def test_run_fails_on_fatal_message(tmp_path):
     with pytest.raises(SimulationError):
-        run([sys.executable, "-c", "print('ERROR: testbench ran over 2 ms of simulated time')"], tmp_path / "fatal.log", tmp_path)
+        run([sys.executable, "-c", "print('ERROR: testbench ran over 200 us of simulated time')"], tmp_path / "fatal.log", tmp_path)
 
 
 def test_run_fails_on_missing_tool(tmp_path):
