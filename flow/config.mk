@@ -29,5 +29,5 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS   = $(HERE)/make_tracks.tcl
 export FASTROUTE_TCL = $(HERE)/fastroute.tcl
 
-# The platform's decap cells are left out of the fill.
+# fill without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -125,7 +125,7 @@ module hak24e_ctrl_tb;
       known++;
       check(ready === en_pa, "ready differs from EN_PA");
       check(!(en_pa && !en_osc), "EN_PA high while EN_OSC is low");
-      // Icarus 13 gets !$isunknown of a concatenation wrong as a task argument, so we reduce.
+      // Icarus 13 gives !$isunknown of a concatenation as 0 even when every bit is known, so we reduce.
       check((^{en_osc, en_pa, ready, band}) !== 1'bx, "unknown output");
 
       // idle: EN_OSC follows the synchronised request
