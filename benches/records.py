@@ -169,13 +169,23 @@ def stretch(status):
     return "(stretch)" in status
 
 
+BANK_ENDS = ("0", "7")
+
+
+def crossing_misses(rows, code):
+    """Binding rows missed, plus one when the trim sits at an end of the bank or was not measured."""
+    binding = [row for row in rows if not stretch(row[3])]
+    missed = [row for row in binding if not met(row[3])]
+    at_end = code in BANK_ENDS or not code.isdigit()
+    return len(binding) - len(missed), len(missed) + at_end, at_end
+
+
 def crossings_record(results, codes, command, schematic_revision):
     names = list(results)
     summary = []
     for name, (rows, _) in results.items():
-        binding = [row for row in rows if not stretch(row[3])]
-        missed = [row for row in binding if not met(row[3])]
-        summary.append([name, codes[name], len(binding) - len(missed), len(missed)])
+        kept, missed, at_end = crossing_misses(rows, codes[name])
+        summary.append([name, codes[name] + (" (bank end)" if codes[name] in BANK_ENDS else ""), kept, missed])
     lines = [
         "# Crossings",
         "",
@@ -194,7 +204,8 @@ def crossings_record(results, codes, command, schematic_revision):
         "rows that CI holds at one corner only (total DC power at tt, peak drain voltage and device stress",
         "at ff_cold), so those read as information there. A row that could not be measured counts as missed,",
         "and stretch rows are listed but not counted. The band code is the one that tune chose, which must",
-        "not sit at either end of the bank (0 or 7), so that the trim keeps a step in hand.",
+        "not sit at either end of the bank (0 or 7), so that the trim keeps a step in hand. A code at an end",
+        "counts as one more miss.",
         "",
         markdown_table(["Crossing", "Band code", "Binding rows met", "Missed or not measured"], summary),
     ]
@@ -217,7 +228,7 @@ def make_crossings():
             codes[corner] = "not measured"
     (DOCS / "crossings.md").write_text(crossings_record(results, codes, "make crossings", STARTED_AT))
     print(f"wrote {DOCS / 'crossings.md'}")
-    missed = sum(not met(row[3]) and not stretch(row[3]) for rows, _ in results.values() for row in rows)
+    missed = sum(crossing_misses(rows, codes[name])[1] for name, (rows, _) in results.items())
     if missed:
         raise RecordError(f"{missed} rows missed or not measured at the crossings; see docs/crossings.md")
 

@@ -274,6 +274,14 @@ def test_crossings_summary_counts_binding_rows():
     assert "tx ss_cold_top: pout_dbm=1.71" in text
 
 
+@pytest.mark.parametrize("code, line", [("0", "| sf | 0 (bank end) | 1 | 3 |"), ("7", "| sf | 7 (bank end) | 1 | 3 |"),
+                                        ("not measured", "| sf | not measured | 1 | 3 |"),
+                                        ("6", "| sf | 6 | 1 | 2 |")])
+def test_crossings_count_a_code_at_the_bank_end(code, line):
+    rows = records.signoff_rows_from(CASES / "signoff_table.md")
+    assert line in records.crossings_record({"sf": (rows, [])}, {"sf": code}, "make crossings", "abc")
+
+
 @pytest.mark.parametrize("name, message", [("signoff_table_short.md", "5 cells, not 8"), ("empty.txt", "holds no rows"),
                                            ("absent.md", "no table")])
 def test_signoff_rows_refuse_bad_tables(name, message):

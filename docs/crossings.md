@@ -17,230 +17,231 @@ tune, the buffer and output stage by stab, and the whole chain with the match by
 | sf | sf | 1.2 | 0.36 | 27 | typical |
 | fs | fs | 1.2 | 0.36 | 27 | typical |
 
-This record was made by `make crossings` on revision c9547b8, which runs
+This record was made by `make crossings` on revision 63b1703, which runs
 `signoff sim benches/sweeps.toml start stab tune tx --corner NAME --samples 0` for each crossing.
 Every row of the sign-off configuration whose bench ran is judged at each crossing, including
 rows that CI holds at one corner only (total DC power at tt, peak drain voltage and device stress
 at ff_cold), so those read as information there. A row that could not be measured counts as missed,
 and stretch rows are listed but not counted. The band code is the one that tune chose, which must
-not sit at either end of the bank (0 or 7), so that the trim keeps a step in hand.
+not sit at either end of the bank (0 or 7), so that the trim keeps a step in hand. A code at an end
+counts as one more miss.
 
 | Crossing | Band code | Binding rows met | Missed or not measured |
 |---|---|---|---|
-| ss_cold_top | 3 | 13 | 2 |
-| ss_hot_top | 3 | 13 | 2 |
-| ff_hot_low | 3 | 13 | 2 |
-| ss_best_passives | 7 | 13 | 2 |
-| ff_worst_passives | 0 | 13 | 2 |
-| sf | 4 | 15 | 0 |
+| ss_cold_top | 1 | 13 | 2 |
+| ss_hot_top | 1 | 13 | 2 |
+| ff_hot_low | 4 | 15 | 0 |
+| ss_best_passives | 5 | 15 | 0 |
+| ff_worst_passives | 0 (bank end) | 15 | 1 |
+| sf | 3 | 15 | 0 |
 | fs | 2 | 15 | 0 |
 
 ## ss_cold_top
 
 | Row | Limit | Value | Status |
 |---|---|---|---|
-| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 4.1774 dBm | met on the schematic |
-| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.134 GHz | met on the schematic |
-| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.134 GHz | met on the schematic |
-| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 4.1774 dBm | met on the schematic |
-| port power over output-supply (vddpa) power, from transistors | at least 20 | 35.978 % | met on the schematic |
-| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 22.71 GHz | met on the schematic |
-| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.329 GHz | met on the schematic |
-| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.90167 V | met on the schematic |
-| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 28.913 mW | met on the schematic |
-| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 3.5636 | met on the schematic |
-| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.5162 | met on the schematic |
-| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 1.8197 ns | met on the schematic |
-| drain_efficiency_stretch | at least 30 | 35.978 % | met on the schematic (stretch) |
-| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.5565 V | met on the schematic |
-| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.7136 V | missed on the schematic |
-| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.7057 V | missed on the schematic |
+| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 5.5695 dBm | met on the schematic |
+| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.133 GHz | met on the schematic |
+| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.133 GHz | met on the schematic |
+| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 5.5695 dBm | met on the schematic |
+| port power over output-supply (vddpa) power, from transistors | at least 20 | 41.669 % | met on the schematic |
+| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.843 GHz | met on the schematic |
+| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.531 GHz | met on the schematic |
+| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.94168 V | met on the schematic |
+| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 39.541 mW | met on the schematic |
+| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.5071 | met on the schematic |
+| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.0866 | met on the schematic |
+| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 0.73421 ns | met on the schematic |
+| drain_efficiency_stretch | at least 30 | 41.669 % | met on the schematic (stretch) |
+| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.7165 V | missed on the schematic |
+| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.597 V | met on the schematic |
+| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.7165 V | missed on the schematic |
 
 What the benches printed:
 
 ```
-tx ss_cold_top: code=3, vtune_v=0.63573, f_ghz=24.134, pout_dbm=4.1774, eff_pct=35.978, pdc_mw=28.913, pdc_core_mw=21.64, pdc_pa_mw=7.2727, vd_peak_v=0.90167, vgs_peak_v=1.5404, vgs_trough_v=-0.26968, vgd_peak_v=1.4377, vbuf_peak_v=2.1954, gate_swing_v=0.90505, ibuf_ma=12.055, vgs_max_v=1.5565, vgd_max_v=1.7136, vds_max_v=1.7057, f_vdd_low_ghz=24.223, f_vdd_high_ghz=24.085, push_mhz_v=-1049.5
-tune ss_cold_top: code=3, fmin_ghz=22.71, fmax_ghz=24.329, tune_gain_ghz_v=1.3487
-stab ss_cold_top: k_buffer_min=3.5636, k_output_min=1.5162, k_min=1.5162, s12_output_db=-16.543, s12_output_noln_db=-12.167, s12_null_ghz=28.907, s21_buffer_db=2.0991, s21_output_db=2.7482, match_r_ohm=18.351, match_l_ph=94.014
-start ss_cold_top: f_ghz=25.394, amplitude_v=1.3822, t90_ns=1.8197
+tx ss_cold_top: code=1, vtune_v=0.68368, f_ghz=24.133, pout_dbm=5.5695, eff_pct=41.669, pdc_mw=39.541, pdc_core_mw=30.889, pdc_pa_mw=8.6524, vd_peak_v=0.94168, vgs_peak_v=1.4909, vgs_trough_v=0.078949, vgd_peak_v=1.4342, vbuf_peak_v=2.1937, gate_swing_v=0.70595, ibuf_ma=18.028, vgs_max_v=1.7165, vgd_max_v=1.597, vds_max_v=1.7165, f_vdd_low_ghz=24.162, f_vdd_high_ghz=24.145, push_mhz_v=-130.16
+tune ss_cold_top: code=1, fmin_ghz=23.843, fmax_ghz=24.531, tune_gain_ghz_v=-0.57348
+stab ss_cold_top: k_buffer_min=2.5071, k_output_min=1.0866, k_min=1.0866, s12_output_db=-24.909, s12_output_noln_db=-15.866, s12_null_ghz=24.716, s21_buffer_db=-0.53636, s21_output_db=7.058, match_r_ohm=18.351, match_l_ph=94.014
+start ss_cold_top: f_ghz=24.185, amplitude_v=1.5637, t90_ns=0.73421
 ```
 
 ## ss_hot_top
 
 | Row | Limit | Value | Status |
 |---|---|---|---|
-| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 2.6231 dBm | met on the schematic |
-| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.137 GHz | met on the schematic |
-| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.137 GHz | met on the schematic |
-| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 2.6231 dBm | met on the schematic |
-| port power over output-supply (vddpa) power, from transistors | at least 20 | 29.902 % | met on the schematic |
-| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 22.664 GHz | met on the schematic |
-| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.432 GHz | met on the schematic |
-| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.80825 V | met on the schematic |
-| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 27.915 mW | met on the schematic |
-| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 4.0124 | met on the schematic |
-| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.6382 | met on the schematic |
-| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 1.9447 ns | met on the schematic |
-| drain_efficiency_stretch | at least 30 | 29.902 % | missed on the schematic (stretch) |
-| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.4036 V | met on the schematic |
-| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.7002 V | missed on the schematic |
-| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.6937 V | missed on the schematic |
+| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 4.7766 dBm | met on the schematic |
+| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.153 GHz | met on the schematic |
+| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.153 GHz | met on the schematic |
+| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 4.7766 dBm | met on the schematic |
+| port power over output-supply (vddpa) power, from transistors | at least 20 | 37.164 % | met on the schematic |
+| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.942 GHz | met on the schematic |
+| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.589 GHz | met on the schematic |
+| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.87893 V | met on the schematic |
+| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 38.328 mW | met on the schematic |
+| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.8368 | met on the schematic |
+| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.2372 | met on the schematic |
+| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 1.2228 ns | met on the schematic |
+| drain_efficiency_stretch | at least 30 | 37.164 % | met on the schematic (stretch) |
+| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.7296 V | missed on the schematic |
+| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.5265 V | met on the schematic |
+| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.7296 V | missed on the schematic |
 
 What the benches printed:
 
 ```
-tx ss_hot_top: code=3, vtune_v=0.64054, f_ghz=24.137, pout_dbm=2.6231, eff_pct=29.902, pdc_mw=27.915, pdc_core_mw=21.797, pdc_pa_mw=6.1178, vd_peak_v=0.80825, vgs_peak_v=1.3886, vgs_trough_v=-0.17687, vgd_peak_v=1.2491, vbuf_peak_v=2.0685, gate_swing_v=0.78274, ibuf_ma=11.99, vgs_max_v=1.4036, vgd_max_v=1.7002, vds_max_v=1.6937, f_vdd_low_ghz=24.216, f_vdd_high_ghz=24.091, push_mhz_v=-946.46
-tune ss_hot_top: code=3, fmin_ghz=22.664, fmax_ghz=24.432, tune_gain_ghz_v=1.4734
-stab ss_hot_top: k_buffer_min=4.0124, k_output_min=1.6382, k_min=1.6382, s12_output_db=-16.058, s12_output_noln_db=-11.857, s12_null_ghz=29.245, s21_buffer_db=0.28166, s21_output_db=1.4345, match_r_ohm=18.343, match_l_ph=93.99
-start ss_hot_top: f_ghz=25.322, amplitude_v=1.3297, t90_ns=1.9447
+tx ss_hot_top: code=1, vtune_v=0.73101, f_ghz=24.153, pout_dbm=4.7766, eff_pct=37.164, pdc_mw=38.328, pdc_core_mw=30.246, pdc_pa_mw=8.0823, vd_peak_v=0.87893, vgs_peak_v=1.3603, vgs_trough_v=0.13271, vgd_peak_v=1.2805, vbuf_peak_v=2.0744, gate_swing_v=0.61381, ibuf_ma=17.35, pdc_osc_mw=6.7629, pdc_buf_mw=22.902, pdc_bias_mw=0.58111, loss_feed_mw=1.1842, loss_series_mw=0.53803, loss_neut_mw=1.1526, neut_from_drain_mw=0.45135, loss_supply_mw=0.080082, loss_switch_mw=2.8249, h2_dbc=-20.486, h3_dbc=-42.199, vgs_max_v=1.7296, vgd_max_v=1.5265, vds_max_v=1.7296, f_vdd_low_ghz=24.171 and 2 more
+tune ss_hot_top: code=1, fmin_ghz=23.942, fmax_ghz=24.589, tune_gain_ghz_v=-0.53884
+stab ss_hot_top: k_buffer_min=2.8368, k_output_min=1.2372, k_min=1.2372, s12_output_db=-24.916, s12_output_noln_db=-15.199, s12_null_ghz=25.037, s21_buffer_db=-1.6065, s21_output_db=5.2715, match_r_ohm=18.343, match_l_ph=93.99
+start ss_hot_top: f_ghz=24.18, amplitude_v=1.5029, t90_ns=1.2228
 ```
 
 ## ff_hot_low
 
 | Row | Limit | Value | Status |
 |---|---|---|---|
-| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 0.37609 dBm | missed on the schematic |
-| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.146 GHz | met on the schematic |
-| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.146 GHz | met on the schematic |
-| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 0.37609 dBm | missed on the schematic |
-| port power over output-supply (vddpa) power, from transistors | at least 20 | 25.597 % | met on the schematic |
-| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 22.563 GHz | met on the schematic |
-| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.545 GHz | met on the schematic |
-| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.71901 V | met on the schematic |
-| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 20.763 mW | met on the schematic |
-| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 3.6779 | met on the schematic |
-| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.4754 | met on the schematic |
-| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 1.6688 ns | met on the schematic |
-| drain_efficiency_stretch | at least 30 | 25.597 % | missed on the schematic (stretch) |
-| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.1976 V | met on the schematic |
-| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.4073 V | met on the schematic |
-| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.4056 V | met on the schematic |
+| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 2.9185 dBm | met on the schematic |
+| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.147 GHz | met on the schematic |
+| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.147 GHz | met on the schematic |
+| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 2.9185 dBm | met on the schematic |
+| port power over output-supply (vddpa) power, from transistors | at least 20 | 32.972 % | met on the schematic |
+| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.829 GHz | met on the schematic |
+| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.438 GHz | met on the schematic |
+| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.77119 V | met on the schematic |
+| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 28.199 mW | met on the schematic |
+| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.445 | met on the schematic |
+| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.2691 | met on the schematic |
+| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 1.1393 ns | met on the schematic |
+| drain_efficiency_stretch | at least 30 | 32.972 % | met on the schematic (stretch) |
+| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.4433 V | met on the schematic |
+| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.2434 V | met on the schematic |
+| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.4433 V | met on the schematic |
 
 What the benches printed:
 
 ```
-tx ff_hot_low: code=3, vtune_v=0.60916, f_ghz=24.146, pout_dbm=0.37609, eff_pct=25.597, pdc_mw=20.763, pdc_core_mw=16.503, pdc_pa_mw=4.2601, vd_peak_v=0.71901, vgs_peak_v=1.0735, vgs_trough_v=-0.053873, vgd_peak_v=0.935, vbuf_peak_v=1.6242, gate_swing_v=0.56368, ibuf_ma=10.747, vgs_max_v=1.1976, vgd_max_v=1.4073, vds_max_v=1.4056, f_vdd_low_ghz=24.24, f_vdd_high_ghz=24.09, push_mhz_v=-1386.4
-tune ff_hot_low: code=3, fmin_ghz=22.563, fmax_ghz=24.545, tune_gain_ghz_v=1.6521
-stab ff_hot_low: k_buffer_min=3.6779, k_output_min=1.4754, k_min=1.4754, s12_output_db=-16.977, s12_output_noln_db=-11.624, s12_null_ghz=28.53, s21_buffer_db=-1.0833, s21_output_db=1.0344, match_r_ohm=21.797, match_l_ph=100.17
-start ff_hot_low: f_ghz=25.178, amplitude_v=1.2108, t90_ns=1.6688
+tx ff_hot_low: code=4, vtune_v=0.47519, f_ghz=24.147, pout_dbm=2.9185, eff_pct=32.972, pdc_mw=28.199, pdc_core_mw=22.26, pdc_pa_mw=5.9389, vd_peak_v=0.77119, vgs_peak_v=1.0658, vgs_trough_v=0.21933, vgd_peak_v=0.98664, vbuf_peak_v=1.6419, gate_swing_v=0.42324, ibuf_ma=15.491, pdc_osc_mw=5.0404, pdc_buf_mw=16.731, pdc_bias_mw=0.48866, loss_feed_mw=0.84724, loss_series_mw=0.28252, loss_neut_mw=0.69485, neut_from_drain_mw=0.35238, loss_supply_mw=0.057361, loss_switch_mw=2.4412, h2_dbc=-17.822, h3_dbc=-45.665, vgs_max_v=1.4433, vgd_max_v=1.2434, vds_max_v=1.4433, f_vdd_low_ghz=24.177 and 2 more
+tune ff_hot_low: code=4, fmin_ghz=23.829, fmax_ghz=24.438, tune_gain_ghz_v=-0.50689
+stab ff_hot_low: k_buffer_min=2.445, k_output_min=1.2691, k_min=1.2691, s12_output_db=-25.646, s12_output_noln_db=-15.642, s12_null_ghz=23.721, s21_buffer_db=-2.611, s21_output_db=4.3888, match_r_ohm=21.797, match_l_ph=100.17
+start ff_hot_low: f_ghz=24.938, amplitude_v=1.3392, t90_ns=1.1393
 ```
 
 ## ss_best_passives
 
 | Row | Limit | Value | Status |
 |---|---|---|---|
-| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | -0.71091 dBm | missed on the schematic |
-| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.154 GHz | met on the schematic |
-| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.154 GHz | met on the schematic |
-| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | -0.71091 dBm | missed on the schematic |
-| port power over output-supply (vddpa) power, from transistors | at least 20 | 22.759 % | met on the schematic |
-| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 22.612 GHz | met on the schematic |
-| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.399 GHz | met on the schematic |
-| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.66112 V | met on the schematic |
-| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 17.064 mW | met on the schematic |
-| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 5.1795 | met on the schematic |
-| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.5052 | met on the schematic |
-| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 2.5149 ns | met on the schematic |
-| drain_efficiency_stretch | at least 30 | 22.759 % | missed on the schematic (stretch) |
-| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.2078 V | met on the schematic |
-| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.1632 V | met on the schematic |
-| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.2078 V | met on the schematic |
+| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 2.7567 dBm | met on the schematic |
+| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.143 GHz | met on the schematic |
+| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.143 GHz | met on the schematic |
+| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 2.7567 dBm | met on the schematic |
+| port power over output-supply (vddpa) power, from transistors | at least 20 | 31.211 % | met on the schematic |
+| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.884 GHz | met on the schematic |
+| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.554 GHz | met on the schematic |
+| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.75165 V | met on the schematic |
+| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 25.734 mW | met on the schematic |
+| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.8435 | met on the schematic |
+| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.258 | met on the schematic |
+| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 1.4872 ns | met on the schematic |
+| drain_efficiency_stretch | at least 30 | 31.211 % | met on the schematic (stretch) |
+| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.4334 V | met on the schematic |
+| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.2473 V | met on the schematic |
+| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.4334 V | met on the schematic |
 
 What the benches printed:
 
 ```
-tx ss_best_passives: code=7, vtune_v=0.5923, f_ghz=24.154, pout_dbm=-0.71091, eff_pct=22.759, pdc_mw=17.064, pdc_core_mw=13.334, pdc_pa_mw=3.7305, vd_peak_v=0.66112, vgs_peak_v=1.0737, vgs_trough_v=0.13623, vgd_peak_v=0.92523, vbuf_peak_v=1.5197, gate_swing_v=0.46875, ibuf_ma=8.2228, vgs_max_v=1.2078, vgd_max_v=1.1632, vds_max_v=1.2078, f_vdd_low_ghz=24.273, f_vdd_high_ghz=24.08, push_mhz_v=-1790.3
-tune ss_best_passives: code=7, fmin_ghz=22.612, fmax_ghz=24.399, tune_gain_ghz_v=1.4896
-stab ss_best_passives: k_buffer_min=5.1795, k_output_min=1.5052, k_min=1.5052, s12_output_db=-15.65, s12_output_noln_db=-11.278, s12_null_ghz=29.425, s21_buffer_db=-2.5498, s21_output_db=0.35844, match_r_ohm=21.797, match_l_ph=100.17
-start ss_best_passives: f_ghz=26.195, amplitude_v=1.2339, t90_ns=2.5149
+tx ss_best_passives: code=5, vtune_v=0.61654, f_ghz=24.143, pout_dbm=2.7567, eff_pct=31.211, pdc_mw=25.734, pdc_core_mw=19.689, pdc_pa_mw=6.0445, vd_peak_v=0.75165, vgs_peak_v=1.1395, vgs_trough_v=0.3834, vgd_peak_v=1.0602, vbuf_peak_v=1.5733, gate_swing_v=0.37806, ibuf_ma=13.763, pdc_osc_mw=4.3368, pdc_buf_mw=14.864, pdc_bias_mw=0.4887, loss_feed_mw=0.85034, loss_series_mw=0.26986, loss_neut_mw=0.60355, neut_from_drain_mw=0.3402, loss_supply_mw=0.057595, loss_switch_mw=2.6399, h2_dbc=-18.32, h3_dbc=-48.94, vgs_max_v=1.4334, vgd_max_v=1.2473, vds_max_v=1.4334, f_vdd_low_ghz=24.159 and 2 more
+tune ss_best_passives: code=5, fmin_ghz=23.884, fmax_ghz=24.554, tune_gain_ghz_v=-0.55851
+stab ss_best_passives: k_buffer_min=2.8435, k_output_min=1.258, k_min=1.258, s12_output_db=-25.366, s12_output_noln_db=-15.368, s12_null_ghz=24.713, s21_buffer_db=-3.1811, s21_output_db=4.691, match_r_ohm=21.797, match_l_ph=100.17
+start ss_best_passives: f_ghz=25.406, amplitude_v=1.321, t90_ns=1.4872
 ```
 
 ## ff_worst_passives
 
 | Row | Limit | Value | Status |
 |---|---|---|---|
-| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 4.1529 dBm | met on the schematic |
-| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.145 GHz | met on the schematic |
-| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.145 GHz | met on the schematic |
-| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 4.1529 dBm | met on the schematic |
-| port power over output-supply (vddpa) power, from transistors | at least 20 | 35.266 % | met on the schematic |
-| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 22.527 GHz | met on the schematic |
-| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.437 GHz | met on the schematic |
-| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.91022 V | met on the schematic |
-| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 32.376 mW | met on the schematic |
-| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.7134 | met on the schematic |
-| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.475 | met on the schematic |
-| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 1.3964 ns | met on the schematic |
-| drain_efficiency_stretch | at least 30 | 35.266 % | met on the schematic (stretch) |
-| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.492 V | met on the schematic |
-| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.7431 V | missed on the schematic |
-| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.7429 V | missed on the schematic |
+| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 5.4422 dBm | met on the schematic |
+| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.138 GHz | met on the schematic |
+| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.138 GHz | met on the schematic |
+| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 5.4422 dBm | met on the schematic |
+| port power over output-supply (vddpa) power, from transistors | at least 20 | 41.054 % | met on the schematic |
+| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.815 GHz | met on the schematic |
+| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.477 GHz | met on the schematic |
+| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.93942 V | met on the schematic |
+| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 42.15 mW | met on the schematic |
+| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.2678 | met on the schematic |
+| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.0873 | met on the schematic |
+| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 0.49765 ns | met on the schematic |
+| drain_efficiency_stretch | at least 30 | 41.054 % | met on the schematic (stretch) |
+| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.6466 V | met on the schematic |
+| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.5417 V | met on the schematic |
+| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.6466 V | met on the schematic |
 
 What the benches printed:
 
 ```
-tx ff_worst_passives: code=0, vtune_v=0.66492, f_ghz=24.145, pout_dbm=4.1529, eff_pct=35.266, pdc_mw=32.376, pdc_core_mw=24.998, pdc_pa_mw=7.378, vd_peak_v=0.91022, vgs_peak_v=1.4824, vgs_trough_v=-0.36259, vgd_peak_v=1.3719, vbuf_peak_v=2.2311, gate_swing_v=0.92251, ibuf_ma=14.205, vgs_max_v=1.492, vgd_max_v=1.7431, vds_max_v=1.7429, f_vdd_low_ghz=24.228, f_vdd_high_ghz=24.093, push_mhz_v=-1015.9
-tune ff_worst_passives: code=0, fmin_ghz=22.527, fmax_ghz=24.437, tune_gain_ghz_v=1.5918
-stab ff_worst_passives: k_buffer_min=2.7134, k_output_min=1.475, k_min=1.475, s12_output_db=-17.937, s12_output_noln_db=-12.458, s12_null_ghz=28.031, s21_buffer_db=3.2471, s21_output_db=3.2403, match_r_ohm=18.351, match_l_ph=94.014
-start ff_worst_passives: f_ghz=24.392, amplitude_v=1.3537, t90_ns=1.3964
+tx ff_worst_passives: code=0, vtune_v=0.57555, f_ghz=24.138, pout_dbm=5.4422, eff_pct=41.054, pdc_mw=42.15, pdc_core_mw=33.622, pdc_pa_mw=8.5283, vd_peak_v=0.93942, vgs_peak_v=1.3551, vgs_trough_v=0.011667, vgd_peak_v=1.2919, vbuf_peak_v=2.1702, gate_swing_v=0.67171, ibuf_ma=19.682, pdc_osc_mw=7.0638, pdc_buf_mw=25.98, pdc_bias_mw=0.57774, loss_feed_mw=1.3481, loss_series_mw=0.63174, loss_neut_mw=1.382, neut_from_drain_mw=0.62518, loss_supply_mw=0.091132, loss_switch_mw=2.331, h2_dbc=-19.642, h3_dbc=-40.387, vgs_max_v=1.6466, vgd_max_v=1.5417, vds_max_v=1.6466, f_vdd_low_ghz=24.164 and 2 more
+tune ff_worst_passives: code=0, fmin_ghz=23.815, fmax_ghz=24.477, tune_gain_ghz_v=-0.55161
+stab ff_worst_passives: k_buffer_min=2.2678, k_output_min=1.0873, k_min=1.0873, s12_output_db=-24.874, s12_output_noln_db=-16.062, s12_null_ghz=23.673, s21_buffer_db=-0.55046, s21_output_db=6.7037, match_r_ohm=18.351, match_l_ph=94.014
+start ff_worst_passives: f_ghz=23.736, amplitude_v=1.5111, t90_ns=0.49765
 ```
 
 ## sf
 
 | Row | Limit | Value | Status |
 |---|---|---|---|
-| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 2.701 dBm | met on the schematic |
-| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.145 GHz | met on the schematic |
-| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.145 GHz | met on the schematic |
-| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 2.701 dBm | met on the schematic |
-| port power over output-supply (vddpa) power, from transistors | at least 20 | 32.222 % | met on the schematic |
-| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 22.625 GHz | met on the schematic |
-| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.326 GHz | met on the schematic |
-| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.82643 V | met on the schematic |
-| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 24.288 mW | met on the schematic |
-| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 3.6992 | met on the schematic |
-| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.4748 | met on the schematic |
-| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 1.7377 ns | met on the schematic |
-| drain_efficiency_stretch | at least 30 | 32.222 % | met on the schematic (stretch) |
-| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.3638 V | met on the schematic |
-| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.5676 V | met on the schematic |
-| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.5625 V | met on the schematic |
+| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 4.4803 dBm | met on the schematic |
+| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.137 GHz | met on the schematic |
+| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.137 GHz | met on the schematic |
+| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 4.4803 dBm | met on the schematic |
+| port power over output-supply (vddpa) power, from transistors | at least 20 | 39.245 % | met on the schematic |
+| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.675 GHz | met on the schematic |
+| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.323 GHz | met on the schematic |
+| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.86606 V | met on the schematic |
+| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 32.88 mW | met on the schematic |
+| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.5043 | met on the schematic |
+| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.1404 | met on the schematic |
+| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 0.85116 ns | met on the schematic |
+| drain_efficiency_stretch | at least 30 | 39.245 % | met on the schematic (stretch) |
+| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.5979 V | met on the schematic |
+| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.4373 V | met on the schematic |
+| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.5979 V | met on the schematic |
 
 What the benches printed:
 
 ```
-tx sf: code=4, vtune_v=0.67663, f_ghz=24.145, pout_dbm=2.701, eff_pct=32.222, pdc_mw=24.288, pdc_core_mw=18.508, pdc_pa_mw=5.7803, vd_peak_v=0.82643, vgs_peak_v=1.3476, vgs_trough_v=-0.14847, vgd_peak_v=1.2328, vbuf_peak_v=1.9185, gate_swing_v=0.74802, ibuf_ma=11.093, vgs_max_v=1.3638, vgd_max_v=1.5676, vds_max_v=1.5625, f_vdd_low_ghz=24.234, f_vdd_high_ghz=24.094, push_mhz_v=-1165.7
-tune sf: code=4, fmin_ghz=22.625, fmax_ghz=24.326, tune_gain_ghz_v=1.4172
-stab sf: k_buffer_min=3.6992, k_output_min=1.4748, k_min=1.4748, s12_output_db=-16.443, s12_output_noln_db=-11.874, s12_null_ghz=28.938, s21_buffer_db=0.61143, s21_output_db=2.1539, match_r_ohm=19.939, match_l_ph=97.659
-start sf: f_ghz=25.474, amplitude_v=1.3446, t90_ns=1.7377
+tx sf: code=3, vtune_v=0.40117, f_ghz=24.137, pout_dbm=4.4803, eff_pct=39.245, pdc_mw=32.88, pdc_core_mw=25.731, pdc_pa_mw=7.1491, vd_peak_v=0.86606, vgs_peak_v=1.3209, vgs_trough_v=0.16419, vgd_peak_v=1.2583, vbuf_peak_v=1.9342, gate_swing_v=0.57836, ibuf_ma=16.213, pdc_osc_mw=5.7212, pdc_buf_mw=19.456, pdc_bias_mw=0.55435, loss_feed_mw=1.105, loss_series_mw=0.45172, loss_neut_mw=1.0964, neut_from_drain_mw=0.4976, loss_supply_mw=0.074755, loss_switch_mw=2.2144, h2_dbc=-18.938, h3_dbc=-41.286, vgs_max_v=1.5979, vgd_max_v=1.4373, vds_max_v=1.5979, f_vdd_low_ghz=24.172 and 2 more
+tune sf: code=3, fmin_ghz=23.675, fmax_ghz=24.323, tune_gain_ghz_v=-0.53999
+stab sf: k_buffer_min=2.5043, k_output_min=1.1404, k_min=1.1404, s12_output_db=-25.19, s12_output_noln_db=-15.725, s12_null_ghz=24.517, s21_buffer_db=-1.4263, s21_output_db=6.1672, match_r_ohm=19.939, match_l_ph=97.659
+start sf: f_ghz=24.64, amplitude_v=1.489, t90_ns=0.85116
 ```
 
 ## fs
 
 | Row | Limit | Value | Status |
 |---|---|---|---|
-| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 2.6391 dBm | met on the schematic |
-| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.148 GHz | met on the schematic |
-| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.148 GHz | met on the schematic |
-| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 2.6391 dBm | met on the schematic |
-| port power over output-supply (vddpa) power, from transistors | at least 20 | 31.798 % | met on the schematic |
-| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 22.681 GHz | met on the schematic |
-| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.541 GHz | met on the schematic |
-| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.82671 V | met on the schematic |
-| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 24.851 mW | met on the schematic |
-| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 3.2547 | met on the schematic |
-| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.4705 | met on the schematic |
-| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 1.7836 ns | met on the schematic |
-| drain_efficiency_stretch | at least 30 | 31.798 % | met on the schematic (stretch) |
-| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.3076 V | met on the schematic |
-| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.5591 V | met on the schematic |
-| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.5551 V | met on the schematic |
+| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 4.4428 dBm | met on the schematic |
+| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.145 GHz | met on the schematic |
+| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.145 GHz | met on the schematic |
+| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 4.4428 dBm | met on the schematic |
+| port power over output-supply (vddpa) power, from transistors | at least 20 | 39.084 % | met on the schematic |
+| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.832 GHz | met on the schematic |
+| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.49 GHz | met on the schematic |
+| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.86741 V | met on the schematic |
+| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 34.179 mW | met on the schematic |
+| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.3584 | met on the schematic |
+| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.1429 | met on the schematic |
+| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 0.84648 ns | met on the schematic |
+| drain_efficiency_stretch | at least 30 | 39.084 % | met on the schematic (stretch) |
+| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.5795 V | met on the schematic |
+| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.4378 V | met on the schematic |
+| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.5795 V | met on the schematic |
 
 What the benches printed:
 
 ```
-tx fs: code=2, vtune_v=0.5639, f_ghz=24.148, pout_dbm=2.6391, eff_pct=31.798, pdc_mw=24.851, pdc_core_mw=19.077, pdc_pa_mw=5.7745, vd_peak_v=0.82671, vgs_peak_v=1.2945, vgs_trough_v=-0.20222, vgd_peak_v=1.1767, vbuf_peak_v=1.9262, gate_swing_v=0.74837, ibuf_ma=11.636, vgs_max_v=1.3076, vgd_max_v=1.5591, vds_max_v=1.5551, f_vdd_low_ghz=24.239, f_vdd_high_ghz=24.093, push_mhz_v=-1223.2
-tune fs: code=2, fmin_ghz=22.681, fmax_ghz=24.541, tune_gain_ghz_v=1.5503
-stab fs: k_buffer_min=3.2547, k_output_min=1.4705, k_min=1.4705, s12_output_db=-16.943, s12_output_noln_db=-11.88, s12_null_ghz=28.554, s21_buffer_db=1.2862, s21_output_db=2.0703, match_r_ohm=19.939, match_l_ph=97.659
-start fs: f_ghz=25.144, amplitude_v=1.2648, t90_ns=1.7836
+tx fs: code=2, vtune_v=0.55809, f_ghz=24.145, pout_dbm=4.4428, eff_pct=39.084, pdc_mw=34.179, pdc_core_mw=27.062, pdc_pa_mw=7.1166, vd_peak_v=0.86741, vgs_peak_v=1.2648, vgs_trough_v=0.11105, vgd_peak_v=1.1994, vbuf_peak_v=1.9404, gate_swing_v=0.57689, ibuf_ma=17.108, pdc_osc_mw=6.0094, pdc_buf_mw=20.53, pdc_bias_mw=0.52251, loss_feed_mw=1.0945, loss_series_mw=0.44904, loss_neut_mw=1.0925, neut_from_drain_mw=0.50451, loss_supply_mw=0.074039, loss_switch_mw=2.213, h2_dbc=-18.791, h3_dbc=-41.073, vgs_max_v=1.5795, vgd_max_v=1.4378, vds_max_v=1.5795, f_vdd_low_ghz=24.173 and 2 more
+tune fs: code=2, fmin_ghz=23.832, fmax_ghz=24.49, tune_gain_ghz_v=-0.54889
+stab fs: k_buffer_min=2.3584, k_output_min=1.1429, k_min=1.1429, s12_output_db=-25.268, s12_output_noln_db=-15.847, s12_null_ghz=24.009, s21_buffer_db=-1.32, s21_output_db=6.0149, match_r_ohm=19.939, match_l_ph=97.659
+start fs: f_ghz=24.422, amplitude_v=1.4708, t90_ns=0.84648
 ```
