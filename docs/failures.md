@@ -148,6 +148,34 @@ its width. A 24 um pair (hand run of `make headroom`, 165 um tail) only moved th
 source at the slow corners. Holding it in saturation at 1.08 V needs a different oscillator
 core, which stays open in the pending list.
 
+## Crossings: pair stress at ss with 1.32 V, and the bank's end
+
+`make crossings` on revision 63b1703 (docs/crossings.md) meets every binding row at the seven
+crossings, but two of the project's own rows and one rule of the record are missed.
+
+The oscillator pair sees 1.72 V (ss_cold_top) and 1.73 V (ss_hot_top) of Vgs and Vds against
+the 1.65 V that the own rows hold at ff_cold. Slow devices raise the tank's common mode, and at
+1.32 V the tail is in saturation and delivers its whole current, so the swing is largest there.
+Leg A at 280 uA was already set for 1.61 V at ff_cold. A lower leg current would cost the swing
+that ss_hot needs at 1.08 V, so the range from 1.08 to 1.32 V at the slow corner calls for
+amplitude control, which the oscillator does not have yet.
+
+At ff_worst_passives the trim takes code 0, the top of the bank. The channel is still covered
+with 0.23 GHz to spare on each side, but no code is left above it. Three tank inductances were
+tried with tune at the two crossings that use the bank's ends (hand runs of
+`signoff sim benches/sweeps.toml tune`):
+
+| L_tank (pH) | ff_worst_passives | ss_best_passives |
+|---|---|---|
+| 192 | code 0, 23.815 to 24.477 GHz | code 5 |
+| 189 | code 0, 24.009 to 24.676 GHz | code 6, 23.810 to 24.475 GHz |
+| 186 | code 1, 23.836 to 24.489 GHz | code 7, 23.718 to 24.378 GHz |
+
+Moving the bank up only moves the end to the other crossing, because the corners with the
+kit's worst-case and best-case MIM capacitance span about seven codes. The 192 pH tank stays.
+A fourth band bit, or a larger step with more tuning per code, would leave a step in hand at
+both ends.
+
 ## Enable fault not caught
 
 The planted fault that swaps the oscillator enable left a dead tank, and the start bench exited
