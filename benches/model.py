@@ -385,7 +385,7 @@ def simulate(simulator, bench_text, minutes=5):
     if simulator == "icarus":
         steps = [["iverilog", "-g2012", "-o", "bench.vvp", str(MODEL), bench.name], ["vvp", "-n", "bench.vvp"]]
     elif simulator == "verilator":
-        steps = [["verilator", "--binary", "--timing", "--build-jobs", "1", "-Wno-fatal", "--top-module", "hak24e_model_bench",
+        steps = [["verilator", "--binary", "--timing", "--build-jobs", "1", "--top-module", "hak24e_model_bench",
                   "--Mdir", "build", "-o", "bench", str(MODEL), bench.name], ["build/bench"]]
     else:
         raise ModelError(f"no simulator {simulator}")
@@ -430,10 +430,18 @@ def model_agree(results):
                 raise ModelError(f"Icarus and Verilator differ on {name}: {first[name]} and {other[name]}")
 
 
+def check_start(results, t90, tolerance=0.05):
+    """The model's own T90 must come back within tolerance of the parameter it was given."""
+    for simulator, figures in results.items():
+        seen = figures["t90_ns"] * 1e-9
+        if abs(seen - t90) > tolerance * t90:
+            raise ModelError(f"{simulator} reaches 90 % after {seen * 1e9:.4g} ns for a T90 of {t90 * 1e9:.4g} ns")
+
+
 # ---- benches ----
 
 def print_parameters(parameters):
-    scales = {"_H": ("ph", 1e12), "_F": ("ff", 1e15), "_OHM": ("ohm", 1), "_S": ("ns", 1e9), "_V": ("v", 1)}
+    scales = {"_HZ_V": ("mhz_v", 1e-6), "_H": ("ph", 1e12), "_F": ("ff", 1e15), "_OHM": ("ohm", 1), "_S": ("ns", 1e9), "_V": ("v", 1)}
     for name, value in parameters.items():
         for suffix, (unit, scale) in scales.items():
             if name.endswith(suffix):
@@ -507,6 +515,7 @@ def model_bench():
 
     results = run_model(parameters, vtune, code, vdd, vddpa)
     model_agree(results)
+    check_start(results, t90)
     error, worst = agreement({simulator: figures["pout_dbm"] for simulator, figures in results.items()},
                              reference_figures["pout_dbm"])
 
@@ -543,7 +552,10 @@ def match_bench():
     spice.figure("zin_re_ohm", impedance.real)
     spice.figure("zin_im_ohm", impedance.imag)
     print_parameters(parameters)
-    print_model(results)
+    for simulator, figures in results.items():
+        spice.figure(f"pout_{simulator}_dbm", figures["pout_dbm"])
+    spice.figure("pout_model_dbm", results[SIMULATORS[0]]["pout_dbm"])
+    spice.figure("eff_model_pct", results[SIMULATORS[0]]["eff_pct"])
 
 
 BENCHES = {"model": model_bench, "match": match_bench}

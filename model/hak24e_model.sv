@@ -1,40 +1,43 @@
 // hak24e_model: real-number model of the transmit source
 //
 // The carrier is the resonance of the tank inductance with the fixed, band and varactor
-// capacitance, moved linearly by VDD. The output power and drain efficiency follow the
-// finite-feed class E equations with the DC-feed drop, the switch's on-resistance at its
-// drive and the loss of the match. After EN_OSC rises, the oscillator envelope grows
-// exponentially from the noise floor and limits at its final value, reaching 0.9 at T90_S;
-// the output power follows the square of the envelope while EN_PA is high.
+// capacitance, moved linearly by VDD. Output power and drain efficiency follow the
+// finite-feed class E equations with the feed drop, the switch's on-resistance at its drive
+// and the loss of the match. After EN_OSC rises, the envelope grows exponentially from the
+// noise floor and limits at 1, reaching 0.9 at T90_S, and the output power follows its
+// square while EN_PA is high. The defaults are the model bench's block runs at tt.
 
 module hak24e_model #(
   // tank: differential inductance and capacitance
   parameter real L_TANK_H      = 384e-12,
-  parameter real C_FIXED_F     = 100e-15,
-  parameter real C_BAND_F      = 3.6e-15,
+  parameter real C_FIXED_F     = 102.65e-15,
+  parameter real C_BAND_F      = 3.210e-15,
   // varactor capacitance at VTUNE 0, 0.3, 0.6, 0.9 and 1.2 V
   parameter real C_VAR_0_F     = 0.0,
-  parameter real C_VAR_1_F     = 2.0e-15,
-  parameter real C_VAR_2_F     = 4.0e-15,
-  parameter real C_VAR_3_F     = 6.0e-15,
-  parameter real C_VAR_4_F     = 7.5e-15,
+  parameter real C_VAR_1_F     = 1.095e-15,
+  parameter real C_VAR_2_F     = 3.196e-15,
+  parameter real C_VAR_3_F     = 5.174e-15,
+  parameter real C_VAR_4_F     = 6.197e-15,
   parameter real VTUNE_STEP_V  = 0.3,
 
   // supply pushing about the corner's VDD
   parameter real VDD_NOM_V     = 1.2,
-  parameter real PUSH_HZ_V     = -216e6,
+  parameter real PUSH_HZ_V     = -203e6,
 
   // output stage
-  parameter real R_LOAD_OHM    = 20.0,
-  parameter real R_FEED_OHM    = 1.46,
-  parameter real R_ON_OHM      = 4.0,
-  parameter real NET_EFF       = 0.75,
-  parameter real K_DC          = 1.365,
-  parameter real K_RON         = 2.3,
+  // K_DC and K_RON are 1.365 and about 2.3 in the ideal finite-feed solution. The model
+  // bench measures both in a drive run of the output stage, where the sine-driven switch
+  // draws more current and loses more than an ideal switch would.
+  parameter real R_LOAD_OHM    = 20.12,
+  parameter real R_FEED_OHM    = 1.572,
+  parameter real R_ON_OHM      = 1.696,
+  parameter real NET_EFF       = 0.7458,
+  parameter real K_DC          = 0.8253,
+  parameter real K_RON         = 8.609,
 
   // start-up
-  parameter real T90_S         = 0.9e-9,
-  parameter real ENV_START     = 1e-3,
+  parameter real T90_S         = 0.861e-9,
+  parameter real ENV_START     = 1.48e-4,
   parameter real STEP_S        = 5e-12
 ) (
   input  real        vtune,

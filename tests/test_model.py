@@ -235,3 +235,11 @@ def test_a_model_that_does_not_compile_fails(tmp_path, monkeypatch):
         model.simulate("icarus", "module broken (\n")
     with pytest.raises(model.ModelError, match="no simulator"):
         model.simulate("nosim", "")
+
+
+def test_start_check_catches_a_model_that_starts_at_the_wrong_time():
+    model.check_start({"icarus": {"t90_ns": 0.9}, "verilator": {"t90_ns": 0.91}}, 0.9e-9)
+    with pytest.raises(model.ModelError, match="verilator"):
+        model.check_start({"icarus": {"t90_ns": 0.9}, "verilator": {"t90_ns": 1.8}}, 0.9e-9)
+    with pytest.raises(model.ModelError, match="icarus"):
+        model.check_start({"icarus": {"t90_ns": 0.45}, "verilator": {"t90_ns": 0.9}}, 0.9e-9)
