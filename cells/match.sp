@@ -12,6 +12,9 @@ XCDEC VDDPA VSS cap_cmim w=52u l=52u
 XCS DRAIN SER cap_cmim w=26u l=26u
 XLS SER RFOUT ind l=205p
 
-* shunt arm across the port, 161 fF
-XCP RFOUT VSS cap_cmim w=10.3u l=10.3u
+* shunt arm across the port: a series trap at 48.3 GHz that looks like 161 fF at 24.15 GHz
+* 90 pH with 121 fF gives -3 wL = -40.9 ohm at the carrier and shorts the second harmonic
+* to the inductor's 1.4 ohm, for about 0.1 mW of loss in the arm.
+XLP RFOUT TRAP ind l=90p
+XCP TRAP VSS cap_cmim w=8.9u l=8.9u
 .ends match

@@ -20,5 +20,5 @@ def test_loop_side_inverts_the_inductance():
 
 def test_inductors_of_the_cells():
     found = area.inductors()
-    assert set(found) == {"XLTP", "XLTN", "XLBUF", "XLN", "XLDC", "XLS"}
+    assert set(found) == {"XLTP", "XLTN", "XLBUF", "XLN", "XLDC", "XLS", "XLP"}
     assert all(50e-12 < henries < 1e-9 for henries in found.values())
