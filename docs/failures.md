@@ -176,6 +176,18 @@ kit's worst-case and best-case MIM capacitance span about seven codes. The 192 p
 A fourth band bit, or a larger step with more tuning per code, would leave a step in hand at
 both ends.
 
+## Second harmonic at the port
+
+The tx bench's new harmonic figures gave H2 at -18.9 dBc at tt and -17.0 dBc at ff_cold (CI
+figures of revision f3fb090's circuit, extracted core), because the L-section is a low-pass
+of Q 1.2 only. The shunt arm across the port is now a series trap of 90 pH and 121 fF, tuned
+to 48.3 GHz, whose reactance at the carrier is -3 wL = -40.9 ohm, the same as the 161 fF it
+replaces. In tx at tt H2 fell to -44.1 dBc and at ss_hot from -21.1 to -39.8 dBc, H3 stayed at
+-41.4 and -45.8 dBc, and the trap's 1.4 ohm cost 0.17 dB at tt (4.31 dBm) and 0.22 dB at
+ss_hot (3.04 dBm) (`signoff sim signoff/hak24e.toml tx`, extracted core). The lumped inductor
+keeps its 24.15 GHz series resistance at 48 GHz, so a real coil with more loss there would
+trap less deeply.
+
 ## Enable fault not caught
 
 The planted fault that swaps the oscillator enable left a dead tank, and the start bench exited
