@@ -1,0 +1,263 @@
+"""Enable sequence: the whole circuit with hak24e_ctrl running in Icarus through d_cosim."""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+import carrier
+import measure
+import spice
+import trim
+
+ROOT = spice.ROOT
+SOURCES = [ROOT / "tb/sequence/hak24e_ctrl_cosim.sv", ROOT / "rtl/hak24e_ctrl.sv"]
+LOGIC = "hak24e_ctrl.vvp"
+
+# logic timing
+CLOCK_PERIOD = 10e-9
+CLOCK_EDGE = 2e-9
+EDGE = 50e-12
+RESET_RELEASE = 0.5e-9
+REQUEST = 1e-9
+SETTLE_CYCLES = 2
+SETTLE_WIDTH = 8
+CLOCK_TO_OUTPUT = 100e-12
+
+# transient settings
+STEP = carrier.STEP
+COARSE_STEP = 10e-12
+AFTER_READY = 6e-9
+FINAL_WINDOW = 1e-9
+SETTLED_DB = 0.1
+LEAK_MIN_DB = 30
+
+PINS = ("en_osc", "en_pa", "b2", "b1", "b0")
+PROBES = {"tankp": "v(xdut.tankp)", "tankn": "v(xdut.tankn)", "rfout": "v(rfout)", "ready": "v(ready)",
+          "en_osc": "v(en_osc)", "en_pa": "v(en_pa)"}
+
+
+def compile_logic():
+    """The control logic for Icarus, compiled into the run folder."""
+    target = spice.workdir() / LOGIC
+    command = ["iverilog", "-g2012", "-o", str(target), *map(str, SOURCES)]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    except FileNotFoundError:
+        raise spice.SimulationError("iverilog is not installed") from None
+    if done.returncode != 0 or not target.is_file():
+        raise spice.SimulationError(f"iverilog failed on the control logic: {(done.stderr or done.stdout).strip()}")
+    return target
+
+
+def rising_edges(count):
+    """Times of the first count rising clock edges, at their midpoints."""
+    return CLOCK_EDGE + CLOCK_PERIOD * np.arange(count)
+
+
+def expected_times():
+    """EN_OSC and ready as the logic's timing puts them: two synchroniser stages, then the settle count."""
+    edges = rising_edges(20)
+    after = edges[edges > REQUEST]
+    osc = after[2] + CLOCK_TO_OUTPUT
+    return osc, osc + max(SETTLE_CYCLES, 1) * CLOCK_PERIOD
+
+
+def logic_sources(code):
+    """Clock, reset, request, band pins and settle count, as bench sources."""
+    high = "{vsupply}"
+    ramp = lambda time, start, end: f"pwl(0 {start} {time - EDGE / 2:.6g} {start} {time + EDGE / 2:.6g} {end})"
+    lines = [
+        f"vclk clk 0 pulse(0 {high} {CLOCK_EDGE - EDGE / 2:.6g} {EDGE:.3g} {EDGE:.3g} "
+        f"{CLOCK_PERIOD / 2 - EDGE:.6g} {CLOCK_PERIOD:.6g})",
+        f"vrst rst_n 0 {ramp(RESET_RELEASE, 0, high)}",
+        f"vreq request 0 {ramp(REQUEST, 0, high)}",
+        f"vhigh logic_high 0 {high}",
+    ]
+    band = ["logic_high" if (code >> bit) & 1 else "0" for bit in (2, 1, 0)]
+    settle = ["logic_high" if (SETTLE_CYCLES >> bit) & 1 else "0" for bit in range(SETTLE_WIDTH - 1, -1, -1)]
+    return lines, ["clk", "rst_n", "request", *band, *settle]
+
+
+def logic(code):
+    """hak24e_ctrl in d_cosim behind its bridges; its pins drive the kit buffers of carrier.bench."""
+    sources, inputs = logic_sources(code)
+    digital_in = [f"d_in{index}" for index in range(len(inputs))]
+    outputs = ["en_osc_in", "en_pa_in", "ready", "b2_in", "b1_in", "b0_in"]
+    digital_out = [f"d_out{index}" for index in range(len(outputs))]
+    return "\n".join([
+        *sources,
+        ".model to_logic adc_bridge in_low={vsupply/2} in_high={vsupply/2} rise_delay=10p fall_delay=10p",
+        f".model to_analog dac_bridge out_low=0 out_high={{vsupply}} out_undef={{vsupply/2}} "
+        f"t_rise={EDGE:.3g} t_fall={EDGE:.3g}",
+        f'.model ctrl d_cosim simulation="ivlng" sim_args=["{LOGIC}"] delay={CLOCK_TO_OUTPUT:.3g}',
+        f"alogic_in [{' '.join(inputs)}] [{' '.join(digital_in)}] to_logic",
+        f"actrl [{' '.join(digital_in)}] [{' '.join(digital_out)}] ctrl",
+        f"alogic_out [{' '.join(digital_out)}] [{' '.join(outputs)}] to_analog",
+    ])
+
+
+def circuit(code, vtune):
+    """carrier.bench with its pin sources taken out, so the logic drives the pin buffers instead."""
+    lines = carrier.bench(code, vtune).split("\n")
+    sources = [line for line in lines if re.match(rf"v({'|'.join(PINS)})in\s", line)]
+    if len(sources) != len(PINS):
+        raise spice.SimulationError(f"carrier.bench has {len(sources)} pin sources, expected one each for {', '.join(PINS)}")
+    return "\n".join([line for line in lines if line not in sources] + [logic(code)])
+
+
+def kick(start, length=carrier.KICK + 0.2e-9):
+    """carrier.kick moved to start, so that it spans the expected EN_OSC edge.
+
+    ngspice's PWL current source takes no delay, so the pairs are shifted here and written with
+    enough digits for a 2 ps grid some tens of ns into the run.
+    """
+    text = carrier.kick(length)
+    found = re.fullmatch(r"(\S+ \S+ \S+) pwl\((.*)\)", text.replace("\n+", " "), flags=re.S)
+    if not found:
+        raise spice.SimulationError("carrier.kick is not one PWL current source")
+    numbers = [float(field) for field in found[2].split()]
+    if len(numbers) % 2 or len(numbers) < 4:
+        raise spice.SimulationError(f"carrier.kick holds {len(numbers)} numbers, not time and current pairs")
+    pairs = [f"{start + time:.9g} {current:.4g}" for time, current in zip(numbers[0::2], numbers[1::2])]
+    lines = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+    return f"{found[1]} pwl(\n+ " + "\n+ ".join(lines) + " )"
+
+
+def transient(code, vtune, stop, step, name="sequence"):
+    osc, _ = expected_times()
+    table = f"{name}.txt"
+    vectors = [PROBES[key] for key in PROBES]
+    body = "\n".join([
+        circuit(code, vtune),
+        kick(osc - 0.2e-9),
+        ".options method=trap",
+        ".control",
+        "save " + " ".join(vectors),
+        f"tran {step:.3g} {stop:.4g} 0 {step:.3g}",
+        "set wr_singlescale", "set wr_vecnames",
+        f"wrdata {table} " + " ".join(vectors),
+        ".endc",
+    ])
+    spice.run(name, body, minutes=60)
+    columns = measure.read_columns(spice.workdir() / table, vectors)
+    return {"time": columns["time"], **{key: columns[vector] for key, vector in PROBES.items()}}
+
+
+def edge_time(time, value, level, after=0.0):
+    """Time of the first rising crossing of level after the given time, for a signal that starts low."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
+        raise measure.MeasureError(f"time and value arrays differ in shape or are too short ({time.shape} and {value.shape})")
+    if value[0] >= level:
+        raise measure.MeasureError(f"already at {value[0]:.3g} V at the start, above the {level:.3g} V threshold")
+    crossing = np.nonzero((value[:-1] < level) & (value[1:] >= level) & (time[1:] > after))[0]
+    if len(crossing) == 0:
+        raise measure.MeasureError(f"never rises through {level:.3g} V after {after:.4g} s")
+    k = crossing[0]
+    return float(time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k]))
+
+
+def period_powers(time, value, frequency, start, stop=None, resistance=50.0, points=64):
+    """Mid times and fundamental power in watts of each whole period from start to stop."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not frequency > 0:
+        raise measure.MeasureError(f"carrier of {frequency} Hz has no periods")
+    period = 1.0 / frequency
+    start = max(start, time[0])
+    stop = time[-1] if stop is None else min(stop, time[-1])
+    count = math.floor((stop - start) / period + 1e-9)
+    if count < 1:
+        raise measure.MeasureError(f"no whole period of {frequency:.4g} Hz between {start:.4g} s and {stop:.4g} s")
+    grid = start + np.arange(count * points) * (period / points)
+    samples = np.interp(grid, time, value) * np.exp(-2j * np.pi * frequency * grid)
+    amplitudes = 2.0 * samples.reshape(count, points).mean(axis=1)
+    mids = start + (np.arange(count) + 0.5) * period
+    return mids, np.abs(amplitudes) ** 2 / 2 / resistance
+
+
+def settled_power(mids, powers, window=FINAL_WINDOW, tolerance_db=SETTLED_DB):
+    """Mean power over the last window, once it agrees with the window before it within tolerance_db."""
+    mids = np.asarray(mids, dtype=float)
+    powers = np.asarray(powers, dtype=float)
+    end = mids[-1]
+    last = powers[mids > end - window]
+    before = powers[(mids > end - 2 * window) & (mids <= end - window)]
+    if len(last) < 4 or len(before) < 4:
+        raise measure.MeasureError(f"fewer than 4 periods in each of the last two {window:.3g} s windows")
+    final, previous = last.mean(), before.mean()
+    if not final > 0 or not previous > 0:
+        raise measure.MeasureError("no carrier power at the port at the end of the run")
+    drift = 10 * math.log10(final / previous)
+    if abs(drift) > tolerance_db:
+        raise measure.MeasureError(f"the carrier never settles: the last {window * 1e9:.3g} ns differs from the one "
+                                   f"before by {drift:+.3f} dB, more than {tolerance_db} dB")
+    return float(final)
+
+
+def rise_time(mids, powers, final, fraction=0.9):
+    """When the power first reaches fraction of final, between window midpoints."""
+    mids = np.asarray(mids, dtype=float)
+    powers = np.asarray(powers, dtype=float)
+    level = fraction * final
+    above = np.nonzero(powers >= level)[0]
+    if len(above) == 0:
+        raise measure.MeasureError(f"the port never reaches {100 * fraction:.0f} % of its final power")
+    k = above[0]
+    if k == 0:
+        raise measure.MeasureError(f"already at {100 * fraction:.0f} % of the final power in the first window")
+    return float(mids[k - 1] + (level - powers[k - 1]) * (mids[k] - mids[k - 1]) / (powers[k] - powers[k - 1]))
+
+
+def figures(waves, request, level):
+    """The sequence's figures from one run, request and threshold given in seconds and volts."""
+    time = waves["time"]
+    osc = edge_time(time, waves["en_osc"], level, request)
+    ready = edge_time(time, waves["ready"], level, request)
+    pa = edge_time(time, waves["en_pa"], level, request)
+    if not osc < ready:
+        raise measure.MeasureError(f"ready at {ready * 1e9:.3f} ns comes before EN_OSC at {osc * 1e9:.3f} ns")
+    hertz, _ = measure.carrier(time, waves["tankp"] - waves["tankn"], time[-1] - 2 * FINAL_WINDOW, carrier.FLOOR_V)
+    mids, powers = period_powers(time, waves["rfout"], hertz, request)
+    final = settled_power(mids, powers)
+    before = powers[mids + 0.5 / hertz <= ready]
+    if len(before) == 0:
+        raise measure.MeasureError("no whole period between the request and ready")
+    leak = before.max()
+    if not leak > 0:
+        raise measure.MeasureError("no power at all at the port before ready, so the leak has no ratio")
+    return {
+        "t_en_osc_ns": (osc - request) * 1e9,
+        "t_en_pa_ns": (pa - request) * 1e9,
+        "t_ready_ns": (ready - request) * 1e9,
+        "t90_pout_ns": (rise_time(mids, powers, final) - request) * 1e9,
+        "f_ghz": hertz / 1e9,
+        "pout_final_dbm": 10 * math.log10(final / 1e-3),
+        "pout_before_ready_dbm": 10 * math.log10(leak / 1e-3),
+        "leak_db": 10 * math.log10(final / leak),
+    }
+
+
+def sequence():
+    code, vtune, _ = trim.trim(carrier.trim_measure(), carrier.TARGET_HZ, tolerance_hz=carrier.TRIM_TOLERANCE)
+    compile_logic()
+    _, ready = expected_times()
+    waves = transient(code, vtune, ready + AFTER_READY, STEP)
+    results = figures(waves, REQUEST, spice.corner_parameter("vdd") / 2)
+    spice.figure("code", code)
+    spice.figure("vtune_v", vtune)
+    for name, value in results.items():
+        spice.figure(name, value)
+
+
+if __name__ == "__main__":
+    argparse.ArgumentParser(description="enable sequence of the whole circuit under hak24e_ctrl").parse_args()
+    try:
+        sequence()
+    except (measure.MeasureError, trim.TrimError, spice.SimulationError) as error:
+        sys.exit(f"sequence: {error}")

@@ -1,0 +1,3 @@
+module hak24e_ctrl (input logic clk
+  output logic en_osc;
+endmodule
