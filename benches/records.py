@@ -31,6 +31,10 @@ def revision():
     return found.stdout.strip() or "unknown"
 
 
+# taken when the sweep starts, because the tree may change while it runs
+STARTED_AT = revision()
+
+
 def simulate(benches, corners, out, schematic=False):
     """signoff sim of some benches at some corners, two at a time. Returns its exit code and output."""
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--samples", "0", "-j", "2", "--out", str(out)]
@@ -89,7 +93,7 @@ def headroom_record(tables, command, schematic_revision):
     lines = [
         "# Bias headroom",
         "",
-        "Every MOS of the bias and buffer subcircuits should keep its drain-source voltage at least",
+        "Every MOS of the bias and buffer subcircuits, and the oscillator's tail, should keep its drain-source voltage at least",
         f"{1e3 * headroom.MARGIN_V:.0f} mV above its saturation voltage at the operating point, so that the mirror",
         "ratios and the buffer current hold at the low supply. The table below comes from one operating point",
         "of the whole circuit (band code 3, VTUNE 0.6 V, both enables high) at each CI corner. Voltages are",
@@ -102,8 +106,9 @@ def headroom_record(tables, command, schematic_revision):
         "",
         "A device is flagged when it conducts and its margin is under 50 mV. An enable switch (gate at a",
         f"rail, |Vgs| at least {headroom.SWITCH_FRACTION:.0%} of VDD) is meant to sit in triode and is listed as a switch, so",
-        "its flag needs no action. Devices that are off, or whose drain and source are one net (dummies),",
-        "have no saturation to keep and are never flagged.",
+        "its flag needs no action. Devices that are off, whose drain and source are one net (dummies), or",
+        "that conduct but carry no current (the pass switch on VBN) have no saturation to keep and are",
+        "never flagged.",
         "",
         markdown_table(["Corner", "Flagged mirror and buffer devices", "Enable switches in triode"],
                        [[corner, flagged(table, False), flagged(table, True)] for corner, table in tables.items()]),
@@ -127,7 +132,7 @@ def make_headroom():
     if code != 0:
         raise RecordError(f"signoff sim exited with {code}")
     command = "make headroom"
-    (DOCS / "headroom.md").write_text(headroom_record(tables, command, revision()))
+    (DOCS / "headroom.md").write_text(headroom_record(tables, command, STARTED_AT))
     print(f"wrote {DOCS / 'headroom.md'}")
 
 
@@ -164,13 +169,23 @@ def stretch(status):
     return "(stretch)" in status
 
 
+BANK_ENDS = ("0", "7")
+
+
+def crossing_misses(rows, code):
+    """Binding rows missed, plus one when the trim sits at an end of the bank or was not measured."""
+    binding = [row for row in rows if not stretch(row[3])]
+    missed = [row for row in binding if not met(row[3])]
+    at_end = code in BANK_ENDS or not code.isdigit()
+    return len(binding) - len(missed), len(missed) + at_end, at_end
+
+
 def crossings_record(results, codes, command, schematic_revision):
     names = list(results)
     summary = []
     for name, (rows, _) in results.items():
-        binding = [row for row in rows if not stretch(row[3])]
-        missed = [row for row in binding if not met(row[3])]
-        summary.append([name, codes[name], len(binding) - len(missed), len(missed)])
+        kept, missed, at_end = crossing_misses(rows, codes[name])
+        summary.append([name, codes[name] + (" (bank end)" if codes[name] in BANK_ENDS else ""), kept, missed])
     lines = [
         "# Crossings",
         "",
@@ -189,7 +204,8 @@ def crossings_record(results, codes, command, schematic_revision):
         "rows that CI holds at one corner only (total DC power at tt, peak drain voltage and device stress",
         "at ff_cold), so those read as information there. A row that could not be measured counts as missed,",
         "and stretch rows are listed but not counted. The band code is the one that tune chose, which must",
-        "not sit at either end of the bank (0 or 7), so that the trim keeps a step in hand.",
+        "not sit at either end of the bank (0 or 7), so that the trim keeps a step in hand. A code at an end",
+        "counts as one more miss.",
         "",
         markdown_table(["Crossing", "Band code", "Binding rows met", "Missed or not measured"], summary),
     ]
@@ -210,9 +226,9 @@ def make_crossings():
             codes[corner] = f"{bench_figures(out, 'tune', corner, ['code'])['code']:g}"
         except (RecordError, spice.SimulationError):
             codes[corner] = "not measured"
-    (DOCS / "crossings.md").write_text(crossings_record(results, codes, "make crossings", revision()))
+    (DOCS / "crossings.md").write_text(crossings_record(results, codes, "make crossings", STARTED_AT))
     print(f"wrote {DOCS / 'crossings.md'}")
-    missed = sum(not met(row[3]) and not stretch(row[3]) for rows, _ in results.values() for row in rows)
+    missed = sum(crossing_misses(rows, codes[name])[1] for name, (rows, _) in results.items())
     if missed:
         raise RecordError(f"{missed} rows missed or not measured at the crossings; see docs/crossings.md")
 
@@ -262,7 +278,7 @@ def make_pull_step():
     fine = bench_figures(out, "pull_fine", "tt", STEP_FIGURES + [f"shift_{degrees}_mhz" for degrees in carrier.PULL_LINES])
     if abs(coarse["step_ps"] - 0.2) > 1e-9 or abs(fine["step_ps"] - 0.1) > 1e-9:
         raise RecordError(f"the runs used {coarse['step_ps']:g} and {fine['step_ps']:g} ps, not 0.2 and 0.1 ps")
-    text, difference = pull_step_record(coarse, fine, "make pull-step", revision())
+    text, difference = pull_step_record(coarse, fine, "make pull-step", STARTED_AT)
     (DOCS / "pull-step.md").write_text(text)
     print(f"wrote {DOCS / 'pull-step.md'}")
     if difference >= STEP_LIMIT_MHZ:

@@ -124,6 +124,58 @@ With leg A at 300 uA the tank swung far enough at ff_cold that the pair saw 1.66
 (`signoff run`, commit e4dccbb), over the project's own 1.65 V rows. Leg A went to 280 uA and
 tx at ff_cold then gave 1.61 V, with 3.15 dBm still at ss_hot (commit 3c092bd).
 
+## Leg A and the oscillator tail under vdsat at 1.08 V
+
+`make headroom` on commit 3c092bd left XNA, the NMOS of leg A, 28 mV over vdsat at ss_hot and
+31 mV at ss_cold against 50 mV. VBP is set by the tail's own Vsg, so it can only rise if the
+PMOS diode and the tail run at a lower density.
+
+1. A wider series PMOS under the diode lifted VBP but cut the tail current, and cost 0.18 dB at
+   ss_hot (hand run, commit 3c092bd).
+2. The diode doubled to 20 um (14 uA/um) with the tail widened from 165 to 330 um (hand runs
+   of `make headroom` and `signoff sim ... tx --schematic` on the working tree). XNA then
+   kept 104 mV at ss_hot and 95 mV at ss_cold, and ss_hot gained 0.4 dB on the schematic core,
+   but the pair saw 1.73 V at ff_cold. At 300 um it was 1.654 V, and at 285 um 1.618 V (base
+   1.612 V) with 2.08 dBm at ss_hot on the schematic core against 1.85 dBm before. The 285 um
+   tail went in on commit 8e5c0f6. The wider diode row pushed the reference capacitor into the
+   MID island's TopMetal1 spacing, so XCREF is now 24.4 by 25.5 um (0.93 pF) instead of 26 by 26.
+
+The same record now lists the tail, which the plan also holds to 50 mV, and it does not meet it:
+-135 mV at ss_hot, -74 mV at ss_cold and 12 mV at tt. The pair's Vgs at the tail current puts
+CT at 0.89 V in a tx run at ss_hot (schematic), so the tail keeps under 0.2 V at 1.08 V whatever
+its width. A 24 um pair (hand run of `make headroom`, 165 um tail) only moved the tail from
+0.157 to 0.222 V at ss_hot, for 30 fF more on each tank side. The tail works as a triode
+source at the slow corners. Holding it in saturation at 1.08 V needs a different oscillator
+core, which stays open in the pending list.
+
+## Crossings: pair stress at ss with 1.32 V, and the bank's end
+
+`make crossings` on revision 63b1703 (docs/crossings.md) meets every binding row at the seven
+crossings, but two of the project's own rows and one rule of the record are missed.
+
+The oscillator pair sees 1.72 V (ss_cold_top) and 1.73 V (ss_hot_top) of Vgs and Vds against
+the 1.65 V that the own rows hold at ff_cold. Slow devices raise the tank's common mode, and at
+1.32 V the tail is in saturation and delivers its whole current, so the swing is largest there.
+Leg A at 280 uA was already set for 1.61 V at ff_cold. A lower leg current would cost the swing
+that ss_hot needs at 1.08 V, so the range from 1.08 to 1.32 V at the slow corner calls for
+amplitude control, which the oscillator does not have yet.
+
+At ff_worst_passives the trim takes code 0, the top of the bank. The channel is still covered
+with 0.23 GHz to spare on each side, but no code is left above it. Three tank inductances were
+tried with tune at the two crossings that use the bank's ends (hand runs of
+`signoff sim benches/sweeps.toml tune`):
+
+| L_tank (pH) | ff_worst_passives | ss_best_passives |
+|---|---|---|
+| 192 | code 0, 23.815 to 24.477 GHz | code 5 |
+| 189 | code 0, 24.009 to 24.676 GHz | code 6, 23.810 to 24.475 GHz |
+| 186 | code 1, 23.836 to 24.489 GHz | code 7, 23.718 to 24.378 GHz |
+
+Moving the bank up only moves the end to the other crossing, because the corners with the
+kit's worst-case and best-case MIM capacitance span about seven codes. The 192 pH tank stays.
+A fourth band bit, or a larger step with more tuning per code, would leave a step in hand at
+both ends.
+
 ## Enable fault not caught
 
 The planted fault that swaps the oscillator enable left a dead tank, and the start bench exited
