@@ -1,6 +1,5 @@
 """Enable sequence: the whole circuit with hak24e_ctrl running in Icarus through d_cosim."""
 
-import argparse
 import math
 import re
 import subprocess
@@ -29,15 +28,14 @@ CLOCK_TO_OUTPUT = 100e-12
 
 # transient settings
 STEP = carrier.STEP
-COARSE_STEP = 10e-12
-AFTER_READY = 6e-9
+AFTER_READY = 30e-9
 FINAL_WINDOW = 1e-9
-SETTLED_DB = 0.1
-LEAK_MIN_DB = 30
+SETTLE_GAP = 4e-9
+SETTLED_DB = 0.2
 
 PINS = ("en_osc", "en_pa", "b2", "b1", "b0")
 PROBES = {"tankp": "v(xdut.tankp)", "tankn": "v(xdut.tankn)", "rfout": "v(rfout)", "ready": "v(ready)",
-          "en_osc": "v(en_osc)", "en_pa": "v(en_pa)"}
+          "en_osc": "v(en_osc)", "en_pa": "v(en_pa)", "b2": "v(b2)", "b1": "v(b1)", "b0": "v(b0)"}
 
 
 def compile_logic():
@@ -147,17 +145,17 @@ def transient(code, vtune, stop, step, name="sequence"):
     return {"time": columns["time"], **{key: columns[vector] for key, vector in PROBES.items()}}
 
 
-def edge_time(time, value, level, after=0.0):
+def edge_time(time, value, level, after=0.0, name="the signal"):
     """Time of the first rising crossing of level after the given time, for a signal that starts low."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
         raise measure.MeasureError(f"time and value arrays differ in shape or are too short ({time.shape} and {value.shape})")
     if value[0] >= level:
-        raise measure.MeasureError(f"already at {value[0]:.3g} V at the start, above the {level:.3g} V threshold")
+        raise measure.MeasureError(f"{name} is already at {value[0]:.3g} V at the start, above the {level:.3g} V threshold")
     crossing = np.nonzero((value[:-1] < level) & (value[1:] >= level) & (time[1:] > after))[0]
     if len(crossing) == 0:
-        raise measure.MeasureError(f"never rises through {level:.3g} V after {after:.4g} s")
+        raise measure.MeasureError(f"{name} never rises through {level:.3g} V after {after:.4g} s")
     k = crossing[0]
     return float(time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k]))
 
@@ -181,22 +179,22 @@ def period_powers(time, value, frequency, start, stop=None, resistance=50.0, poi
     return mids, np.abs(amplitudes) ** 2 / 2 / resistance
 
 
-def settled_power(mids, powers, window=FINAL_WINDOW, tolerance_db=SETTLED_DB):
-    """Mean power over the last window, once it agrees with the window before it within tolerance_db."""
+def settled_power(mids, powers, window=FINAL_WINDOW, gap=SETTLE_GAP, tolerance_db=SETTLED_DB):
+    """Mean power over the last window, once it agrees within tolerance_db with the window gap earlier."""
     mids = np.asarray(mids, dtype=float)
     powers = np.asarray(powers, dtype=float)
     end = mids[-1]
     last = powers[mids > end - window]
-    before = powers[(mids > end - 2 * window) & (mids <= end - window)]
-    if len(last) < 4 or len(before) < 4:
-        raise measure.MeasureError(f"fewer than 4 periods in each of the last two {window:.3g} s windows")
-    final, previous = last.mean(), before.mean()
+    earlier = powers[(mids > end - gap - window) & (mids <= end - gap)]
+    if len(last) < 4 or len(earlier) < 4:
+        raise measure.MeasureError(f"fewer than 4 periods in the last {window:.3g} s or in the one {gap:.3g} s before it")
+    final, previous = last.mean(), earlier.mean()
     if not final > 0 or not previous > 0:
         raise measure.MeasureError("no carrier power at the port at the end of the run")
     drift = 10 * math.log10(final / previous)
     if abs(drift) > tolerance_db:
-        raise measure.MeasureError(f"the carrier never settles: the last {window * 1e9:.3g} ns differs from the one "
-                                   f"before by {drift:+.3f} dB, more than {tolerance_db} dB")
+        raise measure.MeasureError(f"the carrier never settles: the power moves by {drift:+.3f} dB over the last "
+                                   f"{gap * 1e9:.3g} ns, more than {tolerance_db} dB")
     return float(final)
 
 
@@ -214,14 +212,25 @@ def rise_time(mids, powers, final, fraction=0.9):
     return float(mids[k - 1] + (level - powers[k - 1]) * (mids[k] - mids[k - 1]) / (powers[k] - powers[k - 1]))
 
 
-def figures(waves, request, level):
+def band_code(time, pins, at, level):
+    """The code on the band pins (most significant first) at the given time."""
+    if not time[0] <= at <= time[-1]:
+        raise measure.MeasureError(f"no samples at {at:.4g} s to read the band pins")
+    bits = [int(np.interp(at, time, pin) >= level) for pin in pins]
+    return sum(bit << (len(bits) - 1 - index) for index, bit in enumerate(bits))
+
+
+def figures(waves, code, request, level):
     """The sequence's figures from one run, request and threshold given in seconds and volts."""
     time = waves["time"]
-    osc = edge_time(time, waves["en_osc"], level, request)
-    ready = edge_time(time, waves["ready"], level, request)
-    pa = edge_time(time, waves["en_pa"], level, request)
+    osc = edge_time(time, waves["en_osc"], level, request, "EN_OSC")
+    ready = edge_time(time, waves["ready"], level, request, "ready")
+    pa = edge_time(time, waves["en_pa"], level, request, "EN_PA")
     if not osc < ready:
         raise measure.MeasureError(f"ready at {ready * 1e9:.3f} ns comes before EN_OSC at {osc * 1e9:.3f} ns")
+    presented = band_code(time, [waves[pin] for pin in ("b2", "b1", "b0")], ready, level)
+    if presented != code:
+        raise measure.MeasureError(f"the band pins carry code {presented} at ready, not the trimmed code {code}")
     hertz, _ = measure.carrier(time, waves["tankp"] - waves["tankn"], time[-1] - 2 * FINAL_WINDOW, carrier.FLOOR_V)
     mids, powers = period_powers(time, waves["rfout"], hertz, request)
     final = settled_power(mids, powers)
@@ -248,7 +257,7 @@ def sequence():
     compile_logic()
     _, ready = expected_times()
     waves = transient(code, vtune, ready + AFTER_READY, STEP)
-    results = figures(waves, REQUEST, spice.corner_parameter("vdd") / 2)
+    results = figures(waves, code, REQUEST, spice.corner_parameter("vdd") / 2)
     spice.figure("code", code)
     spice.figure("vtune_v", vtune)
     for name, value in results.items():
@@ -256,7 +265,6 @@ def sequence():
 
 
 if __name__ == "__main__":
-    argparse.ArgumentParser(description="enable sequence of the whole circuit under hak24e_ctrl").parse_args()
     try:
         sequence()
     except (measure.MeasureError, trim.TrimError, spice.SimulationError) as error:

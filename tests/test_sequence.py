@@ -43,7 +43,7 @@ def test_edge_time_takes_the_rising_edge_after_the_start():
 
 def test_edge_time_falling_signal_fails():
     time = np.linspace(0, 10e-9, 1001)
-    with pytest.raises(MeasureError, match="already at"):
+    with pytest.raises(MeasureError, match="is already at"):
         sequence.edge_time(time, 1.2 - ramp(time, 3e-9), 0.6)
 
 
@@ -92,23 +92,23 @@ def test_period_powers_window_and_garbled_input():
 # settled power and the 90 % time
 
 def test_settled_power_known_answer():
-    mids = np.arange(100) * PERIOD
-    powers = np.full(100, 2e-3)
+    mids = np.arange(200) * PERIOD
+    powers = np.full(200, 2e-3)
     assert sequence.settled_power(mids, powers) == pytest.approx(2e-3)
 
 
 @pytest.mark.parametrize("drift", [1.05, 1 / 1.05])
 def test_settled_power_still_moving_fails(drift):
-    mids = np.arange(100) * PERIOD
-    powers = np.where(mids > mids[-1] - sequence.FINAL_WINDOW, 2e-3 * drift, 2e-3)
+    mids = np.arange(200) * PERIOD
+    powers = np.where(mids > mids[-1] - sequence.SETTLE_GAP, 2e-3 * drift, 2e-3)
     with pytest.raises(MeasureError, match="never settles"):
         sequence.settled_power(mids, powers)
 
 
 def test_settled_power_needs_two_windows():
-    mids = np.arange(20) * PERIOD
+    mids = np.arange(100) * PERIOD
     with pytest.raises(MeasureError, match="fewer than 4 periods"):
-        sequence.settled_power(mids, np.full(20, 1e-3))
+        sequence.settled_power(mids, np.full(100, 1e-3))
 
 
 def test_rise_time_known_answer():
@@ -129,7 +129,7 @@ def test_rise_time_fails_without_a_rise():
 
 # the figures of one run
 
-def run(ready_at=42e-9, osc_at=22e-9, leak=0.01, final=0.5, stop=48e-9):
+def run(ready_at=42e-9, osc_at=22e-9, leak=0.01, final=0.5, stop=52e-9):
     time = uneven_time(stop)
     phase = 2 * np.pi * F * time
     ramp_up = np.clip((time - ready_at) / 1e-9, 0, 1)
@@ -141,11 +141,14 @@ def run(ready_at=42e-9, osc_at=22e-9, leak=0.01, final=0.5, stop=48e-9):
         "tankp": np.where(time > osc_at, 0.4, 0.0) * np.sin(phase),
         "tankn": -np.where(time > osc_at, 0.4, 0.0) * np.sin(phase),
         "rfout": (np.where(time > osc_at, leak, 1e-6) + (final - leak) * ramp_up) * np.sin(phase),
+        "b2": ramp(time, osc_at),
+        "b1": np.zeros_like(time),
+        "b0": ramp(time, osc_at),
     }
 
 
 def test_figures_known_answer():
-    found = sequence.figures(run(), 1e-9, 0.6)
+    found = sequence.figures(run(), 5, 1e-9, 0.6)
     assert found["t_en_osc_ns"] == pytest.approx(21.0, abs=0.01)
     assert found["t_ready_ns"] == pytest.approx(41.0, abs=0.01)
     assert found["t_en_pa_ns"] == pytest.approx(41.1, abs=0.01)
@@ -162,7 +165,7 @@ def test_figures_leak_is_the_largest_window_before_ready():
     waves = run()
     burst = (waves["time"] > 30e-9) & (waves["time"] < 31e-9)
     waves["rfout"] = np.where(burst, 0.05 * np.sin(2 * np.pi * F * waves["time"]), waves["rfout"])
-    found = sequence.figures(waves, 1e-9, 0.6)
+    found = sequence.figures(waves, 5, 1e-9, 0.6)
     assert found["leak_db"] == pytest.approx(20 * math.log10(0.5 / 0.05), abs=0.1)
 
 
@@ -170,24 +173,40 @@ def test_figures_without_ready_fail():
     waves = run()
     waves["ready"] = np.zeros_like(waves["time"])
     with pytest.raises(MeasureError, match="never rises"):
-        sequence.figures(waves, 1e-9, 0.6)
+        sequence.figures(waves, 5, 1e-9, 0.6)
 
 
 def test_figures_ready_before_osc_fails():
     with pytest.raises(MeasureError, match="before EN_OSC"):
-        sequence.figures(run(osc_at=43e-9), 1e-9, 0.6)
+        sequence.figures(run(osc_at=43e-9), 5, 1e-9, 0.6)
+
+
+@pytest.mark.parametrize("code", [4, 1])
+def test_figures_wrong_band_fails(code):
+    with pytest.raises(MeasureError, match="carry code 5"):
+        sequence.figures(run(), code, 1e-9, 0.6)
+
+
+def test_band_code_reads_most_significant_first():
+    time = np.linspace(0, 10e-9, 101)
+    high, low = np.full(101, 1.2), np.zeros(101)
+    assert sequence.band_code(time, [high, low, low], 5e-9, 0.6) == 4
+    assert sequence.band_code(time, [low, high, high], 5e-9, 0.6) == 3
+    assert sequence.band_code(time, [low, high, ramp(time, 6e-9)], 5e-9, 0.6) == 2
+    with pytest.raises(MeasureError, match="no samples"):
+        sequence.band_code(time, [low, low, low], 11e-9, 0.6)
 
 
 def test_figures_dead_tank_fails():
     waves = run()
     waves["tankp"] = waves["tankn"] = np.zeros_like(waves["time"])
     with pytest.raises(MeasureError, match="dead tank"):
-        sequence.figures(waves, 1e-9, 0.6)
+        sequence.figures(waves, 5, 1e-9, 0.6)
 
 
 def test_figures_unsettled_carrier_fails():
     with pytest.raises(MeasureError, match="never settles"):
-        sequence.figures(run(ready_at=46e-9), 1e-9, 0.6)
+        sequence.figures(run(ready_at=48e-9), 5, 1e-9, 0.6)
 
 
 # the logic in d_cosim, alone
