@@ -32,6 +32,7 @@ AFTER_READY = 30e-9
 FINAL_WINDOW = 1e-9
 SETTLE_GAP = 4e-9
 SETTLED_DB = 0.2
+SETTLED_HZ = 20e6
 
 PINS = ("en_osc", "en_pa", "b2", "b1", "b0")
 PROBES = {"tankp": "v(xdut.tankp)", "tankn": "v(xdut.tankn)", "rfout": "v(rfout)", "ready": "v(ready)",
@@ -220,8 +221,12 @@ def band_code(time, pins, at, level):
     return sum(bit << (len(bits) - 1 - index) for index, bit in enumerate(bits))
 
 
-def figures(waves, code, request, level):
-    """The sequence's figures from one run, request and threshold given in seconds and volts."""
+def figures(waves, code, trimmed_hz, request, level):
+    """The sequence's figures from one run, request and threshold given in seconds and volts.
+
+    The trim ran the same code and VTUNE with both enables held high, so a carrier that ends away
+    from the trim's frequency has not reached its operating point yet, whatever its power does.
+    """
     time = waves["time"]
     osc = edge_time(time, waves["en_osc"], level, request, "EN_OSC")
     ready = edge_time(time, waves["ready"], level, request, "ready")
@@ -232,6 +237,9 @@ def figures(waves, code, request, level):
     if presented != code:
         raise measure.MeasureError(f"the band pins carry code {presented} at ready, not the trimmed code {code}")
     hertz, _ = measure.carrier(time, waves["tankp"] - waves["tankn"], time[-1] - 2 * FINAL_WINDOW, carrier.FLOOR_V)
+    if abs(hertz - trimmed_hz) > SETTLED_HZ:
+        raise measure.MeasureError(f"the carrier never settles: it ends at {hertz / 1e9:.4f} GHz, "
+                                   f"{(hertz - trimmed_hz) / 1e6:+.0f} MHz from the trim's {trimmed_hz / 1e9:.4f} GHz")
     mids, powers = period_powers(time, waves["rfout"], hertz, request)
     final = settled_power(mids, powers)
     before = powers[mids + 0.5 / hertz <= ready]
@@ -253,11 +261,11 @@ def figures(waves, code, request, level):
 
 
 def sequence():
-    code, vtune, _ = trim.trim(carrier.trim_measure(), carrier.TARGET_HZ, tolerance_hz=carrier.TRIM_TOLERANCE)
+    code, vtune, trimmed = trim.trim(carrier.trim_measure(), carrier.TARGET_HZ, tolerance_hz=carrier.TRIM_TOLERANCE)
     compile_logic()
     _, ready = expected_times()
     waves = transient(code, vtune, ready + AFTER_READY, STEP)
-    results = figures(waves, code, REQUEST, spice.corner_parameter("vdd") / 2)
+    results = figures(waves, code, trimmed, REQUEST, spice.corner_parameter("vdd") / 2)
     spice.figure("code", code)
     spice.figure("vtune_v", vtune)
     for name, value in results.items():

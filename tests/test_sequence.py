@@ -148,7 +148,7 @@ def run(ready_at=42e-9, osc_at=22e-9, leak=0.01, final=0.5, stop=52e-9):
 
 
 def test_figures_known_answer():
-    found = sequence.figures(run(), 5, 1e-9, 0.6)
+    found = sequence.figures(run(), 5, F, 1e-9, 0.6)
     assert found["t_en_osc_ns"] == pytest.approx(21.0, abs=0.01)
     assert found["t_ready_ns"] == pytest.approx(41.0, abs=0.01)
     assert found["t_en_pa_ns"] == pytest.approx(41.1, abs=0.01)
@@ -165,7 +165,7 @@ def test_figures_leak_is_the_largest_window_before_ready():
     waves = run()
     burst = (waves["time"] > 30e-9) & (waves["time"] < 31e-9)
     waves["rfout"] = np.where(burst, 0.05 * np.sin(2 * np.pi * F * waves["time"]), waves["rfout"])
-    found = sequence.figures(waves, 5, 1e-9, 0.6)
+    found = sequence.figures(waves, 5, F, 1e-9, 0.6)
     assert found["leak_db"] == pytest.approx(20 * math.log10(0.5 / 0.05), abs=0.1)
 
 
@@ -173,18 +173,18 @@ def test_figures_without_ready_fail():
     waves = run()
     waves["ready"] = np.zeros_like(waves["time"])
     with pytest.raises(MeasureError, match="never rises"):
-        sequence.figures(waves, 5, 1e-9, 0.6)
+        sequence.figures(waves, 5, F, 1e-9, 0.6)
 
 
 def test_figures_ready_before_osc_fails():
     with pytest.raises(MeasureError, match="before EN_OSC"):
-        sequence.figures(run(osc_at=43e-9), 5, 1e-9, 0.6)
+        sequence.figures(run(osc_at=43e-9), 5, F, 1e-9, 0.6)
 
 
 @pytest.mark.parametrize("code", [4, 1])
 def test_figures_wrong_band_fails(code):
     with pytest.raises(MeasureError, match="carry code 5"):
-        sequence.figures(run(), code, 1e-9, 0.6)
+        sequence.figures(run(), code, F, 1e-9, 0.6)
 
 
 def test_band_code_reads_most_significant_first():
@@ -201,12 +201,18 @@ def test_figures_dead_tank_fails():
     waves = run()
     waves["tankp"] = waves["tankn"] = np.zeros_like(waves["time"])
     with pytest.raises(MeasureError, match="dead tank"):
-        sequence.figures(waves, 5, 1e-9, 0.6)
+        sequence.figures(waves, 5, F, 1e-9, 0.6)
+
+
+@pytest.mark.parametrize("offset", [30e6, -30e6])
+def test_figures_carrier_away_from_the_trim_fails(offset):
+    with pytest.raises(MeasureError, match="never settles: it ends at 24.15"):
+        sequence.figures(run(), 5, F + offset, 1e-9, 0.6)
 
 
 def test_figures_unsettled_carrier_fails():
     with pytest.raises(MeasureError, match="never settles"):
-        sequence.figures(run(ready_at=48e-9), 5, 1e-9, 0.6)
+        sequence.figures(run(ready_at=48e-9), 5, F, 1e-9, 0.6)
 
 
 # the logic in d_cosim, alone
