@@ -237,10 +237,12 @@ def figures(waves, code, trimmed_hz, request, level):
     if presented != code:
         raise measure.MeasureError(f"the band pins carry code {presented} at ready, not the trimmed code {code}")
     hertz, _ = measure.carrier(time, waves["tankp"] - waves["tankn"], time[-1] - 2 * FINAL_WINDOW, carrier.FLOOR_V)
-    if abs(hertz - trimmed_hz) > SETTLED_HZ:
-        raise measure.MeasureError(f"the carrier never settles: it ends at {hertz / 1e9:.4f} GHz, "
-                                   f"{(hertz - trimmed_hz) / 1e6:+.0f} MHz from the trim's {trimmed_hz / 1e9:.4f} GHz")
     mids, powers = period_powers(time, waves["rfout"], hertz, request)
+    if abs(hertz - trimmed_hz) > SETTLED_HZ:
+        port = 10 * math.log10(max(powers[mids > mids[-1] - FINAL_WINDOW].mean(), 1e-30) / 1e-3)
+        raise measure.MeasureError(f"the carrier never settles: it ends at {hertz / 1e9:.4f} GHz, "
+                                   f"{(hertz - trimmed_hz) / 1e6:+.0f} MHz from the trim's {trimmed_hz / 1e9:.4f} GHz, "
+                                   f"with {port:.1f} dBm at the port")
     final = settled_power(mids, powers)
     before = powers[mids + 0.5 / hertz <= ready]
     if len(before) == 0:
