@@ -255,3 +255,43 @@ def test_logic_compile_fails_on_a_bad_source(tmp_path, monkeypatch, source):
     monkeypatch.setattr(sequence, "SOURCES", [sequence.SOURCES[0], CASES / source])
     with pytest.raises(sequence.spice.SimulationError, match="iverilog failed"):
         sequence.compile_logic()
+
+
+# the deck
+
+def test_expected_times_known_answer():
+    # request at 1 ns, rising edges at 2, 12, 22 ns: two synchroniser stages, then IDLE sees it
+    osc, ready = sequence.expected_times()
+    assert osc == pytest.approx(22e-9 + sequence.CLOCK_TO_OUTPUT)
+    assert ready == pytest.approx(osc + sequence.SETTLE_CYCLES * sequence.CLOCK_PERIOD)
+
+
+def test_kick_is_the_carrier_kick_moved():
+    original = sequence.carrier.kick(sequence.carrier.KICK + 0.2e-9).replace("\n+", " ")
+    moved = sequence.kick(21.9e-9).replace("\n+", " ")
+    assert moved.split(" pwl(")[0] == original.split(" pwl(")[0]
+    before = [float(field) for field in original.split("pwl(")[1].rstrip(" )").split()]
+    after = [float(field) for field in moved.split("pwl(")[1].rstrip(" )").split()]
+    assert after[1::2] == before[1::2]
+    times = np.array(after[0::2])
+    assert times[0] == pytest.approx(21.9e-9)
+    assert np.diff(times) == pytest.approx(np.diff(before[0::2]), rel=1e-3)
+
+
+def test_circuit_hands_the_pins_to_the_logic():
+    deck = sequence.circuit(5, 0.6)
+    for pin in sequence.PINS:
+        assert f"v{pin}in " not in deck
+        assert f"xdrive_{pin} {pin} {pin}_in vlogic 0 sg13g2_buf_4" in deck
+    assert "alogic_out [d_out0 d_out1 d_out2 d_out3 d_out4 d_out5] [en_osc_in en_pa_in ready b2_in b1_in b0_in]" in deck
+    # band 5 and settle count 2 on the logic's inputs, most significant bit first
+    inputs = deck.split("alogic_in [")[1].split("]")[0].split()
+    assert inputs[3:6] == ["logic_high", "0", "logic_high"]
+    assert inputs[6:] == ["0"] * 6 + ["logic_high", "0"]
+
+
+def test_circuit_fails_when_the_pin_sources_move(monkeypatch):
+    original = sequence.carrier.bench
+    monkeypatch.setattr(sequence.carrier, "bench", lambda code, vtune: original(code, vtune).replace("ven_pain", "ven_pa_source"))
+    with pytest.raises(sequence.spice.SimulationError, match="4 pin sources"):
+        sequence.circuit(5, 0.6)
