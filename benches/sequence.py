@@ -32,7 +32,8 @@ AFTER_READY = 30e-9
 FINAL_WINDOW = 1e-9
 SETTLE_GAP = 4e-9
 SETTLED_DB = 0.2
-SETTLED_HZ = 20e6
+# the trim's short runs land some 20 MHz from a long run's carrier at tt
+SETTLED_HZ = trim.CHANNEL_HZ / 2
 
 PINS = ("en_osc", "en_pa", "b2", "b1", "b0")
 PROBES = {"tankp": "v(xdut.tankp)", "tankn": "v(xdut.tankn)", "rfout": "v(rfout)", "ready": "v(ready)",

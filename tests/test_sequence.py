@@ -204,10 +204,11 @@ def test_figures_dead_tank_fails():
         sequence.figures(waves, 5, F, 1e-9, 0.6)
 
 
-@pytest.mark.parametrize("offset", [30e6, -30e6])
+@pytest.mark.parametrize("offset", [150e6, -150e6])
 def test_figures_carrier_away_from_the_trim_fails(offset):
     with pytest.raises(MeasureError, match="never settles: it ends at 24.15"):
         sequence.figures(run(), 5, F + offset, 1e-9, 0.6)
+    assert sequence.figures(run(), 5, F + offset / 3, 1e-9, 0.6)["f_ghz"] == pytest.approx(24.15, abs=0.01)
 
 
 def test_figures_unsettled_carrier_fails():
