@@ -36,6 +36,7 @@ SETTLED_DB = 0.2
 SETTLED_HZ = trim.CHANNEL_HZ / 2
 
 PINS = ("en_osc", "en_pa", "b2", "b1", "b0")
+LOGIC_SUPPLY = "vlogic vlogic 0 {vsupply}"
 PROBES = {"tankp": "v(xdut.tankp)", "tankn": "v(xdut.tankn)", "rfout": "v(rfout)", "ready": "v(ready)",
           "en_osc": "v(en_osc)", "en_pa": "v(en_pa)", "b2": "v(b2)", "b1": "v(b1)", "b0": "v(b0)"}
 
@@ -101,12 +102,20 @@ def logic(code):
 
 
 def circuit(code, vtune):
-    """carrier.bench with its pin sources taken out, so the logic drives the pin buffers instead."""
+    """carrier.bench with its pin sources taken out, so the logic drives the pin buffers instead.
+
+    The buffers' supply gets 0.1 ohm like the others. Fed straight from an ideal source, a run at
+    0.2 ps stopped with a time step too small on that source's current as ready switched.
+    """
     lines = carrier.bench(code, vtune).split("\n")
     sources = [line for line in lines if re.match(rf"v({'|'.join(PINS)})in\s", line)]
     if len(sources) != len(PINS):
         raise spice.SimulationError(f"carrier.bench has {len(sources)} pin sources, expected one each for {', '.join(PINS)}")
-    return "\n".join([line for line in lines if line not in sources] + [logic(code)])
+    if LOGIC_SUPPLY not in lines:
+        raise spice.SimulationError(f"carrier.bench has no line '{LOGIC_SUPPLY}' for the pin buffers' supply")
+    supply = ["vlogics vlogics 0 {vsupply}", "rlogic vlogics vlogic 0.1"]
+    kept = [line for line in lines if line not in sources and line != LOGIC_SUPPLY]
+    return "\n".join(supply + kept + [logic(code)])
 
 
 def kick(start, length=carrier.KICK + 0.2e-9):

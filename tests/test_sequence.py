@@ -284,6 +284,7 @@ def test_circuit_hands_the_pins_to_the_logic():
     for pin in sequence.PINS:
         assert f"v{pin}in " not in deck
         assert f"xdrive_{pin} {pin} {pin}_in vlogic 0 sg13g2_buf_4" in deck
+    assert "vlogic vlogic 0" not in deck and "rlogic vlogics vlogic 0.1" in deck
     assert "alogic_out [d_out0 d_out1 d_out2 d_out3 d_out4 d_out5] [en_osc_in en_pa_in ready b2_in b1_in b0_in]" in deck
     # band 5 and settle count 2 on the logic's inputs, most significant bit first
     inputs = deck.split("alogic_in [")[1].split("]")[0].split()
@@ -295,4 +296,11 @@ def test_circuit_fails_when_the_pin_sources_move(monkeypatch):
     original = sequence.carrier.bench
     monkeypatch.setattr(sequence.carrier, "bench", lambda code, vtune: original(code, vtune).replace("ven_pain", "ven_pa_source"))
     with pytest.raises(sequence.spice.SimulationError, match="4 pin sources"):
+        sequence.circuit(5, 0.6)
+
+
+def test_circuit_fails_without_the_buffer_supply(monkeypatch):
+    original = sequence.carrier.bench
+    monkeypatch.setattr(sequence.carrier, "bench", lambda code, vtune: original(code, vtune).replace("vlogic vlogic", "vlog vlogic"))
+    with pytest.raises(sequence.spice.SimulationError, match="pin buffers' supply"):
         sequence.circuit(5, 0.6)
