@@ -24,6 +24,7 @@ RESET_RELEASE = 0.5e-9
 REQUEST = 1e-9
 SETTLE_CYCLES = 2
 SETTLE_WIDTH = 8
+# d_cosim output delay, in place of its 1 ns default
 CLOCK_TO_OUTPUT = 100e-12
 
 # transient settings
