@@ -29,7 +29,8 @@ CLOCK_TO_OUTPUT = 100e-12
 
 # transient settings
 STEP = carrier.STEP
-AFTER_READY = 30e-9
+# the switch gate's bias leg brings the port within 0.1 dB about 50 ns after EN_PA
+AFTER_READY = 80e-9
 FINAL_WINDOW = 1e-9
 SETTLE_GAP = 4e-9
 SETTLED_DB = 0.2

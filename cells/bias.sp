@@ -1,7 +1,7 @@
 * bias: reference mirror for the oscillator tail, buffer input, switch gate and cascode gate
 
 * The IREF diode and leg A always run, so the oscillator tail gate is settled before
-* EN_OSC. EN_PA gates the buffer bias VBN, the switch gate bias VSW and the cascode gate VCAS.
+* EN_OSC. EN_PA gates the cascode gate VCAS and the switch gate's own bias leg.
 .subckt bias VDD VSS IREF EN_PA VBP VBN VCAS VSW
 
 * reference diode, 100 uA at 62.5 uA/um
@@ -22,18 +22,27 @@ XPAS SA VSS VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
 XI1P ENB EN_PA VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XI1N ENB EN_PA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* switched copy of the reference, pulled to VSS while disabled
-* No DC current flows past the diode, so VBN and VSW equal its voltage. Each step is an
-* RC filter because carrier and second harmonic on these nodes reached the tail mirror
-* and pulled the oscillator by 4 MHz of the 5.8 MHz seen into 2:1.
+* buffer input bias: the reference behind two filter stages, always charged
+* No DC current flows past the diode, so VBN equals its voltage. Carrier on these nodes
+* reached the tail mirror and pulled the oscillator, hence two RC stages. The PMOS is the
+* second stage's resistor; with its gate at VSS and its bulk at VDD it passes no current
+* and only has to hold VBN, which stays charged while the buffer is off (VCAS low).
 XRSEP IREF IRF VSS rppd w=0.5u l=3.7u
-XCREF IRF VSS cap_cmim w=24.4u l=25.5u
-XPEN IRF ENB VBN VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XNOFF VBN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XCREF IRF VSS cap_cmim w=13.8u l=25.5u
+XPRF IRF VSS VBN VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XCBN VBN VSS cap_cmim w=36u l=36u
 
-* switch gate bias behind its own 2 kohm and 2 pF
-XRSW VBN VSW VSS rppd w=0.5u l=3.7u
+* switch gate bias: a copy of leg A into its own diode at the reference's 62.5 uA/um
+* A leg of its own charges the 2 pF filter in about 10 ns when EN_PA rises, where the
+* 100 uA reference took over 100 ns, and the carrier on the switch gate reaches no other
+* bias node. The enable PMOS copies XPAS, so the leg copies leg A's 280 uA.
+XPSE SB ENB VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
+XPSW VSWD VBP SB VDD sg13_lv_pmos w=20u l=0.13u ng=4
+XDSW VSWD VSWD VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=3
+XNOFF VSWD ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* switch gate filter, 2 kohm and 2 pF
+XRSW VSWD VSW VSS rppd w=0.5u l=3.7u
 XCSW VSW VSS cap_cmim w=36u l=36u
 
 * cascode gate: VDD less about 30 mV, from a 31 uA sink through 1 kohm

@@ -17,8 +17,11 @@ MOS = {
     "XPAS": ("pmos", 10, 0.13, 2, "SA", "VSS", "VDD"),
     "XI1P": ("pmos", 2, 0.13, 1, "ENB", "EN_PA", "VDD"),
     "XI1N": ("nmos", 1, 0.13, 1, "ENB", "EN_PA", "VSS"),
-    "XPEN": ("pmos", 2, 0.13, 1, "IRF", "ENB", "VBN"),
-    "XNOFF": ("nmos", 1, 0.13, 1, "VBN", "ENB", "VSS"),
+    "XPRF": ("pmos", 2, 0.13, 1, "IRF", "VSS", "VBN"),
+    "XPSE": ("pmos", 10, 0.13, 2, "SB", "ENB", "VDD"),
+    "XPSW": ("pmos", 20, 0.13, 4, "VSWD", "VBP", "SB"),
+    "XDSW": ("nmos", 4.5, 0.13, 3, "VSWD", "VSWD", "VSS"),
+    "XNOFF": ("nmos", 1, 0.13, 1, "VSWD", "ENB", "VSS"),
     "XPCS": ("pmos", 6, 0.13, 3, "VCT", "ENB", "VDD"),
     "XNC": ("nmos", 0.5, 0.13, 1, "VCAS", "IREF", "VSS"),
     "XM1": ("nmos", 240, 0.13, 120, "MID", "ING", "VSS"),
@@ -30,7 +33,7 @@ MOS = {
 RES = {
     "XRC": (0.5, 1.6, "VCT", "VCAS"),
     "XRSEP": (0.5, 3.7, "IREF", "IRF"),
-    "XRSW": (0.5, 3.7, "VBN", "VSW"),
+    "XRSW": (0.5, 3.7, "VSWD", "VSW"),
     "XRIN": (0.5, 9.5, "VBN", "ING"),
     "XRIND": (0.5, 9.5, "VBN", "INGD"),
     "XRGS": (262, 0.5, "SWG", "GATE"),
@@ -39,7 +42,7 @@ RES = {
 }
 # cmim: w, l, top plate, bottom plate
 CAP = {
-    "XCREF": (24.4, 25.5, "IRF", "VSS"),
+    "XCREF": (13.8, 25.5, "IRF", "VSS"),
     "XCBN": (36, 36, "VBN", "VSS"),
     "XCSW": (36, 36, "VSW", "VSS"),
     "XCXN": (7, 7, "MID", "INGD"),
@@ -54,8 +57,8 @@ CAP = {
 
 # Bias rows, left to right. A name with a suffix is one unit of a device split into
 # equal parallel parts, and DUMMY is a shorted device that LVS drops.
-BIAS_NMOS_ROW = ["DUMMY", "XNA.1", "XDREF", "XNA.2", "XNA.3", "DUMMY", "XNC", "XI1N", "XNOFF"]
-BIAS_PMOS_ROW = ["DUMMY", "XPA.1", "XPA.2", "DUMMY", "XPAS", "XI1P", "XPEN", "XPCS"]
+BIAS_NMOS_ROW = ["DUMMY", "XNA.1", "XDREF", "XNA.2", "XNA.3", "DUMMY", "XNC", "XI1N", "XNOFF", "XDSW"]
+BIAS_PMOS_ROW = ["DUMMY", "XPA.1", "XPSW.1", "XPA.2", "XPSW.2", "DUMMY", "XPAS", "XPSE", "XI1P", "XPRF", "XPCS"]
 BIAS_RESISTORS = ["XRC", "XRSEP", "XRSW"]
 BIAS_LEFT = ["IREF", "EN_PA", "VBP"]
 BIAS_RIGHT = ["VBN", "VCAS", "VSW", "IRF"]

@@ -188,6 +188,33 @@ ss_hot (3.04 dBm) (`signoff sim signoff/hak24e.toml tx`, extracted core). The lu
 keeps its 24.15 GHz series resistance at 48 GHz, so a real coil with more loss there would
 trap less deeply.
 
+## Output stage slow to enable
+
+The sequence bench, the whole circuit under hak24e_ctrl in d_cosim from fully disabled, never
+saw a settled carrier: 30 ns after ready the port was still at -50 dBm at every corner. A longer
+run at tt (2 ps step) gave 90% of the final power 344 ns after the request, 300 ns after ready.
+When EN_PA rose, VBN and VSW charged from the 100 uA reference through the pass PMOS XPEN, whose
+bulk sits at VDD while it passes 0.73 V, so the body effect left it barely on. About 5 pF of
+filter capacitance, the switch gate and Cc hung on that path, and SWG climbed 3 mV/ns. Every
+other bench holds EN_PA high from the operating point, so none showed it.
+
+A hand bench (EN_PA stepped 5 ns into a whole-circuit run at tt, schematic core, 2 ps step)
+measured the time from EN_PA to 90% of the final port power:
+
+| Bias of the switch gate and the buffer input | 90% power after EN_PA |
+|---|---|
+| as built, 2 um pass PMOS from the reference | 139 ns |
+| pass PMOS 20 um | 131 ns |
+| pass PMOS with a parallel 4 um NMOS (transmission gate) | 120 ns |
+| VBN always charged, the switch gate from its own 280 uA leg switched at VDD | 31 ns |
+
+The last one went in. The 100 uA reference alone cannot charge the filters faster, so VBN now
+stays charged while the buffer is off (VCAS low cuts its current), and the switch gate takes a
+copy of leg A into its own diode at 62.5 uA/um, switched by a PMOS at VDD and pulled down by
+XNOFF. Its 2 kohm and 2 pF filter now serves no other node, so the carrier on the switch gate
+reaches no bias leg. The leg costs 0.34 mW at tt, and the reference filter capacitor shrank to
+13.8 by 25.5 um to make room in the bias row (core 19402 um2).
+
 ## Enable fault not caught
 
 The planted fault that swaps the oscillator enable left a dead tank, and the start bench exited
@@ -237,6 +264,26 @@ band (M3.f) and on a 1.52 um TopMetal1 bridge (TM1.a). Each was fixed in `layout
 snapped as a whole, 0.4 um gaps, a 9 um strip and a 1.7 um bridge. As the core grew, the bottom
 plate of C_sh, the VSS track's tie and a VSW riser came loose, so their positions are now
 computed from stack heights and rail ends.
+
+## Tool traps in the logic and model benches
+
+- Icarus 13 gets `!$isunknown({a, b, c})` wrong on a concatenation: it gives 0 even when every
+  bit is known, in an assignment, an `if` and a task argument. `$isunknown` of one vector is
+  right. The reset test uses `(^{a, b, c}) !== 1'bx` instead.
+- The model declares `timeunit 1ps; timeprecision 1fs`. A testbench with no timeunit of its own
+  then stops Verilator with TIMESCALEMOD, and in Icarus runs in 1 s units, so `#100` next to the
+  model's 5 ps steps never ends. Every testbench declares its own timeunit.
+- The model steps every 5 ps, so its outputs trail its inputs by up to 5 ps, and the ctrl bench
+  samples them a clock edge later. Icarus runs about 1.1 s for each simulated microsecond, so the
+  ctrl bench runs 40 us.
+- The flow's ihp-sg13g2 platform carries revision 0.1.3 of the sg13g2_stdcell Liberty, the kit
+  0.1.4. The flow's repairs and the final timing both read the kit's copies.
+- ngspice with d_cosim stopped with "Timestep too small ... trouble with node vlogic#branch" at a
+  bridge edge when the pin buffers were fed straight from an ideal source. 0.1 ohm in series, as
+  for every supply of the benches, cured it.
+- ngspice 45's PWL current source rejects `td=`, and the kick's times are written with four
+  digits, so a kick moved past 10 ns repeats time points. The sequence bench shifts the pairs
+  itself.
 
 ## Bench: too few crossings
 
