@@ -32,13 +32,15 @@ XCREF IRF VSS cap_cmim w=13.8u l=25.5u
 XPRF IRF VSS VBN VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XCBN VBN VSS cap_cmim w=36u l=36u
 
-* switch gate bias: a copy of leg A into its own diode at the reference's 62.5 uA/um
+* switch gate bias: a copy of leg A into its own diode
 * A leg of its own charges the 2 pF filter in about 10 ns when EN_PA rises, where the
 * 100 uA reference took over 100 ns, and the carrier on the switch gate reaches no other
-* bias node. The enable PMOS copies XPAS, so the leg copies leg A's 280 uA.
+* bias node. The enable PMOS copies XPAS, but the leg's PMOS sits at a lower Vds than XPA
+* and gives less than 280 uA at 1.08 V, so the diode is narrower than XNA to hold the
+* reference diode's Vgs at ss_hot.
 XPSE SB ENB VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
 XPSW VSWD VBP SB VDD sg13_lv_pmos w=20u l=0.13u ng=4
-XDSW VSWD VSWD VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=3
+XDSW VSWD VSWD VSS VSS sg13_lv_nmos w=3.6u l=0.13u ng=3
 XNOFF VSWD ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * switch gate filter, 2 kohm and 2 pF
