@@ -37,10 +37,10 @@ XCBN VBN VSS cap_cmim w=36u l=36u
 * 100 uA reference took over 100 ns, and the carrier on the switch gate reaches no other
 * bias node. The enable PMOS copies XPAS, but the leg's PMOS sits at a lower Vds than XPA
 * and gives less than 280 uA at 1.08 V, so the diode is narrower than XNA to hold the
-* reference diode's Vgs at ss_hot.
+* reference diode's Vgs at ss_hot with a few mV to spare.
 XPSE SB ENB VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
 XPSW VSWD VBP SB VDD sg13_lv_pmos w=20u l=0.13u ng=4
-XDSW VSWD VSWD VSS VSS sg13_lv_nmos w=3.6u l=0.13u ng=3
+XDSW VSWD VSWD VSS VSS sg13_lv_nmos w=3.3u l=0.13u ng=3
 XNOFF VSWD ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * switch gate filter, 2 kohm and 2 pF

@@ -20,7 +20,7 @@ MOS = {
     "XPRF": ("pmos", 2, 0.13, 1, "IRF", "VSS", "VBN"),
     "XPSE": ("pmos", 10, 0.13, 2, "SB", "ENB", "VDD"),
     "XPSW": ("pmos", 20, 0.13, 4, "VSWD", "VBP", "SB"),
-    "XDSW": ("nmos", 3.6, 0.13, 3, "VSWD", "VSWD", "VSS"),
+    "XDSW": ("nmos", 3.3, 0.13, 3, "VSWD", "VSWD", "VSS"),
     "XNOFF": ("nmos", 1, 0.13, 1, "VSWD", "ENB", "VSS"),
     "XPCS": ("pmos", 6, 0.13, 3, "VCT", "ENB", "VDD"),
     "XNC": ("nmos", 0.5, 0.13, 1, "VCAS", "IREF", "VSS"),
