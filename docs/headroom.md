@@ -7,7 +7,7 @@ of the whole circuit (band code 3, VTUNE 0.6 V, both enables high) at each CI co
 the model's own, with the polarity and the source and drain taken as the device sees them, so a
 PMOS reads positive as well.
 
-This record was made by `make headroom` on revision c424cd9-dirty, from the schematic. Each
+This record was made by `make headroom` on revision b72ee9e-dirty, from the schematic. Each
 operating point converged. A run where ngspice falls back to a transient operating point fails
 and leaves no record.
 
@@ -36,10 +36,10 @@ never flagged.
 | xdut.xcore.xbias.xi1p | bias | off | -0.002 | 1.198 | 0.124 | 1074 |  |
 | xdut.xcore.xbias.xi1n | bias | switch | 1.200 | 0.000 | 0.504 | -504 | under 50 mV |
 | xdut.xcore.xbias.xprf | bias | pass | 0.730 | 0.000 | 0.240 | -240 |  |
-| xdut.xcore.xbias.xpse | bias | switch | 1.198 | 0.050 | 0.603 | -553 | under 50 mV |
-| xdut.xcore.xbias.xpsw | bias | saturation | 0.610 | 0.404 | 0.211 | 193 |  |
-| xdut.xcore.xbias.xdsw | bias | saturation | 0.745 | 0.745 | 0.263 | 481 |  |
-| xdut.xcore.xbias.xnoff | bias | off | 0.000 | 0.745 | 0.125 | 620 |  |
+| xdut.xcore.xbias.xpse | bias | switch | 1.198 | 0.049 | 0.603 | -553 | under 50 mV |
+| xdut.xcore.xbias.xpsw | bias | saturation | 0.611 | 0.390 | 0.211 | 179 |  |
+| xdut.xcore.xbias.xdsw | bias | saturation | 0.759 | 0.759 | 0.271 | 488 |  |
+| xdut.xcore.xbias.xnoff | bias | off | 0.000 | 0.759 | 0.125 | 634 |  |
 | xdut.xcore.xbias.xpcs | bias | switch | 1.198 | 0.010 | 0.603 | -592 | under 50 mV |
 | xdut.xcore.xbias.xnc | bias | saturation | 0.730 | 1.159 | 0.254 | 905 |  |
 | xdut.xcore.xbuf.xm1 | buffer | saturation | 0.730 | 0.471 | 0.257 | 214 |  |
@@ -58,10 +58,10 @@ never flagged.
 | xdut.xcore.xbias.xi1p | bias | off | -0.002 | 1.078 | 0.143 | 935 |  |
 | xdut.xcore.xbias.xi1n | bias | switch | 1.080 | 0.000 | 0.416 | -416 | under 50 mV |
 | xdut.xcore.xbias.xprf | bias | pass | 0.764 | 0.000 | 0.277 | -277 |  |
-| xdut.xcore.xbias.xpse | bias | switch | 1.078 | 0.062 | 0.505 | -442 | under 50 mV |
-| xdut.xcore.xbias.xpsw | bias | saturation | 0.642 | 0.261 | 0.232 | 29 | under 50 mV |
-| xdut.xcore.xbias.xdsw | bias | saturation | 0.755 | 0.755 | 0.265 | 490 |  |
-| xdut.xcore.xbias.xnoff | bias | off | 0.000 | 0.755 | 0.140 | 614 |  |
+| xdut.xcore.xbias.xpse | bias | switch | 1.078 | 0.062 | 0.505 | -443 | under 50 mV |
+| xdut.xcore.xbias.xpsw | bias | saturation | 0.643 | 0.247 | 0.232 | 15 | under 50 mV |
+| xdut.xcore.xbias.xdsw | bias | saturation | 0.769 | 0.769 | 0.272 | 498 |  |
+| xdut.xcore.xbias.xnoff | bias | off | 0.000 | 0.769 | 0.140 | 629 |  |
 | xdut.xcore.xbias.xpcs | bias | switch | 1.078 | 0.014 | 0.508 | -494 | under 50 mV |
 | xdut.xcore.xbias.xnc | bias | saturation | 0.764 | 1.035 | 0.266 | 769 |  |
 | xdut.xcore.xbuf.xm1 | buffer | saturation | 0.764 | 0.347 | 0.271 | 75 |  |
@@ -81,9 +81,9 @@ never flagged.
 | xdut.xcore.xbias.xi1n | bias | switch | 1.080 | 0.000 | 0.374 | -374 | under 50 mV |
 | xdut.xcore.xbias.xprf | bias | pass | 0.807 | 0.000 | 0.219 | -219 |  |
 | xdut.xcore.xbias.xpse | bias | switch | 1.078 | 0.049 | 0.432 | -383 | under 50 mV |
-| xdut.xcore.xbias.xpsw | bias | saturation | 0.698 | 0.240 | 0.174 | 66 |  |
-| xdut.xcore.xbias.xdsw | bias | saturation | 0.789 | 0.789 | 0.225 | 564 |  |
-| xdut.xcore.xbias.xnoff | bias | off | 0.000 | 0.789 | 0.092 | 698 |  |
+| xdut.xcore.xbias.xpsw | bias | saturation | 0.698 | 0.228 | 0.174 | 54 |  |
+| xdut.xcore.xbias.xdsw | bias | saturation | 0.802 | 0.802 | 0.232 | 570 |  |
+| xdut.xcore.xbias.xnoff | bias | off | 0.000 | 0.802 | 0.092 | 710 |  |
 | xdut.xcore.xbias.xpcs | bias | switch | 1.078 | 0.011 | 0.431 | -420 | under 50 mV |
 | xdut.xcore.xbias.xnc | bias | saturation | 0.807 | 1.038 | 0.231 | 807 |  |
 | xdut.xcore.xbuf.xm1 | buffer | saturation | 0.807 | 0.299 | 0.238 | 60 |  |
@@ -103,9 +103,9 @@ never flagged.
 | xdut.xcore.xbias.xi1n | bias | switch | 1.320 | 0.000 | 0.623 | -623 | under 50 mV |
 | xdut.xcore.xbias.xprf | bias | pass | 0.699 | 0.000 | 0.210 | -210 |  |
 | xdut.xcore.xbias.xpse | bias | switch | 1.318 | 0.038 | 0.705 | -667 | under 50 mV |
-| xdut.xcore.xbias.xpsw | bias | saturation | 0.575 | 0.547 | 0.193 | 354 |  |
-| xdut.xcore.xbias.xdsw | bias | saturation | 0.733 | 0.733 | 0.268 | 465 |  |
-| xdut.xcore.xbias.xnoff | bias | off | 0.000 | 0.733 | 0.106 | 627 |  |
+| xdut.xcore.xbias.xpsw | bias | saturation | 0.575 | 0.534 | 0.193 | 341 |  |
+| xdut.xcore.xbias.xdsw | bias | saturation | 0.746 | 0.746 | 0.276 | 470 |  |
+| xdut.xcore.xbias.xnoff | bias | off | 0.000 | 0.746 | 0.106 | 641 |  |
 | xdut.xcore.xbias.xpcs | bias | switch | 1.318 | 0.007 | 0.704 | -697 | under 50 mV |
 | xdut.xcore.xbias.xnc | bias | saturation | 0.699 | 1.282 | 0.248 | 1034 |  |
 | xdut.xcore.xbuf.xm1 | buffer | saturation | 0.699 | 0.598 | 0.249 | 350 |  |
