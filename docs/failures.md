@@ -208,7 +208,11 @@ measured the time from EN_PA to 90% of the final port power:
 | pass PMOS with a parallel 4 um NMOS (transmission gate) | 120 ns |
 | VBN always charged, the switch gate from its own 280 uA leg switched at VDD | 31 ns |
 
-The last one went in. The 100 uA reference alone cannot charge the filters faster, so VBN now
+The last one went in. Its PMOS sits at a lower Vds than XPA, so the leg gave 45 mV less gate
+bias than the reference diode at ss_hot with a 4.5 um diode, and 3.00 dBm in tx there with 3.6 um.
+At 3.3 um tx gave 3.06 dBm at ss_hot and 4.98 dBm at ff_cold, with 1.62 V of largest device
+stress (`signoff sim signoff/hak24e.toml tx`, extracted core). The 100 uA reference alone cannot
+charge the filters faster, so VBN now
 stays charged while the buffer is off (VCAS low cuts its current), and the switch gate takes a
 copy of leg A into its own diode at 62.5 uA/um, switched by a PMOS at VDD and pulled down by
 XNOFF. Its 2 kohm and 2 pF filter now serves no other node, so the carrier on the switch gate
