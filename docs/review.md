@@ -6,17 +6,17 @@ each finding with the run or test that shows it closed, or says why it is still 
 
 | # | Failing case | Severity | Fix in the design | Evidence | State |
 |---|---|---|---|---|---|
-| R1 | L-section with its shunt arm at the drain can only present 50 ohm or more, so power falls below 2 dBm | high | `match` has the shunt arm across RFOUT and the series arm (1 pF, 205 pH) towards the drain | stab prints the parallel R and L that match presents to the drain at 24.15 GHz with the port in 50 ohm (19.9 ohm and 97.7 pH at tt); turned round, the section could not present less than 50 ohm. The planted fault that turns it round is not built yet | open: the fault is pending |
-| R2 | Cgd counted in the class E shunt capacitance although L_n resonates it, so the drain rings near 70 GHz | high | C_sh (220 fF cap_cmim) completes the shunt capacitance; L_n is sized for the operating Cgd | stab prints S12 of the output stage at 24.15 GHz with and without L_n (-16.7 dB and -11.9 dB at tt). Drain and switch-current waveforms for the datasheet are not made yet | open: waveforms pending |
-| R3 | DC-feed loss not in the budget, margin to 2 dBm nearly gone at ss_hot | high | two inductors in the output path; tx prints core and output-stage supply power | tx in CI; the loss split at ss_hot is not printed yet, and ss_hot misses 2 dBm (see the pending list) | open |
-| R4 | Switch gate swing too small at ss_hot | high | cascode at 16 mA design current, 2 pF Cc (about 7x the gate at bias), gate bias 0.1 V above threshold | tx prints gate_swing_v at every corner in CI | open: ss_hot power still short |
+| R1 | L-section with its shunt arm at the drain can only present 50 ohm or more, so power falls below 2 dBm | high | `match` has the shunt arm across RFOUT and the series arm (1 pF, 205 pH) towards the drain | stab prints the parallel R and L that match presents to the drain at 24.15 GHz with the port in 50 ohm (19.9 ohm and 97.7 pH at tt). The planted fault `lsection_reversed` turns the section round; the model_match bench then sees 45 ohm at the drain and the model gives 0.77 dBm at tt, and signoff's fault check fails the row model_output_power | closed |
+| R2 | Cgd counted in the class E shunt capacitance although L_n resonates it, so the drain rings near 70 GHz | high | C_sh (220 fF cap_cmim) completes the shunt capacitance; L_n is sized for the operating Cgd | stab prints S12 of the output stage at 24.15 GHz with and without L_n; `docs/tx_waveforms_tt.png` shows the drain settling to the rail before the switch turns on | closed |
+| R3 | DC-feed loss not in the budget, margin to 2 dBm nearly gone at ss_hot | high | two inductors in the output path; tx prints core and output-stage supply power | tx prints the DC feed's, the series arm's, the neutralization branch's and the switch's loss at every corner (datasheet, "Power and efficiency by block"); ss_hot gives 3.26 dBm | closed |
+| R4 | Switch gate swing too small at ss_hot | high | cascode at 16 mA design current, 2 pF Cc (about 7x the gate at bias), gate bias 0.1 V above threshold | tx prints gate_swing_v at every corner in CI; output power at ss_hot is 3.26 dBm | closed for power; the 0.65 V swing target stays in the pending list (0.43 V at ss_hot) |
 | R5 | Buffer DC-coupled to the tank follows the tank swing, not IREF | medium | cap_cmim coupling on both tank sides, gates biased from the mirror through rppd | tx prints ibuf_ma at every corner in CI | closed for the first cut |
-| R6 | Band bank could not reach the fast corner | high | 7, 14 and 27 fF per side (about 1.6% a step), each code tunes about 7% over 0 to 1.2 V, typical between codes 3 and 4 | tune prints the chosen code at every corner in CI. The crossings outside CI are not run yet | open: crossings pending |
+| R6 | Band bank could not reach the fast corner | high | 7, 14 and 27 fF per side (about 1.6% a step), each code tunes about 7% over 0 to 1.2 V, typical between codes 3 and 4 | tune prints the chosen code at every corner in CI, and `make crossings` covers the channel at all seven crossings | closed for coverage; at ff_worst_passives the trim sits at code 0, the end of the bank (pending list) |
 | R7 | Pull loads of 0/90/180/270 degree lines give only real loads; a trim rerun per load hides the shift | high | 100 ohm behind 50 ohm lines of 0, 45, 90 and 135 degrees, one trim into 50 ohm held for all runs | pull prints the reflection of each load from an AC run (magnitude 1/3 at 0, -90, 180 and 90 degrees at tt) | closed |
-| R8 | Integration error larger than the pulling limit | high | trap with a 0.2 ps maximum step in pull; the 50 ohm run is repeated through a matched line and the difference printed as floor_mhz | pull in CI prints floor_mhz. The step-halving run outside CI is not made yet | open: step-halving record pending |
+| R8 | Integration error larger than the pulling limit | high | trap with a 0.2 ps maximum step in pull; the 50 ohm run is repeated through a matched line and the difference printed as floor_mhz | pull in CI prints floor_mhz (under 0.03 MHz); `make pull-step` (`docs/pull-step.md`) moved the largest shift by 0.036 MHz | closed |
 | R9 | A dead oscillator passed start-up and gave frequencies | high | every carrier bench gets the same seeded noise kick; the measurements refuse a tank under 0.1 V or fewer than 40 crossings; start refuses an envelope already above 10% at the edge | tests/test_measure.py (dead tank, too few crossings, already running, never settling) | closed |
 | R10 | Start-up set by the tail bias slewing, not by the tank | medium | the mirror always runs and EN_OSC closes a series PMOS in the tail | start in CI, ss_cold included | closed for the first cut |
-| R11 | Switch gate oxide and buffer drain overstressed at ff_cold | high | tx and pull print vgs_peak_v, vgd_peak_v and vbuf_peak_v | printed in CI. The project's own rows at ff_cold are not added yet, and the buffer drain swings well above VDD on its inductor (1.93 V at tt) | open |
+| R11 | Switch gate oxide and buffer drain overstressed at ff_cold | high | tx and pull print vgs_peak_v, vgd_peak_v and vbuf_peak_v | the project's own rows hold the largest Vgs, Vgd and Vds of every MOS at 1.65 V at ff_cold into 50 ohm and 2:1 (1.62 V at most) | closed at the CI corners; the pair reaches 1.73 V at ss with 1.32 V in the crossings (pending list) |
 
 ## Review of the first cut
 
@@ -28,10 +28,10 @@ extracted core, whose figures are in the README.
 | # | Failing case | Severity | Fix in the design | Evidence | State |
 |---|---|---|---|---|---|
 | R12 | The 200 um switch limits output power whatever the drive | high | switch of 400 um in 5 um fingers, C_sh 46 fF beside the extracted drain wiring, L_n 340 pH, switch gate biased at the reference diode's density | tx in CI at every corner (output power, efficiency, peak drain); the switch alone with an ideal gate sine in a hand run | closed, see the README for the ss_hot margin |
-| R13 | The bias chain leaves saturation at 1.08 V | high | the reference diode biases the buffer input and the switch gate directly, so no PMOS leg sits under a 0.8 V diode; the cascode runs at 37 uA/um under a VCAS leg 30 mV below VDD | `make headroom` (`docs/headroom.md`), operating points at the four corners | open: leg A (XNA) keeps 28 and 31 mV at ss_hot and ss_cold, see the pending list; M1 keeps 76 and 60 mV |
-| R14 | The neutralization does not isolate; pulling comes through the buffer | high | L_n at the S12 null on the extracted core; RC filters on VSW, VBN and the reference side; a 75 fF MIM from the cascode node into the dummy input | stab prints s12_null_ghz and S12 at f0 with and without L_n; pull prints each shift with its control without L_n | closed: S12 null at 23.5 to 24.7 GHz, and the control without L_n pulls at least twice as far at every corner but ff_cold (1.55 against 1.92 MHz), see the pending list |
+| R13 | The bias chain leaves saturation at 1.08 V | high | the reference diode biases the buffer input and the switch gate directly, so no PMOS leg sits under a 0.8 V diode; the cascode runs at 37 uA/um under a VCAS leg 30 mV below VDD | `make headroom` (`docs/headroom.md`), operating points at the four corners | closed for the bias and buffer: leg A now keeps 104 and 95 mV at ss_hot and ss_cold, M1 76 mV at ss_hot. The oscillator tail is in triode at the slow corners (pending list) |
+| R14 | The neutralization does not isolate; pulling comes through the buffer | high | L_n at the S12 null on the extracted core; RC filters on VSW, VBN and the reference side; a 75 fF MIM from the cascode node into the dummy input | stab prints s12_null_ghz and S12 at f0 with and without L_n; pull prints each shift with its control without L_n | closed: S12 null at 23.5 to 24.7 GHz, and the control without L_n pulls at least twice as far at every corner but ff_cold (1.57 against 1.90 MHz), see the pending list |
 | R15 | Off band switches see 1.72 V at ff_cold | high | each band bit is a differential switch whose off nodes sit at the tank common mode through rhigh | tx and pull print the largest Vgs, Vgd and Vds of every MOS, held at 1.65 V at ff_cold by the project's own rows | see the stress rows in the README |
 | R16 | The phase-noise estimate leaves out the tuning line | medium | pn adds the FM noise of the 10 kohm VTUNE source through Kv from its own runs and prints each part | pn in CI | closed |
 | R17 | Tuning reaches 24.25 GHz at ss_cold only at the rail | medium | the trim picks the code with the most margin to both channel edges; the varactor is AC-coupled with an NMOS and a PMOS so Kv stays within a factor of three; tune measures at 0.2 ps | tune in CI prints the code and both ends; `docs/crossings.md` | closed |
 | R18 | Supply pushing is -1.24 GHz/V | medium | nothing that sets the frequency is biased from VDD: the tail sits on VDD with the enable switch in the pair source, the varactor is referred to VSS | tx prints push_mhz_v at every corner | closed, see the README |
-| R19 | The second harmonic at the port is -16 dBc | medium | none yet; a trap at 2f0 is weighed against its loss once the datasheet reports H2 and H3 at every corner | not printed yet | open: datasheet |
+| R19 | The second harmonic at the port is -16 dBc | medium | none yet; a trap at 2f0 is weighed against its loss now that the datasheet reports H2 and H3 at every corner | tx prints h2_dbc and h3_dbc: H2 is -17.0 to -21.1 dBc and H3 -38.9 to -47.2 dBc (datasheet) | open: no trap is designed |
