@@ -219,6 +219,37 @@ XNOFF. Its 2 kohm and 2 pF filter now serves no other node, so the carrier on th
 reaches no bias leg. The leg costs 0.34 mW at tt, and the reference filter capacitor shrank to
 13.8 by 25.5 um to make room in the bias row (core 19402 um2).
 
+## S12 null at ff_cold after the switch gate leg
+
+With the switch gate on its own bias leg (commit b72ee9e, CI run of e19c6b2) the S12 null of the
+output stage moved from 23.5 to 22.8 GHz at ff_cold, 1.35 GHz under the carrier, while tt,
+ss_hot and ss_cold sit at 24.0, 24.8 and 24.6 GHz. The leg's PMOS runs at a Vds that follows
+VDD, so at 1.32 V the leg gives more current than leg A and the switch gate sits about 35 mV
+above the reference diode's voltage, which adds Cgd. A shorter L_n would raise every null by
+the same 1.5% and push ss_hot past 25.15 GHz before ff_cold reaches 23.15 GHz, so the spread
+of 2 GHz between the corners, not L_n, has to come down. The pulling itself improved, because
+the carrier on the switch gate no longer reaches VBN: into 2:1 the shift is at most half the
+control's at every corner now (0.81 against 1.64 MHz at ff_cold, 0.35 against 1.87 MHz at tt).
+
+## Headroom of the switch gate leg
+
+`make headroom` on commit 9189130 leaves the leg's PMOS XPSW 15 mV over vdsat at ss_hot and
+54 mV at ss_cold. At 1.08 V the leg stacks the enable PMOS (70 mV), XPSW (vdsat 0.23 V) and the
+diode at the switch gate's bias (0.76 V), which leaves about 20 mV. Two attempts by hand runs of
+the headroom bench (schematic):
+
+1. The enable PMOS at 20 um instead of 10 um. It passes more current, the diode rises to
+   0.805 V with a 3.3 um diode, and XPSW drops to -11 mV at ss_hot.
+2. The leg switched at XPSW's gate instead (an NMOS passing VBP while enabled, a PMOS pulling the
+   gate to VDD while disabled), so there is no series drop. XPSW then runs denser than leg A,
+   its vdsat rises to 0.27 V, and with a 5.5 um diode holding 0.769 V at ss_hot it keeps 37 mV
+   (71 mV at ss_cold). The gate's charge would also be dumped into VBP, the oscillator tail's
+   gate, at every EN_PA edge.
+
+Neither reaches 50 mV, and the second costs a disturbance of the tail, so the leg stays as
+built and stands in the pending list. Lowering the switch gate's bias would buy the headroom
+with output power at ss_hot, which has 0.06 dB over its 3 dBm target.
+
 ## Enable fault not caught
 
 The planted fault that swaps the oscillator enable left a dead tank, and the start bench exited
