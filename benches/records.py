@@ -27,8 +27,12 @@ class RecordError(Exception):
 
 
 def revision():
-    found = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    return found.stdout.strip() or "unknown"
+    """The commit, marked dirty only when a file other than the documents differs from it."""
+    found = subprocess.run(["git", "describe", "--always"], cwd=ROOT, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!docs", ":!README.md"],
+                             cwd=ROOT, capture_output=True, text=True)
+    commit = found.stdout.strip() or "unknown"
+    return commit + ("-dirty" if changed.stdout.strip() or changed.returncode else "")
 
 
 # taken when the sweep starts, because the tree may change while it runs

@@ -5,88 +5,116 @@ cross-coupled LC oscillator drives a cascode buffer, the buffer switches a class
 and an L-section match delivers the carrier to a 50 ohm antenna port. The output switch carries a
 neutralization branch (an inductor in series with a DC-blocking MIM capacitor, from gate to
 drain) that resonates its gate-drain capacitance, so a moving antenna load pulls the oscillator
-very little. Every circuit is hand-written SPICE on the kit's sg13_lv devices, cap_cmim, rppd
-and rhigh. Every inductor is a lumped model with a Q of 10 at 24.15 GHz.
+very little. The shunt arm of the match is a series trap at twice the carrier, so the second
+harmonic is shorted at the port. Every circuit is hand-written SPICE on the kit's sg13_lv
+devices, cap_cmim, rppd and rhigh. Every inductor is a lumped model with a Q of 10 at 24.15 GHz.
+The control logic hak24e_ctrl (SystemVerilog, through the kit's stock OpenROAD flow) sequences
+the enables, and the real-number model hak24e_model maps tuning voltage, band, supplies and
+enables to carrier, output power and efficiency.
 
 The core (bias, buffer and output switch with its MIM capacitors) is drawn in `layout/core.py`,
 passes the kit's DRC and LVS, and every row below is simulated with that core extracted. The
 oscillator and the match stay schematic with the kit's junction areas and estimated wire loads.
+The datasheet is `docs/datasheet.md`.
 
 ```
             VDD                         VDD                       VDDPA
              |                           |                          |
   IREF ->[bias]---- VBP (tail gate)     L_buf 85p                  L_dc 97p
-             |  VBN, VSW, VCAS           |                          |
-             |                  Cin      |   Cc       L_n 340p  Cn   |     C_s   L_s 205p
+             |  VBN, VCAS                |                          |
+             |  VSW (own leg)   Cin      |   Cc       L_n 340p  Cn   |     C_s   L_s 205p
   VTUNE ->[vco]--- TANKP ------||--[cascode]--||--+--ind--||-R-+---- D --+--||---ind---+--- RFOUT
   B2 B1 B0 ->|  -- TANKN ------||--[dummy]        |              |   |   |             |   50 ohm
-  EN_OSC  -> |  L_tank 192p x2                  gate--0.76R-[switch 400u] C_sh 46f      C_p 161f
+  EN_OSC  -> |  L_tank 192p x2                  gate--0.76R-[switch 400u] C_sh 46f     L_p 90p
   EN_PA   ->[bias]                                  |              |   |   |             |
-            VSS                                    VSS            VSS VSS VSS           VSS
+            VSS                                    VSS            VSS VSS VSS          C_p 121f
+                                                                                        |
+  request, band  ->[hak24e_ctrl]-> EN_OSC, EN_PA, B2..B0                               VSS
 
-  hak24e_core (drawn, 19161 um2): bias, buffer with its coupling and dummy, pa_switch with Cn and C_sh
-  vco, match and every inductor stay schematic
+  hak24e_core (drawn, 19402 um2): bias, buffer with its coupling and dummy, pa_switch with Cn and C_sh
+  vco, match and every inductor stay schematic; hak24e_ctrl is placed and routed by the stock flow
 ```
 
 ## Results
 
 Every figure below comes from `signoff run signoff/hak24e.toml` in a run of `.ci/run` on a clean
-clone of revision 69d1eea (2026-12-23), at the four corners. The core is the extracted layout;
-the oscillator, the match and the inductors are schematic. `signoff run signoff/core.toml` ends
-SIGNOFF PASS on the drawn core (DRC, LVS, extraction, stability and the planted layout fault).
-The combined run ends SIGNOFF OPEN: every binding transistor row is met, and what stays open
-(the model, the control logic, their faults, the datasheet and a few design targets) is listed
-in `signoff/pending`.
+clone of revision 449b9a2, at the four corners. The core is the extracted layout; the oscillator,
+the match and the inductors are schematic, and the model's figures are the model's. `signoff run
+signoff/core.toml` ends SIGNOFF PASS on the drawn core (DRC, LVS, extraction, stability and the
+planted layout fault). `signoff run signoff/hak24e.toml` ends SIGNOFF PASS too: every locked
+row, our own rows and the three planted faults of that configuration hold. The design targets
+beyond the specification that are not met yet are listed in `signoff/pending`, which CI prints.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Carrier (GHz), code / VTUNE from the trim search | 24.05 to 24.25 | 24.153 (2 / 0.70 V) | 24.134 (1 / 0.78 V) | 24.145 (1 / 0.72 V) | 24.153 (3 / 0.69 V) |
-| Output power (dBm) | at least 2 | 4.46 | 3.15 | 4.20 | 4.98 |
-| Drain efficiency (%) | at least 20 | 39.1 | 31.9 | 39.0 | 40.9 |
-| Peak switch drain voltage (V) | at most 1.4 at ff_cold | 0.87 | 0.73 | 0.80 | 0.96 |
-| Total DC power (mW) | at most 45 at tt | 33.2 | 26.0 | 26.7 | 39.2 |
-| Lowest carrier over VTUNE 0 to 1.2 V (GHz) | at most 24.05 | 23.932 | 23.972 | 23.882 | 23.944 |
-| Highest carrier over VTUNE 0 to 1.2 V (GHz) | at least 24.25 | 24.602 | 24.698 | 24.634 | 24.578 |
-| Shift into 2:1 VSWR (MHz), largest of four phases | at most 10 | 0.90 | 0.46 | 0.40 | 1.55 |
-| Same shift with L_n removed (MHz), control | printed | 2.15 | 1.93 | 1.90 | 1.92 |
-| Phase noise at 10 MHz, estimate (dBc/Hz) | at most -105 | -121.0 | -120.3 | -121.2 | -122.6 |
-| Least K of the buffer, 1 to 40 GHz | above 1 | 2.44 | 3.18 | 2.83 | 2.02 |
-| Least K of the output stage, 1 to 40 GHz | above 1 | 1.14 | 1.32 | 1.14 | 1.03 |
-| Start-up to 90% amplitude (ns) | at most 5 | 0.90 | 1.98 | 1.53 | 0.49 |
-| Largest Vgs / Vds of any MOS, 50 ohm (V) | at most 1.65 at ff_cold (own rows) | 1.57 | 1.43 | 1.48 | 1.61 |
-| Largest Vgd of any MOS, 50 ohm (V) | at most 1.65 at ff_cold (own rows) | 1.42 | 1.28 | 1.33 | 1.50 |
-| Largest Vgs / Vds of any MOS over the 2:1 loads (V) | at most 1.65 at ff_cold (own rows) | 1.57 | 1.43 | 1.48 | 1.61 |
-| Supply pushing (MHz/V) | printed | -216 | -28 | -213 | -252 |
-| S12 of the output stage at f0, with / without L_n (dB) | printed | -25.3 / -15.8 | -25.2 / -15.3 | -25.0 / -15.9 | -25.2 / -16.2 |
-| S12 null of the output stage near f0 (GHz) | printed | 24.3 | 24.7 | 24.4 | 23.5 |
+| Carrier (GHz), code / VTUNE from the trim search | 24.05 to 24.25 | 24.144 (2 / 0.70 V) | 24.142 (1 / 0.76 V) | 24.143 (1 / 0.71 V) | 24.153 (3 / 0.69 V) |
+| Output power (dBm) | at least 2 | 4.42 | 3.06 | 4.02 | 4.98 |
+| Drain efficiency (%) | at least 20 | 37.9 | 30.8 | 37.4 | 40.2 |
+| Peak switch drain voltage (V) | at most 1.4 at ff_cold | 0.87 | 0.74 | 0.80 | 0.97 |
+| Total DC power (mW) | at most 45 at tt | 34.1 | 26.9 | 27.3 | 39.9 |
+| Lowest carrier over VTUNE 0 to 1.2 V (GHz) | at most 24.05 | 23.922 | 23.963 | 23.868 | 23.943 |
+| Highest carrier over VTUNE 0 to 1.2 V (GHz) | at least 24.25 | 24.584 | 24.671 | 24.607 | 24.576 |
+| Shift into 2:1 VSWR (MHz), largest of four phases | at most 10 | 0.35 | 0.34 | 0.04 | 0.81 |
+| Same shift with L_n removed (MHz), control | printed | 1.87 | 1.78 | 1.82 | 1.64 |
+| Phase noise at 10 MHz, estimate (dBc/Hz) | at most -105 | -121.2 | -120.1 | -121.5 | -122.6 |
+| Least K of the buffer, 1 to 40 GHz | above 1 | 2.45 | 3.18 | 2.82 | 2.03 |
+| Least K of the output stage, 1 to 40 GHz | above 1 | 1.36 | 1.60 | 1.29 | 1.21 |
+| Start-up to 90% amplitude (ns) | at most 5 | 0.97 | 2.14 | 1.51 | 0.51 |
+| Model output power error, Icarus and Verilator (dB, model) | at most 1 | 0.029 | 0.085 | 0.062 | 0.014 |
+| Largest Vgs or Vds of any MOS, 50 ohm (V) | at most 1.65 at ff_cold (own rows) | 1.60 | 1.49 | 1.54 | 1.62 |
+| Largest Vgd of any MOS, 50 ohm (V) | at most 1.65 at ff_cold (own rows) | 1.46 | 1.33 | 1.40 | 1.51 |
+| Largest Vgs or Vds of any MOS over the 2:1 loads (V) | at most 1.65 at ff_cold (own rows) | 1.60 | 1.49 | 1.54 | 1.62 |
+| Port power after the logic's sequence (dBm) | at least 2 (own row) | 4.45 | 3.09 | 4.06 | 5.00 |
+| Final power over the port's power before ready (dB) | at least 30 (own row) | 49.3 | 50.7 | 50.6 | 48.3 |
+| Request to 90% of final output power (ns) | printed | 65.6 | 76.7 | 75.2 | 58.3 |
+| Supply pushing (MHz/V) | printed | -185 | -43 | -159 | -240 |
+| H2 / H3 at the port (dBc) | printed | -43.8 / -43.5 | -39.7 / -46.7 | -39.2 / -41.2 | -35.1 / -43.8 |
+| S12 of the output stage at f0, with / without L_n (dB) | printed | -25.9 / -16.6 | -25.6 / -15.6 | -25.3 / -16.0 | -26.0 / -17.5 |
+| S12 null of the output stage near f0 (GHz) | printed | 24.0 | 24.8 | 24.6 | 22.8 |
 
-Ten fixed-seed mismatch samples at tt give at least 4.37 dBm, and every sample covers the
-channel (lowest carrier at most 23.977 GHz, highest at least 24.569 GHz). The stretch rows at tt
-are met: 39.1% drain efficiency and -121.0 dBc/Hz. The phase noise is an estimate in Leeson's
-form from `.noise` at the oscillator's operating point, the loaded tank Q and the amplitude,
-plus the FM noise of the 10 kohm tuning source through Kv (-125.4 and -123.0 dBc/Hz at tt);
-ngspice has no periodic noise analysis. The drawn core measures 19161 um2. The layout is shown
-in `docs/layout.png`.
+Ten fixed-seed mismatch samples at tt give at least 4.32 dBm, and every sample covers the
+channel (lowest carrier at most 23.954 GHz, highest at least 24.565 GHz). The stretch
+rows at tt are met: 37.9% drain efficiency and -121.2 dBc/Hz. The phase noise is an
+estimate in Leeson's form from `.noise` at the oscillator's operating point, the loaded tank Q
+and the amplitude, plus the FM noise of the 10 kohm tuning source through Kv (-125.5 and
+-123.1 dBc/Hz at tt); ngspice has no periodic noise analysis.
+
+The control logic passes its self-checking testbench in Icarus and Verilator with
+0 failures and shows 0 unknown outputs after reset. Through the stock OpenROAD flow it routes
+with 0 violations, and its worst slack with 5% derate is 0.295 ns at the slow Liberty and
+0.124 ns at the fast one (both hold). In the sequence bench the logic runs in d_cosim
+beside the transistors: ready comes 41.1 ns after the request, and until then the port stays at least
+48 dB under its final power.
+
+`make crossings` (`docs/crossings.md`) meets every binding row at seven crossings of the
+specification's ranges. It misses two of our own figures there: the oscillator pair reaches
+1.73 V at ss with 1.32 V against 1.65 V, and at ff_worst_passives the trim takes the bank's
+end code. The drawn core measures 19402 um2, and the whole IP about 0.1 mm2 with its inductors
+estimated. The layout is shown in `docs/layout.png`, and every block's split of power,
+efficiency and phase noise is in the datasheet.
+
 
 ## Running it
 
 The sign-off is `signoff`, installed on the machine (read `signoff help`). Only its last line
-SIGNOFF PASS is signed off. Until the whole specification is built it ends SIGNOFF OPEN, with
-every unmet row and unbuilt part in `signoff/pending`.
+SIGNOFF PASS is signed off. While design targets beyond the specification stay unmet it ends
+SIGNOFF OPEN, with each of them in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make sim` | the main job: tx at the typical corner (trim search, then one whole-circuit transient into 50 ohm) |
-| `make check` | the tests of our own measurements, trim search, stability and phase-noise arithmetic (pytest) |
+| `make check` | the tests of our own measurements, trim search, stability and phase-noise arithmetic, model and logic benches (pytest) |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
 | `bash .ci/run` | what CI runs: installs, `make check`, `make signoff`, then prints `signoff/pending` |
 
 `make setup` (called by the others) makes a Python virtual environment in `build/venv` with
-numpy, scikit-rf, pytest and matplotlib. ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and
-`signoff` are taken from the machine.
+numpy, scikit-rf, pytest and matplotlib. ngspice 45, Icarus Verilog, Verilator, Yosys, OpenROAD
+with the flow scripts under `$FLOW_HOME`, KLayout, Magic, netgen, the IHP SG13G2 kit under
+`$PDK_ROOT` and `signoff` are taken from the machine.
 
 One bench at one corner, while designing: `signoff sim signoff/hak24e.toml BENCH --corner tt
---samples 0`, with BENCH one of tx, tune, pull, start, pn and stab.
+--samples 0`, with BENCH one of tx, tune, pull, start, pn, stab, model, model_match, sequence,
+ctrl and flow (`make ctrl` and `make flow` run the last two).
 
 `make layout` draws the core into `build/gds/hak24e_core.gds`, and `make extracted` writes
 Magic's extraction with its fingers merged back into multi-finger devices
@@ -94,24 +122,30 @@ Magic's extraction with its fingers merged back into multi-finger devices
 each finger as a device and runs about 80 times slower in ngspice.
 
 Longer sweeps stay out of CI and write their records in `docs/`: `make headroom` (operating
-points of the bias and buffer at the four corners), `make crossings` (each block's shortest
-bench at the crossings of the specification's ranges) and `make pull-step` (pull at 0.1 ps
-against 0.2 ps).
+points of the bias, the buffer and the oscillator tail at the four corners), `make crossings`
+(each block's shortest bench at the crossings of the specification's ranges) and `make
+pull-step` (pull at 0.1 ps against 0.2 ps). `make curves` sweeps every band code over VTUNE at
+tt, and `make plots` draws the datasheet's plots from it and from the last `make signoff`.
 
 On this machine (8 cores) a whole-circuit transient of 4 ns takes about 10 s, and the whole
-of `.ci/run` on a clean clone took 14 minutes of wall time (94 CPU minutes, revision c540839),
+of `.ci/run` on a clean clone took 24 minutes of wall time (145 CPU minutes, revision 449b9a2),
 against a CI limit of 120 minutes.
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| tx | trim search for band code and VTUNE (short whole-circuit runs), then a 5 ns whole-circuit transient into 50 ohm, and two runs at VDD plus and minus 5% | f_ghz, pout_dbm, eff_pct, pdc_mw, vd_peak_v, largest Vgs, Vgd and Vds of every MOS, push_mhz_v |
+| tx | trim search for band code and VTUNE (short whole-circuit runs), then a 5 ns whole-circuit transient into 50 ohm, and two runs at VDD plus and minus 5% | f_ghz, pout_dbm, eff_pct, pdc_mw, vd_peak_v, largest Vgs, Vgd and Vds of every MOS, push_mhz_v, DC power of each block, the output stage's losses, h2_dbc, h3_dbc |
 | tune | code with the most margin to both channel edges, at VTUNE 0 and 1.2 V with a 0.2 ps step | fmin_ghz, fmax_ghz, code |
 | pull | one trim into 50 ohm, then code and VTUNE held for 50 ohm (twice) and 100 ohm behind 50 ohm lines of 0, 45, 90 and 135 degrees, and the same loads again without L_n | shift_mhz, shift_noln_mhz, floor_mhz, stress over the loads |
 | pn | trim, transient for f0 and amplitude, AC for the loaded tank, `.noise` for the excess noise factor, Kv from two runs for the tuning line's FM noise | pn_est_dbchz (an estimate) with its Leeson and tuning-line parts |
 | stab | S-parameters of the buffer and of the output stage at their bias point, 1 to 40 GHz, K from scikit-rf | k_buffer_min, k_output_min, S12 at f0 with and without L_n, s12_null_ghz |
 | start | EN_OSC edge from a kit standard-cell buffer, from fully disabled | t90_ns |
+| model | block runs of the vco, the match, the switch and the driven output stage give the model's parameters; the model runs in Icarus and Verilator; a whole-circuit tx run at the same trim is the reference | pout_err_db, pout_model_dbm, pout_ref_dbm |
+| model_match | the match's AC run and the switch's DC run alone, through the model with the ideal class E constants | pout_model_dbm |
+| sequence | the whole circuit in ngspice with hak24e_ctrl in d_cosim (Icarus), from reset through a request to a settled carrier | t_ready_ns, t90_pout_ns, pout_final_dbm, leak_db |
+| ctrl | self-checking testbench of hak24e_ctrl around the model in Icarus and Verilator, and the reset test in Icarus | failures, reset_unknowns |
+| flow | hak24e_ctrl through the stock OpenROAD flow (ihp-sg13g2), then OpenSTA at the slow and fast Liberty with 5% derate | slack_slow_ns, slack_fast_ns, route_violations |
 
 Every carrier bench starts the tank with the same seeded noise current, sized from the tank's
 thermal noise. A measurement refuses to give a figure when the differential tank amplitude stays
@@ -121,14 +155,27 @@ floor at the end of the start run gets the 5.5 ns it was watched as a lower boun
 5 ns row by value. Supplies come through 0.1 ohm, VTUNE
 through 10 kohm, and the band and enable pins from `sg13g2_buf_4` cells.
 
+## Planted faults
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| oscillator enable with its polarity swapped | `tests/faults/enable_polarity.patch` | start-up (start) |
+| L-section turned round, its shunt arm at the drain | `tests/faults/lsection_reversed.patch` | the model's output power from the match run (model_match) |
+| EN_PA raised a cycle before the settle count ends | `tests/faults/early_en_pa.patch` | the control logic's bench (ctrl) |
+| one via missing on the switch source strap | `tests/faults/switch_source_via.patch` | LVS of the core (`signoff/core.toml`) |
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | `cells/` | one block a file: ind, vco, bias, buffer, pa_switch, hak24e_core, match and the top level hak24e |
 | `layout/` | the core's layout script, the finger merge of its extraction and the extraction's own configuration |
-| `mk/` | make targets of the layout and of the longer sweeps |
+| `rtl/` | hak24e_ctrl |
+| `model/` | hak24e_model |
+| `tb/` | the testbenches of hak24e_ctrl, and its wrapper for d_cosim |
+| `flow/` | the OpenROAD flow script of hak24e_ctrl, its constraints and timing script |
+| `mk/` | make targets of the layout, the logic, the datasheet plots and the longer sweeps |
 | `benches/` | the command benches, their shared modules (measure, trim, spice, netlist) and the sweep records |
-| `tests/` | pytest tests, with our own inputs in `tests/cases/` |
-| `signoff/` | the locked limits (copies of the lock), the configuration and the pending list |
-| `docs/` | design failures, the review findings with their evidence, the sweep records, plots and the layout picture (`docs/layout.png`, made by `docs/plot_layout.py`) |
+| `tests/` | pytest tests, with our own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the locked limits (copies of the lock), the configurations and the pending list |
+| `docs/` | the datasheet, design failures, the review findings with their evidence, the sweep records, and the plots with their generators (`docs/plots.py`, `docs/plot_tx.py`, `docs/plot_layout.py`, `docs/area.py`) |

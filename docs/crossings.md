@@ -17,7 +17,7 @@ tune, the buffer and output stage by stab, and the whole chain with the match by
 | sf | sf | 1.2 | 0.36 | 27 | typical |
 | fs | fs | 1.2 | 0.36 | 27 | typical |
 
-This record was made by `make crossings` on revision 63b1703, which runs
+This record was made by `make crossings` on revision 449b9a2, which runs
 `signoff sim benches/sweeps.toml start stab tune tx --corner NAME --samples 0` for each crossing.
 Every row of the sign-off configuration whose bench ran is judged at each crossing, including
 rows that CI holds at one corner only (total DC power at tt, peak drain voltage and device stress
@@ -40,208 +40,208 @@ counts as one more miss.
 
 | Row | Limit | Value | Status |
 |---|---|---|---|
-| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 5.5695 dBm | met on the schematic |
+| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 5.4637 dBm | met on the schematic |
 | whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.133 GHz | met on the schematic |
 | whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.133 GHz | met on the schematic |
-| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 5.5695 dBm | met on the schematic |
-| port power over output-supply (vddpa) power, from transistors | at least 20 | 41.669 % | met on the schematic |
-| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.843 GHz | met on the schematic |
-| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.531 GHz | met on the schematic |
-| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.94168 V | met on the schematic |
-| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 39.541 mW | met on the schematic |
-| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.5071 | met on the schematic |
-| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.0866 | met on the schematic |
-| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 0.73421 ns | met on the schematic |
-| drain_efficiency_stretch | at least 30 | 41.669 % | met on the schematic (stretch) |
-| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.7165 V | missed on the schematic |
-| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.597 V | met on the schematic |
-| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.7165 V | missed on the schematic |
+| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 5.4637 dBm | met on the schematic |
+| port power over output-supply (vddpa) power, from transistors | at least 20 | 39.767 % | met on the schematic |
+| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.844 GHz | met on the schematic |
+| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.532 GHz | met on the schematic |
+| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.94399 V | met on the schematic |
+| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 40.083 mW | met on the schematic |
+| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.5204 | met on the schematic |
+| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.2781 | met on the schematic |
+| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 0.82456 ns | met on the schematic |
+| drain_efficiency_stretch | at least 30 | 39.767 % | met on the schematic (stretch) |
+| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.7158 V | missed on the schematic |
+| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.5961 V | met on the schematic |
+| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.7158 V | missed on the schematic |
 
 What the benches printed:
 
 ```
-tx ss_cold_top: code=1, vtune_v=0.68368, f_ghz=24.133, pout_dbm=5.5695, eff_pct=41.669, pdc_mw=39.541, pdc_core_mw=30.889, pdc_pa_mw=8.6524, vd_peak_v=0.94168, vgs_peak_v=1.4909, vgs_trough_v=0.078949, vgd_peak_v=1.4342, vbuf_peak_v=2.1937, gate_swing_v=0.70595, ibuf_ma=18.028, vgs_max_v=1.7165, vgd_max_v=1.597, vds_max_v=1.7165, f_vdd_low_ghz=24.162, f_vdd_high_ghz=24.145, push_mhz_v=-130.16
-tune ss_cold_top: code=1, fmin_ghz=23.843, fmax_ghz=24.531, tune_gain_ghz_v=-0.57348
-stab ss_cold_top: k_buffer_min=2.5071, k_output_min=1.0866, k_min=1.0866, s12_output_db=-24.909, s12_output_noln_db=-15.866, s12_null_ghz=24.716, s21_buffer_db=-0.53636, s21_output_db=7.058, match_r_ohm=18.351, match_l_ph=94.014
-start ss_cold_top: f_ghz=24.185, amplitude_v=1.5637, t90_ns=0.73421
+tx ss_cold_top: code=1, vtune_v=0.68482, f_ghz=24.133, pout_dbm=5.4637, eff_pct=39.767, pdc_mw=40.083, pdc_core_mw=31.235, pdc_pa_mw=8.8481, vd_peak_v=0.94399, vgs_peak_v=1.5149, vgs_trough_v=0.11327, vgd_peak_v=1.4579, vbuf_peak_v=2.1905, gate_swing_v=0.70082, ibuf_ma=18.066, pdc_osc_mw=6.5333, pdc_buf_mw=23.847, pdc_bias_mw=0.8548, loss_feed_mw=1.439, loss_series_mw=0.66808, loss_neut_mw=1.4757, neut_from_drain_mw=0.72052, loss_supply_mw=0.097308, loss_switch_mw=2.4045, h2_dbc=-38.445, h3_dbc=-40.182, vgs_max_v=1.7158, vgd_max_v=1.5961, vds_max_v=1.7158, f_vdd_low_ghz=24.162 and 2 more
+tune ss_cold_top: code=1, fmin_ghz=23.844, fmax_ghz=24.532, tune_gain_ghz_v=-0.57379
+stab ss_cold_top: k_buffer_min=2.5204, k_output_min=1.2781, k_min=1.2781, s12_output_db=-25.578, s12_output_noln_db=-16.56, s12_null_ghz=24.597, s21_buffer_db=-0.64254, s21_output_db=6.9526, match_r_ohm=18.205, match_l_ph=90.805
+start ss_cold_top: f_ghz=23.567, amplitude_v=1.4855, t90_ns=0.82456
 ```
 
 ## ss_hot_top
 
 | Row | Limit | Value | Status |
 |---|---|---|---|
-| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 4.7766 dBm | met on the schematic |
+| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 4.7258 dBm | met on the schematic |
 | whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.153 GHz | met on the schematic |
 | whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.153 GHz | met on the schematic |
-| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 4.7766 dBm | met on the schematic |
-| port power over output-supply (vddpa) power, from transistors | at least 20 | 37.164 % | met on the schematic |
-| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.942 GHz | met on the schematic |
-| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.589 GHz | met on the schematic |
-| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.87893 V | met on the schematic |
-| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 38.328 mW | met on the schematic |
-| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.8368 | met on the schematic |
-| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.2372 | met on the schematic |
-| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 1.2228 ns | met on the schematic |
-| drain_efficiency_stretch | at least 30 | 37.164 % | met on the schematic (stretch) |
-| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.7296 V | missed on the schematic |
-| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.5265 V | met on the schematic |
-| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.7296 V | missed on the schematic |
+| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 4.7258 dBm | met on the schematic |
+| port power over output-supply (vddpa) power, from transistors | at least 20 | 35.02 % | met on the schematic |
+| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.943 GHz | met on the schematic |
+| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.59 GHz | met on the schematic |
+| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.88424 V | met on the schematic |
+| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 39.107 mW | met on the schematic |
+| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.8484 | met on the schematic |
+| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.5829 | met on the schematic |
+| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 1.4026 ns | met on the schematic |
+| drain_efficiency_stretch | at least 30 | 35.02 % | met on the schematic (stretch) |
+| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.7294 V | missed on the schematic |
+| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.5261 V | met on the schematic |
+| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.7294 V | missed on the schematic |
 
 What the benches printed:
 
 ```
-tx ss_hot_top: code=1, vtune_v=0.73101, f_ghz=24.153, pout_dbm=4.7766, eff_pct=37.164, pdc_mw=38.328, pdc_core_mw=30.246, pdc_pa_mw=8.0823, vd_peak_v=0.87893, vgs_peak_v=1.3603, vgs_trough_v=0.13271, vgd_peak_v=1.2805, vbuf_peak_v=2.0744, gate_swing_v=0.61381, ibuf_ma=17.35, pdc_osc_mw=6.7629, pdc_buf_mw=22.902, pdc_bias_mw=0.58111, loss_feed_mw=1.1842, loss_series_mw=0.53803, loss_neut_mw=1.1526, neut_from_drain_mw=0.45135, loss_supply_mw=0.080082, loss_switch_mw=2.8249, h2_dbc=-20.486, h3_dbc=-42.199, vgs_max_v=1.7296, vgd_max_v=1.5265, vds_max_v=1.7296, f_vdd_low_ghz=24.171 and 2 more
-tune ss_hot_top: code=1, fmin_ghz=23.942, fmax_ghz=24.589, tune_gain_ghz_v=-0.53884
-stab ss_hot_top: k_buffer_min=2.8368, k_output_min=1.2372, k_min=1.2372, s12_output_db=-24.916, s12_output_noln_db=-15.199, s12_null_ghz=25.037, s21_buffer_db=-1.6065, s21_output_db=5.2715, match_r_ohm=18.343, match_l_ph=93.99
-start ss_hot_top: f_ghz=24.18, amplitude_v=1.5029, t90_ns=1.2228
+tx ss_hot_top: code=1, vtune_v=0.73291, f_ghz=24.153, pout_dbm=4.7258, eff_pct=35.02, pdc_mw=39.107, pdc_core_mw=30.63, pdc_pa_mw=8.4774, vd_peak_v=0.88424, vgs_peak_v=1.3974, vgs_trough_v=0.18702, vgd_peak_v=1.3178, vbuf_peak_v=2.0686, gate_swing_v=0.6052, ibuf_ma=17.395, pdc_osc_mw=6.7617, pdc_buf_mw=22.962, pdc_bias_mw=0.90603, loss_feed_mw=1.27, loss_series_mw=0.56483, loss_neut_mw=1.1459, neut_from_drain_mw=0.55909, loss_supply_mw=0.085895, loss_switch_mw=3.0288, h2_dbc=-38.715, h3_dbc=-43.479, vgs_max_v=1.7294, vgd_max_v=1.5261, vds_max_v=1.7294, f_vdd_low_ghz=24.171 and 2 more
+tune ss_hot_top: code=1, fmin_ghz=23.943, fmax_ghz=24.59, tune_gain_ghz_v=-0.5392
+stab ss_hot_top: k_buffer_min=2.8484, k_output_min=1.5829, k_min=1.5829, s12_output_db=-25.829, s12_output_noln_db=-16.035, s12_null_ghz=24.799, s21_buffer_db=-1.7112, s21_output_db=5.035, match_r_ohm=18.195, match_l_ph=90.77
+start ss_hot_top: f_ghz=23.588, amplitude_v=1.4294, t90_ns=1.4026
 ```
 
 ## ff_hot_low
 
 | Row | Limit | Value | Status |
 |---|---|---|---|
-| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 2.9185 dBm | met on the schematic |
+| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 2.8682 dBm | met on the schematic |
 | whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.147 GHz | met on the schematic |
 | whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.147 GHz | met on the schematic |
-| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 2.9185 dBm | met on the schematic |
-| port power over output-supply (vddpa) power, from transistors | at least 20 | 32.972 % | met on the schematic |
-| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.829 GHz | met on the schematic |
-| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.438 GHz | met on the schematic |
-| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.77119 V | met on the schematic |
-| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 28.199 mW | met on the schematic |
-| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.445 | met on the schematic |
-| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.2691 | met on the schematic |
-| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 1.1393 ns | met on the schematic |
-| drain_efficiency_stretch | at least 30 | 32.972 % | met on the schematic (stretch) |
-| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.4433 V | met on the schematic |
-| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.2434 V | met on the schematic |
-| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.4433 V | met on the schematic |
+| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 2.8682 dBm | met on the schematic |
+| port power over output-supply (vddpa) power, from transistors | at least 20 | 30.702 % | met on the schematic |
+| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.831 GHz | met on the schematic |
+| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.439 GHz | met on the schematic |
+| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.78391 V | met on the schematic |
+| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 28.871 mW | met on the schematic |
+| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.4479 | met on the schematic |
+| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.5709 | met on the schematic |
+| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 1.2016 ns | met on the schematic |
+| drain_efficiency_stretch | at least 30 | 30.702 % | met on the schematic (stretch) |
+| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.4431 V | met on the schematic |
+| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.243 V | met on the schematic |
+| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.4431 V | met on the schematic |
 
 What the benches printed:
 
 ```
-tx ff_hot_low: code=4, vtune_v=0.47519, f_ghz=24.147, pout_dbm=2.9185, eff_pct=32.972, pdc_mw=28.199, pdc_core_mw=22.26, pdc_pa_mw=5.9389, vd_peak_v=0.77119, vgs_peak_v=1.0658, vgs_trough_v=0.21933, vgd_peak_v=0.98664, vbuf_peak_v=1.6419, gate_swing_v=0.42324, ibuf_ma=15.491, pdc_osc_mw=5.0404, pdc_buf_mw=16.731, pdc_bias_mw=0.48866, loss_feed_mw=0.84724, loss_series_mw=0.28252, loss_neut_mw=0.69485, neut_from_drain_mw=0.35238, loss_supply_mw=0.057361, loss_switch_mw=2.4412, h2_dbc=-17.822, h3_dbc=-45.665, vgs_max_v=1.4433, vgd_max_v=1.2434, vds_max_v=1.4433, f_vdd_low_ghz=24.177 and 2 more
-tune ff_hot_low: code=4, fmin_ghz=23.829, fmax_ghz=24.438, tune_gain_ghz_v=-0.50689
-stab ff_hot_low: k_buffer_min=2.445, k_output_min=1.2691, k_min=1.2691, s12_output_db=-25.646, s12_output_noln_db=-15.642, s12_null_ghz=23.721, s21_buffer_db=-2.611, s21_output_db=4.3888, match_r_ohm=21.797, match_l_ph=100.17
-start ff_hot_low: f_ghz=24.938, amplitude_v=1.3392, t90_ns=1.1393
+tx ff_hot_low: code=4, vtune_v=0.47729, f_ghz=24.147, pout_dbm=2.8682, eff_pct=30.702, pdc_mw=28.871, pdc_core_mw=22.567, pdc_pa_mw=6.3045, vd_peak_v=0.78391, vgs_peak_v=1.0996, vgs_trough_v=0.26761, vgd_peak_v=1.0215, vbuf_peak_v=1.6375, gate_swing_v=0.41598, ibuf_ma=15.529, pdc_osc_mw=5.04, pdc_buf_mw=16.771, pdc_bias_mw=0.75543, loss_feed_mw=0.92629, loss_series_mw=0.27287, loss_neut_mw=0.6954, neut_from_drain_mw=0.44488, loss_supply_mw=0.062718, loss_switch_mw=2.6621, h2_dbc=-35.549, h3_dbc=-60.877, vgs_max_v=1.4431, vgd_max_v=1.243, vds_max_v=1.4431, f_vdd_low_ghz=24.177 and 2 more
+tune ff_hot_low: code=4, fmin_ghz=23.831, fmax_ghz=24.439, tune_gain_ghz_v=-0.50728
+stab ff_hot_low: k_buffer_min=2.4479, k_output_min=1.5709, k_min=1.5709, s12_output_db=-26.305, s12_output_noln_db=-16.592, s12_null_ghz=23.179, s21_buffer_db=-2.7244, s21_output_db=3.9841, match_r_ohm=22.445, match_l_ph=98.681
+start ff_hot_low: f_ghz=24.404, amplitude_v=1.2872, t90_ns=1.2016
 ```
 
 ## ss_best_passives
 
 | Row | Limit | Value | Status |
 |---|---|---|---|
-| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 2.7567 dBm | met on the schematic |
-| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.143 GHz | met on the schematic |
-| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.143 GHz | met on the schematic |
-| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 2.7567 dBm | met on the schematic |
-| port power over output-supply (vddpa) power, from transistors | at least 20 | 31.211 % | met on the schematic |
+| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 2.6076 dBm | met on the schematic |
+| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.144 GHz | met on the schematic |
+| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.144 GHz | met on the schematic |
+| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 2.6076 dBm | met on the schematic |
+| port power over output-supply (vddpa) power, from transistors | at least 20 | 30.157 % | met on the schematic |
 | lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.884 GHz | met on the schematic |
-| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.554 GHz | met on the schematic |
-| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.75165 V | met on the schematic |
-| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 25.734 mW | met on the schematic |
-| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.8435 | met on the schematic |
-| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.258 | met on the schematic |
-| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 1.4872 ns | met on the schematic |
-| drain_efficiency_stretch | at least 30 | 31.211 % | met on the schematic (stretch) |
-| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.4334 V | met on the schematic |
-| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.2473 V | met on the schematic |
-| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.4334 V | met on the schematic |
+| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.555 GHz | met on the schematic |
+| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.75612 V | met on the schematic |
+| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 25.936 mW | met on the schematic |
+| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.8424 | met on the schematic |
+| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.4236 | met on the schematic |
+| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 1.6507 ns | met on the schematic |
+| drain_efficiency_stretch | at least 30 | 30.157 % | met on the schematic (stretch) |
+| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.4333 V | met on the schematic |
+| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.2472 V | met on the schematic |
+| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.4333 V | met on the schematic |
 
 What the benches printed:
 
 ```
-tx ss_best_passives: code=5, vtune_v=0.61654, f_ghz=24.143, pout_dbm=2.7567, eff_pct=31.211, pdc_mw=25.734, pdc_core_mw=19.689, pdc_pa_mw=6.0445, vd_peak_v=0.75165, vgs_peak_v=1.1395, vgs_trough_v=0.3834, vgd_peak_v=1.0602, vbuf_peak_v=1.5733, gate_swing_v=0.37806, ibuf_ma=13.763, pdc_osc_mw=4.3368, pdc_buf_mw=14.864, pdc_bias_mw=0.4887, loss_feed_mw=0.85034, loss_series_mw=0.26986, loss_neut_mw=0.60355, neut_from_drain_mw=0.3402, loss_supply_mw=0.057595, loss_switch_mw=2.6399, h2_dbc=-18.32, h3_dbc=-48.94, vgs_max_v=1.4334, vgd_max_v=1.2473, vds_max_v=1.4334, f_vdd_low_ghz=24.159 and 2 more
-tune ss_best_passives: code=5, fmin_ghz=23.884, fmax_ghz=24.554, tune_gain_ghz_v=-0.55851
-stab ss_best_passives: k_buffer_min=2.8435, k_output_min=1.258, k_min=1.258, s12_output_db=-25.366, s12_output_noln_db=-15.368, s12_null_ghz=24.713, s21_buffer_db=-3.1811, s21_output_db=4.691, match_r_ohm=21.797, match_l_ph=100.17
-start ss_best_passives: f_ghz=25.406, amplitude_v=1.321, t90_ns=1.4872
+tx ss_best_passives: code=5, vtune_v=0.61741, f_ghz=24.144, pout_dbm=2.6076, eff_pct=30.157, pdc_mw=25.936, pdc_core_mw=19.891, pdc_pa_mw=6.0447, vd_peak_v=0.75612, vgs_peak_v=1.1456, vgs_trough_v=0.39204, vgd_peak_v=1.067, vbuf_peak_v=1.5727, gate_swing_v=0.37678, ibuf_ma=13.75, pdc_osc_mw=4.335, pdc_buf_mw=14.851, pdc_bias_mw=0.70553, loss_feed_mw=0.86098, loss_series_mw=0.25427, loss_neut_mw=0.6085, neut_from_drain_mw=0.36631, loss_supply_mw=0.058312, loss_switch_mw=2.682, h2_dbc=-36.579, h3_dbc=-54.419, vgs_max_v=1.4333, vgd_max_v=1.2472, vds_max_v=1.4333, f_vdd_low_ghz=24.159 and 2 more
+tune ss_best_passives: code=5, fmin_ghz=23.884, fmax_ghz=24.555, tune_gain_ghz_v=-0.55874
+stab ss_best_passives: k_buffer_min=2.8424, k_output_min=1.4236, k_min=1.4236, s12_output_db=-25.642, s12_output_noln_db=-15.621, s12_null_ghz=24.664, s21_buffer_db=-3.2126, s21_output_db=4.5246, match_r_ohm=22.445, match_l_ph=98.681
+start ss_best_passives: f_ghz=24.82, amplitude_v=1.2683, t90_ns=1.6507
 ```
 
 ## ff_worst_passives
 
 | Row | Limit | Value | Status |
 |---|---|---|---|
-| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 5.4422 dBm | met on the schematic |
+| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 5.4091 dBm | met on the schematic |
 | whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.138 GHz | met on the schematic |
 | whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.138 GHz | met on the schematic |
-| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 5.4422 dBm | met on the schematic |
-| port power over output-supply (vddpa) power, from transistors | at least 20 | 41.054 % | met on the schematic |
+| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 5.4091 dBm | met on the schematic |
+| port power over output-supply (vddpa) power, from transistors | at least 20 | 39.171 % | met on the schematic |
 | lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.815 GHz | met on the schematic |
 | highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.477 GHz | met on the schematic |
-| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.93942 V | met on the schematic |
-| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 42.15 mW | met on the schematic |
-| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.2678 | met on the schematic |
-| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.0873 | met on the schematic |
-| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 0.49765 ns | met on the schematic |
-| drain_efficiency_stretch | at least 30 | 41.054 % | met on the schematic (stretch) |
-| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.6466 V | met on the schematic |
-| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.5417 V | met on the schematic |
-| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.6466 V | met on the schematic |
+| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.94694 V | met on the schematic |
+| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 43.027 mW | met on the schematic |
+| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.2914 | met on the schematic |
+| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.3489 | met on the schematic |
+| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 0.52701 ns | met on the schematic |
+| drain_efficiency_stretch | at least 30 | 39.171 % | met on the schematic (stretch) |
+| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.6465 V | met on the schematic |
+| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.5414 V | met on the schematic |
+| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.6465 V | met on the schematic |
 
 What the benches printed:
 
 ```
-tx ff_worst_passives: code=0, vtune_v=0.57555, f_ghz=24.138, pout_dbm=5.4422, eff_pct=41.054, pdc_mw=42.15, pdc_core_mw=33.622, pdc_pa_mw=8.5283, vd_peak_v=0.93942, vgs_peak_v=1.3551, vgs_trough_v=0.011667, vgd_peak_v=1.2919, vbuf_peak_v=2.1702, gate_swing_v=0.67171, ibuf_ma=19.682, pdc_osc_mw=7.0638, pdc_buf_mw=25.98, pdc_bias_mw=0.57774, loss_feed_mw=1.3481, loss_series_mw=0.63174, loss_neut_mw=1.382, neut_from_drain_mw=0.62518, loss_supply_mw=0.091132, loss_switch_mw=2.331, h2_dbc=-19.642, h3_dbc=-40.387, vgs_max_v=1.6466, vgd_max_v=1.5417, vds_max_v=1.6466, f_vdd_low_ghz=24.164 and 2 more
-tune ff_worst_passives: code=0, fmin_ghz=23.815, fmax_ghz=24.477, tune_gain_ghz_v=-0.55161
-stab ff_worst_passives: k_buffer_min=2.2678, k_output_min=1.0873, k_min=1.0873, s12_output_db=-24.874, s12_output_noln_db=-16.062, s12_null_ghz=23.673, s21_buffer_db=-0.55046, s21_output_db=6.7037, match_r_ohm=18.351, match_l_ph=94.014
-start ff_worst_passives: f_ghz=23.736, amplitude_v=1.5111, t90_ns=0.49765
+tx ff_worst_passives: code=0, vtune_v=0.57601, f_ghz=24.138, pout_dbm=5.4091, eff_pct=39.171, pdc_mw=43.027, pdc_core_mw=34.157, pdc_pa_mw=8.8703, vd_peak_v=0.94694, vgs_peak_v=1.3991, vgs_trough_v=0.073033, vgd_peak_v=1.3361, vbuf_peak_v=2.1647, gate_swing_v=0.66302, ibuf_ma=19.813, pdc_osc_mw=7.0656, pdc_buf_mw=26.153, pdc_bias_mw=0.93824, loss_feed_mw=1.4334, loss_series_mw=0.66343, loss_neut_mw=1.374, neut_from_drain_mw=0.77627, loss_supply_mw=0.096911, loss_switch_mw=2.4257, h2_dbc=-38.088, h3_dbc=-41.006, vgs_max_v=1.6465, vgd_max_v=1.5414, vds_max_v=1.6465, f_vdd_low_ghz=24.164 and 2 more
+tune ff_worst_passives: code=0, fmin_ghz=23.815, fmax_ghz=24.477, tune_gain_ghz_v=-0.55166
+stab ff_worst_passives: k_buffer_min=2.2914, k_output_min=1.3489, k_min=1.3489, s12_output_db=-25.65, s12_output_noln_db=-17.331, s12_null_ghz=23.06, s21_buffer_db=-0.81375, s21_output_db=6.5992, match_r_ohm=18.205, match_l_ph=90.805
+start ff_worst_passives: f_ghz=23.166, amplitude_v=1.4325, t90_ns=0.52701
 ```
 
 ## sf
 
 | Row | Limit | Value | Status |
 |---|---|---|---|
-| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 4.4803 dBm | met on the schematic |
+| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 4.4212 dBm | met on the schematic |
 | whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.137 GHz | met on the schematic |
 | whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.137 GHz | met on the schematic |
-| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 4.4803 dBm | met on the schematic |
-| port power over output-supply (vddpa) power, from transistors | at least 20 | 39.245 % | met on the schematic |
-| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.675 GHz | met on the schematic |
-| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.323 GHz | met on the schematic |
-| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.86606 V | met on the schematic |
-| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 32.88 mW | met on the schematic |
-| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.5043 | met on the schematic |
-| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.1404 | met on the schematic |
-| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 0.85116 ns | met on the schematic |
-| drain_efficiency_stretch | at least 30 | 39.245 % | met on the schematic (stretch) |
-| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.5979 V | met on the schematic |
-| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.4373 V | met on the schematic |
-| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.5979 V | met on the schematic |
+| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 4.4212 dBm | met on the schematic |
+| port power over output-supply (vddpa) power, from transistors | at least 20 | 37.84 % | met on the schematic |
+| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.676 GHz | met on the schematic |
+| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.325 GHz | met on the schematic |
+| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.87216 V | met on the schematic |
+| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 33.37 mW | met on the schematic |
+| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.5149 | met on the schematic |
+| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.3612 | met on the schematic |
+| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 0.95382 ns | met on the schematic |
+| drain_efficiency_stretch | at least 30 | 37.84 % | met on the schematic (stretch) |
+| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.5976 V | met on the schematic |
+| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.4361 V | met on the schematic |
+| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.5976 V | met on the schematic |
 
 What the benches printed:
 
 ```
-tx sf: code=3, vtune_v=0.40117, f_ghz=24.137, pout_dbm=4.4803, eff_pct=39.245, pdc_mw=32.88, pdc_core_mw=25.731, pdc_pa_mw=7.1491, vd_peak_v=0.86606, vgs_peak_v=1.3209, vgs_trough_v=0.16419, vgd_peak_v=1.2583, vbuf_peak_v=1.9342, gate_swing_v=0.57836, ibuf_ma=16.213, pdc_osc_mw=5.7212, pdc_buf_mw=19.456, pdc_bias_mw=0.55435, loss_feed_mw=1.105, loss_series_mw=0.45172, loss_neut_mw=1.0964, neut_from_drain_mw=0.4976, loss_supply_mw=0.074755, loss_switch_mw=2.2144, h2_dbc=-18.938, h3_dbc=-41.286, vgs_max_v=1.5979, vgd_max_v=1.4373, vds_max_v=1.5979, f_vdd_low_ghz=24.172 and 2 more
-tune sf: code=3, fmin_ghz=23.675, fmax_ghz=24.323, tune_gain_ghz_v=-0.53999
-stab sf: k_buffer_min=2.5043, k_output_min=1.1404, k_min=1.1404, s12_output_db=-25.19, s12_output_noln_db=-15.725, s12_null_ghz=24.517, s21_buffer_db=-1.4263, s21_output_db=6.1672, match_r_ohm=19.939, match_l_ph=97.659
-start sf: f_ghz=24.64, amplitude_v=1.489, t90_ns=0.85116
+tx sf: code=3, vtune_v=0.40347, f_ghz=24.137, pout_dbm=4.4212, eff_pct=37.84, pdc_mw=33.37, pdc_core_mw=26.055, pdc_pa_mw=7.3142, vd_peak_v=0.87216, vgs_peak_v=1.3492, vgs_trough_v=0.20559, vgd_peak_v=1.2872, vbuf_peak_v=1.9295, gate_swing_v=0.57178, ibuf_ma=16.25, pdc_osc_mw=5.7174, pdc_buf_mw=19.5, pdc_bias_mw=0.83757, loss_feed_mw=1.1533, loss_series_mw=0.45043, loss_neut_mw=1.0959, neut_from_drain_mw=0.61409, loss_supply_mw=0.078022, loss_switch_mw=2.2507, h2_dbc=-43.857, h3_dbc=-43.915, vgs_max_v=1.5976, vgd_max_v=1.4361, vds_max_v=1.5976, f_vdd_low_ghz=24.171 and 2 more
+tune sf: code=3, fmin_ghz=23.676, fmax_ghz=24.325, tune_gain_ghz_v=-0.54047
+stab sf: k_buffer_min=2.5149, k_output_min=1.3612, k_min=1.3612, s12_output_db=-25.882, s12_output_noln_db=-16.508, s12_null_ghz=24.227, s21_buffer_db=-1.5424, s21_output_db=6.0312, match_r_ohm=20.156, match_l_ph=95.715
+start sf: f_ghz=24.054, amplitude_v=1.4191, t90_ns=0.95382
 ```
 
 ## fs
 
 | Row | Limit | Value | Status |
 |---|---|---|---|
-| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 4.4428 dBm | met on the schematic |
+| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 4.3749 dBm | met on the schematic |
 | whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.145 GHz | met on the schematic |
 | whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.145 GHz | met on the schematic |
-| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 4.4428 dBm | met on the schematic |
-| port power over output-supply (vddpa) power, from transistors | at least 20 | 39.084 % | met on the schematic |
+| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 4.3749 dBm | met on the schematic |
+| port power over output-supply (vddpa) power, from transistors | at least 20 | 37.779 % | met on the schematic |
 | lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.832 GHz | met on the schematic |
-| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.49 GHz | met on the schematic |
-| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.86741 V | met on the schematic |
-| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 34.179 mW | met on the schematic |
-| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.3584 | met on the schematic |
-| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.1429 | met on the schematic |
-| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 0.84648 ns | met on the schematic |
-| drain_efficiency_stretch | at least 30 | 39.084 % | met on the schematic (stretch) |
-| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.5795 V | met on the schematic |
-| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.4378 V | met on the schematic |
-| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.5795 V | met on the schematic |
+| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.491 GHz | met on the schematic |
+| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.87291 V | met on the schematic |
+| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 34.659 mW | met on the schematic |
+| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.3678 | met on the schematic |
+| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.3531 | met on the schematic |
+| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 0.94222 ns | met on the schematic |
+| drain_efficiency_stretch | at least 30 | 37.779 % | met on the schematic (stretch) |
+| largest \|Vgs\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.5794 V | met on the schematic |
+| largest \|Vgd\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.4377 V | met on the schematic |
+| largest \|Vds\| of any MOS in the circuit over the transient, band switches included, into 50 ohm | at most 1.65 | 1.5794 V | met on the schematic |
 
 What the benches printed:
 
 ```
-tx fs: code=2, vtune_v=0.55809, f_ghz=24.145, pout_dbm=4.4428, eff_pct=39.084, pdc_mw=34.179, pdc_core_mw=27.062, pdc_pa_mw=7.1166, vd_peak_v=0.86741, vgs_peak_v=1.2648, vgs_trough_v=0.11105, vgd_peak_v=1.1994, vbuf_peak_v=1.9404, gate_swing_v=0.57689, ibuf_ma=17.108, pdc_osc_mw=6.0094, pdc_buf_mw=20.53, pdc_bias_mw=0.52251, loss_feed_mw=1.0945, loss_series_mw=0.44904, loss_neut_mw=1.0925, neut_from_drain_mw=0.50451, loss_supply_mw=0.074039, loss_switch_mw=2.213, h2_dbc=-18.791, h3_dbc=-41.073, vgs_max_v=1.5795, vgd_max_v=1.4378, vds_max_v=1.5795, f_vdd_low_ghz=24.173 and 2 more
-tune fs: code=2, fmin_ghz=23.832, fmax_ghz=24.49, tune_gain_ghz_v=-0.54889
-stab fs: k_buffer_min=2.3584, k_output_min=1.1429, k_min=1.1429, s12_output_db=-25.268, s12_output_noln_db=-15.847, s12_null_ghz=24.009, s21_buffer_db=-1.32, s21_output_db=6.0149, match_r_ohm=19.939, match_l_ph=97.659
-start fs: f_ghz=24.422, amplitude_v=1.4708, t90_ns=0.84648
+tx fs: code=2, vtune_v=0.55923, f_ghz=24.145, pout_dbm=4.3749, eff_pct=37.779, pdc_mw=34.659, pdc_core_mw=27.41, pdc_pa_mw=7.2483, vd_peak_v=0.87291, vgs_peak_v=1.2903, vgs_trough_v=0.14658, vgd_peak_v=1.2257, vbuf_peak_v=1.9375, gate_swing_v=0.57187, ibuf_ma=17.165, pdc_osc_mw=6.0084, pdc_buf_mw=20.598, pdc_bias_mw=0.80404, loss_feed_mw=1.1354, loss_series_mw=0.44691, loss_neut_mw=1.0938, neut_from_drain_mw=0.6087, loss_supply_mw=0.076806, loss_switch_mw=2.2421, h2_dbc=-43.791, h3_dbc=-43.298, vgs_max_v=1.5794, vgd_max_v=1.4377, vds_max_v=1.5794, f_vdd_low_ghz=24.173 and 2 more
+tune fs: code=2, fmin_ghz=23.832, fmax_ghz=24.491, tune_gain_ghz_v=-0.54916
+stab fs: k_buffer_min=2.3678, k_output_min=1.3531, k_min=1.3531, s12_output_db=-25.841, s12_output_noln_db=-16.607, s12_null_ghz=23.696, s21_buffer_db=-1.4414, s21_output_db=5.871, match_r_ohm=20.156, match_l_ph=95.715
+start fs: f_ghz=23.857, amplitude_v=1.4091, t90_ns=0.94222
 ```

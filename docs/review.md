@@ -27,9 +27,9 @@ extracted core, whose figures are in the README.
 
 | # | Failing case | Severity | Fix in the design | Evidence | State |
 |---|---|---|---|---|---|
-| R12 | The 200 um switch limits output power whatever the drive | high | switch of 400 um in 5 um fingers, C_sh 46 fF beside the extracted drain wiring, L_n 340 pH, switch gate biased at the reference diode's density | tx in CI at every corner (output power, efficiency, peak drain); the switch alone with an ideal gate sine in a hand run | closed, see the README for the ss_hot margin |
-| R13 | The bias chain leaves saturation at 1.08 V | high | the reference diode biases the buffer input and the switch gate directly, so no PMOS leg sits under a 0.8 V diode; the cascode runs at 37 uA/um under a VCAS leg 30 mV below VDD | `make headroom` (`docs/headroom.md`), operating points at the four corners | closed for the bias and buffer: leg A now keeps 104 and 95 mV at ss_hot and ss_cold, M1 76 mV at ss_hot. The oscillator tail is in triode at the slow corners (pending list) |
-| R14 | The neutralization does not isolate; pulling comes through the buffer | high | L_n at the S12 null on the extracted core; RC filters on VSW, VBN and the reference side; a 75 fF MIM from the cascode node into the dummy input | stab prints s12_null_ghz and S12 at f0 with and without L_n; pull prints each shift with its control without L_n | closed: S12 null at 23.5 to 24.7 GHz, and the control without L_n pulls at least twice as far at every corner but ff_cold (1.57 against 1.90 MHz), see the pending list |
+| R12 | The 200 um switch limits output power whatever the drive | high | switch of 400 um in 5 um fingers, C_sh 46 fF beside the extracted drain wiring, L_n 340 pH, switch gate biased near the reference diode's Vgs from its own leg | tx in CI at every corner (output power, efficiency, peak drain); the switch alone with an ideal gate sine in a hand run | closed, see the README for the ss_hot margin |
+| R13 | The bias chain leaves saturation at 1.08 V | high | the reference diode biases the buffer input directly and the switch gate through its own leg switched at VDD, which also brings the output stage up within about 30 ns of EN_PA; the cascode runs at 37 uA/um under a VCAS leg 30 mV below VDD | `make headroom` (`docs/headroom.md`), operating points at the four corners | closed for leg A and the buffer: leg A keeps 104 and 95 mV at ss_hot and ss_cold, M1 76 mV at ss_hot. The oscillator tail is in triode at the slow corners and the switch gate leg's PMOS keeps 15 mV at ss_hot (pending list) |
+| R14 | The neutralization does not isolate; pulling comes through the buffer | high | L_n at the S12 null on the extracted core; RC filters on VSW, VBN and the reference side; a 75 fF MIM from the cascode node into the dummy input | stab prints s12_null_ghz and S12 at f0 with and without L_n; pull prints each shift with its control without L_n | closed: the control without L_n pulls at least twice as far at every corner (0.81 against 1.64 MHz at ff_cold). The S12 null sits at 24.0 to 24.8 GHz but at 22.8 GHz at ff_cold (pending list) |
 | R15 | Off band switches see 1.72 V at ff_cold | high | each band bit is a differential switch whose off nodes sit at the tank common mode through rhigh | tx and pull print the largest Vgs, Vgd and Vds of every MOS, held at 1.65 V at ff_cold by the project's own rows | see the stress rows in the README |
 | R16 | The phase-noise estimate leaves out the tuning line | medium | pn adds the FM noise of the 10 kohm VTUNE source through Kv from its own runs and prints each part | pn in CI | closed |
 | R17 | Tuning reaches 24.25 GHz at ss_cold only at the rail | medium | the trim picks the code with the most margin to both channel edges; the varactor is AC-coupled with an NMOS and a PMOS so Kv stays within a factor of three; tune measures at 0.2 ps | tune in CI prints the code and both ends; `docs/crossings.md` | closed |
