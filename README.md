@@ -42,8 +42,9 @@ clone of revision 449b9a2, at the four corners. The core is the extracted layout
 the match and the inductors are schematic, and the model's figures are the model's. `signoff run
 signoff/core.toml` ends SIGNOFF PASS on the drawn core (DRC, LVS, extraction, stability and the
 planted layout fault). `signoff run signoff/hak24e.toml` ends SIGNOFF PASS too: every locked
-row, our own rows and the three planted faults of that configuration hold. The design targets
-beyond the specification that are not met yet are listed in `signoff/pending`, which CI prints.
+row and our own rows hold, and the three planted faults of that configuration are caught. The
+design targets beyond the specification that are not met yet are listed in `signoff/pending`,
+which CI prints.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
