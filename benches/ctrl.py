@@ -1,11 +1,10 @@
 """Logic benches of hak24e_ctrl: the self-checking bench in Icarus and Verilator, and the reset test."""
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from spice import SimulationError, figure, workdir
+from spice import SimulationError, figure, run_tool, workdir
 
 ROOT = Path(__file__).resolve().parent.parent
 CTRL = ROOT / "rtl/hak24e_ctrl.sv"
@@ -28,17 +27,7 @@ def count(text, name):
 
 def run(command, log, cwd):
     """Run one step, keep its log, and raise on a non-zero exit, a time-out or a fatal message."""
-    try:
-        done = subprocess.run(command, cwd=cwd, capture_output=True, text=True, errors="replace",
-                              timeout=MINUTES * 60)
-    except FileNotFoundError:
-        raise SimulationError(f"{command[0]} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{command[0]} ran over {MINUTES} minutes") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode != 0:
-        raise SimulationError(f"{' '.join(map(str, command[:2]))} exited with {done.returncode}, see {log}")
+    text = run_tool(command, log, MINUTES, cwd=cwd)
     if re.search(r"(?m)^(ERROR|FATAL|%Error|%Fatal)", text):
         raise SimulationError(f"{command[0]} reported an error, see {log}")
     return text

@@ -3,12 +3,11 @@
 import json
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
-from spice import SimulationError, figure, workdir
+from spice import SimulationError, figure, run_tool, workdir
 
 ROOT = Path(__file__).resolve().parent.parent
 RESULTS = ROOT / "build/flow/results/ihp-sg13g2/hak24e_ctrl/base"
@@ -21,22 +20,6 @@ LIBERTY = {
 }
 FLOW_MINUTES = 15
 STA_MINUTES = 5
-
-
-def run(command, log, minutes, env=None):
-    try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, errors="replace",
-                              timeout=minutes * 60,
-                              env={**os.environ, **(env or {})})
-    except FileNotFoundError:
-        raise SimulationError(f"{command[0]} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{command[0]} ran over {minutes} minutes") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode != 0:
-        raise SimulationError(f"{command[0]} exited with {done.returncode}, see {log}")
-    return text
 
 
 def slacks(text):
@@ -98,7 +81,7 @@ def main():
     folder = workdir().resolve()
 
     start = time.monotonic()
-    run(["bash", str(ROOT / "flow/run.sh")], folder / "flow.log", FLOW_MINUTES)
+    run_tool(["bash", str(ROOT / "flow/run.sh")], folder / "flow.log", FLOW_MINUTES)
     print(f"flow_minutes = {(time.monotonic() - start) / 60:.2f}", flush=True)
 
     for name in ("6_final.odb", "6_final.sdc", "6_final.spef"):
@@ -107,7 +90,7 @@ def main():
     worst = {}
     for corner, liberty in LIBERTY.items():
         present(liberty)
-        text = run(["openroad", "-exit", "-no_init", "-threads", "1", str(ROOT / "flow/sta.tcl")],
+        text = run_tool(["openroad", "-exit", "-no_init", "-threads", "1", str(ROOT / "flow/sta.tcl")],
                    folder / f"sta_{corner}.log", STA_MINUTES,
                    env={"CTRL_RESULTS": str(RESULTS), "CTRL_LIBERTY": str(liberty)})
         setup, hold = slacks(text)

@@ -104,8 +104,9 @@ def carrier(t, v, start, floor, min_crossings=40):
     return frequency, amplitude
 
 
-def fundamental(t, v, frequency, start, stop=None):
-    """Complex peak amplitude at frequency, phase referred to t = 0 (a cosine gives a real result)."""
+def fundamental(t, v, frequency, start, stop=None, order=1):
+    """Complex peak amplitude at order times frequency, over whole periods of frequency, phase
+    referred to t = 0 (a cosine gives a real result)."""
     t = np.asarray(t, dtype=float)
     period = 1.0 / frequency
     start = max(start, t[0])
@@ -115,24 +116,17 @@ def fundamental(t, v, frequency, start, stop=None):
         raise MeasureError(f"only {max(periods, 0)} whole periods of {frequency:.4g} Hz fit between {start:.4g} s and {stop:.4g} s, need 4")
 
     # ngspice steps are uneven, so resample on a uniform grid before the integral
-    points = 128 * periods
+    points = 128 * order * periods
     grid = stop - periods * period + np.arange(points) * (periods * period / points)
     samples = np.interp(grid, t, np.asarray(v, dtype=float))
-    return 2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
+    return 2.0 * np.mean(samples * np.exp(-2j * np.pi * order * frequency * grid))
 
 
 def harmonic(t, v, frequency, order, start, stop=None):
     """Complex peak amplitude at order times frequency, over whole periods of the fundamental."""
     if order < 1 or int(order) != order:
         raise MeasureError(f"harmonic order {order} is not a positive whole number")
-    t = np.asarray(t, dtype=float)
-    period = 1.0 / frequency
-    start = max(start, t[0])
-    stop = t[-1] if stop is None else min(stop, t[-1])
-    periods = math.floor((stop - start) / period + 1e-9)
-    if periods < 4:
-        raise MeasureError(f"only {max(periods, 0)} whole periods of {frequency:.4g} Hz fit between {start:.4g} s and {stop:.4g} s, need 4")
-    return fundamental(t, v, order * frequency, stop - periods * period, stop)
+    return fundamental(t, v, frequency, start, stop, order=int(order))
 
 
 def average(t, v, start, stop=None):

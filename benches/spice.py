@@ -71,6 +71,22 @@ def run(name, body, minutes=20):
     return text
 
 
+def run_tool(command, log, minutes, cwd=ROOT, env=None):
+    """Run one tool, keep its log and return it. A missing tool, a time-out or a non-zero exit raises."""
+    try:
+        done = subprocess.run(command, cwd=cwd, capture_output=True, text=True, errors="replace",
+                              timeout=minutes * 60, env={**os.environ, **env} if env else None)
+    except FileNotFoundError:
+        raise SimulationError(f"{command[0]} is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{command[0]} ran over {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0:
+        raise SimulationError(f"{' '.join(map(str, command[:2]))} exited with {done.returncode}, see {log}")
+    return text
+
+
 def values(text, names):
     """The last 'name = number' that the log prints for each name. A missing or unreadable one raises."""
     found = {}
