@@ -24,7 +24,8 @@ rows that CI holds at one corner only (total DC power at tt, peak drain voltage 
 at ff_cold), so those read as information there. A row that could not be measured counts as missed,
 and stretch rows are listed but not counted. The band code is the one that tune chose, which must
 not sit at either end of the bank (0 or 7), so that the trim keeps a step in hand. A code at an end
-counts as one more miss.
+counts as one more miss. The core is the extracted layout, and the oscillator, the match and the
+inductors are schematic, which is why signoff's status reads "on the schematic".
 
 | Crossing | Band code | Binding rows met | Missed or not measured |
 |---|---|---|---|

@@ -6,7 +6,8 @@ tt with 0.1 ps beside it, with the same trim (band code and VTUNE) for both, and
 into 2:1 must change by less than 1 MHz.
 
 This record was made by `make pull-step` on revision 449b9a2, which runs
-`signoff sim benches/sweeps.toml pull pull_fine --corner tt --samples 0`.
+`signoff sim benches/sweeps.toml pull pull_fine --corner tt --samples 0`, with the core extracted and the
+oscillator, the match and the inductors schematic.
 Both runs held code 2 and VTUNE 0.7011 V; the 50 ohm carrier was
 24.1535 GHz at 0.2 ps and 24.1548 GHz at 0.1 ps.
 
