@@ -7,7 +7,7 @@ of the whole circuit (band code 3, VTUNE 0.6 V, both enables high) at each CI co
 the model's own, with the polarity and the source and drain taken as the device sees them, so a
 PMOS reads positive as well.
 
-This record was made by `make headroom` on revision b72ee9e-dirty, from the schematic. Each
+This record was made by `make headroom` on revision b4e962d, from the schematic. Each
 operating point converged. A run where ngspice falls back to a transient operating point fails
 and leaves no record.
 
