@@ -332,3 +332,17 @@ The tuning curve of a MOS varactor bends hard, so plain regula falsi crept in fr
 took 7 runs to settle VTUNE within 3 MHz. The search now uses the Illinois form of regula falsi,
 starts from the mid-range point that the code search already measured, and stops within 10 MHz,
 which the 200 MHz channel allows.
+
+## Sign-off: a pending row left behind
+
+The clean-clone CI run of e19c6b2 ended SIGNOFF FAIL on one item only: the pending list still
+held the row for model_agreement after the model bench had met it, and signoff asks for a row
+under which nothing fails to be removed. The row had been taken out in the working tree but
+not committed. The list was committed on 2a4fcf7, and the runs of 449b9a2 and later pass.
+
+## Records: revision marked dirty by the documents
+
+The sweep records take the revision when the sweep starts, and `git describe --dirty` marked it
+dirty while the README and datasheet were being edited beside a run, although no circuit or
+bench file had changed. The records now mark a revision dirty only when a file outside docs/
+and the README differs from it.
