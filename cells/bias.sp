@@ -32,14 +32,17 @@ XCREF IRF VSS cap_cmim w=13.8u l=25.5u
 XPRF IRF VSS VBN VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XCBN VBN VSS cap_cmim w=36u l=36u
 
-* switch gate bias: a copy of leg A into its own diode
+* switch gate bias: its own mirror of IREF into its own diode
 * A leg of its own charges the 2 pF filter in about 10 ns when EN_PA rises, where the
 * 100 uA reference took over 100 ns, and the carrier on the switch gate reaches no other
-* bias node. The enable PMOS copies XPAS, but the leg's PMOS sits at a lower Vds than XPA
-* and gives less than 280 uA at 1.08 V, so the diode is narrower than XNA to hold the
-* reference diode's Vgs at ss_hot with a few mV to spare.
+* bias node. Its PMOS gate comes from a diode of its own rather than VBP, so the tail's
+* supply feed-forward never moves the switch bias or its S12 null. XPSW gives less than
+* 280 uA at 1.08 V, so the diode is narrower than XNA to hold the reference diode's Vgs
+* at ss_hot with a few mV to spare.
+XNSM VBS IREF VSS VSS sg13_lv_nmos w=1.12u l=0.13u ng=1
+XPSD VBS VBS SB VDD sg13_lv_pmos w=5u l=0.13u ng=1
 XPSE SB ENB VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
-XPSW VSWD VBP SB VDD sg13_lv_pmos w=20u l=0.13u ng=4
+XPSW VSWD VBS SB VDD sg13_lv_pmos w=20u l=0.13u ng=4
 XDSW VSWD VSWD VSS VSS sg13_lv_nmos w=3.3u l=0.13u ng=3
 XNOFF VSWD ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
@@ -52,4 +55,7 @@ XCSW VSW VSS cap_cmim w=36u l=36u
 XPCS VCT ENB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3
 XRC VCT VCAS VSS rppd w=0.5u l=1.6u
 XNC VCAS IREF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* release: pulls VCAS and its 3 pF bypass to VSS within a few ns of EN_PA falling,
+* where the 31 uA sink alone left the buffer running for 90 ns
+XNCO VCAS ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 .ends bias
