@@ -136,10 +136,16 @@ def transient(name, circuit, stop, step, noise=KICK, nodes=(), inductors=None):
     return waves
 
 
+def device_nodes(devices):
+    """Every node on a terminal of the devices, ground left out."""
+    return sorted({node for device in devices for node in (device.drain, device.gate, device.source, device.bulk)}
+                  - {netlist.GROUND})
+
+
 def frequency(code, vtune, name, stop=TRIM_STOP, settle=TRIM_SETTLE, step=STEP, load="rl rfout 0 50",
               top="hak24e", supply=1.0, devices=(), cells="", inductors=None):
     """Carrier of one whole-circuit run. cells holds subcircuits that the deck defines itself."""
-    nodes = sorted({node for device in devices for node in (device.drain, device.gate, device.source)} - {netlist.GROUND})
+    nodes = device_nodes(devices)
     if inductors:
         nodes = sorted(set(nodes) | {"xdut.drain"})
     circuit = "\n".join(part for part in (cells, bench(code, vtune, load, top=top, supply=supply)) if part)
@@ -245,10 +251,10 @@ def circuit_devices():
 
 
 def stress(waves, devices):
-    """Largest |Vgs|, |Vgd| and |Vds| of the run, each as (volts, device)."""
-    terminals = [(device.path, device.drain, device.gate, device.source) for device in devices]
+    """Largest stress of the run on each terminal pair, each as (volts, device)."""
+    terminals = [(device.path, device.drain, device.gate, device.source, device.bulk) for device in devices]
     worst = measure.device_stress(waves["nodes"], terminals)
-    return {f"{key}_max_v": worst[key] for key in ("vgs", "vgd", "vds")}
+    return {f"{key}_max_v": worst[key] for key in measure.STRESS_TERMINALS}
 
 
 def worst_stress(runs):
@@ -263,10 +269,22 @@ def worst_stress(runs):
     return worst
 
 
+def held_stress(worst):
+    """The largest of the held terminal pairs, with its pair, device and run."""
+    held = [(worst[f"{key}_max_v"], key) for key in measure.HELD_TERMINALS if f"{key}_max_v" in worst]
+    if len(held) != len(measure.HELD_TERMINALS):
+        raise measure.MeasureError("the stress of a held terminal pair is missing")
+    (value, device, run), key = max(held, key=lambda item: item[0][0])
+    return value, key, device, run
+
+
 def print_stress(worst):
     for name, (value, device, run) in worst.items():
         print(f"* {name} {value:.4g} V at {device} in {run}", flush=True)
         spice.figure(name, value)
+    value, key, device, run = held_stress(worst)
+    print(f"* largest held stress: {key} {value:.4g} V at {device} in {run}", flush=True)
+    spice.figure("stress_max_v", value)
 
 
 def pushing(low_hz, high_hz, vdd):
@@ -279,7 +297,8 @@ def pushing(low_hz, high_hz, vdd):
 def tx():
     code, vtune, _ = trim.trim(trim_measure(), TARGET_HZ, tolerance_hz=TRIM_TOLERANCE)
     devices = circuit_devices()
-    hertz, waves = frequency(code, vtune, "tx", TX_STOP, TX_SETTLE, devices=devices, inductors=SPLIT_INDUCTORS)
+    hertz, waves = frequency(code, vtune, "tx", TX_STOP, TX_SETTLE, step=FINE_STEP, devices=devices,
+                             inductors=SPLIT_INDUCTORS)
     spice.figure("code", code)
     spice.figure("vtune_v", vtune)
     spice.figure("f_ghz", hertz / 1e9)
@@ -300,12 +319,14 @@ def tx():
 
 def tune():
     code, _ = trim.pick_code(trim_measure(), TARGET_HZ)
-    low, _ = frequency(code, 0.0, "tune_low", step=FINE_STEP)
-    high, _ = frequency(code, 1.2, "tune_high", step=FINE_STEP)
+    devices = circuit_devices()
+    low, low_waves = frequency(code, 0.0, "tune_low", step=FINE_STEP, devices=devices)
+    high, high_waves = frequency(code, 1.2, "tune_high", step=FINE_STEP, devices=devices)
     spice.figure("code", code)
     spice.figure("fmin_ghz", min(low, high) / 1e9)
     spice.figure("fmax_ghz", max(low, high) / 1e9)
     spice.figure("tune_gain_ghz_v", (high - low) / 1.2 / 1e9)
+    print_stress(worst_stress({"tune_low": stress(low_waves, devices), "tune_high": stress(high_waves, devices)}))
 
 
 def line(degrees, termination, node="rfout", suffix=""):
@@ -423,13 +444,23 @@ def startup_figures(time, tank, edge=START_EDGE, stop=START_STOP, settle=START_S
 
 
 def start():
+    """Start-up at the corner's own trim, from fully disabled, with the stress over the enable transient."""
+    code, vtune, _ = trim.trim(trim_measure(), TARGET_HZ, tolerance_hz=TRIM_TOLERANCE)
+    devices = circuit_devices()
+    nodes = device_nodes(devices)
     enable = f"pwl(0 0 {START_EDGE:.4g} 0 {START_EDGE + 20e-12:.4g} {{vsupply}})"
-    waves = transient("start", bench(3, 0.6, en_osc=enable, en_pa="dc 0"), START_STOP, STEP, START_EDGE + KICK)
+    waves = transient("start", bench(code, vtune, en_osc=enable, en_pa="dc 0"), START_STOP, STEP, START_EDGE + KICK,
+                      nodes=nodes)
     figures, dead = startup_figures(waves["time"], waves["tankp"] - waves["tankn"])
     if dead:
         print(f"* dead tank: under {FLOOR_V} V for the whole run, so t90_ns is only a lower bound", flush=True)
+    spice.figure("code", code)
+    spice.figure("vtune_v", vtune)
     for name, value in figures.items():
         spice.figure(name, value)
+    tank = np.maximum(waves["tankp"], waves["tankn"])
+    spice.figure("tank_peak_v", float(tank[waves["time"] >= START_EDGE].max()))
+    print_stress(worst_stress({"start": stress(waves, devices)}))
 
 
 BENCHES = {"tx": tx, "tune": tune, "pull": pull, "start": start}

@@ -6,6 +6,12 @@ from pathlib import Path
 import numpy as np
 
 
+# The kit's 1.6 V VDB and VSB also stand on its 3.3 V devices, so they are no junction
+# rating: those two are printed and not held.
+STRESS_TERMINALS = ("vgs", "vgd", "vds", "vgb", "vdb", "vsb")
+HELD_TERMINALS = ("vgs", "vgd", "vds", "vgb")
+
+
 class MeasureError(Exception):
     pass
 
@@ -220,9 +226,9 @@ def read_columns(path, names):
 
 
 def device_stress(nodes, devices, ground="0"):
-    """Largest |Vgs|, |Vgd| and |Vds| over the devices, each with the device that has it.
+    """Largest |Vgs|, |Vgd|, |Vds|, |Vgb|, |Vdb| and |Vsb| over the devices, each with the device that has it.
 
-    nodes maps a node name to its sampled voltage, devices are (name, drain, gate, source).
+    nodes maps a node name to its sampled voltage, devices are (name, drain, gate, source, bulk).
     """
     if not devices:
         raise MeasureError("no devices to take the stress of")
@@ -234,10 +240,11 @@ def device_stress(nodes, devices, ground="0"):
             raise MeasureError(f"node {node} was not saved")
         return np.asarray(nodes[node], dtype=float)
 
-    worst = {"vgs": (-1.0, None), "vgd": (-1.0, None), "vds": (-1.0, None)}
-    for name, drain, gate, source in devices:
-        d, g, s = voltage(drain), voltage(gate), voltage(source)
-        for key, difference in (("vgs", g - s), ("vgd", g - d), ("vds", d - s)):
+    worst = {key: (-1.0, None) for key in STRESS_TERMINALS}
+    for name, drain, gate, source, bulk in devices:
+        d, g, s, b = voltage(drain), voltage(gate), voltage(source), voltage(bulk)
+        differences = {"vgs": g - s, "vgd": g - d, "vds": d - s, "vgb": g - b, "vdb": d - b, "vsb": s - b}
+        for key, difference in differences.items():
             value = float(np.max(np.abs(difference)))
             if value > worst[key][0]:
                 worst[key] = (value, name)

@@ -18,6 +18,18 @@ XPA VBP VBP SA VDD sg13_lv_pmos w=20u l=0.13u ng=4
 * always-on series PMOS under the diode; the tail has none, which the leg current allows for
 XPAS SA VSS VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
 
+* supply feed-forward: takes current from leg A in proportion to VDD above about 1.1 V
+* Above that the tail leaves triode and the tank grows with VDD; the pair's single-ended
+* peak is its stress. The resistor's current less a copy of IREF flows in XNFD, and three
+* times that is fed into VBP, so less of leg A flows in the tail's diode. Below the knee
+* XNFC takes all of the resistor's current and the leg gives nothing.
+XRFF VDD FF VSS rppd w=0.5u l=19u
+XNFC FF IREF VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1
+XNFD FF FF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XNFO FG FF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XPFD FG FG VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XPFO VBP FG VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3
+
 * enable inverter
 XI1P ENB EN_PA VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XI1N ENB EN_PA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1

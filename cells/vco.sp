@@ -44,10 +44,10 @@ XCVN TANKN VARN cap_cmim w=8u l=8u
 XRVP VTUNE VARP VSS rppd w=0.5u l=9.5u
 XRVN VTUNE VARN VSS rppd w=0.5u l=9.5u
 * about 4% of tuning for each band code
-XVNP VSS VARP VSS VSS sg13_lv_nmos w=8u l=0.26u ng=8
-XVNN VSS VARN VSS VSS sg13_lv_nmos w=8u l=0.26u ng=8
-XVPP VSS VARP VSS VSS sg13_lv_pmos w=5u l=0.26u ng=5
-XVPN VSS VARN VSS VSS sg13_lv_pmos w=5u l=0.26u ng=5
+XVNP VSS VARP VSS VSS sg13_lv_nmos w=16u l=0.26u ng=16
+XVNN VSS VARN VSS VSS sg13_lv_nmos w=16u l=0.26u ng=16
+XVPP VSS VARP VSS VSS sg13_lv_pmos w=10u l=0.26u ng=10
+XVPN VSS VARN VSS VSS sg13_lv_pmos w=10u l=0.26u ng=10
 
 * band bank, binary: 11, 21 and 40 fF a side, a 1.6% step for each LSB
 * Each bit is a differential switch between its two capacitors, which needs half the width

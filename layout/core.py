@@ -19,7 +19,15 @@ MOS = {
     "XI1N": ("nmos", 1, 0.13, 1, "ENB", "EN_PA", "VSS"),
     "XPRF": ("pmos", 2, 0.13, 1, "IRF", "VSS", "VBN"),
     "XPSE": ("pmos", 10, 0.13, 2, "SB", "ENB", "VDD"),
-    "XPSW": ("pmos", 20, 0.13, 4, "VSWD", "VBP", "SB"),
+    "XPSW": ("pmos", 20, 0.13, 4, "VSWD", "VBS", "SB"),
+    "XPSD": ("pmos", 5, 0.13, 1, "VBS", "VBS", "SB"),
+    "XNSM": ("nmos", 1.12, 0.13, 1, "VBS", "IREF", "VSS"),
+    "XNCO": ("nmos", 4, 0.13, 2, "VCAS", "ENB", "VSS"),
+    "XNFC": ("nmos", 1.1, 0.13, 1, "FF", "IREF", "VSS"),
+    "XNFD": ("nmos", 2, 0.13, 1, "FF", "FF", "VSS"),
+    "XNFO": ("nmos", 2, 0.13, 1, "FG", "FF", "VSS"),
+    "XPFD": ("pmos", 2, 0.13, 1, "FG", "FG", "VDD"),
+    "XPFO": ("pmos", 6, 0.13, 3, "VBP", "FG", "VDD"),
     "XDSW": ("nmos", 3.3, 0.13, 3, "VSWD", "VSWD", "VSS"),
     "XNOFF": ("nmos", 1, 0.13, 1, "VSWD", "ENB", "VSS"),
     "XPCS": ("pmos", 6, 0.13, 3, "VCT", "ENB", "VDD"),
@@ -38,6 +46,7 @@ RES = {
     "XRIND": (0.5, 9.5, "VBN", "INGD"),
     "XRGS": (262, 0.5, "SWG", "GATE"),
     "XRG": (1, 0.6, "VSW", "SWG"),
+    "XRFF": (0.5, 19, "VDD", "FF"),
     "XRCN": (120, 0.5, "NEUT", "NEUTR"),
 }
 # cmim: w, l, top plate, bottom plate
@@ -57,10 +66,12 @@ CAP = {
 
 # Bias rows, left to right. A name with a suffix is one unit of a device split into
 # equal parallel parts, and DUMMY is a shorted device that LVS drops.
-BIAS_NMOS_ROW = ["DUMMY", "XNA.1", "XDREF", "XNA.2", "XNA.3", "DUMMY", "XNC", "XI1N", "XNOFF", "XDSW"]
-BIAS_PMOS_ROW = ["DUMMY", "XPA.1", "XPSW.1", "XPA.2", "XPSW.2", "DUMMY", "XPAS", "XPSE", "XI1P", "XPRF", "XPCS"]
-BIAS_RESISTORS = ["XRC", "XRSEP", "XRSW"]
-BIAS_LEFT = ["IREF", "EN_PA", "VBP"]
+BIAS_NMOS_ROW = ["DUMMY", "XNA.1", "XDREF", "XNA.2", "XNA.3", "DUMMY", "XNC", "XI1N", "XNOFF", "XDSW", "XNSM", "XNCO",
+                 "XNFC", "XNFD", "XNFO"]
+BIAS_PMOS_ROW = ["DUMMY", "XPA.1", "XPSW.1", "XPA.2", "XPSW.2", "DUMMY", "XPSD", "XPAS", "XPSE", "XI1P", "XPRF", "XPCS",
+                 "XPFD", "XPFO"]
+BIAS_RESISTORS = ["XRC", "XRSEP", "XRSW", "XRFF"]
+BIAS_LEFT = ["IREF", "EN_PA", "VBP", "VDD"]
 BIAS_RIGHT = ["VBN", "VCAS", "VSW", "IRF"]
 
 # Layers
@@ -315,6 +326,8 @@ def bias_block(x, y):
     tracks = {net: y + 0.3 + i * pitch for i, net in enumerate(nets)}
     y_dev = y + len(nets) * pitch + 1.4
     tallest = max(MOS[name][1] / MOS[name][3] for row, _, _ in rows for name, _, _ in units(row))
+    # the upright resistors start 0.6 um under the rows and must clear the rails
+    tallest = max([tallest] + [rppd_height(name) - 0.6 for name in BIAS_RESISTORS])
     y_rail = y_dev + tallest + 0.6
     taps = {net: [] for net in nets}
 
@@ -446,14 +459,15 @@ rect(M4, x_irf - 0.3, bias["tracks"]["IRF"], x_irf + 0.3, ref_island[1] + 1.0)
 via(ref_island[0], ref_island[1], ref_island[0] + 1.7, ref_island[1] + 1.7, M4, TM1)
 cref = Cap("XCREF", ref_island[0] + 2.0, 0.0)
 rect(TM1, ref_island[0], ref_island[1], cref.mim[0] + 2.0, ref_island[1] + 1.7)
-rect(M5, cref.x1 - 0.6, spine[0], cref.x1 + 1.8, spine[1])
+rect(M5, cref.x1 - 0.6, min(spine[0], cref.y1 - 1.0), cref.x1 + 1.8, spine[1])
 via(cref.x1 + 0.3, spine[0], cref.x1 + 1.8, spine[1], M3, M5)
 
 cin_w, cin_h = cap_size("XCIN")
 axis = max(spine[1] + 17.0, cref.y1 + 4.5)
 x_res = cin_w + 1.6
-x_buf = x_res + 2.7
 row = mos_width("XM1")
+# The VCAS riser right of the rows must also clear the bias exits, or it crosses the VBN bus.
+x_buf = max(x_res + 2.7, max(exits.values()) + 1.5 - row - 1.1)
 
 # Buffer: input device and its dummy mirrored about the axis, cascode above
 
@@ -527,7 +541,8 @@ rect(TM1, mid_island[0], mid_island[1], mid_island[0] + 1.7, cxn.mim[1] + 2.0)
 
 # Coupling capacitor and BUFD on TopMetal1
 _, cc_h = cap_size("XCC")
-x_cc = cxn.x1 + 2.0
+# clear of the reference filter capacitor, whose bottom plate is VSS
+x_cc = max(cxn.x1 + 2.0, cref.x1 + 2.6)
 bufd = m2.straps["D"][0]
 # its top edge just clears the bridge, so the bypass above it sits low
 cc = Cap("XCC", x_cc, bufd.bottom + 2.3 - cc_h)
@@ -682,7 +697,10 @@ vdd_y = (cbn.y1 - 4.0, cbn.y1 - 2.0)
 rect(M2, 0.0, bias["rail"], bias["pmos"][0], bias["rail"] + 0.6)
 via(0.0, bias["rail"], 1.4, bias["rail"] + 0.6, M2, M4)
 rect(M4, vdd_x[0], bias["rail"], 1.4, bias["rail"] + 0.6)
-rect(M4, vdd_x[0], bias["rail"], vdd_x[1], vdd_y[1])
+rect(M4, vdd_x[0], bias["tracks"]["VDD"] - 0.3, vdd_x[1], vdd_y[1])
+# the feed-forward resistor's VDD track joins the riser
+rect(M2, vdd_x[0], bias["tracks"]["VDD"] - 0.15, 0.0, bias["tracks"]["VDD"] + 0.15)
+via(vdd_x[0], bias["tracks"]["VDD"] - 0.3, vdd_x[1], bias["tracks"]["VDD"] + 0.3, M2, M4)
 rect(M4, vdd_x[0], vdd_y[0], cdec.x0 - 0.5, vdd_y[1])
 via(cdec.x0 - 2.3, vdd_y[0], cdec.x0 - 0.6, vdd_y[1], M4, TM1)
 rect(TM1, cdec.x0 - 2.3, vdd_y[0], cdec.mim[0] + 2.0, vdd_y[1])

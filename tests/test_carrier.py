@@ -122,6 +122,19 @@ def test_worst_stress_over_runs(order):
         carrier.worst_stress({})
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_held_stress_leaves_out_the_junctions(order):
+    figures = [("vgs_max_v", (1.52, "xpair", "tx")), ("vgd_max_v", (1.31, "xsw", "tx")),
+               ("vds_max_v", (1.49, "xpair", "tx")), ("vgb_max_v", (1.58, "xvar", "tune_high")),
+               ("vdb_max_v", (2.15, "xm2", "tx")), ("vsb_max_v", (0.9, "xm2", "tx"))][::order]
+    assert carrier.held_stress(dict(figures)) == (1.58, "vgb", "xvar", "tune_high")
+
+
+def test_held_stress_needs_every_held_pair():
+    with pytest.raises(measure.MeasureError, match="held terminal pair is missing"):
+        carrier.held_stress({"vgs_max_v": (1.2, "xa", "tx"), "vgd_max_v": (1.1, "xa", "tx"), "vds_max_v": (1.0, "xa", "tx")})
+
+
 # netlists: the MOS of the whole circuit and the control without L_n
 
 TOP = CASES / "top"

@@ -239,34 +239,50 @@ def test_read_columns_bad_files(name, vectors, message):
 
 
 def test_device_stress_known_answer():
-    nodes = {"d": np.array([0.2, 1.4, 0.0]), "g": np.array([0.9, -0.3, 0.6]), "s": np.array([0.0, 0.1, 0.0])}
-    worst = device_stress(nodes, [("m1", "d", "g", "s")])
+    nodes = {"d": np.array([0.2, 1.4, 0.0]), "g": np.array([0.9, -0.3, 0.6]), "s": np.array([0.0, 0.1, 0.0]),
+             "b": np.array([-0.1, 0.0, 0.2])}
+    worst = device_stress(nodes, [("m1", "d", "g", "s", "b")])
     assert worst["vgs"] == (pytest.approx(0.9), "m1")
     assert worst["vgd"] == (pytest.approx(1.7), "m1")
     assert worst["vds"] == (pytest.approx(1.3), "m1")
+    assert worst["vgb"] == (pytest.approx(1.0), "m1")
+    assert worst["vdb"] == (pytest.approx(1.4), "m1")
+    assert worst["vsb"] == (pytest.approx(0.2), "m1")
 
 
 def test_device_stress_sign_and_ground():
     # a PMOS-like device with its gate low: every difference is negative, and ground needs no vector
     nodes = {"vdd": np.full(3, 1.2), "d": np.array([1.1, 0.4, 0.8])}
-    worst = device_stress(nodes, [("mp", "d", "0", "vdd")])
+    worst = device_stress(nodes, [("mp", "d", "0", "vdd", "vdd")])
     assert worst["vgs"] == (pytest.approx(1.2), "mp")
     assert worst["vgd"] == (pytest.approx(1.1), "mp")
     assert worst["vds"] == (pytest.approx(0.8), "mp")
+    assert worst["vgb"] == (pytest.approx(1.2), "mp")
+    assert worst["vsb"] == (pytest.approx(0.0), "mp")
+
+
+def test_device_stress_gate_to_bulk_apart_from_source():
+    # a varactor-like device: source and drain at a bias, gate swinging, bulk at ground
+    nodes = {"g": np.array([0.2, 1.68, 0.9]), "sd": np.full(3, 0.4)}
+    worst = device_stress(nodes, [("mv", "sd", "g", "sd", "0")])
+    assert worst["vgs"] == (pytest.approx(1.28), "mv")
+    assert worst["vgb"] == (pytest.approx(1.68), "mv")
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_device_stress_picks_each_worst_in_either_order(order):
     nodes = {"a": np.array([0.0, 1.5]), "b": np.array([0.0, 0.5]), "c": np.array([0.8, 0.0])}
-    devices = [("gate_stress", "b", "a", "0"), ("drain_stress", "c", "0", "b")][::order]
+    devices = [("gate_stress", "b", "a", "0", "0"), ("drain_stress", "c", "0", "b", "b")][::order]
     worst = device_stress(nodes, devices)
     assert worst["vgs"] == (pytest.approx(1.5), "gate_stress")
     assert worst["vgd"] == (pytest.approx(1.0), "gate_stress")
     assert worst["vds"] == (pytest.approx(0.8), "drain_stress")
+    assert worst["vgb"] == (pytest.approx(1.5), "gate_stress")
+    assert worst["vdb"] == (pytest.approx(0.8), "drain_stress")
 
 
 def test_device_stress_refuses_missing_input():
     with pytest.raises(MeasureError, match="node x was not saved"):
-        device_stress({"d": np.zeros(2)}, [("m1", "d", "x", "0")])
+        device_stress({"d": np.zeros(2)}, [("m1", "d", "x", "0", "0")])
     with pytest.raises(MeasureError, match="no devices"):
         device_stress({"d": np.zeros(2)}, [])
