@@ -3,6 +3,7 @@
 * The tank inductors (222 pH a side) sit outside in the top level. The tail current comes
 * in at the centre tap CT, so the tank common mode is the pair's Vgs, about 0.8 V. No tank
 * capacitor is biased from VDD: the varactor takes VTUNE and the off band bits take CT.
+* Wire loads come from the extracted layout (layout/vco.py), so none are estimated here.
 .subckt vco VDD VSS VTUNE B2 B1 B0 EN_OSC VBP TANKP TANKN CT
 
 * cross-coupled pair
@@ -82,17 +83,4 @@ XRN2 CT SN2 VSS rhigh w=0.5u l=20u
 * supply decoupling
 XCDEC VDD VSS cap_cmim w=26u l=26u
 
-* wire load estimate
-CWP TANKP VSS 5f
-CWN TANKN VSS 5f
-CWT CT VSS 5f
-CWS SRC VSS 3f
-CWVP VARP VSS 3f
-CWVN VARN VSS 3f
-CWB0 SP0 VSS 1f
-CWB1 SN0 VSS 1f
-CWB2 SP1 VSS 1f
-CWB3 SN1 VSS 1f
-CWB4 SP2 VSS 1f
-CWB5 SN2 VSS 1f
 .ends vco

@@ -1,4 +1,5 @@
-"""docs/layout.png: a picture of the drawn core, from build/gds/hak24e_core.gds (make layout-plot)."""
+"""A picture of a drawn cell from its GDS: docs/layout.png for the core (make layout-plot), docs/vco_layout.png
+for the oscillator (make vco-plot). The cell is named by LAYOUT_CELL."""
 
 import os
 import struct
@@ -7,10 +8,15 @@ import zlib
 import klayout.db as db
 import klayout.lay as lay
 
-SOURCE = os.environ.get("CORE_GDS", "build/gds/hak24e_core.gds")
-TARGET = os.environ.get("CORE_PNG", "docs/layout.png")
+# picture and its size in pixels for each drawn cell
+PICTURES = {"hak24e_core": ("docs/layout.png", 900, 640), "vco": ("docs/vco_layout.png", 360, 900)}
+CELL = os.environ.get("LAYOUT_CELL", "hak24e_core")
+if CELL not in PICTURES:
+    raise SystemExit(f"plot_layout: no picture is kept for {CELL}; cells: {' '.join(PICTURES)}")
+SOURCE = f"build/gds/{CELL}.gds"
+TARGET, WIDTH, HEIGHT = PICTURES[CELL]
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-GENERATOR = "docs/plot_layout.py (KLayout LayoutView) from build/gds/hak24e_core.gds"
+GENERATOR = f"docs/plot_layout.py (KLayout LayoutView) from {SOURCE}"
 HIDDEN = {(63, 0), (51, 0), (52, 0), (40, 0)}
 
 
@@ -37,6 +43,6 @@ for layer in view.each_layer():
     if (layer.source_layer, layer.source_datatype) in HIDDEN:
         layer.visible = False
 
-view.save_image_with_options(TARGET, 900, 640, 0, 0, 0, db.DBox(), False)
+view.save_image_with_options(TARGET, WIDTH, HEIGHT, 0, 0, 0, db.DBox(), False)
 tag_generator(TARGET, GENERATOR)
 print(f"plot_layout: wrote {TARGET}")

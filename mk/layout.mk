@@ -1,4 +1,4 @@
-# hak24e_core layout: make layout, make layout-plot
+# layouts: make layout and make layout-plot for the core, make vco-layout and make vco-plot for the oscillator
 
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -22,3 +22,23 @@ extracted: layout
 	python3 layout/merge_fingers.py build/extracted/hak24e_core.spice build/extracted/hak24e_core_merged.spice
 
 signoff: extracted
+
+# The oscillator, drawn and extracted the same way. vco-caps prints the tank nodes' extracted
+# capacitance, which moves the carrier by about 0.2% a femtofarad.
+.PHONY: vco-layout vco-plot vco-extracted vco-caps
+
+vco-layout:
+	mkdir -p build/gds
+	$(KLAYOUT_ENV) klayout -zz -r layout/vco.py
+
+vco-plot: vco-layout
+	LAYOUT_CELL=vco $(KLAYOUT_ENV) klayout -zz -r docs/plot_layout.py
+
+vco-extracted: vco-layout
+	signoff extract layout/extract.toml vco
+	python3 layout/merge_fingers.py build/extracted/vco.spice build/extracted/vco_merged.spice
+
+vco-caps: vco-extracted
+	python3 layout/net_caps.py build/extracted/vco_merged.spice TANKP TANKN
+
+signoff: vco-extracted
