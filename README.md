@@ -12,10 +12,11 @@ The control logic hak24e_ctrl (SystemVerilog, through the kit's stock OpenROAD f
 the enables, and the real-number model hak24e_model maps tuning voltage, band, supplies and
 enables to carrier, output power and efficiency.
 
-The core (bias, buffer and output switch with its MIM capacitors) is drawn in `layout/core.py`,
-passes the kit's DRC and LVS, and every row below is simulated with that core extracted. The
-oscillator and the match stay schematic with the kit's junction areas and estimated wire loads.
-The datasheet is `docs/datasheet.md`.
+The core (bias, buffer and output switch with its MIM capacitors) is drawn in `layout/core.py`
+and the oscillator in `layout/vco.py`, and `signoff/hak24e.toml` simulates both extracted. The
+match stays schematic with the kit's junction areas. The results below come from revision
+449b9a2, before the oscillator was drawn, when it was schematic with estimated wire loads. The
+oscillator's own sign-off is `signoff/vco.toml`. The datasheet is `docs/datasheet.md`.
 
 ```
             VDD                         VDD                       VDDPA
@@ -32,7 +33,8 @@ The datasheet is `docs/datasheet.md`.
   request, band  ->[hak24e_ctrl]-> EN_OSC, EN_PA, B2..B0                               VSS
 
   hak24e_core (drawn, 19402 um2): bias, buffer with its coupling and dummy, pa_switch with Cn and C_sh
-  vco, match and every inductor stay schematic; hak24e_ctrl is placed and routed by the stock flow
+  vco (drawn, 4512 um2): pair, tail with its 2f0 trap, enable, varactor and band bank
+  match and every inductor stay schematic; hak24e_ctrl is placed and routed by the stock flow
 ```
 
 ## Results
@@ -91,7 +93,7 @@ beside the transistors: ready comes 41.1 ns after the request, and until then th
 specification's ranges. It misses two of our own figures there: the oscillator pair reaches
 1.73 V at ss with 1.32 V against 1.65 V, and at ff_worst_passives the trim takes the bank's
 end code. The drawn core measures 19402 um2, and the whole IP about 0.1 mm2 with its inductors
-estimated. The layout is shown in `docs/layout.png`, and every block's split of power,
+estimated. The layouts are shown in `docs/layout.png` and `docs/vco_layout.png`, and every block's split of power,
 efficiency and phase noise is in the datasheet.
 
 
@@ -120,7 +122,9 @@ ctrl and flow (`make ctrl` and `make flow` run the last two).
 `make layout` draws the core into `build/gds/hak24e_core.gds`, and `make extracted` writes
 Magic's extraction with its fingers merged back into multi-finger devices
 (`layout/merge_fingers.py`), which both configurations simulate. Magic's own netlist holds
-each finger as a device and runs about 80 times slower in ngspice.
+each finger as a device and runs about 80 times slower in ngspice. `make vco-layout`, `make
+vco-extracted` and `make vco-plot` do the same for the oscillator, and `make vco-caps` prints
+the extracted capacitance of its tank nodes.
 
 Longer sweeps stay out of CI and write their records in `docs/`: `make headroom` (operating
 points of the bias, the buffer and the oscillator tail at the four corners), `make crossings`
@@ -142,6 +146,7 @@ against a CI limit of 120 minutes.
 | pn | trim, transient for f0 and amplitude, AC for the loaded tank, `.noise` for the excess noise factor, Kv from two runs for the tuning line's FM noise | pn_est_dbchz (an estimate) with its Leeson and tuning-line parts |
 | stab | S-parameters of the buffer and of the output stage at their bias point, 1 to 40 GHz, K from scikit-rf | k_buffer_min, k_output_min, S12 at f0 with and without L_n, s12_null_ghz |
 | start | EN_OSC edge from a kit standard-cell buffer, from fully disabled | t90_ns |
+| start in `signoff/vco.toml` | the plain deck `benches/vco_start.sp`: the oscillator with its tank inductors and the core's buffer inputs as its load, EN_OSC from `sg13g2_buf_4` at 0.3 ns, code 3, VTUNE 0.6 V and a 0.09 fC kick; its own `meas` lines | t90_ns, amplitude_v |
 | model | block runs of the vco, the match, the switch and the driven output stage give the model's parameters; the model runs in Icarus and Verilator; a whole-circuit tx run at the same trim is the reference | pout_err_db, pout_model_dbm, pout_ref_dbm |
 | model_match | the match's AC run and the switch's DC run alone, through the model with the ideal class E constants | pout_model_dbm |
 | sequence | the whole circuit in ngspice with hak24e_ctrl in d_cosim (Icarus), from reset through a request to a settled carrier | t_ready_ns, t90_pout_ns, pout_final_dbm, leak_db |
@@ -160,17 +165,18 @@ through 10 kohm, and the band and enable pins from `sg13g2_buf_4` cells.
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| oscillator enable with its polarity swapped | `tests/faults/enable_polarity.patch` | start-up (start) |
+| oscillator enable with its polarity swapped, in the schematic and the layout's device table | `tests/faults/enable_polarity.patch` | start-up (start) |
 | L-section turned round, its shunt arm at the drain | `tests/faults/lsection_reversed.patch` | the model's output power from the match run (model_match) |
 | EN_PA raised a cycle before the settle count ends | `tests/faults/early_en_pa.patch` | the control logic's bench (ctrl) |
 | one via missing on the switch source strap | `tests/faults/switch_source_via.patch` | LVS of the core (`signoff/core.toml`) |
+| one finger of the pair with its gate on its own drain's tank node | `tests/faults/pair_gate.patch` | LVS of the oscillator (`signoff/vco.toml`) |
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `cells/` | one block a file: ind, vco, bias, buffer, pa_switch, hak24e_core, match and the top level hak24e |
-| `layout/` | the core's layout script, the finger merge of its extraction and the extraction's own configuration |
+| `layout/` | the layout scripts of the core and the oscillator with their shared primitives (`layout/draw.py`), the finger merge of the extraction, the extraction's own configuration and the tank nodes' capacitance (`layout/net_caps.py`) |
 | `rtl/` | hak24e_ctrl |
 | `model/` | hak24e_model |
 | `tb/` | the testbenches of hak24e_ctrl, and its wrapper for d_cosim |

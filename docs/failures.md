@@ -300,6 +300,30 @@ snapped as a whole, 0.4 um gaps, a 9 um strip and a 1.7 um bridge. As the core g
 plate of C_sh, the VSS track's tie and a VSW riser came loose, so their positions are now
 computed from stack heights and rail ends.
 
+## Oscillator layout
+
+The first floorplan of `layout/vco.py` put the enable switch between the pair and the band
+switches and gave each band capacitor the slice of its switch, so the tank capacitors hung off
+two TopMetal1 spines 2 um apart and 45 um long, with CT on TopMetal2 between them. Its
+extraction gave 19.3 fF from TANKP to every other net, 4.3 fF of it to TANKN and 1.4 fF to CT
+(make vco-caps on that floorplan, not committed). The long parallel spines were the cause. We
+moved the four tank capacitors of each half into one column beside the pair with their top
+plates bridged, and the enable switch under the band switches with SRC on Metal5 down the axis,
+which gave 15.2 fF. Narrowing the pair's Metal2 bands to 0.35 um, spacing them as far apart as a
+2 um finger allows, and moving the TopMetal1 stacks 0.36 um off the fingers and XCVP 1 um from
+them brought it to 13.6 fF, with 1.86 fF to TANKN and 2.66 fF to SRC. Most of what remains to
+SRC and TANKN lies in the pair's fingers themselves, where each contact strip runs 2 um beside a
+gate on another net.
+
+Three more failures on the way: TopMetal1 notches of 1.1 um between a top plate and the spine
+(TM1.b), because the cmim PCell insets its top plate by an amount that depends on the size
+(0.22 um at 8 um, -0.05 um at 3.68 um), so the bridges are now drawn from the plate the PCell
+made; Metal2 of 0.138 um2 under the via stacks on the rhigh heads (M2.d) and a 0.4 um SalBlock
+gap between the rhigh parts (Sal.b), fixed with wider stacks and a 1.4 um pitch; and an open
+bottom plate on bit 2 in LVS, because its switch column is taller than its capacitor and the SP
+via landed above the plate. The SP line now sits where the capacitor and the switch's drain band
+overlap, and the script stops if they overlap by less than 0.5 um.
+
 ## Tool traps in the logic and model benches
 
 - Icarus 13 gets `!$isunknown({a, b, c})` wrong on a concatenation: it gives 0 even when every
