@@ -1,7 +1,8 @@
 * vco start-up: EN_OSC edge from a kit buffer, the tank inductors, the buffer inputs as the load
 
-* By hand, from the project's root with the kit's .spiceinit: ngspice benches/vco_start.sp.
-* Under signoff the corner's models, temperature and parameters, and the cells, replace these.
+* By hand, at 27 C from the project's root with the kit's .spiceinit: ngspice benches/vco_start.sp.
+* signoff drops the models, the parameters and the cells below and sets the corner's own. It
+* includes ind, the core and match itself ([spice] include), so ngspice ignores the second copy.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -14,7 +15,6 @@
 .include ../cells/pa_switch.sp
 .include ../cells/match.sp
 .param vdd=1.2 vddpa=0.36
-.temp 27
 .options reltol=1e-4 method=trap
 
 * supplies through 0.1 ohm; the logic pins come from kit buffers on VDD

@@ -1,7 +1,6 @@
 """Drawing primitives shared by the layout scripts: layers, rectangles, cut arrays and the kit's PCells."""
 
 import math
-import sys
 
 import klayout.db as db
 
@@ -24,6 +23,11 @@ layout.dbu = 0.001
 # the cell that shapes and PCells go into, and the device tables by kind (mos, cmim, rppd, rhigh)
 cell = None
 TABLES = {}
+
+
+class LayoutError(Exception):
+    """A drawing that cannot be made. KLayout swallows sys.exit in a script and returns 0 with no
+    GDS written, so the scripts raise this instead, which makes it print the error and return 1."""
 
 
 def start(name, **tables):
@@ -59,7 +63,7 @@ def cuts(layer, x0, y0, x1, y1, size, space, margin, margin_x=None, wide_space=N
     width = abs(x1 - x0) - 2 * (margin if margin_x is None else margin_x)
     height = abs(y1 - y0) - 2 * margin
     if width < size - 1e-6 or height < size - 1e-6:
-        sys.exit(f"layout: no room for a cut of {layer} in ({x0}, {y0}; {x1}, {y1})")
+        raise LayoutError(f"no room for a cut of {layer} in ({x0}, {y0}; {x1}, {y1})")
 
     def fit(extent, pitch):
         return int((extent - size) / pitch + 1e-6) + 1
@@ -153,7 +157,7 @@ class Mos:
             # A finger too short for two bands keeps the lower band on the active area and
             # moves the upper one above it, where the strips reach it in Metal1.
             if len(bands) != 2 or gates != "bottom":
-                sys.exit(f"layout: a {w} um {kind} of {ng} fingers is too narrow for its bands")
+                raise LayoutError(f"a {w} um {kind} of {ng} fingers is too narrow for its bands")
             spans = [(y, y + self.wf), (y + self.wf + 0.3, y + self.wf + 0.65)]
             self.extent = self.wf + 0.65
         for terminal, (b0, b1) in zip(bands, spans):

@@ -114,7 +114,7 @@ def draw_pair(y_top):
     # narrow bands, as far apart as the finger allows, spare the tank their sidewall capacitance
     height = 0.35
     if wf < 3 * height + 0.6:
-        sys.exit(f"vco.py: a {wf} um finger of the pair is too narrow for three bands")
+        raise LayoutError(f"a {wf} um finger of the pair is too narrow for three bands")
     band(strips_of(strips, drains, "P"), 0, height, wf)
     source = band([s for j, s in enumerate(strips) if j not in drains], (wf - height) / 2, (wf + height) / 2, wf)
     band(strips_of(strips, drains, "N"), wf - height, wf, wf)
@@ -194,11 +194,28 @@ rect(M2, source.left, y_src - 0.3, source.right, source.bottom + 0.3)
 via(-0.5, y_src - 0.6, 0.5, y_src, M2, M5)
 y_tune = y_src - 1.35
 
-slices = {}
+# Band switches down the axis, each beside its capacitor. The capacitors hang in one column
+# from XCVP, which sits beside the pair; a capacitor that would miss its switch's drain band
+# moves down to it, and a switch that would miss its capacitor moves down instead.
+stack = pair["stacks"]["TANKP"]
+cap_tops = {"XCVP": stack.top}
+y_cap = stack.top - cap_size("XCVP")[1] - 0.6
 y = pair["bottom"] - 2.2
+slices = {}
 for bit in BITS:
+    name = f"XCP{bit}"
+    height = cap_size(name)[1]
+    _, _, l, ng, *_ = MOS[f"XS{bit}"]
+    pitch = l + 0.38
+    band_length = (ng - 1 + ng % 2) * pitch - pitch + 0.3
+    if y - pitch < y_cap - height + 1.3:
+        y_cap = y - pitch + height - 1.3
+    elif y - pitch - band_length > y_cap - 1.3:
+        y = y_cap - 1.3 + band_length + pitch
+    cap_tops[name] = y_cap
     slices[bit] = column(f"XS{bit}", y, ("D", "S"))
     y = slices[bit].bottom - 0.8
+    y_cap -= height + 0.6
 
 # enable switch under the band switches: SRC band on top, VSS band, gate strap at the bottom
 en_wf = MOS["XEN"][1] / MOS["XEN"][3]
@@ -235,23 +252,24 @@ cdec = Cap("XCDEC", -cdec_w / 2, ctail.y0 - cdec_h)
 
 half = layout.create_cell("vco_half")
 centre_cell = use(half)
-stack = pair["stacks"]["TANKP"]
 x_cap = stack.left - 1.0
 
-# Tank capacitors in one column beside the pair, top plates bridged on TopMetal1. The gap
-# keeps neighbouring plates 1.64 um apart whatever inset the PCell gives them.
+# Tank capacitors in their column, top plates bridged on TopMetal1. Their gaps of at least
+# 0.6 um keep neighbouring plates 1.64 um apart whatever inset the PCell gives them.
 tank_caps = {}
-y = stack.top
-for name in ["XCVP"] + [f"XCP{bit}" for bit in BITS]:
+for name, y_top in cap_tops.items():
     cap_w, cap_h = cap_size(name)
-    tank_caps[name] = Cap(name, x_cap - cap_w, y - cap_h)
-    y -= cap_h + 0.6
+    tank_caps[name] = Cap(name, x_cap - cap_w, y_top - cap_h)
 plates = [capacitor.plate for capacitor in tank_caps.values()]
 first = plates[0]
 rect(TM1, first.right - 1.0, first.bottom, stack.left + 0.5, first.top)
 for upper, lower in zip(plates, plates[1:]):
     right = min(upper.right, lower.right)
     rect(TM1, right - 1.7, lower.top - 0.1, right, upper.bottom + 0.1)
+    # a plate narrower than the bridge is widened to it, which leaves no notch beside the bridge
+    for plate in (upper, lower):
+        if plate.left > right - 1.7:
+            rect(TM1, right - 1.7, plate.bottom, plate.left + 0.1, plate.top)
 
 # TANKP reaches the tank edge beside the pair, clear of TANKN's stack
 x_pin = (first.right - 1.0, stack.left)
@@ -269,7 +287,8 @@ y_res = y_tune - 1.0 - res_h
 var_p_w = mos_width("XVPP")
 x_tune = cv.x0 - 0.4 - 0.9
 x_var = x_tune - 0.6
-x_vss = min(x_var - max(mos_width("XVNP", split=2), var_p_w) - 1.4, x_res - 2 * res_pitch - 1.2)
+var_units = 2 if MOS["XVNP"][3] % 2 == 0 else 1
+x_vss = min(x_var - max(mos_width("XVNP", split=var_units), var_p_w) - 1.4, x_res - 2 * res_pitch - 1.2)
 ct_heads = []
 bit_lines = {}
 for index, bit in enumerate(BITS):
@@ -279,7 +298,7 @@ for index, bit in enumerate(BITS):
     low = max(capacitor.y0 + 0.3, band_box.bottom + 0.3)
     high = min(capacitor.y1 - 0.3, band_box.top - 0.3)
     if high - low < 0.5:
-        sys.exit(f"vco.py: XCP{bit} and XS{bit} overlap by {high - low:.2f} um, too little for SP")
+        raise LayoutError(f"XCP{bit} and XS{bit} overlap by {high - low:.2f} um, too little for SP")
     y_sp = (low + high) / 2
     y_b = y_sp - 2.02
 
@@ -311,21 +330,28 @@ for index, bit in enumerate(BITS):
     source_strap = pull.straps["S"][0]
     rect(M2, x_vss, source_strap.bottom, source_strap.right, source_strap.top)
 
-# pull-up heads on CT, down to the tail's drain band
+# pull-up heads on CT, down to the tail's drain band, stepping in above the rail if the heads
+# lie past the tail's end
 rect(M3, min(head.left for head in ct_heads), ct_heads[0].bottom, max(head.right for head in ct_heads), ct_heads[0].top)
 x_ct = (ct_heads[0].left + ct_heads[0].right) / 2
-vertical(x_ct, ct_heads[0].center().y, tail_drain.center().y, width=0.4)
-tap(x_ct, tail_drain.center().y)
+x_drop = max(x_ct, tail.x0 + 0.6)
+y_step = y_rail + 1.05
+vertical(x_ct, ct_heads[0].center().y, y_step, width=0.4)
+rect(M3, min(x_ct, x_drop) - 0.2, y_step - 0.2, max(x_ct, x_drop) + 0.2, y_step + 0.2)
+vertical(x_drop, y_step, tail_drain.center().y, width=0.4)
+tap(x_drop, tail_drain.center().y)
 
 # Varactor left of its coupling capacitor, gates on VARP, which runs down the capacitor's
-# bottom-plate margin: the NMOS in two halves about their tie, then the PMOS, its well on VSS
+# bottom-plate margin: the NMOS in two halves about their tie (one row for an odd ng), then the
+# PMOS, its well on VSS
 var_wf = MOS["XVNP"][1] / MOS["XVNP"][3]
-varp = via(cv.x0 + 0.05, cv.y0 + 0.1, cv.x0 + 0.55, cv.y1 - 0.1, M2, M5)
-var_n_w = mos_width("XVNP", split=2)
+varp = rect(M2, cv.x0 + 0.05, cv.y0 + 0.1, cv.x0 + 0.55, cv.y1 - 0.1)
+via(varp.left, varp.top - 1.0, varp.right, varp.top, M2, M5)
+var_n_w = mos_width("XVNP", split=var_units)
 y_bar = cv.y1 - 0.6 - 0.62 - var_wf - 1.2
 ptap(x_vss, y_bar, x_var, y_bar + 0.6)
-for y_unit, gates in ((y_bar + 1.2, "top"), (y_bar - 0.6 - var_wf, "bottom")):
-    unit = mos("XVNP", x_var - var_n_w, y_unit, split=2, bands=("S", "D"), gates=gates)
+for y_unit, gates in ((y_bar + 1.2, "top"), (y_bar - 0.6 - var_wf, "bottom"))[:var_units]:
+    unit = mos("XVNP", x_var - var_n_w, y_unit, split=var_units, bands=("S", "D"), gates=gates)
     gate = unit.gate_straps[0]
     rect(M2, gate.left, gate.bottom, varp.right, gate.top)
     rect(M2, unit.x0, min(y_unit, y_bar), unit.x1, max(y_unit + var_wf, y_bar + 0.6))
@@ -338,6 +364,7 @@ rect(M2, x_vss, var_p.y, var_p.x1, var_p.y + var_wf)
 rect(M2, x_vss, var_p.y - 1.6, var_p.x1, var_p.y - 1.0)
 p_gate = var_p.gate_straps[0]
 rect(M2, p_gate.left, p_gate.bottom, varp.right, p_gate.top)
+rect(M2, varp.left, min(p_gate.bottom, varp.bottom), varp.right, varp.top)
 
 # tuning resistor between the varactor and the capacitor: VARP at its top, VTUNE across the axis
 tune = Res("XRVP", x_tune, y_tune - 0.33)
