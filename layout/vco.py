@@ -254,8 +254,8 @@ half = layout.create_cell("vco_half")
 centre_cell = use(half)
 x_cap = stack.left - 1.0
 
-# Tank capacitors in their column, top plates bridged on TopMetal1. Their gaps of at least
-# 0.6 um keep neighbouring plates 1.64 um apart whatever inset the PCell gives them.
+# Tank capacitors in their column, top plates bridged on TopMetal1. Gaps of at least 0.6 um
+# keep neighbouring plates 1.64 um apart for the PCell's plate insets, which go down to -0.05 um.
 tank_caps = {}
 for name, y_top in cap_tops.items():
     cap_w, cap_h = cap_size(name)
