@@ -23,7 +23,9 @@ XPAS SA VSS VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
 * peak is its stress. The resistor's current less a copy of IREF flows in XNFD, and three
 * times that is fed into VBP, so less of leg A flows in the tail's diode. Below the knee
 * XNFC takes all of the resistor's current and the leg gives nothing.
-XRFF VDD FF VSS rppd w=0.5u l=19u
+* 10 kohm in two parts, short enough to stand between the bias rows' rails
+XRFF1 VDD FFR VSS rppd w=0.5u l=9.5u
+XRFF2 FFR FF VSS rppd w=0.5u l=9.5u
 XNFC FF IREF VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1
 XNFD FF FF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XNFO FG FF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1

@@ -44,7 +44,8 @@ RES = {
     "XRIND": (0.5, 9.5, "VBN", "INGD"),
     "XRGS": (262, 0.5, "SWG", "GATE"),
     "XRG": (1, 0.6, "VSW", "SWG"),
-    "XRFF": (0.5, 19, "VDD", "FF"),
+    "XRFF1": (0.5, 9.5, "VDD", "FFR"),
+    "XRFF2": (0.5, 9.5, "FFR", "FF"),
     "XRCN": (120, 0.5, "NEUT", "NEUTR"),
 }
 # cmim: w, l, top plate, bottom plate
@@ -68,7 +69,7 @@ BIAS_NMOS_ROW = ["DUMMY", "XNA.1", "XDREF", "XNA.2", "XNA.3", "DUMMY", "XNC", "X
                  "XNFC", "XNFD", "XNFO"]
 BIAS_PMOS_ROW = ["DUMMY", "XPA.1", "XPSW.1", "XPA.2", "XPSW.2", "DUMMY", "XPSD", "XPAS", "XPSE", "XI1P", "XPRF", "XPCS",
                  "XPFD", "XPFO"]
-BIAS_RESISTORS = ["XRC", "XRSEP", "XRSW", "XRFF"]
+BIAS_RESISTORS = ["XRC", "XRSEP", "XRSW", "XRFF1", "XRFF2"]
 BIAS_LEFT = ["IREF", "EN_PA", "VBP", "VDD"]
 BIAS_RIGHT = ["VBN", "VCAS", "VSW", "IRF"]
 
