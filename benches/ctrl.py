@@ -14,15 +14,25 @@ RESET = ROOT / "tb/hak24e_ctrl_reset_tb.sv"
 MINUTES = 10
 
 
-def count(text, name):
-    """The one 'name = N' line that a bench prints, as a whole number. None, two or a garbled one raise."""
+def printed(text, name, pattern):
+    """The value of the one 'name = value' line that a bench prints. None, two or a garbled one raise."""
     lines = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=.*$", text)
     if len(lines) != 1:
         raise SimulationError(f"the bench printed {len(lines)} lines of {name}, expected one")
-    found = re.fullmatch(rf"\s*{re.escape(name)}\s*=\s*(\d+)\s*", lines[0])
+    found = re.fullmatch(rf"\s*{re.escape(name)}\s*=\s*({pattern})\s*", lines[0])
     if not found:
-        raise SimulationError(f"unreadable count: {lines[0].strip()}")
-    return int(found.group(1))
+        raise SimulationError(f"unreadable value: {lines[0].strip()}")
+    return found.group(1)
+
+
+def count(text, name):
+    """A printed count, as a whole number."""
+    return int(printed(text, name, r"\d+"))
+
+
+def number(text, name):
+    """A printed decimal, such as a time in ns."""
+    return float(printed(text, name, r"-?\d+(?:\.\d+)?"))
 
 
 def run(command, log, cwd):
@@ -58,15 +68,18 @@ def main():
     folder = workdir().resolve()
     bench = sources(BENCH, CTRL, MODEL)
 
-    failures = {}
-    failures["icarus"] = count(icarus(folder, "hak24e_ctrl_tb", bench), "failures")
-    failures["verilator"] = count(verilator(folder, "hak24e_ctrl_tb", bench), "failures")
+    logs = {"icarus": icarus(folder, "hak24e_ctrl_tb", bench), "verilator": verilator(folder, "hak24e_ctrl_tb", bench)}
+    failures = {simulator: count(text, "failures") for simulator, text in logs.items()}
     unknowns = count(icarus(folder, "hak24e_ctrl_reset_tb", sources(RESET, CTRL)), "reset_unknowns")
 
     for simulator, value in failures.items():
         figure(f"failures_{simulator}", value)
     figure("failures", sum(failures.values()))
     figure("reset_unknowns", unknowns)
+
+    # shortest off time and EN_PA to ready seen by either simulator
+    for name in ("off_shortest_ns", "ready_shortest_ns"):
+        figure(name, min(number(text, name) for text in logs.values()))
 
 
 if __name__ == "__main__":

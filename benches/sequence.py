@@ -3,7 +3,7 @@
 import math
 import re
 import subprocess
-import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -26,21 +26,36 @@ SETTLE_CYCLES = 2
 SETTLE_WIDTH = 8
 # d_cosim output delay, in place of its 1 ns default
 CLOCK_TO_OUTPUT = 100e-12
+# The second request comes back two cycles after the release, so the off time holds it.
+RETURN_CYCLES = 2
 
 # transient settings
 STEP = carrier.STEP
 # the switch gate's bias leg brings the port within 0.1 dB about 50 ns after EN_PA
-AFTER_READY = 80e-9
+AFTER_EN_PA = 80e-9
 FINAL_WINDOW = 1e-9
 SETTLE_GAP = 4e-9
 SETTLED_DB = 0.2
 # the trim's short runs land some 20 MHz from a long run's carrier at tt
 SETTLED_HZ = trim.CHANNEL_HZ / 2
+# how far an EN_OSC edge may land from its tank kick, which starts 0.2 ns early and runs 0.7 ns
+KICK_SLIP = 0.3e-9
 
 PINS = ("en_osc", "en_pa", "b2", "b1", "b0")
 LOGIC_SUPPLY = "vlogic vlogic 0 {vsupply}"
 PROBES = {"tankp": "v(xdut.tankp)", "tankn": "v(xdut.tankn)", "rfout": "v(rfout)", "ready": "v(ready)",
           "en_osc": "v(en_osc)", "en_pa": "v(en_pa)", "b2": "v(b2)", "b1": "v(b1)", "b0": "v(b0)"}
+
+
+def rtl_parameter(name, path=SOURCES[1]):
+    """The default of one whole-number parameter of hak24e_ctrl."""
+    text = Path(path).read_text() if Path(path).is_file() else ""
+    found = re.findall(rf"(?m)^\s*parameter\s+int\s+{re.escape(name)}\s*=\s*(\S+?)\s*[,)]?\s*$", text)
+    if len(found) != 1:
+        raise spice.SimulationError(f"{path} gives {len(found)} defaults of {name}, expected one")
+    if not found[0].isdigit():
+        raise spice.SimulationError(f"{name} = {found[0]} in {path} is not a whole number")
+    return int(found[0])
 
 
 def compile_logic():
@@ -56,38 +71,87 @@ def compile_logic():
     return target
 
 
-def rising_edges(count):
-    """Times of the first count rising clock edges, at their midpoints."""
-    return CLOCK_EDGE + CLOCK_PERIOD * np.arange(count)
+def edge_after(time, count=1):
+    """Midpoint of the count-th rising clock edge after time."""
+    return CLOCK_EDGE + CLOCK_PERIOD * (math.floor((time - CLOCK_EDGE) / CLOCK_PERIOD) + count)
 
 
-def expected_times():
-    """EN_OSC and ready as the logic's timing puts them: two synchroniser stages, then the settle count."""
-    edges = rising_edges(20)
-    after = edges[edges > REQUEST]
-    osc = after[2] + CLOCK_TO_OUTPUT
-    return osc, osc + max(SETTLE_CYCLES, 1) * CLOCK_PERIOD
+def mid_cycle(time):
+    """The first instant halfway between rising clock edges at or after time."""
+    return CLOCK_EDGE + CLOCK_PERIOD * (math.ceil((time - CLOCK_EDGE - CLOCK_PERIOD / 2) / CLOCK_PERIOD) + 0.5)
 
 
-def logic_sources(code):
-    """Clock, reset, request, band pins and settle count, as bench sources."""
+def timeline(off_cycles=None, ready_cycles=None):
+    """Request, enable and ready times of the run as the logic's timing puts them.
+
+    The sequencer sees a request at the third edge after it (two synchroniser stages, then the
+    state machine), and EN_OSC waits for the off time after reset or after EN_PA fell.
+    """
+    off_cycles = rtl_parameter("OFF_CYCLES") if off_cycles is None else off_cycles
+    ready_cycles = rtl_parameter("READY_CYCLES") if ready_cycles is None else ready_cycles
+    settle = max(SETTLE_CYCLES, 1) * CLOCK_PERIOD
+    ready = max(ready_cycles, 1) * CLOCK_PERIOD
+    times = {"request": REQUEST}
+    times["osc"] = max(edge_after(REQUEST, 3), edge_after(RESET_RELEASE, off_cycles + 1)) + CLOCK_TO_OUTPUT
+    times["pa"] = times["osc"] + settle
+    times["ready"] = times["pa"] + ready
+    times["release"] = mid_cycle(times["pa"] + AFTER_EN_PA)
+    times["pa_off"] = edge_after(times["release"], 3) + CLOCK_TO_OUTPUT
+    times["second"] = times["release"] + RETURN_CYCLES * CLOCK_PERIOD
+    off = max(off_cycles, 2) * CLOCK_PERIOD
+    times["second_osc"] = max(edge_after(times["second"], 3) + CLOCK_TO_OUTPUT, times["pa_off"] + off)
+    times["second_pa"] = times["second_osc"] + settle
+    times["second_ready"] = times["second_pa"] + ready
+    times["stop"] = times["second_pa"] + AFTER_EN_PA
+    return times
+
+
+def other_code(code):
+    """A neighbouring band code, towards the middle of the bank."""
+    if not 0 <= code <= 7:
+        raise spice.SimulationError(f"band code {code} is outside 0 to 7")
+    return code + 1 if code < 4 else code - 1
+
+
+def logic_sources(code, second_code, times):
+    """Clock, reset, request, band pins and settle count, as bench sources.
+
+    The band pins move from the first code to the second halfway through the release.
+    """
     high = "{vsupply}"
-    ramp = lambda time, start, end: f"pwl(0 {start} {time - EDGE / 2:.6g} {start} {time + EDGE / 2:.6g} {end})"
+
+    def steps(start, *changes):
+        points = [f"0 {start}"]
+        level = start
+        for time, value in changes:
+            points.append(f"{time - EDGE / 2:.6g} {level} {time + EDGE / 2:.6g} {value}")
+            level = value
+        return f"pwl({' '.join(points)})"
+
+    release, second = times["release"], times["second"]
     lines = [
         f"vclk clk 0 pulse(0 {high} {CLOCK_EDGE - EDGE / 2:.6g} {EDGE:.3g} {EDGE:.3g} "
         f"{CLOCK_PERIOD / 2 - EDGE:.6g} {CLOCK_PERIOD:.6g})",
-        f"vrst rst_n 0 {ramp(RESET_RELEASE, 0, high)}",
-        f"vreq request 0 {ramp(REQUEST, 0, high)}",
+        f"vrst rst_n 0 {steps(0, (RESET_RELEASE, high))}",
+        f"vreq request 0 {steps(0, (REQUEST, high), (release, 0), (second, high))}",
         f"vhigh logic_high 0 {high}",
     ]
-    band = ["logic_high" if (code >> bit) & 1 else "0" for bit in (2, 1, 0)]
+    band = []
+    for bit in (2, 1, 0):
+        first, then = ((value >> bit) & 1 for value in (code, second_code))
+        if first == then:
+            band.append("logic_high" if first else "0")
+        else:
+            lines.append(f"vband{bit} band{bit} 0 "
+                         f"{steps(high if first else 0, ((release + second) / 2, high if then else 0))}")
+            band.append(f"band{bit}")
     settle = ["logic_high" if (SETTLE_CYCLES >> bit) & 1 else "0" for bit in range(SETTLE_WIDTH - 1, -1, -1)]
     return lines, ["clk", "rst_n", "request", *band, *settle]
 
 
-def logic(code):
+def logic(code, second_code, times):
     """hak24e_ctrl in d_cosim behind its bridges; its pins drive the kit buffers of carrier.bench."""
-    sources, inputs = logic_sources(code)
+    sources, inputs = logic_sources(code, second_code, times)
     digital_in = [f"d_in{index}" for index in range(len(inputs))]
     outputs = ["en_osc_in", "en_pa_in", "ready", "b2_in", "b1_in", "b0_in"]
     digital_out = [f"d_out{index}" for index in range(len(outputs))]
@@ -103,7 +167,7 @@ def logic(code):
     ])
 
 
-def circuit(code, vtune):
+def circuit(code, vtune, second_code, times):
     """carrier.bench with its pin sources taken out, so the logic drives the pin buffers instead.
 
     The buffers' supply gets 0.1 ohm like the others. Fed straight from an ideal source, a run at
@@ -117,17 +181,17 @@ def circuit(code, vtune):
         raise spice.SimulationError(f"carrier.bench has no line '{LOGIC_SUPPLY}' for the pin buffers' supply")
     supply = ["vlogics vlogics 0 {vsupply}", "rlogic vlogics vlogic 0.1"]
     kept = [line for line in lines if line not in sources and line != LOGIC_SUPPLY]
-    return "\n".join(supply + kept + [logic(code)])
+    return "\n".join(supply + kept + [logic(code, second_code, times)])
 
 
-def kick(start, length=carrier.KICK + 0.2e-9):
-    """carrier.kick moved to start, so that it spans the expected EN_OSC edge.
+def kick(start, name="ikick", length=carrier.KICK + 0.2e-9):
+    """carrier.kick moved to start and renamed, so that one spans each expected EN_OSC edge.
 
     ngspice's PWL current source takes no delay, so the pairs are shifted here and written with
     enough digits for a 2 ps grid some tens of ns into the run.
     """
     text = carrier.kick(length)
-    found = re.fullmatch(r"(\S+ \S+ \S+) pwl\((.*)\)", text.replace("\n+", " "), flags=re.S)
+    found = re.fullmatch(r"\S+ (\S+ \S+) pwl\((.*)\)", text.replace("\n+", " "), flags=re.S)
     if not found:
         raise spice.SimulationError("carrier.kick is not one PWL current source")
     numbers = [float(field) for field in found[2].split()]
@@ -135,20 +199,20 @@ def kick(start, length=carrier.KICK + 0.2e-9):
         raise spice.SimulationError(f"carrier.kick holds {len(numbers)} numbers, not time and current pairs")
     pairs = [f"{start + time:.9g} {current:.4g}" for time, current in zip(numbers[0::2], numbers[1::2])]
     lines = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
-    return f"{found[1]} pwl(\n+ " + "\n+ ".join(lines) + " )"
+    return f"{name} {found[1]} pwl(\n+ " + "\n+ ".join(lines) + " )"
 
 
-def transient(code, vtune, stop, step, name="sequence"):
-    osc, _ = expected_times()
+def transient(code, vtune, second_code, times, step, name="sequence"):
     table = f"{name}.txt"
     vectors = [PROBES[key] for key in PROBES]
     body = "\n".join([
-        circuit(code, vtune),
-        kick(osc - 0.2e-9),
+        circuit(code, vtune, second_code, times),
+        kick(times["osc"] - 0.2e-9),
+        kick(times["second_osc"] - 0.2e-9, "ikick2"),
         ".options method=trap",
         ".control",
         "save " + " ".join(vectors),
-        f"tran {step:.3g} {stop:.4g} 0 {step:.3g}",
+        f"tran {step:.3g} {times['stop']:.4g} 0 {step:.3g}",
         "set wr_singlescale", "set wr_vecnames",
         f"wrdata {table} " + " ".join(vectors),
         ".endc",
@@ -158,19 +222,26 @@ def transient(code, vtune, stop, step, name="sequence"):
     return {"time": columns["time"], **{key: columns[vector] for key, vector in PROBES.items()}}
 
 
-def edge_time(time, value, level, after=0.0, name="the signal"):
-    """Time of the first rising crossing of level after the given time, for a signal that starts low."""
+def crossing_time(time, value, level, after=0.0, name="the signal", rising=True):
+    """Time of the first crossing of level after the given time, rising or falling."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
         raise measure.MeasureError(f"time and value arrays differ in shape or are too short ({time.shape} and {value.shape})")
-    if value[0] >= level:
-        raise measure.MeasureError(f"{name} is already at {value[0]:.3g} V at the start, above the {level:.3g} V threshold")
-    crossing = np.nonzero((value[:-1] < level) & (value[1:] >= level) & (time[1:] > after))[0]
+    below, above = value[:-1] < level, value[1:] >= level
+    hits = (below & above) if rising else (~below & ~above)
+    crossing = np.nonzero(hits & (time[1:] > after))[0]
     if len(crossing) == 0:
-        raise measure.MeasureError(f"{name} never rises through {level:.3g} V after {after:.4g} s")
+        raise measure.MeasureError(f"{name} never {'rises' if rising else 'falls'} through {level:.3g} V after {after:.4g} s")
     k = crossing[0]
     return float(time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k]))
+
+
+def edge_time(time, value, level, after=0.0, name="the signal"):
+    """Time of the first rising crossing of level after the given time, for a signal that starts low."""
+    if len(value) and np.asarray(value, dtype=float)[0] >= level:
+        raise measure.MeasureError(f"{name} is already at {value[0]:.3g} V at the start, above the {level:.3g} V threshold")
+    return crossing_time(time, value, level, after, name)
 
 
 def period_powers(time, value, frequency, start, stop=None, resistance=50.0, points=64):
@@ -233,61 +304,101 @@ def band_code(time, pins, at, level):
     return sum(bit << (len(bits) - 1 - index) for index, bit in enumerate(bits))
 
 
-def figures(waves, code, trimmed_hz, request, level):
-    """The sequence's figures from one run, request and threshold given in seconds and volts.
+def request_figures(waves, code, expected_hz, start, stop, level):
+    """The figures of one request from start, its carrier and power taken at stop.
 
-    The trim ran the same code and VTUNE with both enables held high, so a carrier that ends away
-    from the trim's frequency has not reached its operating point yet, whatever its power does.
+    The expected carrier comes from a short run of the same code and VTUNE with both enables held
+    high, so a carrier that ends away from it has not reached its operating point yet, whatever
+    its power does. The leak is taken from EN_OSC to EN_PA, while the tank starts or retunes with
+    the output stage off. Times are in ns from start.
     """
     time = waves["time"]
-    osc = edge_time(time, waves["en_osc"], level, request, "EN_OSC")
-    ready = edge_time(time, waves["ready"], level, request, "ready")
-    pa = edge_time(time, waves["en_pa"], level, request, "EN_PA")
-    if not osc < ready:
-        raise measure.MeasureError(f"ready at {ready * 1e9:.3f} ns comes before EN_OSC at {osc * 1e9:.3f} ns")
+    osc = crossing_time(time, waves["en_osc"], level, start, "EN_OSC")
+    pa = crossing_time(time, waves["en_pa"], level, start, "EN_PA")
+    ready = crossing_time(time, waves["ready"], level, start, "ready")
+    if not osc < pa:
+        raise measure.MeasureError(f"EN_PA at {pa * 1e9:.3f} ns comes before EN_OSC at {osc * 1e9:.3f} ns")
+    if not pa <= ready:
+        raise measure.MeasureError(f"ready at {ready * 1e9:.3f} ns comes before EN_PA at {pa * 1e9:.3f} ns")
+    if not ready < stop:
+        raise measure.MeasureError(f"ready at {ready * 1e9:.3f} ns comes after the request's window ends at {stop * 1e9:.3f} ns")
     presented = band_code(time, [waves[pin] for pin in ("b2", "b1", "b0")], ready, level)
     if presented != code:
-        raise measure.MeasureError(f"the band pins carry code {presented} at ready, not the trimmed code {code}")
-    hertz, _ = measure.carrier(time, waves["tankp"] - waves["tankn"], time[-1] - 2 * FINAL_WINDOW, carrier.FLOOR_V)
-    mids, powers = period_powers(time, waves["rfout"], hertz, request)
-    if abs(hertz - trimmed_hz) > SETTLED_HZ:
+        raise measure.MeasureError(f"the band pins carry code {presented} at ready, not code {code}")
+
+    window = (time >= stop - 2 * FINAL_WINDOW) & (time <= stop)
+    tank = waves["tankp"] - waves["tankn"]
+    hertz, _ = measure.carrier(time[window], tank[window], stop - 2 * FINAL_WINDOW, carrier.FLOOR_V)
+    mids, powers = period_powers(time, waves["rfout"], hertz, osc, stop)
+    if abs(hertz - expected_hz) > SETTLED_HZ:
         port = 10 * math.log10(max(powers[mids > mids[-1] - FINAL_WINDOW].mean(), 1e-30) / 1e-3)
         raise measure.MeasureError(f"the carrier never settles: it ends at {hertz / 1e9:.4f} GHz, "
-                                   f"{(hertz - trimmed_hz) / 1e6:+.0f} MHz from the trim's {trimmed_hz / 1e9:.4f} GHz, "
-                                   f"with {port:.1f} dBm at the port")
+                                   f"{(hertz - expected_hz) / 1e6:+.0f} MHz from the {expected_hz / 1e9:.4f} GHz "
+                                   f"of code {code}, with {port:.1f} dBm at the port")
     final = settled_power(mids, powers)
-    before = powers[mids + 0.5 / hertz <= ready]
+    before = powers[mids + 0.5 / hertz <= pa]
     if len(before) == 0:
-        raise measure.MeasureError("no whole period between the request and ready")
+        raise measure.MeasureError("no whole period between EN_OSC and EN_PA")
     leak = before.max()
     if not leak > 0:
-        raise measure.MeasureError("no power at all at the port before ready, so the leak has no ratio")
+        raise measure.MeasureError("no power at all at the port before EN_PA, so the leak has no ratio")
+    t90 = rise_time(mids, powers, final)
     return {
-        "t_en_osc_ns": (osc - request) * 1e9,
-        "t_en_pa_ns": (pa - request) * 1e9,
-        "t_ready_ns": (ready - request) * 1e9,
-        "t90_pout_ns": (rise_time(mids, powers, final) - request) * 1e9,
+        "t_en_osc_ns": (osc - start) * 1e9,
+        "t_en_pa_ns": (pa - start) * 1e9,
+        "t_ready_ns": (ready - start) * 1e9,
+        "t90_pout_ns": (t90 - start) * 1e9,
+        "t90_after_en_pa_ns": (t90 - pa) * 1e9,
+        "ready_margin_ns": (ready - t90) * 1e9,
         "f_ghz": hertz / 1e9,
         "pout_final_dbm": 10 * math.log10(final / 1e-3),
-        "pout_before_ready_dbm": 10 * math.log10(leak / 1e-3),
+        "pout_before_en_pa_dbm": 10 * math.log10(leak / 1e-3),
         "leak_db": 10 * math.log10(final / leak),
     }
 
 
+def figures(waves, codes, expected_hz, times, level):
+    """Both requests' figures, the off times, and the worse of the two where a row judges them.
+
+    codes and expected_hz hold the first and second request's band code and carrier. The first
+    request's carrier is the trimmed one, so the power row takes it alone.
+    """
+    first = request_figures(waves, codes[0], expected_hz[0], times["request"], times["release"], level)
+    second = request_figures(waves, codes[1], expected_hz[1], times["second"], waves["time"][-1], level)
+    # each tank kick was placed at the edge the timeline expects
+    edges = {}
+    for key, found, request in (("osc", first, "request"), ("second_osc", second, "second")):
+        edges[key] = times[request] + found["t_en_osc_ns"] * 1e-9
+        if abs(edges[key] - times[key]) > KICK_SLIP:
+            raise measure.MeasureError(f"EN_OSC rose at {edges[key] * 1e9:.3f} ns, but the tank kick was placed "
+                                       f"for {times[key] * 1e9:.3f} ns")
+    released = crossing_time(waves["time"], waves["en_pa"], level, times["release"], "EN_PA", rising=False)
+    if not released < edges["second_osc"]:
+        raise measure.MeasureError("the second EN_OSC comes before the first EN_PA falls")
+    results = {f"first_{name}": value for name, value in first.items()}
+    results.update({f"second_{name}": value for name, value in second.items()})
+    results["off_reset_ns"] = (edges["osc"] - RESET_RELEASE) * 1e9
+    results["off_ns"] = (edges["second_osc"] - released) * 1e9
+    results["leak_db"] = min(first["leak_db"], second["leak_db"])
+    results["ready_margin_ns"] = min(first["ready_margin_ns"], second["ready_margin_ns"])
+    results["pout_final_dbm"] = first["pout_final_dbm"]
+    return results
+
+
 def sequence():
     code, vtune, trimmed = trim.trim(carrier.trim_measure(), carrier.TARGET_HZ, tolerance_hz=carrier.TRIM_TOLERANCE)
+    second_code = other_code(code)
+    second_hz, _ = carrier.frequency(second_code, vtune, "second_band")
+    times = timeline()
     compile_logic()
-    _, ready = expected_times()
-    waves = transient(code, vtune, ready + AFTER_READY, STEP)
-    results = figures(waves, code, trimmed, REQUEST, spice.corner_parameter("vdd") / 2)
+    waves = transient(code, vtune, second_code, times, STEP)
+    results = figures(waves, (code, second_code), (trimmed, second_hz), times, spice.corner_parameter("vdd") / 2)
     spice.figure("code", code)
+    spice.figure("second_code", second_code)
     spice.figure("vtune_v", vtune)
     for name, value in results.items():
         spice.figure(name, value)
 
 
 if __name__ == "__main__":
-    try:
-        sequence()
-    except (measure.MeasureError, trim.TrimError, spice.SimulationError) as error:
-        sys.exit(f"sequence: {error}")
+    spice.main("sequence", sequence, measure.MeasureError, trim.TrimError)

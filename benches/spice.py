@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -106,3 +107,11 @@ def values(text, names):
 def figure(name, value):
     """Print one figure as signoff reads it."""
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def main(name, bench, *errors):
+    """Run a command bench. A simulation error or one of the bench's own errors exits non-zero."""
+    try:
+        bench()
+    except (SimulationError, *errors) as error:
+        sys.exit(f"{name}: {error}")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ctrl import count, run
+from ctrl import count, number, run
 from spice import SimulationError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -43,6 +43,29 @@ def test_count_missing():
         count(read("empty.txt"), "failures")
     with pytest.raises(SimulationError):
         count(read("ctrl_pass.log"), "reset_unknowns")
+
+
+# off time and ready delay printed by the bench
+
+def test_number_of_a_passing_run():
+    assert number(read("ctrl_pass.log"), "off_shortest_ns") == pytest.approx(30.0)
+    assert number(read("ctrl_pass.log"), "ready_shortest_ns") == pytest.approx(70.0)
+    assert number("delay_ns = -2.5\n", "delay_ns") == pytest.approx(-2.5)
+    assert number("delay_ns = 7\n", "delay_ns") == pytest.approx(7.0)
+
+
+def test_number_needs_a_decimal():
+    with pytest.raises(SimulationError, match="unreadable"):
+        number(read("ctrl_garbled_times.log"), "off_shortest_ns")
+    with pytest.raises(SimulationError, match="unreadable"):
+        number(read("ctrl_garbled_times.log"), "ready_shortest_ns")
+
+
+def test_number_missing_or_twice():
+    with pytest.raises(SimulationError, match="printed 0 lines"):
+        number(read("empty.txt"), "off_shortest_ns")
+    with pytest.raises(SimulationError, match="printed 2 lines"):
+        number("off_shortest_ns = 30.00\noff_shortest_ns = 20.00\n", "off_shortest_ns")
 
 
 # simulator steps

@@ -115,7 +115,7 @@ with the flow scripts under `$FLOW_HOME`, KLayout, Magic, netgen, the IHP SG13G2
 
 One bench at one corner, while designing: `signoff sim signoff/hak24e.toml BENCH --corner tt
 --samples 0`, with BENCH one of tx, tune, pull, start, pn, stab, model, model_match, sequence,
-ctrl and flow (`make ctrl` and `make flow` run the last two).
+release, ctrl and flow (`make ctrl` and `make flow` run the last two).
 
 `make layout` draws the core into `build/gds/hak24e_core.gds`, and `make extracted` writes
 Magic's extraction with its fingers merged back into multi-finger devices
@@ -144,8 +144,9 @@ against a CI limit of 120 minutes.
 | start | EN_OSC edge from a kit standard-cell buffer, from fully disabled | t90_ns |
 | model | block runs of the vco, the match, the switch and the driven output stage give the model's parameters; the model runs in Icarus and Verilator; a whole-circuit tx run at the same trim is the reference | pout_err_db, pout_model_dbm, pout_ref_dbm |
 | model_match | the match's AC run and the switch's DC run alone, through the model with the ideal class E constants | pout_model_dbm |
-| sequence | the whole circuit in ngspice with hak24e_ctrl in d_cosim (Icarus), from reset through a request to a settled carrier | t_ready_ns, t90_pout_ns, pout_final_dbm, leak_db |
-| ctrl | self-checking testbench of hak24e_ctrl around the model in Icarus and Verilator, and the reset test in Icarus | failures, reset_unknowns |
+| sequence | the whole circuit in ngspice with hak24e_ctrl in d_cosim (Icarus), from reset through a request, a release and a second request with the neighbouring band code, each to a settled carrier | leak_db and ready_margin_ns (worse of the two requests), pout_final_dbm, off_ns, t90_after_en_pa_ns of each request |
+| release | trim, then EN_PA falling with EN_OSC high, and the carrier with EN_PA held low and high at the same code and VTUNE | ibuf_10ns_pct, buffer and VDD current before and 10 and 30 ns after the edge, step_abs_mhz |
+| ctrl | self-checking testbench of hak24e_ctrl around the model in Icarus and Verilator, and the reset test in Icarus | failures, reset_unknowns, off_shortest_ns, ready_shortest_ns |
 | flow | hak24e_ctrl through the stock OpenROAD flow (ihp-sg13g2), then OpenSTA at the slow and fast Liberty with 5% derate | slack_slow_ns, slack_fast_ns, route_violations |
 
 Every carrier bench starts the tank with the same seeded noise current, sized from the tank's
