@@ -56,7 +56,7 @@ hak24e_ctrl drives EN_OSC, EN_PA and the band pins from its own inputs.
 | band_pins[2:0] | input | band code, captured when a request is accepted |
 | settle_cycles[7:0] | input | clock cycles from EN_OSC to EN_PA (0 counts as 1) |
 | en_osc, en_pa | output | to EN_OSC and EN_PA |
-| ready | output | high while transmitting with EN_PA up |
+| ready | output | high from READY_CYCLES after EN_PA until release, never while EN_PA is low |
 | band[2:0] | output | to B2, B1 and B0; changes only while EN_PA is low |
 
 ## Results against the specification
@@ -243,32 +243,70 @@ the loop runs VTUNE to a rail. The curves of every code at tt are in `docs/tunin
 ## Control logic
 
 hak24e_ctrl synchronises the request in two flip-flops, captures the band pins and raises EN_OSC,
-counts settle_cycles, then raises EN_PA and ready. On release EN_PA and ready drop one cycle
-before EN_OSC. Its self-checking testbench runs around the real-number model in Icarus Verilog
-and in Verilator, and a reset test in Icarus checks that no output is unknown after reset.
+counts settle_cycles, then raises EN_PA. ready follows READY_CYCLES later, once the output stage
+is close to its full power. On release EN_PA and ready drop one cycle before EN_OSC. EN_OSC then
+stays low for at least OFF_CYCLES after EN_PA fell, or after a reset ended (a reset drops both
+enables at once), so a request that comes back early waits and the buffer has stopped before the
+tank takes a new band. Its self-checking testbench runs around the real-number model in Icarus
+Verilog and in Verilator and checks the off time and the ready count in clock cycles and in time.
+A reset test in Icarus checks that no output is unknown after reset.
+
+| Parameter | Default | Function |
+|---|---|---|
+| SETTLE_WIDTH | 8 | width of settle_cycles |
+| OFF_CYCLES | 3 | least clock cycles from EN_PA falling, or from the end of a reset, to EN_OSC rising |
+| READY_CYCLES | 7 | clock cycles from EN_PA rising to ready |
+
+The figures of this section come from `signoff sim signoff/hak24e.toml BENCH --corner C
+--samples 0` on commit b6afa29, with `--schematic` for the analog benches, because the drawn core
+does not carry the bias's newest devices yet.
 
 | Figure | Limit | Value |
 |---|---|---|
 | Failed checks, Icarus + Verilator | 0 | 0 |
 | Unknown outputs after reset, Icarus | 0 | 0 |
-| Worst slack at the slow Liberty, 5% derate (ns) | at least 0 | 0.295 (setup 7.16, hold 0.295) |
-| Worst slack at the fast Liberty, 5% derate (ns) | at least 0 | 0.124 (setup 7.65, hold 0.124) |
+| Shortest off time seen, Icarus and Verilator (ns) | | 30 |
+| EN_PA to ready seen, Icarus and Verilator (ns) | | 70 |
+| Worst slack at the slow Liberty, 5% derate (ns) | at least 0 | 0.294 (setup 7.00, hold 0.294) |
+| Worst slack at the fast Liberty, 5% derate (ns) | at least 0 | 0.125 (setup 7.58, hold 0.125) |
 | Detailed-routing violations | 0 | 0 |
 
 The whole-circuit sequence bench runs the transistors in ngspice with hak24e_ctrl in d_cosim
 (Icarus), its outputs reaching the analog pins through sg13g2_buf_4 cells, from fully disabled.
-The request rises at 1 ns with a settle count of 2, so EN_OSC follows at about 21 ns and EN_PA
-and ready at about 41 ns. The output stage's bias leg then brings the port to 90% of its final
-power within 17 to 36 ns, and the carrier stays at least 30 dB under its final power until
-ready (extracted).
+Reset ends at 0.5 ns and the request rises at 1 ns with a settle count of 2. The off time from
+reset holds EN_OSC until about 32 ns, EN_PA follows at about 52 ns and ready at about 122 ns.
+The request falls at 137 ns and comes back 20 ns later with the neighbouring band code at the
+same VTUNE. EN_PA falls at about 162 ns, and the off time holds the second EN_OSC until 30 ns
+later. The leak is the largest one-period port power from each EN_OSC to its EN_PA, while the
+tank starts or retunes with the output stage off.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Request to ready (ns) |  | 41.1 | 41.1 | 41.1 | 41.1 |
-| Request to 90% of final output power (ns) |  | 65.6 | 76.7 | 75.2 | 58.3 |
-| Final output power (dBm) | at least 2 (own row) | 4.45 | 3.09 | 4.06 | 5.00 |
-| Largest port power before ready (dBm) |  | -44.8 | -47.6 | -46.5 | -43.3 |
-| Final power over the largest before ready (dB) | at least 30 (own row) | 49.3 | 50.7 | 50.6 | 48.3 |
+| Band code, first / second request | | 2 / 3 | 1 / 2 | 1 / 2 | 3 / 4 |
+| End of reset to the first EN_OSC (ns) | | 31.7 | 31.7 | 31.7 | 31.7 |
+| EN_PA falling to the second EN_OSC (ns) | | 30.0 | 30.0 | 30.0 | 30.0 |
+| EN_PA to 90% of final output power, first / second (ns) | | 30.9 / 30.9 | 41.4 / 41.2 | 43.8 / 43.2 | 22.6 / 22.5 |
+| 90% power to ready, worse request (ns) | at least 0 (own row) | 39.0 | 28.5 | 26.1 | 47.4 |
+| Final output power, first request (dBm) | at least 2 (own row) | 3.93 | 1.89 | 3.26 | 4.65 |
+| Final output power, second request (dBm) | | 3.91 | 1.88 | 3.27 | 4.65 |
+| Final power over the largest from EN_OSC to EN_PA, worse request (dB) | at least 30 (own row) | 72.2 | 76.0 | 74.7 | 68.6 |
+
+The output power at ss_hot falls under 2 dBm on the schematic core, as in tx on the same core
+(1.81 dBm). The extracted core gave 3.09 dBm there in the CI run of 449b9a2 with the logic of
+that revision.
+
+The release bench trims the carrier, then drops EN_PA with EN_OSC held high, and runs the carrier
+with EN_PA held low and held high at the same code and VTUNE. The buffer current is the current
+of its load inductor, averaged over 0.5 ns.
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Buffer current before EN_PA falls (mA) | | 16.75 | 14.00 | 18.33 |
+| Buffer current 10 ns after, share of the above (%) | at most 2 (own row) | 0.20 | 0.23 | 0.18 |
+| Buffer current 30 ns after (mA) | | 0.008 | 0.012 | 0.005 |
+| VDD current before, 10 ns and 30 ns after (mA) | | 22.4, 5.20, 5.26 | 18.7, 4.39, 4.40 | 24.5, 5.60, 5.71 |
+| Carrier with EN_PA high / low (GHz) | | 24.163 / 24.130 | 24.167 / 24.133 | 24.169 / 24.140 |
+| Carrier step as EN_PA rises (MHz) | at most 50 in size (own row) | +33.2 | +33.5 | +29.3 |
 
 ## Area
 

@@ -250,6 +250,31 @@ Neither reaches 50 mV, and the second costs a disturbance of the tail, so the le
 built and stands in the pending list. Lowering the switch gate's bias would buy the headroom
 with output power at ss_hot, which has 0.06 dB over its 3 dBm target.
 
+## Output-stage release and the ready count
+
+The design review (R22, extracted core at tt) found that the buffer ran on for 60 to 90 ns after
+EN_PA fell, because only the 31 uA sink discharged VCAS
+and its 3 pF bypass, while hak24e_ctrl could raise EN_OSC with a new band two cycles after EN_PA
+fell. ready also rose with EN_PA, before the port had its power. XNCO now pulls VCAS to VSS on
+ENB. The release bench (schematic core, `signoff sim signoff/hak24e.toml release --schematic` on
+commit b6afa29) leaves the buffer 0.20% of its 16.8 mA 10 ns after EN_PA falls at tt and 0.18%
+of 18.3 mA at ff_cold. The logic now keeps EN_OSC low for at least 3 cycles (30 ns) after EN_PA
+falls or a reset ends, and raises ready a fixed count after EN_PA.
+
+The count was first set to 6 cycles (60 ns) from the 17 to 36 ns of the CI run of 449b9a2. The
+sequence bench on the schematic core then gave 90% of the final power 30.9 ns after EN_PA at tt,
+41.4 ns at ss_hot and 43.8 ns at ss_cold, which left only 16 ns at ss_cold (`signoff sim
+signoff/hak24e.toml sequence --schematic` on the working tree before b6afa29). The count went to
+7 cycles, and every corner now keeps at least 26 ns between 90% power and ready (same bench on
+commit b6afa29).
+
+The same runs give 1.89 dBm at ss_hot for the trimmed carrier, under the 2 dBm of the power row.
+tx gives 1.81 dBm there on the same schematic core (`signoff sim signoff/hak24e.toml tx
+--schematic`, commit b6afa29), so the shortfall belongs to the circuit, not to the sequence. The
+schematic core lacks the drawn drain wiring that the 46 fF of C_sh was sized with, and the
+extracted core gave 3.09 dBm at ss_hot in the CI run of 449b9a2. The row stays to be judged once
+the core is drawn again with XNSM, XPSD and XNCO.
+
 ## Enable fault not caught
 
 The planted fault that swaps the oscillator enable left a dead tank, and the start bench exited
@@ -332,6 +357,14 @@ The tuning curve of a MOS varactor bends hard, so plain regula falsi crept in fr
 took 7 runs to settle VTUNE within 3 MHz. The search now uses the Illinois form of regula falsi,
 starts from the mid-range point that the code search already measured, and stops within 10 MHz,
 which the 200 MHz channel allows.
+
+## Bench: the leak window of the sequence
+
+The sequence bench took the leak from the request to ready. With ready now counted after EN_PA,
+that window would hold the output stage's own rise to 90% as leak, and for the second request it
+would take in the first transmission's tail after the release. The leak is now the largest
+one-period port power from each EN_OSC edge to its EN_PA edge, and the release bench holds the
+tail (buffer current 10 ns after EN_PA falls).
 
 ## Sign-off: a pending row left behind
 
