@@ -11,6 +11,8 @@ import numpy as np
 import carrier
 import measure
 import netlist
+import output_stage
+import sequence
 import spice
 import trim
 
@@ -24,13 +26,31 @@ VTUNE_POINTS = 5
 # time the model bench gives the oscillator after EN_OSC before it raises EN_PA, in T90s
 MODEL_SETTLE = 20
 
-# class E constants of the finite-feed (parallel-circuit) solution and the switch loss,
-# which model_match takes where the model bench measures them in the drive run
-K_DC_IDEAL = 1.365
-K_RON_IDEAL = 2.3
+# the specification's supply ranges, where the model is judged with the trim held
+VDD_RANGE = (1.08, 1.32)
+VDDPA_RANGE = (0.34, 0.38)
+
+# drain harmonics of the periodic solution
+HARMONICS = 10
+
+# DC sweep of the switch: gate and drain levels in volts, first, last and step
+GATE_SWEEP = (0.0, 1.6, 0.025)
+DRAIN_SWEEP = (-0.4, 1.6, 0.025)
+
+# EN_PA edges of the output stage's enable run, in seconds
+PA_RISE = 1e-9
+PA_HIGH = 60e-9
+PA_AFTER = 10e-9
+PA_STEP = 1e-12
+PA_SETTLE_GAP = 10e-9
+
+# code and VTUNE of model_match, which runs without a trim
+MATCH_CODE = 3
+MATCH_VTUNE = 0.6
 
 SIMULATORS = ("icarus", "verilator")
-MODEL_FIGURES = ("freq_hz", "pout_w", "pout_dbm", "eff_pct", "t90_ns", "off_pout_dbm", "off_envelope")
+MODEL_FIGURES = ("freq_hz", "pout_w", "pout_dbm", "eff_pct", "t90_ns", "pa_on_ns", "pa_off_ns",
+                 "off_pout_dbm", "off_envelope")
 
 
 class ModelError(Exception):
@@ -93,46 +113,55 @@ def variant(subcircuits, top, name, drop, join=None):
 
 
 def variants():
-    """The oscillator with its next stages and the drain held at VDDPA, and the output stage alone."""
+    """The oscillator with its next stages and the drain held at VDDPA, the output stage alone,
+    and the buffer and switch alone."""
     subcircuits, _ = netlist.parse(spice.netlist_text())
     oscillator = variant(subcircuits, TOP, "hak24e_osc", ("match",), join={"match": ("drain", "vddpa")})
     output = variant(subcircuits, TOP, "hak24e_out", ("vco",))
-    return {"hak24e_osc": oscillator, "hak24e_out": output}, subcircuits
+    switch = variant(subcircuits, TOP, "hak24e_sw", ("vco", "match"))
+    return {"hak24e_osc": oscillator, "hak24e_out": output, "hak24e_sw": switch}, subcircuits
 
 
 # ---- block runs ----
 
 def oscillator_run(cells, code, vtune, name, stop=carrier.TRIM_STOP, step=carrier.STEP, supply=1.0,
                    en_osc="dc {vsupply}", en_pa="dc {vsupply}", noise=carrier.KICK):
-    """Tank voltages of one oscillator run: time, differential and common mode."""
+    """Tank voltages of one oscillator run: time, tank P and tank N."""
     circuit = carrier.bench(code, vtune, en_osc=en_osc, en_pa=en_pa, top="hak24e_osc", supply=supply)
     table = f"{name}.txt"
     control = [".control", "save v(xdut.tankp) v(xdut.tankn)", f"tran {step:.3g} {stop:.4g} 0 {step:.3g}",
                f"wrdata {table} v(xdut.tankp) v(xdut.tankn)", ".endc"]
     spice.run(name, "\n".join([cells, circuit, carrier.kick(noise), ".options method=trap", *control]))
     waves = measure.read_wrdata(spice.workdir() / table, ["tankp", "tankn"])
-    return waves["time"], waves["tankp"] - waves["tankn"], (waves["tankp"] + waves["tankn"]) / 2
+    return waves["time"], waves["tankp"], waves["tankn"]
 
 
 def oscillator_frequency(cells, code, vtune, name, **options):
-    time, tank, _ = oscillator_run(cells, code, vtune, name, **options)
-    hertz, _ = measure.carrier(time, tank, carrier.TRIM_SETTLE, carrier.FLOOR_V)
+    time, tankp, tankn = oscillator_run(cells, code, vtune, name, **options)
+    hertz, _ = measure.carrier(time, tankp - tankn, carrier.TRIM_SETTLE, carrier.FLOOR_V)
     return hertz
 
 
-def oscillator_operating(cells, code, vtune):
-    """Frequency, differential amplitude and common mode of the tank at the trim, settled."""
-    time, tank, common = oscillator_run(cells, code, vtune, "model_osc", stop=carrier.TX_STOP)
-    hertz, amplitude = measure.carrier(time, tank, carrier.TX_SETTLE, carrier.FLOOR_V)
-    return hertz, amplitude, measure.average(time, common, carrier.TX_SETTLE)
+def tank_sides(time, tankp, tankn, hertz, start):
+    """Mean and fundamental peak of each tank node after start."""
+    return {side: (measure.average(time, wave, start), abs(measure.fundamental(time, wave, hertz, start)))
+            for side, wave in (("p", tankp), ("n", tankn))}
+
+
+def oscillator_operating(cells, code, vtune, supply=1.0, name="model_osc"):
+    """Frequency, differential amplitude and each tank node's level and swing, settled."""
+    time, tankp, tankn = oscillator_run(cells, code, vtune, name, stop=carrier.TX_STOP, supply=supply)
+    hertz, amplitude = measure.carrier(time, tankp - tankn, carrier.TX_SETTLE, carrier.FLOOR_V)
+    return hertz, amplitude, tank_sides(time, tankp, tankn, hertz, carrier.TX_SETTLE)
 
 
 def oscillator_start(cells, code, vtune):
     """T90 and the envelope at the enable edge as a fraction of the final one, EN_PA low."""
     edge = carrier.START_EDGE
     enable = f"pwl(0 0 {edge:.4g} 0 {edge + 20e-12:.4g} {{vsupply}})"
-    time, tank, _ = oscillator_run(cells, code, vtune, "model_start", stop=carrier.START_STOP,
-                                   en_osc=enable, en_pa="dc 0", noise=edge + carrier.KICK)
+    time, tankp, tankn = oscillator_run(cells, code, vtune, "model_start", stop=carrier.START_STOP,
+                                        en_osc=enable, en_pa="dc 0", noise=edge + carrier.KICK)
+    tank = tankp - tankn
     figures, dead = carrier.startup_figures(time, tank)
     if dead:
         raise ModelError("the oscillator did not start in the start-up run")
@@ -151,6 +180,159 @@ def start_level(time, tank, hertz, edge, settle=carrier.START_SETTLE):
     return float(level)
 
 
+def tank_sources(hertz, sides):
+    """Bench sources in place of the tank: each node's level and fundamental, in antiphase.
+
+    Both start at their mean with no step, because a step into the buffer's coupling
+    capacitors takes over 10 ns to die away (the gate swing was 15 % short at 5 ns).
+    """
+    lines = []
+    for side, phase in (("p", 0), ("n", 180)):
+        mean, swing = sides[side]
+        lines.append(f"vtank{side} xdut.tank{side} 0 dc {mean:.6g} sin({mean:.6g} {swing:.6g} {hertz:.6g} 0 0 {phase})")
+    return "\n".join(lines)
+
+
+def drive_run(cells, hertz, sides, supply=1.0, name="model_drive"):
+    """Mean and fundamental peak of the switch gate, the buffer driven at the tank's level.
+
+    The drain keeps its match. Held at VDDPA instead, its swing no longer reaches the gate
+    through the switch's capacitances, and the gate swung 0.50 V in place of 0.42 V at tt.
+    """
+    circuit = carrier.bench(0, 0.0, top="hak24e_out", supply=supply)
+    waves = carrier.transient(name, "\n".join([cells, circuit, tank_sources(hertz, sides)]), carrier.TX_STOP, carrier.STEP)
+    time, gate = waves["time"], waves["swg"]
+    return measure.average(time, gate, carrier.TX_SETTLE), abs(measure.fundamental(time, gate, hertz, carrier.TX_SETTLE))
+
+
+def enable_run(cells, hertz, sides):
+    """On and off delays of the output stage's port power after EN_PA edges, the tank driven."""
+    fall = PA_RISE + PA_HIGH
+    pulse = f"pwl(0 0 {PA_RISE:.4g} 0 {PA_RISE + 20e-12:.4g} {{vsupply}} {fall:.4g} {{vsupply}} {fall + 20e-12:.4g} 0)"
+    circuit = carrier.bench(0, 0.0, top="hak24e_out", en_pa=pulse)
+    waves = carrier.transient("model_enable", "\n".join([cells, circuit, tank_sources(hertz, sides)]), fall + PA_AFTER, PA_STEP)
+    mids, powers = sequence.period_powers(waves["time"], waves["rfout"], hertz, 0.0)
+    return enable_delays(mids, powers, PA_RISE + 10e-12, fall + 10e-12)
+
+
+def enable_delays(mids, powers, rise, fall, on=0.9, off=0.1):
+    """Seconds from the rising edge to on times the settled power, and from the falling edge to off times it.
+
+    The settled power is the one just before the falling edge, and must have moved by no more
+    than 0.2 dB over the PA_SETTLE_GAP before it.
+    """
+    mids = np.asarray(mids, dtype=float)
+    powers = np.asarray(powers, dtype=float)
+    if not rise < fall:
+        raise ModelError(f"EN_PA falls at {fall * 1e9:.4g} ns, not after it rises at {rise * 1e9:.4g} ns")
+    high = (mids > rise) & (mids < fall)
+    if np.count_nonzero(high) < 2 or not np.any(mids > fall):
+        raise ModelError("the run holds too few periods between the edges or after the fall")
+    final = sequence.settled_power(mids[high], powers[high], gap=PA_SETTLE_GAP)
+    on_delay = sequence.rise_time(mids[high], powers[high], final, on) - rise
+
+    last = np.nonzero(high)[0][-1]
+    after = np.arange(last, len(mids))
+    below = np.nonzero(powers[after] < off * final)[0]
+    if len(below) == 0:
+        raise ModelError(f"the port power never falls under {100 * off:.0f} % after EN_PA falls")
+    k = after[below[0]]
+    if k == last:
+        raise ModelError("the port power had fallen before EN_PA did")
+    level = off * final
+    crossing = mids[k - 1] + (powers[k - 1] - level) * (mids[k] - mids[k - 1]) / (powers[k - 1] - powers[k])
+    return on_delay, float(crossing - fall)
+
+
+def sweep(first, last, step):
+    return first + step * np.arange(round((last - first) / step) + 1)
+
+
+def channel_run(cells):
+    """Channel current of the switch over gate and drain levels, both held by bench sources."""
+    circuit = carrier.bench(0, 0.0, top="hak24e_sw")
+    gates, drains = sweep(*GATE_SWEEP), sweep(*DRAIN_SWEEP)
+    body = "\n".join([
+        cells, circuit,
+        "vtankp xdut.tankp 0 {vdd*0.65}",
+        "vtankn xdut.tankn 0 {vdd*0.65}",
+        "vgate xdut.swg 0 0",
+        "vdrain xdut.drain 0 0",
+        ".control",
+        f"dc vdrain {DRAIN_SWEEP[0]} {DRAIN_SWEEP[1]} {DRAIN_SWEEP[2]} vgate {GATE_SWEEP[0]} {GATE_SWEEP[1]} {GATE_SWEEP[2]}",
+        "let channel_a = -i(vdrain)",
+        "wrdata model_channel.txt channel_a",
+        ".endc",
+    ])
+    spice.run("model_channel", body)
+    return channel_table(spice.workdir() / "model_channel.txt", gates, drains)
+
+
+def channel_table(path, gates, drains):
+    """The switch's channel from the sweep's table: drain level and current, one gate level after another."""
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines() if path.is_file() else [], 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ModelError(f"{path} line {number} is not numeric: {line.strip()}") from None
+        if len(rows[-1]) != 2:
+            raise ModelError(f"{path} line {number} has {len(fields)} columns, expected 2")
+    if len(rows) != len(gates) * len(drains):
+        raise ModelError(f"{path} holds {len(rows)} points, the sweep has {len(gates) * len(drains)}")
+    table = np.array(rows)
+    if not np.allclose(table[:, 0], np.tile(drains, len(gates)), atol=1e-9):
+        raise ModelError(f"{path} does not step the drain through {drains[0]:.3g} to {drains[-1]:.3g} V for each gate level")
+    try:
+        return output_stage.Channel(gates, drains, table[:, 1].reshape(len(gates), len(drains)))
+    except output_stage.StageError as error:
+        raise ModelError(f"{path}: {error}") from None
+
+
+def harmonic_table(path, hertz, names):
+    """Complex AC results at the carrier's harmonics, each name written as its real and imaginary part."""
+    columns = [part for name in names for part in (f"{name}_re", f"{name}_im")]
+    waves = measure.read_wrdata(path, columns)
+    expected = hertz * np.arange(1, len(waves["time"]) + 1)
+    if len(waves["time"]) != HARMONICS or not np.allclose(waves["time"], expected, rtol=1e-6):
+        raise ModelError(f"{path} is not at the first {HARMONICS} harmonics of {hertz / 1e9:.4g} GHz")
+    return {name: waves[f"{name}_re"] + 1j * waves[f"{name}_im"] for name in names}
+
+
+def sweep_harmonics(hertz):
+    return f"ac lin {HARMONICS} {hertz:.9g} {HARMONICS * hertz:.9g}"
+
+
+def switch_run(cells, hertz, gate_v, drain_v, channel):
+    """Admittance of everything at the drain but the channel, at each harmonic of the carrier.
+
+    The gate and drain are held at their DC levels; the channel's own conductance there, from
+    the DC sweep, is taken off, since the periodic solution carries the channel itself.
+    """
+    circuit = carrier.bench(0, 0.0, top="hak24e_sw")
+    body = "\n".join([
+        cells, circuit,
+        "vtankp xdut.tankp 0 {vdd*0.65}",
+        "vtankn xdut.tankn 0 {vdd*0.65}",
+        f"vgate xdut.swg 0 {gate_v:.6g}",
+        f"vdrain hold 0 {drain_v:.6g}",
+        "lhold hold xdut.drain 1u",
+        "idrive 0 xdut.drain dc 0 ac 1",
+        ".control",
+        sweep_harmonics(hertz),
+        "wrdata model_switch_ac.txt real(v(xdut.drain)) imag(v(xdut.drain))",
+        ".endc",
+    ])
+    spice.run("model_switch_ac", body)
+    impedance = harmonic_table(spice.workdir() / "model_switch_ac.txt", hertz, ["drain"])["drain"]
+    step = channel.drain[1] - channel.drain[0]
+    conductance = (channel(gate_v, drain_v + step) - channel(gate_v, drain_v - step)) / (2 * step)
+    return 1 / impedance - conductance
+
+
 def match_line(subcircuits, nodes):
     """An instance of the match with its ports mapped by name."""
     definition = subcircuits.get("match")
@@ -162,23 +344,32 @@ def match_line(subcircuits, nodes):
 
 
 def match_run(subcircuits, hertz):
-    """Impedance that the match presents to the drain at the carrier, and the port voltage per ampere."""
+    """The match alone, with the bench's supply resistance.
+
+    Gives its admittance at the drain at each harmonic, the drain impedance and port voltage
+    per ampere at the carrier, and the DC resistance from the supply to the drain.
+    """
     line = match_line(subcircuits, {"vddpa": "vddpa", "vss": "0", "drain": "drain", "rfout": "rfout"})
     body = "\n".join([
         line,
-        "vpas vddpa 0 {vddpa}",
+        "vpas vpas 0 {vddpa}",
+        f"rpa vpas vddpa {carrier.SUPPLY_OHMS}",
         "rl rfout 0 50",
-        "idrive 0 drain dc 0 ac 1",
+        "idrive 0 drain dc 10m ac 1",
         ".control",
-        f"ac lin 1 {hertz:.6g} {hertz:.6g}",
-        "let zin_re = real(v(drain))",
-        "let zin_im = imag(v(drain))",
-        "let port_mag = mag(v(rfout))",
-        "print zin_re zin_im port_mag",
+        "op",
+        "let feed_ohm = (v(drain) - v(vpas)) / 10m",
+        "print feed_ohm",
+        sweep_harmonics(hertz),
+        "wrdata model_match_ac.txt real(v(drain)) imag(v(drain)) real(v(rfout)) imag(v(rfout))",
         ".endc",
     ])
-    printed = spice.values(spice.run("model_match_ac", body), ["zin_re", "zin_im", "port_mag"])
-    return complex(printed["zin_re"], printed["zin_im"]), printed["port_mag"]
+    feed = spice.values(spice.run("model_match_ac", body), ["feed_ohm"])["feed_ohm"]
+    if not feed > 0:
+        raise ModelError(f"the feed's DC resistance is {feed:.4g} ohm")
+    found = harmonic_table(spice.workdir() / "model_match_ac.txt", hertz, ["drain", "port"])
+    return {"admittances": 1 / found["drain"], "impedance": complex(found["drain"][0]),
+            "port_v": complex(found["port"][0]), "feed_ohm": feed}
 
 
 def network(impedance, port_volts, load=50.0):
@@ -189,54 +380,26 @@ def network(impedance, port_volts, load=50.0):
     if not impedance.real > 0:
         raise ModelError(f"the match shows the drain {impedance:.4g} ohm, with no positive real part")
     admittance = 1 / impedance
-    efficiency = port_volts ** 2 / load / impedance.real
+    efficiency = abs(port_volts) ** 2 / load / impedance.real
     if not 0 < efficiency <= 1:
         raise ModelError(f"match efficiency {efficiency:.4g} is not between 0 and 1")
     return 1 / admittance.real, efficiency
 
 
-def switch_run(cells, gate):
-    """On-resistance of the switch with its gate held at gate volts, and the DC resistance of the feed.
-
-    The output stage sits at its operating point with the buffer's inputs at a bench level,
-    so the DC current from the output supply runs through the feed and the switch alone.
-    """
-    circuit = carrier.bench(0, 0.0, top="hak24e_out")
-    body = "\n".join([
-        cells, circuit,
-        "vtankp xdut.tankp 0 {vdd*0.65}",
-        "vtankn xdut.tankn 0 {vdd*0.65}",
-        f"vgate xdut.swg 0 {gate}",
-        ".control",
-        "op",
-        "let drain_v = v(xdut.drain)",
-        "let source_v = v(vpas)",
-        "let supply_a = -i(vpas)",
-        "print drain_v source_v supply_a",
-        ".endc",
-    ])
-    printed = spice.values(spice.run("model_switch", body), ["drain_v", "source_v", "supply_a"])
-    return on_resistance(printed["drain_v"], printed["source_v"], printed["supply_a"])
+def circuit_point(code, vtune, vdd, vddpa, name):
+    """Carrier and waveforms of the whole circuit at the trim, with VDD and VDDPA set."""
+    circuit = carrier.bench(code, vtune, supply=vdd / spice.corner_parameter("vdd"))
+    held = "vpas vpas 0 {vddpa}"
+    if circuit.count(held) != 1:
+        raise ModelError(f"the carrier bench no longer sets VDDPA as '{held}'")
+    circuit = circuit.replace(held, f"vpas vpas 0 {vddpa:.6g}")
+    waves = carrier.transient(name, circuit, carrier.TX_STOP, carrier.STEP)
+    hertz, _ = measure.carrier(waves["time"], waves["tankp"] - waves["tankn"], carrier.TX_SETTLE, carrier.FLOOR_V)
+    return hertz, waves
 
 
-def on_resistance(drain_v, source_v, supply_a):
-    """Switch and feed resistance from the drain voltage, the supply source voltage and its current."""
-    if not supply_a > 0:
-        raise ModelError(f"the switch draws {supply_a:.3g} A from the output supply, so it is not on")
-    if not 0 < drain_v < source_v:
-        raise ModelError(f"drain at {drain_v:.4g} V is not between 0 and the supply's {source_v:.4g} V")
-    return drain_v / supply_a, (source_v - drain_v) / supply_a
-
-
-def drive_run(cells, hertz, amplitude, common):
-    """Buffer, switch and match with the tank nodes driven by bench sources at the oscillator's level."""
-    circuit = carrier.bench(0, 0.0, top="hak24e_out")
-    sources = "\n".join([
-        f"vtankp xdut.tankp 0 dc {common:.6g} sin({common:.6g} {amplitude / 2:.6g} {hertz:.6g} 0 0 0)",
-        f"vtankn xdut.tankn 0 dc {common:.6g} sin({common:.6g} {amplitude / 2:.6g} {hertz:.6g} 0 0 180)",
-    ])
-    waves = carrier.transient("model_drive", "\n".join([cells, circuit, sources]), carrier.TX_STOP, carrier.STEP)
-    return carrier.operating_figures(waves, hertz, carrier.TX_SETTLE)
+def port_dbm(waves, hertz):
+    return measure.power_dbm(abs(measure.fundamental(waves["time"], waves["rfout"], hertz, carrier.TX_SETTLE)), 50)
 
 
 # ---- parameters ----
@@ -274,35 +437,71 @@ def tank_parameters(table_hz, code, other_code, other_hz, inductance, step=VTUNE
     return parameters
 
 
-def output_parameters(vddpa, load_ohm, feed_ohm, on_ohm, net_eff, supply_w=None, port_w=None):
-    """Class E parameters of the model; with a drive run's supply and port power, K_DC and K_RON from it.
+def stage_power(channel, match, switch_admittances, vddpa, gate_mean, gate_swing):
+    """Port power of the output stage's periodic solution at one supply and drive."""
+    try:
+        solution = output_stage.periodic_solution(channel, match["admittances"] + switch_admittances, vddpa,
+                                                  match["feed_ohm"], gate_mean, gate_swing)
+    except output_stage.StageError as error:
+        raise ModelError(str(error)) from None
+    drain = solution["harmonics_v"][0]
+    port = abs(drain * match["port_v"] / match["impedance"])
+    return port ** 2 / 2 / 50
 
-    The drive run sets the DC current, so K_DC = Vd / (I R_LOAD) with Vd the drain's DC level
-    behind the feed, and the share of the drain's DC power that the switch passes on sets
-    K_RON through 1 / (1 + K_RON R_ON / R_LOAD).
+
+def on_resistance(port_w, vddpa, load_ohm, feed_ohm, net_eff, ideal):
+    """On-resistance with which the ideal finite-feed stage delivers port_w.
+
+    The ideal stage draws K V^2 / R at a drain V behind the feed, K being its power constant,
+    and passes 1 / (1 + K_RON R_on / R) of it on to the match.
     """
-    for label, value in (("load", load_ohm), ("on", on_ohm)):
-        if not value > 0:
-            raise ModelError(f"{label} resistance of {value} ohm is not positive")
-    if not feed_ohm >= 0:
-        raise ModelError(f"feed resistance of {feed_ohm} ohm is negative")
-    parameters = {"R_LOAD_OHM": load_ohm, "R_FEED_OHM": feed_ohm, "R_ON_OHM": on_ohm, "NET_EFF": net_eff,
-                  "K_DC": K_DC_IDEAL, "K_RON": K_RON_IDEAL}
-    if supply_w is None and port_w is None:
-        return parameters
-    if supply_w is None or port_w is None or not supply_w > 0 or not port_w > 0:
-        raise ModelError(f"the drive run needs positive supply and port power, not {supply_w} W and {port_w} W")
+    if not (load_ohm > 0 and feed_ohm >= 0 and 0 < net_eff <= 1):
+        raise ModelError(f"no stage with a load of {load_ohm} ohm, a feed of {feed_ohm} ohm and a match efficiency of {net_eff}")
+    drain = vddpa / (1 + ideal["power"] * feed_ohm / load_ohm)
+    lossless = ideal["power"] * drain ** 2 / load_ohm * net_eff
+    if not 0 < port_w < lossless:
+        raise ModelError(f"a port power of {port_w * 1e3:.4g} mW is not between 0 and the lossless switch's {lossless * 1e3:.4g} mW")
+    return (lossless / port_w - 1) * load_ohm / ideal["switch_loss"]
 
-    current = supply_w / vddpa
-    drain = vddpa - current * feed_ohm
-    if not drain > 0:
-        raise ModelError(f"the feed drops more than the supply: {current * 1e3:.3g} mA through {feed_ohm:.3g} ohm")
-    switch_eff = port_w / (drain * current * net_eff)
-    if not 0 < switch_eff < 1:
-        raise ModelError(f"the switch would pass {switch_eff:.3g} of the drain's power, not between 0 and 1")
-    parameters["K_DC"] = drain / (current * load_ohm)
-    parameters["K_RON"] = (1 / switch_eff - 1) * load_ohm / on_ohm
-    return parameters
+
+def output_parameters(vdd, vddpa, load_ohm, feed_ohm, net_eff, ideal, on_ohm):
+    """Output-stage parameters of the model.
+
+    on_ohm maps (VDD, VDDPA) pairs to the on-resistance there: the corner's own pair, and pairs
+    that move one supply with the other at the corner's value.
+    """
+    if (vdd, vddpa) not in on_ohm:
+        raise ModelError(f"no on-resistance at the corner's supplies, {vdd} V and {vddpa} V")
+    cores = sorted(pair[0] for pair in on_ohm if pair[1] == vddpa)
+    outputs = sorted(pair[1] for pair in on_ohm if pair[0] == vdd)
+    return {
+        "R_LOAD_OHM": load_ohm, "R_FEED_OHM": feed_ohm, "NET_EFF": net_eff,
+        "K_POWER": ideal["power"], "K_RON": ideal["switch_loss"],
+        "VDDPA_NOM_V": vddpa, "R_ON_OHM": on_ohm[vdd, vddpa],
+        "VDD_LOW_V": cores[0], "R_ON_VDD_LOW_OHM": on_ohm[cores[0], vddpa],
+        "VDD_HIGH_V": cores[-1], "R_ON_VDD_HIGH_OHM": on_ohm[cores[-1], vddpa],
+        "VDDPA_LOW_V": outputs[0], "R_ON_VDDPA_LOW_OHM": on_ohm[vdd, outputs[0]],
+        "VDDPA_HIGH_V": outputs[-1], "R_ON_VDDPA_HIGH_OHM": on_ohm[vdd, outputs[-1]],
+    }
+
+
+def judged_points(vdd, vddpa):
+    """The corner's own supplies, and each end of one supply's range with the other at the corner's."""
+    return {
+        "nominal": (vdd, vddpa),
+        "vdd_low": (VDD_RANGE[0], vddpa),
+        "vdd_high": (VDD_RANGE[1], vddpa),
+        "vddpa_low": (vdd, VDDPA_RANGE[0]),
+        "vddpa_high": (vdd, VDDPA_RANGE[1]),
+    }
+
+
+def worst_error(errors):
+    """The largest of the points' errors in dB, and its point."""
+    if not errors:
+        raise ModelError("no point errors to take the worst of")
+    worst = max(errors, key=errors.get)
+    return errors[worst], worst
 
 
 # ---- the model in Icarus and Verilator ----
@@ -324,6 +523,8 @@ TESTBENCH = """module hak24e_model_bench;
   real        envelope;
   real        enabled;
   real        t90;
+  real        changed;
+  real        pa_on;
 
   hak24e_model #(
 {parameters}
@@ -341,31 +542,53 @@ TESTBENCH = """module hak24e_model_bench;
 
     #({settle_ps});
     en_pa = 1'b1;
+    changed = $realtime;
+    while (pout_w == 0.0 && $realtime - changed < {pa_limit_ps}) #1;
+    pa_on = $realtime - changed;
     #1000;
     $display("t90_ns = %e", t90 * 1e-3);
+    $display("pa_on_ns = %e", pa_on * 1e-3);
     $display("freq_hz = %e", freq_hz);
     $display("pout_w = %e", pout_w);
     $display("pout_dbm = %e", pout_dbm);
     $display("eff_pct = %e", eff_pct);
+{points}
+    vdd = {vdd};
+    vddpa = {vddpa};
+    #1000;
+    en_pa = 1'b0;
+    changed = $realtime;
+    while (pout_w > 0.0 && $realtime - changed < {pa_limit_ps}) #1;
+    $display("pa_off_ns = %e", ($realtime - changed) * 1e-3);
     $finish;
   end
 endmodule
 """
 
+POINT = """    vdd = {vdd};
+    vddpa = {vddpa};
+    #1000;
+    $display("pout_dbm_{name} = %e", pout_dbm);"""
 
-def testbench(parameters, vtune, band, vdd, vddpa):
+
+def testbench(parameters, vtune, band, vdd, vddpa, points=None):
+    """The model's bench: off state, start-up, EN_PA delays and the power at each of points {name: (vdd, vddpa)}."""
     if not 0 <= band <= 7:
         raise ModelError(f"band code {band} is not 0 to 7")
     t90 = parameters.get("T90_S", 1e-9)
     lines = ",\n".join(f"    .{name}({value:.10g})" for name, value in parameters.items())
-    return TESTBENCH.format(vtune=f"{vtune:.6g}", band=band, vdd=f"{vdd:.6g}", vddpa=f"{vddpa:.6g}",
-                            parameters=lines, limit_ps=round(10 * t90 * 1e12), settle_ps=round(MODEL_SETTLE * t90 * 1e12))
+    shown = "\n".join(POINT.format(name=name, vdd=f"{each[0]:.6g}", vddpa=f"{each[1]:.6g}")
+                      for name, each in (points or {}).items())
+    return TESTBENCH.format(vtune=f"{vtune:.6g}", band=band, vdd=f"{vdd:.6g}", vddpa=f"{vddpa:.6g}", parameters=lines,
+                            points=shown, limit_ps=round(10 * t90 * 1e12), settle_ps=round(MODEL_SETTLE * t90 * 1e12),
+                            pa_limit_ps=round(1e-6 * 1e12))
 
 
-def model_figures(text):
+def model_figures(text, points=()):
     """The figures one simulator printed; a missing one or a wrong off state raises."""
+    names = MODEL_FIGURES + tuple(f"pout_dbm_{name}" for name in points)
     try:
-        found = spice.values(text, MODEL_FIGURES)
+        found = spice.values(text, names)
     except spice.SimulationError as error:
         raise ModelError(str(error)) from None
     if found["off_pout_dbm"] != -150 or found["off_envelope"] != 0:
@@ -405,10 +628,10 @@ def simulate(simulator, bench_text, minutes=5):
     return text
 
 
-def run_model(parameters, vtune, band, vdd, vddpa):
+def run_model(parameters, vtune, band, vdd, vddpa, points=None):
     """The model's figures in each simulator."""
-    text = testbench(parameters, vtune, band, vdd, vddpa)
-    return {simulator: model_figures(simulate(simulator, text)) for simulator in SIMULATORS}
+    text = testbench(parameters, vtune, band, vdd, vddpa, points)
+    return {simulator: model_figures(simulate(simulator, text), points or {}) for simulator in SIMULATORS}
 
 
 def agreement(model_dbm, reference_dbm):
@@ -424,8 +647,8 @@ def model_agree(results):
     """The simulators' figures must agree with each other, since both run the same equations."""
     first, *others = results.values()
     for other in others:
-        for name in ("freq_hz", "pout_w", "eff_pct"):
-            if not math.isclose(first[name], other[name], rel_tol=1e-6):
+        for name in first:
+            if name.startswith(("freq_hz", "pout_w", "pout_dbm_", "eff_pct")) and not math.isclose(first[name], other[name], rel_tol=1e-6):
                 raise ModelError(f"Icarus and Verilator differ on {name}: {first[name]} and {other[name]}")
 
 
@@ -435,6 +658,15 @@ def check_start(results, t90, tolerance=0.05):
         seen = figures["t90_ns"] * 1e-9
         if abs(seen - t90) > tolerance * t90:
             raise ModelError(f"{simulator} reaches 90 % after {seen * 1e9:.4g} ns for a T90 of {t90 * 1e9:.4g} ns")
+
+
+def check_enable(results, on_s, off_s, step_s=5e-12):
+    """The model's output must follow EN_PA after the delays it was given, within two of its steps."""
+    for simulator, figures in results.items():
+        for label, given in (("pa_on_ns", on_s), ("pa_off_ns", off_s)):
+            seen = figures[label] * 1e-9
+            if abs(seen - given) > 2 * step_s + 1e-12:
+                raise ModelError(f"{simulator} follows EN_PA after {seen * 1e9:.4g} ns where the {label[3:-3]} delay is {given * 1e9:.4g} ns")
 
 
 # ---- benches ----
@@ -460,6 +692,27 @@ def print_model(results):
     spice.figure("t90_model_ns", first["t90_ns"])
 
 
+def output_stage_at(parts, subcircuits, channel, hertz, drives, outputs, ideal):
+    """The model's output-stage parameters from the match, the switch and the gate drive.
+
+    drives maps each VDD to the gate's mean and swing there, and outputs lists the VDDPA
+    levels to solve at with the corner's drive. Returns the parameters, the match run and the
+    port power of the periodic solution at each (VDD, VDDPA) pair.
+    """
+    vdd, vddpa = spice.corner_parameter("vdd"), spice.corner_parameter("vddpa")
+    match = match_run(subcircuits, hertz)
+    load_ohm, net_eff = network(match["impedance"], match["port_v"])
+    pairs = [(level, vddpa) for level in drives] + [(vdd, level) for level in outputs if level != vddpa]
+    stage_w, on_ohm = {}, {}
+    for core, output in pairs:
+        mean, swing = drives[core]
+        admittances = switch_run(parts["hak24e_sw"], hertz, mean, output, channel)
+        stage_w[core, output] = stage_power(channel, match, admittances, output, mean, swing)
+        on_ohm[core, output] = on_resistance(stage_w[core, output], output, load_ohm, match["feed_ohm"], net_eff, ideal)
+    parameters = output_parameters(vdd, vddpa, load_ohm, match["feed_ohm"], net_eff, ideal, on_ohm)
+    return parameters, match, stage_w
+
+
 def model_bench():
     vdd = spice.corner_parameter("vdd")
     vddpa = spice.corner_parameter("vddpa")
@@ -468,89 +721,132 @@ def model_bench():
     parts, subcircuits = variants()
     osc, out = parts["hak24e_osc"], parts["hak24e_out"]
     inductance = 2 * carrier.tank_inductance()
+    points = judged_points(vdd, vddpa)
+    supplies = sorted({VDD_RANGE[0], vdd, VDD_RANGE[1]})
+    ideal = output_stage.ideal_class_e()
 
-    def reference():
-        hertz, waves = carrier.frequency(code, vtune, "model_tx", carrier.TX_STOP, carrier.TX_SETTLE)
-        return hertz, carrier.operating_figures(waves, hertz, carrier.TX_SETTLE)
+    def drive(level, enable=False):
+        tag = f"{level * 1e3:.0f}mv"
+        hertz, amplitude, sides = oscillator_operating(osc, code, vtune, supply=level / vdd, name=f"model_osc_{tag}")
+        gate = drive_run(out, hertz, sides, supply=level / vdd, name=f"model_drive_{tag}")
+        delays = enable_run(out, hertz, sides) if enable else None
+        return hertz, amplitude, gate, delays
 
-    def output_stage():
-        hertz, amplitude, common = oscillator_operating(osc, code, vtune)
-        drive = drive_run(out, hertz, amplitude, common)
-        on_ohm, feed_ohm = switch_run(out, drive["vgs_peak_v"])
-        impedance, port = match_run(subcircuits, hertz)
-        return hertz, amplitude, drive, on_ohm, feed_ohm, impedance, port
+    def whole(supply, output_supply):
+        name = f"model_tx_{supply * 1e3:.0f}mv_{output_supply * 1e3:.0f}mv"
+        hertz, waves = circuit_point(code, vtune, supply, output_supply, name)
+        return hertz, port_dbm(waves, hertz), carrier.operating_figures(waves, hertz, carrier.TX_SETTLE)
 
-    def tuning(points):
-        return [oscillator_frequency(osc, code, index * VTUNE_STEP, f"model_tune{index}") for index in points]
+    def tuning(indices):
+        return [oscillator_frequency(osc, code, index * VTUNE_STEP, f"model_tune{index}") for index in indices]
 
-    def pushing():
-        low = oscillator_frequency(osc, code, vtune, "model_push_low", step=carrier.FINE_STEP, supply=1 - carrier.PUSH)
-        high = oscillator_frequency(osc, code, vtune, "model_push_high", step=carrier.FINE_STEP, supply=1 + carrier.PUSH)
-        return carrier.pushing(low, high, vdd) * 1e6
+    def pushing(factor, name):
+        return oscillator_frequency(osc, code, vtune, name, step=carrier.FINE_STEP, supply=factor)
 
-    # two runs at a time: the whole circuit beside the block runs
+    # two runs at a time, the longest first
     with ThreadPoolExecutor(max_workers=2) as pool:
+        drives = {vdd: pool.submit(drive, vdd, True)}
         jobs = {
-            "reference": pool.submit(reference),
-            "output": pool.submit(output_stage),
+            "push_low": pool.submit(pushing, 1 - carrier.PUSH, "model_push_low"),
+            "push_high": pool.submit(pushing, 1 + carrier.PUSH, "model_push_high"),
+            "start": pool.submit(oscillator_start, osc, code, vtune),
+        }
+        drives.update({level: pool.submit(drive, level) for level in supplies if level != vdd})
+        wholes = {pair: pool.submit(whole, *pair) for pair in dict.fromkeys(points.values())}
+        jobs.update({
             "tune_low": pool.submit(tuning, range(0, 3)),
             "tune_high": pool.submit(tuning, range(3, VTUNE_POINTS)),
             "other": pool.submit(oscillator_frequency, osc, other, 2 * VTUNE_STEP, "model_band"),
-            "push": pool.submit(pushing),
-            "start": pool.submit(oscillator_start, osc, code, vtune),
-        }
+            "channel": pool.submit(channel_run, parts["hak24e_sw"]),
+        })
         done = {name: job.result() for name, job in jobs.items()}
+        drives = {level: job.result() for level, job in drives.items()}
+        wholes = {pair: job.result() for pair, job in wholes.items()}
+    done["push"] = carrier.pushing(done["push_low"], done["push_high"], vdd) * 1e6
 
-    reference_hz, reference_figures = done["reference"]
-    hertz, amplitude, drive, on_ohm, feed_ohm, impedance, port = done["output"]
-    load_ohm, net_eff = network(impedance, port)
-    t90, level = done["start"]
-
+    hertz, amplitude, gate, (on_delay, off_delay) = drives[vdd]
     parameters = tank_parameters(done["tune_low"] + done["tune_high"], code, other, done["other"], inductance)
     parameters.update({"VDD_NOM_V": vdd, "PUSH_HZ_V": done["push"]})
-    parameters.update(output_parameters(vddpa, load_ohm, feed_ohm, on_ohm, net_eff,
-                                        drive["pdc_pa_mw"] * 1e-3, 10 ** (drive["pout_dbm"] / 10) * 1e-3))
-    parameters.update({"T90_S": t90, "ENV_START": level})
+    output, match, stage_w = output_stage_at(parts, subcircuits, done["channel"], hertz,
+                                             {level: each[2] for level, each in drives.items()}, VDDPA_RANGE, ideal)
+    parameters.update(output)
+    t90, level = done["start"]
+    parameters.update({"T90_S": t90, "ENV_START": level, "T_PA_ON_S": on_delay, "T_PA_OFF_S": off_delay})
 
-    results = run_model(parameters, vtune, code, vdd, vddpa)
+    ends = {name: pair for name, pair in points.items() if name != "nominal"}
+    results = run_model(parameters, vtune, code, vdd, vddpa, ends)
     model_agree(results)
     check_start(results, t90)
-    error, worst = agreement({simulator: figures["pout_dbm"] for simulator, figures in results.items()},
-                             reference_figures["pout_dbm"])
+    check_enable(results, on_delay, off_delay)
+
+    reference_hz, reference_dbm, reference_figures = wholes[points["nominal"]]
+    error, worst = agreement({simulator: figures["pout_dbm"] for simulator, figures in results.items()}, reference_dbm)
 
     spice.figure("code", code)
     spice.figure("vtune_v", vtune)
     print_parameters(parameters)
     spice.figure("tank_amplitude_v", amplitude)
     spice.figure("f_osc_ghz", hertz / 1e9)
-    spice.figure("gate_peak_v", drive["vgs_peak_v"])
-    spice.figure("pout_drive_dbm", drive["pout_dbm"])
-    spice.figure("eff_drive_pct", drive["eff_pct"])
+    for level in supplies:
+        mean, swing = drives[level][2]
+        tag = "" if level == vdd else "_vdd_low" if level < vdd else "_vdd_high"
+        spice.figure(f"gate_mean{tag}_v", mean)
+        spice.figure(f"gate_swing{tag}_v", swing)
+        spice.figure(f"pout_stage{tag}_dbm", 10 * math.log10(stage_w[level, vddpa] / 1e-3))
+    for level in VDDPA_RANGE:
+        if level != vddpa:
+            tag = "_vddpa_low" if level < vddpa else "_vddpa_high"
+            spice.figure(f"pout_stage{tag}_dbm", 10 * math.log10(stage_w[vdd, level] / 1e-3))
+    spice.figure("zin_re_ohm", match["impedance"].real)
+    spice.figure("zin_im_ohm", match["impedance"].imag)
     print_model(results)
-    spice.figure("pout_ref_dbm", reference_figures["pout_dbm"])
+    spice.figure("pout_ref_dbm", reference_dbm)
     spice.figure("f_ref_ghz", reference_hz / 1e9)
     spice.figure("eff_ref_pct", reference_figures["eff_pct"])
     print(f"* largest power error in {worst}", flush=True)
     spice.figure("pout_err_db", error)
 
+    errors = {}
+    for name, pair in ends.items():
+        reference = wholes[pair][1]
+        errors[name], simulator = agreement({each: figures[f"pout_dbm_{name}"] for each, figures in results.items()}, reference)
+        spice.figure(f"pout_ref_{name}_dbm", reference)
+        spice.figure(f"pout_model_{name}_dbm", results[SIMULATORS[0]][f"pout_dbm_{name}"])
+        spice.figure(f"pout_err_{name}_db", errors[name])
+    largest, where = worst_error({**errors, "nominal": error})
+    print(f"* largest power error of the judged points at {where}", flush=True)
+    spice.figure("pout_err_worst_db", largest)
+    spice.figure("t_pa_on_model_ns", results[SIMULATORS[0]]["pa_on_ns"])
+    spice.figure("t_pa_off_model_ns", results[SIMULATORS[0]]["pa_off_ns"])
+
 
 def match_bench():
-    """The match and the switch alone, with the class E constants of the ideal solution."""
+    """The output stage from its block runs alone at a fixed code and VTUNE, through the model."""
     vdd = spice.corner_parameter("vdd")
     vddpa = spice.corner_parameter("vddpa")
     parts, subcircuits = variants()
-    # with no drive run, the switch gate is held at VDD, about the peak that the buffer gives it
-    on_ohm, feed_ohm = switch_run(parts["hak24e_out"], vdd)
-    impedance, port = match_run(subcircuits, carrier.TARGET_HZ)
-    load_ohm, net_eff = network(impedance, port)
-    parameters = output_parameters(vddpa, load_ohm, feed_ohm, on_ohm, net_eff)
-    parameters["VDD_NOM_V"] = vdd
+    ideal = output_stage.ideal_class_e()
 
-    results = run_model(parameters, 0.6, 3, vdd, vddpa)
+    def drive():
+        hertz, _, sides = oscillator_operating(parts["hak24e_osc"], MATCH_CODE, MATCH_VTUNE)
+        return hertz, drive_run(parts["hak24e_out"], hertz, sides)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        driven = pool.submit(drive)
+        channel = pool.submit(channel_run, parts["hak24e_sw"])
+        hertz, gate = driven.result()
+        channel = channel.result()
+
+    parameters, match, stage_w = output_stage_at(parts, subcircuits, channel, hertz, {vdd: gate}, (), ideal)
+    parameters["VDD_NOM_V"] = vdd
+    results = run_model(parameters, MATCH_VTUNE, MATCH_CODE, vdd, vddpa)
     model_agree(results)
-    spice.figure("zin_re_ohm", impedance.real)
-    spice.figure("zin_im_ohm", impedance.imag)
+    spice.figure("zin_re_ohm", match["impedance"].real)
+    spice.figure("zin_im_ohm", match["impedance"].imag)
+    spice.figure("gate_mean_v", gate[0])
+    spice.figure("gate_swing_v", gate[1])
     print_parameters(parameters)
+    spice.figure("pout_stage_dbm", 10 * math.log10(stage_w[vdd, vddpa] / 1e-3))
     for simulator, figures in results.items():
         spice.figure(f"pout_{simulator}_dbm", figures["pout_dbm"])
     spice.figure("pout_model_dbm", results[SIMULATORS[0]]["pout_dbm"])

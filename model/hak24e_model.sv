@@ -1,44 +1,58 @@
 // hak24e_model: real-number model of the transmit source
 //
 // The carrier is the resonance of the tank inductance with the fixed, band and varactor
-// capacitance, moved linearly by VDD. Output power and drain efficiency follow the
-// finite-feed class E equations with the feed drop, the switch's on-resistance at its drive
-// and the loss of the match. After EN_OSC rises, the envelope grows exponentially from the
-// noise floor and limits at 1, reaching 0.9 at T90_S, and the output power follows its
-// square while EN_PA is high. The defaults are the model bench's block runs at tt.
+// capacitance, moved linearly by VDD. Output power and drain efficiency follow the ideal
+// finite-feed class E stage with the feed's drop, the loss of the match, and a switch
+// on-resistance that depends on both supplies. After EN_OSC rises, the envelope grows
+// exponentially from the noise floor and limits at 1, reaching 0.9 at T90_S, and the output
+// power follows its square. The output stage reaches its power T_PA_ON_S after EN_PA rises and
+// loses it T_PA_OFF_S after EN_PA falls. The defaults are the model bench's block runs at tt.
 
 module hak24e_model #(
   // tank: differential inductance and capacitance
-  parameter real L_TANK_H      = 384e-12,
-  parameter real C_FIXED_F     = 102.65e-15,
-  parameter real C_BAND_F      = 3.210e-15,
+  parameter real L_TANK_H            = 384e-12,
+  parameter real C_FIXED_F           = 104.11e-15,
+  parameter real C_BAND_F            = 3.185e-15,
   // varactor capacitance at VTUNE 0, 0.3, 0.6, 0.9 and 1.2 V
-  parameter real C_VAR_0_F     = 0.0,
-  parameter real C_VAR_1_F     = 1.095e-15,
-  parameter real C_VAR_2_F     = 3.196e-15,
-  parameter real C_VAR_3_F     = 5.174e-15,
-  parameter real C_VAR_4_F     = 6.197e-15,
-  parameter real VTUNE_STEP_V  = 0.3,
+  parameter real C_VAR_0_F           = 0.0,
+  parameter real C_VAR_1_F           = 1.060e-15,
+  parameter real C_VAR_2_F           = 3.114e-15,
+  parameter real C_VAR_3_F           = 5.075e-15,
+  parameter real C_VAR_4_F           = 6.095e-15,
+  parameter real VTUNE_STEP_V        = 0.3,
 
   // supply pushing about the corner's VDD
-  parameter real VDD_NOM_V     = 1.2,
-  parameter real PUSH_HZ_V     = -203e6,
+  parameter real VDD_NOM_V           = 1.2,
+  parameter real PUSH_HZ_V           = -211e6,
 
   // output stage
-  // K_DC and K_RON are 1.365 and about 2.3 in the ideal finite-feed solution. The model
-  // bench measures both in a drive run of the output stage, where the sine-driven switch
-  // draws more current and loses more than an ideal switch would.
-  parameter real R_LOAD_OHM    = 20.12,
-  parameter real R_FEED_OHM    = 1.572,
-  parameter real R_ON_OHM      = 1.696,
-  parameter real NET_EFF       = 0.7458,
-  parameter real K_DC          = 0.8253,
-  parameter real K_RON         = 8.609,
+  // K_POWER and K_RON are the ideal finite-feed stage's P R / V^2 and its on-resistance loss
+  // factor. R_ON_OHM is the on-resistance that gives the ideal stage the switch's own loss at
+  // the buffer's drive. It is found at the corner's supplies and at the ends of each supply's
+  // range with the other held: VDD moves the buffer's drive, and VDDPA the current the switch
+  // must carry with it.
+  parameter real R_LOAD_OHM          = 20.16,
+  parameter real R_FEED_OHM          = 1.572,
+  parameter real NET_EFF             = 0.7105,
+  parameter real K_POWER             = 1.3632,
+  parameter real K_RON               = 3.1356,
+  parameter real VDDPA_NOM_V         = 0.36,
+  parameter real R_ON_OHM            = 6.49,
+  parameter real VDD_LOW_V           = 1.08,
+  parameter real R_ON_VDD_LOW_OHM    = 8.07,
+  parameter real VDD_HIGH_V          = 1.32,
+  parameter real R_ON_VDD_HIGH_OHM   = 5.70,
+  parameter real VDDPA_LOW_V         = 0.34,
+  parameter real R_ON_VDDPA_LOW_OHM  = 6.42,
+  parameter real VDDPA_HIGH_V        = 0.38,
+  parameter real R_ON_VDDPA_HIGH_OHM = 6.57,
 
-  // start-up
-  parameter real T90_S         = 0.861e-9,
-  parameter real ENV_START     = 1.48e-4,
-  parameter real STEP_S        = 5e-12
+  // enables
+  parameter real T90_S               = 0.963e-9,
+  parameter real ENV_START           = 9.55e-5,
+  parameter real T_PA_ON_S           = 30.2e-9,
+  parameter real T_PA_OFF_S          = 1.50e-9,
+  parameter real STEP_S              = 5e-12
 ) (
   input  real        vtune,
   input  logic [2:0] band,
@@ -87,19 +101,39 @@ module hak24e_model #(
     return 1.0 / (2.0 * PI * $sqrt(L_TANK_H * capacitance)) + PUSH_HZ_V * (supply - VDD_NOM_V);
   endfunction
 
+  // straight line through two points; a single point gives a constant
+  function automatic real line(input real x, input real x0, input real y0, input real x1, input real y1);
+    if (x1 == x0) return y0;
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
+  endfunction
+
+  function automatic real piecewise(input real x, input real low_x, input real low_y, input real middle_x,
+                                    input real middle_y, input real high_x, input real high_y);
+    if (x <= middle_x) return line(x, low_x, low_y, middle_x, middle_y);
+    return line(x, middle_x, middle_y, high_x, high_y);
+  endfunction
+
+  // switch on-resistance, piecewise linear in each supply through its three points
+  function automatic real on_resistance(input real core, input real output_supply);
+    return piecewise(core, VDD_LOW_V, R_ON_VDD_LOW_OHM, VDD_NOM_V, R_ON_OHM, VDD_HIGH_V, R_ON_VDD_HIGH_OHM)
+         + piecewise(output_supply, VDDPA_LOW_V, R_ON_VDDPA_LOW_OHM, VDDPA_NOM_V, R_ON_OHM,
+                     VDDPA_HIGH_V, R_ON_VDDPA_HIGH_OHM)
+         - R_ON_OHM;
+  endfunction
+
   // finite-feed class E: the drain sits at VDDPA less the feed drop of its DC current
   function automatic real drain_voltage(input real supply);
-    return supply / (1.0 + R_FEED_OHM / (K_DC * R_LOAD_OHM));
+    return supply / (1.0 + K_POWER * R_FEED_OHM / R_LOAD_OHM);
   endfunction
 
   function automatic real supply_power(input real supply);
-    return supply * drain_voltage(supply) / (K_DC * R_LOAD_OHM);
+    return supply * K_POWER * drain_voltage(supply) / R_LOAD_OHM;
   endfunction
 
-  function automatic real port_power(input real supply);
+  function automatic real port_power(input real supply, input real core);
     real switch_eff;
-    switch_eff = 1.0 / (1.0 + K_RON * R_ON_OHM / R_LOAD_OHM);
-    return drain_voltage(supply) ** 2 / (K_DC * R_LOAD_OHM) * switch_eff * NET_EFF;
+    switch_eff = 1.0 / (1.0 + K_RON * on_resistance(core, supply) / R_LOAD_OHM);
+    return K_POWER * drain_voltage(supply) ** 2 / R_LOAD_OHM * switch_eff * NET_EFF;
   endfunction
 
   function automatic real growth(input real seconds);
@@ -108,10 +142,16 @@ module hak24e_model #(
 
   real  enabled_at;
   logic running;
+  real  pa_edge_at;
+  logic pa_level;
+  logic pa_on;
 
   initial begin
     enabled_at = 0.0;
     running = 1'b0;
+    pa_edge_at = 0.0;
+    pa_level = 1'b0;
+    pa_on = 1'b0;
     freq_hz = 0.0;
     pout_w = 0.0;
     pout_dbm = OFF_DBM;
@@ -120,7 +160,7 @@ module hak24e_model #(
   end
 
   // The outputs are evaluated every STEP_S rather than on input events, so the envelope
-  // moves with time while no input changes.
+  // and the output stage's delays move with time while no input changes.
   always begin
     if (en_osc === 1'b1) begin
       if (!running) enabled_at = $realtime * 1e-12;
@@ -133,8 +173,16 @@ module hak24e_model #(
       freq_hz = 0.0;
     end
 
-    if (running && en_pa === 1'b1 && vddpa > 0.0) begin
-      pout_w = port_power(vddpa) * envelope * envelope;
+    // output stage delays
+    if ((en_pa === 1'b1) != pa_level) begin
+      pa_level = (en_pa === 1'b1);
+      pa_edge_at = $realtime * 1e-12;
+    end
+    if (pa_level && $realtime * 1e-12 - pa_edge_at >= T_PA_ON_S) pa_on = 1'b1;
+    if (!pa_level && $realtime * 1e-12 - pa_edge_at >= T_PA_OFF_S) pa_on = 1'b0;
+
+    if (running && pa_on && vddpa > 0.0) begin
+      pout_w = port_power(vddpa, vdd) * envelope * envelope;
       pout_dbm = 10.0 * $log10(pout_w / 1e-3);
       eff_pct = 100.0 * pout_w / supply_power(vddpa);
     end else begin

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import measure
 import model
 import netlist
 import spice
@@ -108,47 +109,132 @@ def test_network_rejects_a_lossless_or_gaining_match():
         model.network(complex(20, 0), 40.0)
 
 
-def test_on_resistance_known_answer():
-    switch, feed = model.on_resistance(0.2, 0.36, 0.08)
-    assert switch == pytest.approx(2.5)
-    assert feed == pytest.approx(2.0)
+def lossless(vddpa, load, feed, net_eff, ideal):
+    drain = vddpa / (1 + ideal["power"] * feed / load)
+    return ideal["power"] * drain ** 2 / load * net_eff
 
 
-def test_on_resistance_of_a_switch_that_is_off_fails():
-    with pytest.raises(model.ModelError, match="not on"):
-        model.on_resistance(0.36, 0.36, 0.0)
+IDEAL = {"power": 1.3632, "switch_loss": 3.1356}
+
+
+def test_on_resistance_inverts_the_model_stage():
+    # 0.36 V behind 1.5 ohm into 20 ohm: 7.2712 mW at the drain, 5.4534 mW past a match of 0.75
+    full = lossless(0.36, 20, 1.5, 0.75, IDEAL)
+    assert full == pytest.approx(5.4534e-3, rel=1e-4)
+    port = full / (1 + 3.1356 * 5 / 20)
+    assert model.on_resistance(port, 0.36, 20, 1.5, 0.75, IDEAL) == pytest.approx(5.0, rel=1e-9)
+    assert model.on_resistance(full / 2, 0.36, 20, 1.5, 0.75, IDEAL) == pytest.approx(20 / 3.1356, rel=1e-9)
+
+
+def test_on_resistance_rejects_a_stage_better_than_lossless_or_dead():
+    full = lossless(0.36, 20, 1.5, 0.75, IDEAL)
+    with pytest.raises(model.ModelError, match="lossless"):
+        model.on_resistance(1.01 * full, 0.36, 20, 1.5, 0.75, IDEAL)
     with pytest.raises(model.ModelError):
-        model.on_resistance(0.4, 0.36, 0.01)
-
-
-def drive(vddpa, load, feed, on, net_eff, k_dc, k_ron):
-    drain = vddpa / (1 + feed / (k_dc * load))
-    current = drain / (k_dc * load)
-    return vddpa * current, drain * current / (1 + k_ron * on / load) * net_eff
-
-
-def test_output_parameters_known_answer():
-    supply, port = drive(0.36, 20, 2.73, 5, 0.75, 1.5, 2.0)
-    found = model.output_parameters(0.36, 20, 2.73, 5, 0.75, supply, port)
-    assert found["K_DC"] == pytest.approx(1.5, rel=1e-9)
-    assert found["K_RON"] == pytest.approx(2.0, rel=1e-9)
-    assert found["R_LOAD_OHM"] == 20
-
-
-def test_output_parameters_without_a_drive_run_take_the_ideal_constants():
-    found = model.output_parameters(0.36, 20, 1.5, 2, 0.75)
-    assert found["K_DC"] == 1.365
-    assert found["K_RON"] == 2.3
-
-
-def test_output_parameters_reject_a_drive_run_that_is_too_good_or_half_there():
-    supply, port = drive(0.36, 20, 2.73, 5, 0.75, 1.5, 2.0)
-    with pytest.raises(model.ModelError, match="between 0 and 1"):
-        model.output_parameters(0.36, 20, 2.73, 5, 0.75, supply, 2 * port / 0.5)
+        model.on_resistance(0.0, 0.36, 20, 1.5, 0.75, IDEAL)
     with pytest.raises(model.ModelError):
-        model.output_parameters(0.36, 20, 2.73, 5, 0.75, supply, None)
+        model.on_resistance(1e-3, 0.36, -20, 1.5, 0.75, IDEAL)
+
+
+def test_output_parameters_place_each_supply_end():
+    on = {(1.2, 0.36): 6.0, (1.08, 0.36): 8.0, (1.32, 0.36): 5.0, (1.2, 0.34): 5.8, (1.2, 0.38): 6.3}
+    found = model.output_parameters(1.2, 0.36, 20, 1.5, 0.75, IDEAL, on)
+    assert (found["R_ON_OHM"], found["VDD_LOW_V"], found["R_ON_VDD_LOW_OHM"]) == (6.0, 1.08, 8.0)
+    assert (found["VDD_HIGH_V"], found["R_ON_VDD_HIGH_OHM"]) == (1.32, 5.0)
+    assert (found["VDDPA_LOW_V"], found["R_ON_VDDPA_LOW_OHM"]) == (0.34, 5.8)
+    assert (found["VDDPA_HIGH_V"], found["R_ON_VDDPA_HIGH_OHM"]) == (0.38, 6.3)
+    assert (found["K_POWER"], found["K_RON"]) == (1.3632, 3.1356)
+
+    # at the slow corner the corner's supplies are the low ends
+    slow = model.output_parameters(1.08, 0.34, 20, 1.5, 0.75, IDEAL, {(1.08, 0.34): 9.0, (1.32, 0.34): 6.0, (1.08, 0.38): 9.5})
+    assert (slow["VDD_LOW_V"], slow["R_ON_VDD_LOW_OHM"], slow["VDDPA_LOW_V"]) == (1.08, 9.0, 0.34)
     with pytest.raises(model.ModelError):
-        model.output_parameters(0.36, -20, 2.73, 5, 0.75)
+        model.output_parameters(1.2, 0.36, 20, 1.5, 0.75, IDEAL, {(1.08, 0.36): 8.0})
+
+
+def test_judged_points_hold_one_supply_at_the_corner():
+    points = model.judged_points(1.2, 0.36)
+    assert points == {"nominal": (1.2, 0.36), "vdd_low": (1.08, 0.36), "vdd_high": (1.32, 0.36),
+                      "vddpa_low": (1.2, 0.34), "vddpa_high": (1.2, 0.38)}
+
+
+def test_worst_error_in_either_order():
+    assert model.worst_error({"vdd_low": 0.2, "vddpa_high": 0.45}) == (0.45, "vddpa_high")
+    assert model.worst_error({"vddpa_high": 0.45, "vdd_low": 0.2}) == (0.45, "vddpa_high")
+    assert model.worst_error({"vdd_low": 0.6, "vddpa_high": 0.45}) == (0.6, "vdd_low")
+    with pytest.raises(model.ModelError):
+        model.worst_error({})
+
+
+# block-run tables
+
+def test_channel_table_known_answer():
+    gates, drains = np.array([0.5, 1.0]), np.array([0.0, 0.5, 1.0])
+    channel = model.channel_table(CASES / "model_channel.txt", gates, drains)
+    assert channel(1.0, 0.5) == pytest.approx(0.05)
+    assert channel(0.75, 1.0) == pytest.approx(0.0475)
+
+
+@pytest.mark.parametrize("case", ["model_channel_garbled.txt", "model_channel_short.txt",
+                                  "model_channel_reversed.txt", "missing.txt"])
+def test_channel_table_rejects_a_garbled_sweep(case):
+    with pytest.raises(model.ModelError):
+        model.channel_table(CASES / case, np.array([0.5, 1.0]), np.array([0.0, 0.5, 1.0]))
+
+
+def test_harmonic_table_known_answer():
+    found = model.harmonic_table(CASES / "model_harmonics.txt", 24e9, ["drain", "port"])
+    assert found["drain"][0] == pytest.approx(20)
+    assert found["drain"][1] == pytest.approx(-1j / (2 * math.pi * 48e9 * 200e-15), rel=1e-6)
+    assert found["port"][0] == pytest.approx(30 - 10j)
+    with pytest.raises(model.ModelError, match="harmonics"):
+        model.harmonic_table(CASES / "model_harmonics.txt", 25e9, ["drain", "port"])
+    with pytest.raises(model.ModelError, match="harmonics"):
+        model.harmonic_table(CASES / "model_harmonics_off.txt", 24e9, ["drain", "port"])
+
+
+def test_tank_sources_start_at_the_mean_in_antiphase():
+    lines = model.tank_sources(24e9, {"p": (0.9, 0.7), "n": (0.91, 0.72)}).splitlines()
+    assert lines[0] == "vtankp xdut.tankp 0 dc 0.9 sin(0.9 0.7 2.4e+10 0 0 0)"
+    assert lines[1] == "vtankn xdut.tankn 0 dc 0.91 sin(0.91 0.72 2.4e+10 0 0 180)"
+
+
+# EN_PA delays
+
+def enable_envelope(rise, fall, on_tau, off_tau, final=2e-3, period=1 / 24e9, stop=None):
+    mids = np.arange(period / 2, (stop or fall + 10 * off_tau), period)
+    powers = np.full(len(mids), 1e-12)
+    on = (mids > rise) & (mids <= fall)
+    powers[on] = final * (1 - np.exp(-(mids[on] - rise) / on_tau))
+    after = mids > fall
+    held = final * (1 - np.exp(-(fall - rise) / on_tau))
+    powers[after] = held * np.exp(-(mids[after] - fall) / off_tau)
+    return mids, powers
+
+
+def test_enable_delays_known_answer():
+    mids, powers = enable_envelope(1e-9, 61e-9, 5e-9, 0.5e-9)
+    on, off = model.enable_delays(mids, powers, 1e-9, 61e-9)
+    assert on == pytest.approx(5e-9 * math.log(10), rel=0.01)
+    assert off == pytest.approx(0.5e-9 * math.log(10), rel=0.02)
+
+    # a slower rise and a faster fall swap which delay is longer
+    mids, powers = enable_envelope(1e-9, 61e-9, 3e-9, 1.5e-9)
+    on, off = model.enable_delays(mids, powers, 1e-9, 61e-9)
+    assert on == pytest.approx(3e-9 * math.log(10), rel=0.01)
+    assert off == pytest.approx(1.5e-9 * math.log(10), rel=0.02)
+
+
+def test_enable_delays_reject_swapped_edges_an_unsettled_or_unreleased_stage():
+    mids, powers = enable_envelope(1e-9, 61e-9, 5e-9, 0.5e-9)
+    with pytest.raises(model.ModelError):
+        model.enable_delays(mids, powers, 61e-9, 1e-9)
+    slow_mids, slow_powers = enable_envelope(1e-9, 61e-9, 40e-9, 0.5e-9)
+    with pytest.raises(measure.MeasureError, match="never settles"):
+        model.enable_delays(slow_mids, slow_powers, 1e-9, 61e-9)
+    held = mids <= 61e-9
+    with pytest.raises(model.ModelError, match="never falls"):
+        model.enable_delays(mids, np.where(held, powers, powers[held][-1]), 1e-9, 61e-9)
 
 
 # start-up
@@ -171,10 +257,14 @@ def test_start_level_of_a_running_tank_fails():
 # the model's printout and the comparison
 
 def test_model_figures_known_answer():
-    found = model.model_figures((CASES / "model_run.log").read_text())
+    found = model.model_figures((CASES / "model_run.log").read_text(), ["vdd_low", "vddpa_high"])
     assert found["pout_dbm"] == pytest.approx(4.456366)
     assert found["freq_hz"] == pytest.approx(24.153e9)
     assert found["t90_ns"] == pytest.approx(0.901)
+    assert (found["pa_on_ns"], found["pa_off_ns"]) == (pytest.approx(30.16), pytest.approx(1.5))
+    assert found["pout_dbm_vddpa_high"] == pytest.approx(4.50303)
+    with pytest.raises(model.ModelError, match="vdd_high"):
+        model.model_figures((CASES / "model_run.log").read_text(), ["vdd_low", "vdd_high"])
 
 
 @pytest.mark.parametrize("case", ["model_run_garbled.log", "model_run_short.log", "model_run_on_early.log"])
@@ -192,10 +282,12 @@ def test_agreement_takes_the_worse_simulator_in_either_order():
 
 
 def test_simulators_that_disagree_fail():
-    same = {"freq_hz": 24e9, "pout_w": 2e-3, "eff_pct": 40.0}
+    same = {"freq_hz": 24e9, "pout_w": 2e-3, "eff_pct": 40.0, "pout_dbm_vdd_low": 2.5}
     model.model_agree({"icarus": same, "verilator": dict(same)})
     with pytest.raises(model.ModelError, match="pout_w"):
         model.model_agree({"icarus": same, "verilator": {**same, "pout_w": 1e-3}})
+    with pytest.raises(model.ModelError, match="vdd_low"):
+        model.model_agree({"icarus": same, "verilator": {**same, "pout_dbm_vdd_low": 2.6}})
 
 
 def test_testbench_rejects_a_band_code_out_of_range():
@@ -209,24 +301,39 @@ KNOWN = {
     "L_TANK_H": 400e-12, "C_FIXED_F": 100e-15, "C_BAND_F": 5e-15,
     "C_VAR_0_F": 0.0, "C_VAR_1_F": 2e-15, "C_VAR_2_F": 4e-15, "C_VAR_3_F": 6e-15, "C_VAR_4_F": 8e-15,
     "VDD_NOM_V": 1.2, "PUSH_HZ_V": -200e6,
-    "R_LOAD_OHM": 20.0, "R_FEED_OHM": 2.73, "R_ON_OHM": 5.0, "NET_EFF": 0.75, "K_DC": 1.365, "K_RON": 2.0,
-    "T90_S": 1e-9, "ENV_START": 1e-3,
+    "R_LOAD_OHM": 20.0, "R_FEED_OHM": 1.5, "NET_EFF": 0.75, "K_POWER": 1.3632, "K_RON": 3.1356,
+    "VDDPA_NOM_V": 0.36, "R_ON_OHM": 5.0,
+    "VDD_LOW_V": 1.08, "R_ON_VDD_LOW_OHM": 6.5, "VDD_HIGH_V": 1.32, "R_ON_VDD_HIGH_OHM": 4.0,
+    "VDDPA_LOW_V": 0.34, "R_ON_VDDPA_LOW_OHM": 4.6, "VDDPA_HIGH_V": 0.38, "R_ON_VDDPA_HIGH_OHM": 5.6,
+    "T90_S": 1e-9, "ENV_START": 1e-3, "T_PA_ON_S": 20e-9, "T_PA_OFF_S": 2e-9,
 }
 
 
 def test_model_known_answer_in_both_simulators(tmp_path, monkeypatch):
     # 113 fF with 400 pH is 23.6729 GHz, less 20 MHz of pushing at 1.3 V. The drain sits at
-    # 0.36 V / 1.1, so 3.9233 mW reaches the drain, half of it passes the switch, and 0.75
-    # of that is 1.9617 mW (2.926 dBm) from 4.3157 mW of supply.
+    # 0.36 V / 1.10224 = 0.32661 V and takes 7.2708 mW from 8.0142 mW of supply. At 1.3 V the
+    # on-resistance is 4.1667 ohm, so the switch passes 1 / 1.65326 of it and the match 0.75
+    # of that: 3.2984 mW (5.1830 dBm).
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    results = model.run_model(KNOWN, 0.45, 2, 1.3, 0.36)
+    # 1.08 V gives 6.5 ohm (4.3149 dBm); 0.38 V adds 0.6 ohm and 0.34 V at 1.14 V gives
+    # 5.75 + 4.6 - 5 = 5.35 ohm (4.2247 dBm).
+    points = {"vdd_low": (1.08, 0.36), "vddpa_high": (1.3, 0.38), "between": (1.14, 0.34)}
+    results = model.run_model(KNOWN, 0.45, 2, 1.3, 0.36, points)
     assert set(results) == {"icarus", "verilator"}
     for found in results.values():
         assert found["freq_hz"] == pytest.approx(23.65287e9, rel=1e-6)
-        assert found["pout_w"] == pytest.approx(1.96167e-3, rel=1e-4)
-        assert found["pout_dbm"] == pytest.approx(2.9263, abs=1e-3)
-        assert found["eff_pct"] == pytest.approx(45.4545, rel=1e-4)
+        assert found["pout_w"] == pytest.approx(3.29841e-3, rel=1e-4)
+        assert found["pout_dbm"] == pytest.approx(5.1830, abs=1e-3)
+        assert found["eff_pct"] == pytest.approx(41.157, rel=1e-4)
         assert found["t90_ns"] == pytest.approx(1.0, abs=0.01)
+        assert found["pout_dbm_vdd_low"] == pytest.approx(4.3149, abs=1e-3)
+        assert found["pout_dbm_vddpa_high"] == pytest.approx(5.4123, abs=1e-3)
+        assert found["pout_dbm_between"] == pytest.approx(4.2247, abs=1e-3)
+    model.check_enable(results, 20e-9, 2e-9)
+    with pytest.raises(model.ModelError, match="on delay"):
+        model.check_enable(results, 2e-9, 2e-9)
+    with pytest.raises(model.ModelError, match="off delay"):
+        model.check_enable(results, 20e-9, 20e-9)
 
 
 def test_a_model_that_does_not_compile_fails(tmp_path, monkeypatch):
@@ -243,3 +350,12 @@ def test_start_check_catches_a_model_that_starts_at_the_wrong_time():
         model.check_start({"icarus": {"t90_ns": 0.9}, "verilator": {"t90_ns": 1.8}}, 0.9e-9)
     with pytest.raises(model.ModelError, match="icarus"):
         model.check_start({"icarus": {"t90_ns": 0.45}, "verilator": {"t90_ns": 0.9}}, 0.9e-9)
+
+
+def test_enable_check_catches_a_model_that_ignores_its_delays_in_either_simulator():
+    good = {"pa_on_ns": 30.0, "pa_off_ns": 1.5}
+    model.check_enable({"icarus": good, "verilator": dict(good)}, 30e-9, 1.5e-9)
+    with pytest.raises(model.ModelError, match="verilator"):
+        model.check_enable({"icarus": good, "verilator": {**good, "pa_on_ns": 0.005}}, 30e-9, 1.5e-9)
+    with pytest.raises(model.ModelError, match="icarus"):
+        model.check_enable({"icarus": {**good, "pa_off_ns": 0.005}, "verilator": good}, 30e-9, 1.5e-9)
