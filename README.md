@@ -142,8 +142,8 @@ against a CI limit of 120 minutes.
 | pn | trim, transient for f0 and amplitude, AC for the loaded tank, `.noise` for the excess noise factor, Kv from two runs for the tuning line's FM noise | pn_est_dbchz (an estimate) with its Leeson and tuning-line parts |
 | stab | S-parameters of the buffer and of the output stage at their bias point, 1 to 40 GHz, K from scikit-rf | k_buffer_min, k_output_min, S12 at f0 with and without L_n, s12_null_ghz |
 | start | EN_OSC edge from a kit standard-cell buffer, from fully disabled | t90_ns |
-| model | block runs of the vco, the match, the switch and the driven output stage give the model's parameters; the model runs in Icarus and Verilator; a whole-circuit tx run at the same trim is the reference | pout_err_db, pout_model_dbm, pout_ref_dbm |
-| model_match | the match's AC run and the switch's DC run alone, through the model with the ideal class E constants | pout_model_dbm |
+| model | block runs give the model's parameters (vco, the match's AC run, the switch's DC and AC runs, the buffer driven at the tank's level at both ends of VDD, an EN_PA pulse on the output stage); the model runs in Icarus and Verilator; whole-circuit runs at the same trim are the reference at the corner's supplies and at each end of VDD and VDDPA | pout_err_db, pout_err_vdd_low_db, pout_err_vdd_high_db, pout_err_vddpa_low_db, pout_err_vddpa_high_db, pout_err_worst_db |
+| model_match | the same block runs for the output stage at code 3 and VTUNE 0.6, without a trim or a whole-circuit run, through the model | pout_model_dbm |
 | sequence | the whole circuit in ngspice with hak24e_ctrl in d_cosim (Icarus), from reset through a request to a settled carrier | t_ready_ns, t90_pout_ns, pout_final_dbm, leak_db |
 | ctrl | self-checking testbench of hak24e_ctrl around the model in Icarus and Verilator, and the reset test in Icarus | failures, reset_unknowns |
 | flow | hak24e_ctrl through the stock OpenROAD flow (ihp-sg13g2), then OpenSTA at the slow and fast Liberty with 5% derate | slack_slow_ns, slack_fast_ns, route_violations |

@@ -346,3 +346,36 @@ The sweep records take the revision when the sweep starts, and `git describe --d
 dirty while the README and datasheet were being edited beside a run, although no circuit or
 bench file had changed. The records now mark a revision dirty only when a file outside docs/
 and the README differs from it.
+
+## Model: output stage fitted to the run it was judged against
+
+The model bench took K_DC and K_RON from the drive run's own supply and port power, so the
+model returned that run's power whatever its load, switch and match loss were. Its equation
+also had the ideal constant upside down: the finite-feed stage delivers 1.365 V^2/R, and the
+model gave V^2/(1.365 R). The fit hid this by landing on K_DC = 0.76, close to 1/1.365. The
+constants are now derived in `benches/output_stage.py` and nothing is fitted to a whole-circuit
+run. The attempts below are schematic, at tt unless named, and in hand runs.
+
+1. The ideal stage with one on-resistance from the switch's DC run, averaged over the ideal
+   switch current at the measured gate swing (3.56 ohm), gave 5.17 dBm against 3.86 dBm from
+   the whole circuit, and moved 0.55 dB over the VDD range where the circuit moves 0.91 dB. With
+   a 0.42 V sine on its gate the switch conducts about 70% of the period and carries current
+   while the drain rises, so it is no switch. The stage is now solved by harmonic balance with
+   the switch's measured channel at the measured gate drive.
+2. A time-domain solution of that channel in the ideal network, its feed and shunt scaled to
+   the match's load, came within 0.4 dB, but under the planted L-section fault it gave 2.34 dBm
+   where the circuit gives -0.09 dBm, so the fault would have passed. The drain network now comes
+   from the match's AC run at ten harmonics, and model_match gives 0.24 dBm under the fault.
+3. The drive run with the drain held at VDDPA swung the gate by 0.50 V instead of 0.42 V, because
+   the drain's swing reaches the gate through the switch's capacitances. The drain keeps its
+   match in the drive run, whose port power is not used.
+4. Tank sources that started away from their mean put a step into the buffer's coupling
+   capacitors. It takes over 10 ns to die away, and left the gate swing 15% short at 5 ns. The
+   sources now start at their mean.
+5. The switch's drain admittance taken with its gate at 0 V left the model 0.52 dB high. Taken
+   at the gate's bias, with the gate held and the channel's own conductance from the DC sweep
+   taken off, it leaves 0.18 dB (model bench at tt).
+6. At ss_hot the model scaled power with VDDPA^2 and missed the top of the VDDPA range by 0.51 dB
+   (model bench, ss_hot). The switch carries more current at the higher supply with the same
+   drive. The on-resistance now also has its own value at both ends of VDDPA, from the same
+   solution, which leaves 0.36 dB there.
