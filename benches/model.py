@@ -184,7 +184,7 @@ def tank_sources(hertz, sides):
     """Bench sources in place of the tank: each node's level and fundamental, in antiphase.
 
     Both start at their mean with no step, because a step into the buffer's coupling
-    capacitors takes over 10 ns to die away (the gate swing was 15 % short at 5 ns).
+    capacitors takes over 10 ns to die away (the gate swing was 15% short at 5 ns).
     """
     lines = []
     for side, phase in (("p", 0), ("n", 180)):
@@ -328,9 +328,7 @@ def switch_run(cells, hertz, gate_v, drain_v, channel):
     ])
     spice.run("model_switch_ac", body)
     impedance = harmonic_table(spice.workdir() / "model_switch_ac.txt", hertz, ["drain"])["drain"]
-    step = channel.drain[1] - channel.drain[0]
-    conductance = (channel(gate_v, drain_v + step) - channel(gate_v, drain_v - step)) / (2 * step)
-    return 1 / impedance - conductance
+    return 1 / impedance - channel.conductance(gate_v, drain_v)
 
 
 def match_line(subcircuits, nodes):
@@ -735,7 +733,9 @@ def model_bench():
     def whole(supply, output_supply):
         name = f"model_tx_{supply * 1e3:.0f}mv_{output_supply * 1e3:.0f}mv"
         hertz, waves = circuit_point(code, vtune, supply, output_supply, name)
-        return hertz, port_dbm(waves, hertz), carrier.operating_figures(waves, hertz, carrier.TX_SETTLE)
+        # supply powers are taken at the corner's supplies, so only its own point has figures
+        figures = carrier.operating_figures(waves, hertz, carrier.TX_SETTLE) if (supply, output_supply) == (vdd, vddpa) else None
+        return hertz, port_dbm(waves, hertz), figures
 
     def tuning(indices):
         return [oscillator_frequency(osc, code, index * VTUNE_STEP, f"model_tune{index}") for index in indices]

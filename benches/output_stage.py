@@ -129,6 +129,11 @@ class Channel:
         return (self.gate[0] <= np.min(gate_v) and np.max(gate_v) <= self.gate[-1]
                 and self.drain[0] <= np.min(drain_v) and np.max(drain_v) <= self.drain[-1])
 
+    def conductance(self, gate_v, drain_v):
+        """Small-signal drain conductance, across one grid step either side of drain_v."""
+        step = self.drain[1] - self.drain[0]
+        return (self(gate_v, drain_v + step) - self(gate_v, drain_v - step)) / (2 * step)
+
     def __call__(self, gate_v, drain_v):
         def position(axis, values):
             place = np.clip((values - axis[0]) / (axis[1] - axis[0]), 0, len(axis) - 1)

@@ -9,6 +9,7 @@ import pytest
 import measure
 import model
 import netlist
+import output_stage
 import spice
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -164,6 +165,19 @@ def test_worst_error_in_either_order():
     assert model.worst_error({"vdd_low": 0.6, "vddpa_high": 0.45}) == (0.6, "vdd_low")
     with pytest.raises(model.ModelError):
         model.worst_error({})
+
+
+def test_stage_power_takes_the_port_through_the_match():
+    # The linear channel of the periodic-solution test behind a match that shows 20 ohm and
+    # gives 0.5 V at the port per drain volt: P = |0.5 V1|^2 / 100 with V1 from its closed form.
+    gates = np.linspace(0.7 - 0.48, 0.7 + 0.48, 9)
+    drains = np.linspace(-1.0, 1.5, 11)
+    channel = output_stage.Channel(gates, drains, 0.05 * (1 + 0.8 * (gates[:, None] - 0.7) / 0.4) * drains[None, :])
+    match = {"admittances": np.array([0.05] + [1e6] * 5, dtype=complex), "impedance": 20.0, "port_v": 10.0, "feed_ohm": 2.0}
+    extra = np.array([-0.03j] + [0] * 5)
+    ratio = -0.05 * 0.8 / (0.05 - 0.03j + 0.05)
+    dc = 0.18 / (0.5 + 0.05 + 0.05 * 0.4 * ratio.real)
+    assert model.stage_power(channel, match, extra, 0.36, 0.7, 0.4) == pytest.approx(abs(0.5 * ratio * dc) ** 2 / 100, rel=1e-5)
 
 
 # block-run tables

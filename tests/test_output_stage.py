@@ -55,6 +55,12 @@ def test_channel_interpolates_between_grid_points():
     assert channel(np.array([0.7, 0.7]), np.array([0.0, 1.0])) == pytest.approx([0.0, 0.05])
 
 
+def test_channel_conductance_is_the_drain_slope():
+    channel = linear_channel(0.05, 0.8, 0.7, 0.4)
+    assert channel.conductance(0.7, 0.36) == pytest.approx(0.05)
+    assert channel.conductance(0.9, 0.36) == pytest.approx(0.05 * 1.4)
+
+
 @pytest.mark.parametrize("gates, drains, current", [
     ([0.0, 1.0, 0.5], [0.0, 1.0], np.zeros((3, 2))),
     ([0.0, 1.0], [0.0], np.zeros((2, 1))),
