@@ -52,13 +52,19 @@ def _ideal_residual(x, feed, points):
 
 
 def ideal_class_e(feed=None, points=4001):
-    """Constants of the class E stage with an ideal switch at 50 % duty, normalized to V, R and omega.
+    """Constants of the class E stage with an ideal switch at 50% duty, normalized to V, R and omega.
 
-    With feed None the feed inductance is the one that leaves no excess reactance in the load
+    The switch opens at theta = 0 and closes at pi. The load draws a sine, and the feed current
+    ramps by V / (omega L) while the switch is closed. Five conditions fix the stage: drain
+    voltage and its slope both zero as the switch closes, a feed current that repeats each
+    period, and a drain fundamental of R I in phase with the load current and X I in quadrature.
+    Newton's method solves them from a rough start.
+
+    With feed None the feed inductance is the one that leaves no excess reactance X in the load
     (the parallel-circuit finite-feed stage), otherwise it is held at feed = omega L / R.
     Returns power (P R / V^2), feed (omega L / R), shunt (omega C R), reactance (X / R),
-    switch_loss (the on-resistance's loss as P_loss R / (P R_on), for a small R_on), dc
-    (I_dc R / V) and peak (drain peak / V).
+    switch_loss (P_loss R / (P R_on), the mean square of the switch current over P, for a small
+    R_on), dc (I_dc R / V) and peak (drain peak / V).
     """
     if feed is None:
         x = np.array([0.7, 0.7, 1.6, 0.3, 4.0])
