@@ -302,6 +302,10 @@ def tx():
     spice.figure("code", code)
     spice.figure("vtune_v", vtune)
     spice.figure("f_ghz", hertz / 1e9)
+    _, amplitude = measure.carrier(waves["time"], waves["tankp"] - waves["tankn"], TX_SETTLE, FLOOR_V)
+    spice.figure("tank_amplitude_v", amplitude)
+    settled = waves["time"] >= TX_SETTLE
+    spice.figure("tank_peak_v", float(np.maximum(waves["tankp"], waves["tankn"])[settled].max()))
     for name, value in operating_figures(waves, hertz, TX_SETTLE).items():
         spice.figure(name, value)
     vdd, vddpa = spice.corner_parameter("vdd"), spice.corner_parameter("vddpa")
