@@ -38,7 +38,7 @@ SAVED = ("tankp", "tankn", "rfout", "drain", "swg", "bufd", "ibuf", "idd", "ipa"
 # inductors of the tx run's power split: the tank pair carries the oscillator's supply current,
 # the rest lose power in their series resistance
 SPLIT_INDUCTORS = {"tank_p": "xdut.xltp", "tank_n": "xdut.xltn", "feed": "xdut.xmatch.xldc",
-                   "series": "xdut.xmatch.xls", "neut": "xdut.xln"}
+                   "series": "xdut.xmatch.xls", "trap": "xdut.xmatch.xlp", "neut": "xdut.xln"}
 SUPPLY_OHMS = 0.1
 PROBES = {"tankp": "v(xdut.tankp)", "tankn": "v(xdut.tankn)", "rfout": "v(rfout)", "drain": "v(xdut.drain)",
           "swg": "v(xdut.swg)", "bufd": "v(xdut.bufd)", "ibuf": "i(l.xdut.xlbuf.l1)", "idd": "i(vdds)", "ipa": "i(vpas)"}
@@ -224,12 +224,13 @@ def power_split(waves, hertz, start, vdd, vddpa):
         "pdc_bias_mw": core - oscillator - buffer,
         "loss_feed_mw": loss("feed"),
         "loss_series_mw": loss("series"),
+        "loss_trap_mw": loss("trap"),
         "loss_neut_mw": loss("neut"),
         "neut_from_drain_mw": neutralization_drain,
         "loss_supply_mw": mean(waves["ipa"] ** 2) * SUPPLY_OHMS,
     }
     figures["loss_switch_mw"] = (supply_pa - port - figures["loss_feed_mw"] - figures["loss_series_mw"]
-                                 - neutralization_drain - figures["loss_supply_mw"])
+                                 - figures["loss_trap_mw"] - neutralization_drain - figures["loss_supply_mw"])
     if not (oscillator > 0 and buffer > 0 and figures["pdc_bias_mw"] > 0):
         raise measure.MeasureError(f"a block's DC power is not positive (oscillator {oscillator:.3g} W, buffer {buffer:.3g} W,"
                                    f" bias {figures['pdc_bias_mw']:.3g} W)")

@@ -1,5 +1,5 @@
 """Phase noise at 10 MHz offset: a Leeson estimate from .noise, the tank Q and the amplitude,
-plus the FM noise of the tuning line's source resistance through Kv."""
+plus the FM noise of the tuning line's source resistance and of the varactors' bias resistors through Kv."""
 
 import math
 import os
@@ -49,6 +49,23 @@ def tuning_line(kv, resistance, kelvin, offset=OFFSET):
     return 10 * math.log10(kv ** 2 * 4 * BOLTZMANN * kelvin * resistance / (2 * offset ** 2))
 
 
+def bias_resistors_line(kv, densities, offset=OFFSET):
+    """Phase noise in dBc/Hz from the two varactor bias resistors, each given by its noise in V^2/Hz.
+
+    A varactor gate has no DC path but its own resistor, so well below the gate node's RC corner
+    (some hundred MHz) the resistor's whole noise voltage sits on that one varactor. By symmetry
+    each gate carries half of Kv, which VTUNE's own source reaches through both, and the two
+    resistors are uncorrelated, so their FM noise adds in power. Their noise near the carrier is
+    a tank loss and already counts in F.
+    """
+    if len(densities) != 2:
+        raise MeasureError(f"the tank has two varactor gates, not {len(densities)} noise densities")
+    for name, value in [("|Kv|", abs(kv)), ("offset", offset)] + [("S_v", value) for value in densities]:
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"{name} = {value} can't go into the bias resistors' noise")
+    return 10 * math.log10(sum((kv / 2) ** 2 * density / (2 * offset ** 2) for density in densities))
+
+
 def combine(*levels):
     """Sum of uncorrelated noise levels given in dB."""
     if not levels or not all(math.isfinite(level) for level in levels):
@@ -73,8 +90,8 @@ def around(vtune, step=KV_STEP, limits=VTUNE_RANGE):
 def line_resistance(text):
     """The VTUNE source resistance (rtune) of a carrier bench, in ohms.
 
-    Only the bench's source is counted. Resistance inside the oscillator on the tuning path
-    adds to the tuning-line noise and is left out.
+    Only the bench's source is counted here. The varactors' bias resistors inside the oscillator
+    count in bias_resistors_line.
     """
     found = re.search(r"(?im)^rtune\s+\S+\s+\S+\s+(\S+)\s*$", text)
     if not found:
@@ -209,8 +226,9 @@ def cut_pair(lines):
         words = line.split()
         positional = [word for word in words[1:] if "=" not in word]
         nodes = [node.lower() for node in positional[:-1]]
+        # Magic may put the opposite tank node on either side of the channel
         if (words[:1] and words[0][0].lower() == "x" and len(nodes) == 4 and "mos" in positional[-1].lower()
-                and {nodes[0], nodes[1]} == {"tankp", "tankn"}):
+                and nodes[1] in ("tankp", "tankn") and ({"tankp", "tankn"} - {nodes[1]}) & {nodes[0], nodes[2]}):
             gate = f"pn_gate{pair}"
             cut.append(" ".join([words[0], positional[0], gate] + words[3:]))
             cut.append(f"lpn_cut{pair} {positional[1]} {gate} 1")
@@ -221,6 +239,31 @@ def cut_pair(lines):
     if pair != 2:
         raise MeasureError(f"the vco has {pair} cross-coupled devices between TANKP and TANKN, not 2")
     return cut
+
+
+def bias_resistors(lines):
+    """The rppd resistors from VTUNE to the varactor gates of the vco: (instance, gate node, parameters).
+
+    Only a node that drives a MOS gate counts, so a resistor elsewhere on VTUNE is left out.
+    """
+    devices = [[word for word in line.split() if "=" not in word] for line in lines[1:]]
+    gates = {words[2].lower() for words in devices
+             if len(words) == 6 and words[0][0].lower() == "x" and "mos" in words[-1].lower()}
+    found = []
+    for line in lines[1:]:
+        words = line.split()
+        positional = [word for word in words if "=" not in word]
+        if not (len(positional) == 5 and positional[0][0].lower() == "x" and positional[-1].lower() == "rppd"):
+            continue
+        ends = [node.lower() for node in positional[1:3]]
+        if "vtune" not in ends:
+            continue
+        gate = positional[2] if ends[0] == "vtune" else positional[1]
+        if gate.lower() in gates:
+            found.append((positional[0], gate, " ".join(word for word in words if "=" in word)))
+    if len(found) != 2 or found[0][1].lower() == found[1][1].lower():
+        raise MeasureError(f"the vco has {len(found)} rppd resistors from VTUNE to varactor gates, not one on each of two gates")
+    return found
 
 
 def cut_top(text):
@@ -278,10 +321,16 @@ def sweep_impedance(folder, name, top, sweep, code, vtune, elements=(), analyses
 
 
 def small_signal(folder, center, kelvin, code, vtune, points=801):
-    """Impedance of the oscillator and of its cut copy, and the cut copy's .noise, over +-25 % of center."""
+    """Impedance of the oscillator and of its cut copy, and the cut copy's .noise, over +-25 % of center.
+
+    The varactor bias resistors come back as (instance, gate node, ohms, V^2/Hz at OFFSET), from
+    copies of the same geometry alone between a node and ground.
+    """
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    vco = subcircuit(netlist, "vco")
+    biasing = bias_resistors(vco)
     cut = folder / "pn_cut_cells.sp"
-    cut.write_text("\n".join(cut_pair(subcircuit(netlist, "vco")) + [""]
+    cut.write_text("\n".join(cut_pair(vco) + [""]
                              + cut_top((spice.CELLS / "hak24e.sp").read_text())) + "\n")
     sweep = f"lin {points} {0.75 * center:.6g} {1.25 * center:.6g}"
 
@@ -296,6 +345,9 @@ def small_signal(folder, center, kelvin, code, vtune, points=801):
         "XRCHK_HIGH rcheck_high 0 0 rhigh w=0.5u l=6.8u",
         "ICHK_HIGH 0 rcheck_high dc 0 ac 1",
     ]
+    for index, (_, _, parameters) in enumerate(biasing):
+        elements += [f"XRCHK_BIAS{index} rcheck_bias{index} 0 0 rppd {parameters}",
+                     f"ICHK_BIAS{index} 0 rcheck_bias{index} dc 0 ac 1"]
     # A save list leaves .noise nothing to write, so drop it first.
     analyses = [
         "delete all",
@@ -315,19 +367,33 @@ def small_signal(folder, center, kelvin, code, vtune, points=801):
         "let rhigh_noise = onoise_spectrum",
         "print rhigh_noise",
     ]
+
+    # varactor bias resistors at the offset
+    kinds = ["rppd", "rhigh"] + [f"bias{index}" for index in range(len(biasing))]
+    for kind in kinds[2:]:
+        analyses += [
+            f"ac lin 1 {OFFSET:g} {OFFSET:g}",
+            f"let {kind}_ohm = real(v(rcheck_{kind}))",
+            f"print {kind}_ohm",
+            f"noise v(rcheck_{kind}) ICHK_{kind.upper()} lin 1 {OFFSET:g} {OFFSET:g}",
+            f"let {kind}_noise = onoise_spectrum",
+            f"print {kind}_noise",
+        ]
     cut_freq, passive, log = sweep_impedance(folder, "pn_cut", "hak24e_cut", sweep, code, vtune, elements, analyses)
     noise_freq, noise = read_sweep(noise_data, ["onoise_spectrum"])
     if not (np.allclose(freq, cut_freq, rtol=1e-9) and np.allclose(freq, noise_freq, rtol=1e-9)):
         raise MeasureError("the AC and noise sweeps have different frequencies")
 
     # The poly resistors load the tank, so a silent model would pull F down.
-    check = spice.values(log, ["rppd_ohm", "rhigh_ohm", "rppd_noise", "rhigh_noise"])
-    for kind in ("rppd", "rhigh"):
+    check = spice.values(log, [f"{kind}_{value}" for kind in kinds for value in ("ohm", "noise")])
+    for kind in kinds:
         ratio = check[f"{kind}_noise"] ** 2 / (4 * BOLTZMANN * kelvin * check[f"{kind}_ohm"])
         if not 0.8 < ratio < 1.25:
             raise MeasureError(f"{kind} makes {ratio:.3g} times its thermal noise in .noise")
 
-    return freq, full, passive, noise["onoise_spectrum"]
+    bias = [(instance, gate, check[f"bias{index}_ohm"], check[f"bias{index}_noise"] ** 2)
+            for index, (instance, gate, _) in enumerate(biasing)]
+    return freq, full, passive, noise["onoise_spectrum"], bias
 
 
 def main():
@@ -338,24 +404,33 @@ def main():
     f0, amplitude = transient(code, vtune)
     kv, runs = tuning_gain(code, vtune)
     resistance = line_resistance(carrier.bench(code, vtune))
-    freq, full, passive, onoise = small_signal(folder, f0, kelvin, code, vtune)
+    freq, full, passive, onoise, bias = small_signal(folder, f0, kelvin, code, vtune)
 
     tank = loaded_tank(full, passive)
     resonant, rp, q = resonance(freq, tank)
     factor = noise_factor(freq, onoise, passive, resonant, kelvin)
+    # The tank part is Leeson's form with F from the cut tank's .noise near the carrier and Q and Rp
+    # from the AC sweeps. The VTUNE source reaches both varactor gates alike, so its noise at the
+    # offset acts through the whole Kv. Each bias resistor reaches its own gate alone and acts
+    # through Kv/2, and the two add in power.
     tank_part = leeson(f0, q, amplitude, rp, factor, kelvin)
     line_part = tuning_line(kv, resistance, kelvin)
-    estimate = combine(tank_part, line_part)
+    bias_part = bias_resistors_line(kv, [density for _, _, _, density in bias])
+    estimate = combine(tank_part, line_part, bias_part)
 
     print(f"* pn_est_dbchz is an estimate at {OFFSET / 1e6:g} MHz, not a periodic noise simulation: "
           f"Leeson's form for the tank and the active devices, plus the FM noise of the "
-          f"{resistance / 1e3:g} kohm VTUNE source through Kv", flush=True)
+          f"{resistance / 1e3:g} kohm VTUNE source through Kv and of each varactor's bias resistor "
+          f"through Kv/2", flush=True)
+    for instance, gate, ohms, density in bias:
+        print(f"* bias resistor {instance} to {gate}: {ohms / 1e3:.4g} kohm, {math.sqrt(density) * 1e9:.4g} nV/rtHz", flush=True)
     print(f"* trim: code {code}, vtune {vtune:.4f} V; Kv from {runs[0][1] / 1e9:.4f} GHz at {runs[0][0]:.3f} V "
           f"and {runs[1][1] / 1e9:.4f} GHz at {runs[1][0]:.3f} V", flush=True)
     print(f"* small-signal tank resonance {resonant / 1e9:.4g} GHz, carrier {f0 / 1e9:.4g} GHz", flush=True)
     spice.figure("pn_est_dbchz", estimate)
     spice.figure("pn_leeson_dbchz", tank_part)
     spice.figure("pn_tune_dbchz", line_part)
+    spice.figure("pn_bias_dbchz", bias_part)
     spice.figure("pn_kv_ghz_v", kv / 1e9)
     spice.figure("pn_rtune_kohm", resistance / 1e3)
     spice.figure("code", code)

@@ -1,4 +1,4 @@
-"""Rollett K of the buffer and the output stage at their bias point, from ngspice S-parameters."""
+"""Rollett K and Edwards-Sinsky mu of the buffer and the output stage at their bias point, from ngspice S-parameters."""
 
 import re
 import sys
@@ -167,15 +167,55 @@ def read_touchstone(path):
 
 # Figures
 
-def k_min(network, start=START, stop=STOP):
-    """Least Rollett K over the band. An S12 or S21 of exactly zero gives K = inf and raises."""
-    band = (network.f >= start * (1 - 1e-9)) & (network.f <= stop * (1 + 1e-9))
+def in_band(network, start=START, stop=STOP):
+    """The sweep points from start to stop. A sweep that does not cover them raises."""
     if network.f.min() > start * (1 + 1e-9) or network.f.max() < stop * (1 - 1e-9):
         raise StabilityError(f"the sweep runs {network.f.min():g} to {network.f.max():g} Hz, short of {start:g} to {stop:g} Hz")
-    k = network.stability[band]
-    if not np.all(np.isfinite(k)):
-        raise StabilityError("K is not finite in the band, so the two ports are not coupled")
-    return float(k.min())
+    return (network.f >= start * (1 - 1e-9)) & (network.f <= stop * (1 + 1e-9))
+
+
+def lowest(network, values, name, start=START, stop=STOP):
+    """Least of a figure sampled on the sweep, over the band, and the frequency where it falls."""
+    band = in_band(network, start, stop)
+    values = np.asarray(values, dtype=float)[band]
+    if not np.all(np.isfinite(values)):
+        raise StabilityError(f"{name} is not finite in the band")
+    k = int(np.argmin(values))
+    return float(values[k]), float(network.f[band][k])
+
+
+def k_least(network, start=START, stop=STOP):
+    """Least Rollett K over the band and its frequency. An S12 or S21 of exactly zero gives K = inf and raises."""
+    return lowest(network, network.stability, "K", start, stop)
+
+
+def k_min(network, start=START, stop=STOP):
+    return k_least(network, start, stop)[0]
+
+
+def edwards_sinsky(s):
+    """Load and source mu of each 2x2 S matrix.
+
+    Either one above 1 alone shows unconditional stability, where K needs |Delta| < 1 beside it.
+    """
+    s = np.asarray(s, dtype=complex)
+    if s.ndim != 3 or s.shape[1:] != (2, 2) or len(s) == 0:
+        raise StabilityError(f"S has shape {s.shape}, not a sweep of 2x2 matrices")
+    if not np.all(np.isfinite(s)):
+        raise StabilityError("S holds a value that is not finite")
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    coupling = np.abs(s12 * s21)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        load = (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + coupling)
+        source = (1 - np.abs(s22) ** 2) / (np.abs(s11 - delta * np.conj(s22)) + coupling)
+    return load, source
+
+
+def mu_least(network, start=START, stop=STOP):
+    """Least of load and source mu over the band, and its frequency."""
+    load, source = edwards_sinsky(network.s)
+    return lowest(network, np.minimum(load, source), "mu", start, stop)
 
 
 def s_db(network, row, column, frequency=CARRIER):
@@ -238,11 +278,17 @@ def main():
     output = simulate("stab_output", output_deck())
     bare = simulate("stab_output_noln", output_deck(neutralized=False))
 
-    k_buffer = k_min(buffer)
-    k_output = k_min(output)
-    spice.figure("k_buffer_min", k_buffer)
-    spice.figure("k_output_min", k_output)
-    spice.figure("k_min", min(k_buffer, k_output))
+    # the pull bench's control runs the output stage without L_n
+    least = {}
+    for name, network in (("buffer", buffer), ("output", output), ("output_noln", bare)):
+        least[name], k_hz = k_least(network)
+        mu, mu_hz = mu_least(network)
+        spice.figure(f"k_{name}_min", least[name])
+        spice.figure(f"k_{name}_ghz", k_hz / 1e9)
+        spice.figure(f"mu_{name}_min", mu)
+        spice.figure(f"mu_{name}_ghz", mu_hz / 1e9)
+    spice.figure("k_min", min(least["buffer"], least["output"]))
+
     spice.figure("s12_output_db", s_db(output, 1, 2))
     spice.figure("s12_output_noln_db", s_db(bare, 1, 2))
     spice.figure("s12_null_ghz", s12_null(output, *NULL_BAND) / 1e9)

@@ -370,7 +370,7 @@ def test_tank_that_dies_after_the_edge_reports_the_bound():
 
 # power split of the tx run
 
-def split_waves(neutralization=0.0):
+def split_waves(neutralization=0.0, trap=8e-3):
     time = np.linspace(0.0, 2e-9, 20001)
     phase = 2 * np.pi * 24e9 * time
     return {
@@ -381,8 +381,8 @@ def split_waves(neutralization=0.0):
         "rfout": 0.5 * np.cos(phase),
         "inductors": {"tank_p": np.full_like(time, 4e-3), "tank_n": np.full_like(time, 5e-3),
                       "feed": np.full_like(time, 30e-3), "series": 10e-3 * np.cos(phase),
-                      "neut": neutralization * np.cos(phase)},
-        "ohms": {"tank_p": 2.9, "tank_n": 2.9, "feed": 1.5, "series": 3.1, "neut": 5.2},
+                      "trap": trap * np.sin(2 * phase), "neut": neutralization * np.cos(phase)},
+        "ohms": {"tank_p": 2.9, "tank_n": 2.9, "feed": 1.5, "series": 3.1, "trap": 1.4, "neut": 5.2},
         "nodes": {"xdut.drain": 0.36 + 0.4 * np.cos(phase)},
     }
 
@@ -395,10 +395,20 @@ def test_power_split_of_known_currents():
     assert split["loss_feed_mw"] == pytest.approx(1e3 * 30e-3 ** 2 * 1.5, rel=1e-3)
     # a sine's mean square is half its peak squared
     assert split["loss_series_mw"] == pytest.approx(1e3 * 10e-3 ** 2 / 2 * 3.1, rel=1e-2)
-    port_mw = 1e3 * 0.5 ** 2 / 2 / 50
-    balance = 0.36 * 30.0 - port_mw - split["loss_feed_mw"] - split["loss_series_mw"] - split["loss_supply_mw"]
-    assert split["loss_switch_mw"] == pytest.approx(balance, rel=1e-3)
+    assert split["loss_trap_mw"] == pytest.approx(1e3 * 8e-3 ** 2 / 2 * 1.4, rel=1e-2)
     assert split["loss_supply_mw"] == pytest.approx(1e3 * 30e-3 ** 2 * 0.1, rel=1e-3)
+    # 10.8 mW in: 2.5 port, 1.35 feed, 0.155 series, 0.0448 trap, 0.09 supply, 6.66 left to the switch
+    port_mw = 1e3 * 0.5 ** 2 / 2 / 50
+    assert split["loss_switch_mw"] == pytest.approx(0.36 * 30.0 - port_mw - 1.35 - 0.155 - 0.0448 - 0.09, abs=2e-3)
+
+
+def test_power_split_takes_the_trap_out_of_the_switch():
+    plain = carrier.power_split(split_waves(trap=0.0), 24e9, 0.5e-9, 1.2, 0.36)
+    trapped = carrier.power_split(split_waves(trap=20e-3), 24e9, 0.5e-9, 1.2, 0.36)
+    assert plain["loss_trap_mw"] == 0
+    assert trapped["loss_trap_mw"] == pytest.approx(1e3 * 20e-3 ** 2 / 2 * 1.4, rel=1e-2)
+    assert plain["loss_switch_mw"] - trapped["loss_switch_mw"] == pytest.approx(trapped["loss_trap_mw"], rel=1e-6)
+    assert plain["loss_series_mw"] == trapped["loss_series_mw"]
 
 
 def test_power_split_charges_only_the_drain_share_of_the_branch():

@@ -70,6 +70,45 @@ def test_tuning_line_refuses_bad_parts(bad):
         pn.tuning_line(1.7e9, 10e3, bad)
 
 
+# Varactor bias resistors
+
+def thermal(ohms, kelvin=300):
+    return 4 * pn.BOLTZMANN * kelvin * ohms
+
+
+def test_bias_resistors_hand_case():
+    # Kv 1.7 GHz/V, two 5 kohm at 300 K, 10 MHz: each gate moves the carrier by Kv/2, so each
+    # resistor gives (0.85e9)^2 * 8.284e-17 / 2e14 = 2.992e-13 and the pair 5.985e-13
+    assert pn.bias_resistors_line(1.7e9, [thermal(5e3)] * 2) == pytest.approx(-122.23, abs=0.01)
+
+
+def test_bias_resistors_act_like_half_of_one_on_the_line():
+    # two uncorrelated 5 kohm through Kv/2 each equal 2.5 kohm in series with the VTUNE source
+    pair = pn.bias_resistors_line(1.7e9, [thermal(5e3)] * 2)
+    assert pair == pytest.approx(pn.tuning_line(1.7e9, 2.5e3, 300), abs=1e-9)
+    assert pair == pytest.approx(pn.tuning_line(1.7e9, 10e3, 300) - 6.02, abs=0.01)
+
+
+def test_bias_resistors_track_each_part():
+    base = pn.bias_resistors_line(1.7e9, [thermal(5e3)] * 2)
+    assert pn.bias_resistors_line(3.4e9, [thermal(5e3)] * 2) == pytest.approx(base + 6.02, abs=0.01)
+    assert pn.bias_resistors_line(1.7e9, [thermal(10e3)] * 2) == pytest.approx(base + 3.01, abs=0.01)
+    assert pn.bias_resistors_line(1.7e9, [thermal(5e3)] * 2, offset=20e6) == pytest.approx(base - 6.02, abs=0.01)
+    assert pn.bias_resistors_line(-1.7e9, [thermal(5e3)] * 2) == pytest.approx(base)
+    # unequal resistors add in power, in either order
+    assert pn.bias_resistors_line(1.7e9, [thermal(2e3), thermal(8e3)]) == pytest.approx(base, abs=1e-9)
+    assert pn.bias_resistors_line(1.7e9, [thermal(8e3), thermal(2e3)]) == pytest.approx(base, abs=1e-9)
+
+
+@pytest.mark.parametrize("kv, densities", [
+    (1.7e9, [8e-17]), (1.7e9, [8e-17] * 3), (1.7e9, []), (1.7e9, [8e-17, 0]), (1.7e9, [8e-17, -8e-17]),
+    (1.7e9, [8e-17, float("nan")]), (0, [8e-17] * 2), (float("inf"), [8e-17] * 2),
+])
+def test_bias_resistors_refuse_bad_parts(kv, densities):
+    with pytest.raises(pn.MeasureError):
+        pn.bias_resistors_line(kv, densities)
+
+
 def test_combine_adds_powers():
     assert pn.combine(-120, -120) == pytest.approx(-116.99, abs=0.01)
     # -116.2 and -122.4 dBc/Hz: 2.399e-12 + 5.754e-13 = 2.974e-12, so -115.27
@@ -269,8 +308,58 @@ def test_cut_pair_grounds_the_gates_for_ac():
     assert cut[-1] == ".ends vco"
 
 
+def test_cut_pair_takes_the_tank_node_on_either_side():
+    # Magic's netlist may name the side on the opposite tank node the source
+    text = VCO.replace("XMP TANKP TANKN VSS VSS", "XMP VSS TANKN TANKP VSS").replace("XMN TANKN TANKP VSS VSS", "XMN src TANKP TANKN VSS")
+    cut = pn.cut_pair(pn.subcircuit(text, "vco"))
+    assert "XMP VSS pn_gate0 TANKP VSS sg13_lv_nmos w=24u l=0.13u ng=12" in cut
+    assert "lpn_cut0 TANKN pn_gate0 1" in cut
+    assert "XMN src pn_gate1 TANKN VSS sg13_lv_nmos w=24u l=0.13u ng=12" in cut
+    assert "lpn_cut1 TANKP pn_gate1 1" in cut
+
+
 def test_cut_pair_needs_both_devices():
     with pytest.raises(pn.MeasureError, match="1 cross-coupled"):
         pn.cut_pair(pn.subcircuit(VCO.replace("XMN TANKN TANKP", "XMN TANKN VBP"), "vco"))
     with pytest.raises(pn.MeasureError, match="no complete"):
         pn.subcircuit(VCO.replace(".ends vco", ""), "vco")
+
+
+# Varactor bias resistors in the netlist
+
+VARACTORS = """.subckt vco VDD VSS VTUNE TANKP TANKN
+XCVP TANKP VARP cap_cmim w=8u l=8u
+XCVN TANKN VARN cap_cmim w=8u l=8u
+XRVP VTUNE VARP VSS rppd w=0.5u l=9.5u
+XRVN VTUNE VARN VSS rppd w=0.5u l=9.5u
+XRF VTUNE FILT VSS rppd w=0.5u l=20u
+XCF FILT VSS cap_cmim w=8u l=8u
+XVNP VSS VARP VSS VSS sg13_lv_nmos w=16u l=0.26u ng=16
+XVNN VSS VARN VSS VSS sg13_lv_nmos w=16u l=0.26u ng=16
+.ends vco
+"""
+
+
+def test_bias_resistors_of_the_schematic():
+    # XRF sits on VTUNE too but drives no gate
+    found = pn.bias_resistors(pn.subcircuit(VARACTORS, "vco"))
+    assert found == [("XRVP", "VARP", "w=0.5u l=9.5u"), ("XRVN", "VARN", "w=0.5u l=9.5u")]
+
+
+def test_bias_resistors_of_an_extraction():
+    # Magic's order: gate node first, lower case, and a bulk parameter
+    text = (VARACTORS.replace("XRVP VTUNE VARP VSS rppd w=0.5u l=9.5u", "X126 varp VTUNE VSS rppd l=9.5u w=0.5u b=0")
+            .replace("XRVN VTUNE VARN VSS rppd w=0.5u l=9.5u", "X207 varn VTUNE VSS rppd l=9.6u w=0.5u b=0")
+            .replace("VARP", "varp").replace("VARN", "varn"))
+    found = pn.bias_resistors(pn.subcircuit(text, "vco"))
+    assert found == [("X126", "varp", "l=9.5u w=0.5u b=0"), ("X207", "varn", "l=9.6u w=0.5u b=0")]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XRVN VTUNE VARN", "XRVN VTUNE VARP"),
+    ("XRVN VTUNE VARN VSS rppd", "XRVN VTUNE VARN VSS rhigh"),
+    ("XVNN VSS VARN", "XVNN VARN VSS"),
+], ids=["same gate", "other resistor", "no gate"])
+def test_bias_resistors_refuse_another_circuit(old, new):
+    with pytest.raises(pn.MeasureError, match="not one on each"):
+        pn.bias_resistors(pn.subcircuit(VARACTORS.replace(old, new), "vco"))

@@ -193,3 +193,84 @@ def test_null_near_the_carrier_only(tmp_path):
     network = round_trip(tmp_path, two_port(0, 0.5, s12, 0))
     assert stab.s12_null(network) == pytest.approx(14.4e9, abs=1e6)
     assert stab.s12_null(network, *stab.NULL_BAND) == pytest.approx(24.4e9, abs=1e6)
+
+
+# Edwards-Sinsky mu
+
+def test_mu_of_a_stable_two_port(tmp_path):
+    # Delta = -0.2, load mu = 0.75 / (0.1 + 0.2), source mu = 1 / (0.5 + 0.2)
+    s = two_port(0.5, 2.0, 0.1, 0)
+    load, source = stab.edwards_sinsky(s)
+    assert load == pytest.approx(np.full(len(BAND), 2.5), rel=1e-9)
+    assert source == pytest.approx(np.full(len(BAND), 1 / 0.7), rel=1e-9)
+    assert stab.k_min(round_trip(tmp_path, s)) == pytest.approx(1.975, rel=1e-6)
+
+
+def test_mu_with_the_ports_swapped(tmp_path):
+    s = two_port(0.5, 2.0, 0.1, 0)[:, ::-1, ::-1]
+    load, source = stab.edwards_sinsky(s)
+    assert load == pytest.approx(np.full(len(BAND), 1 / 0.7), rel=1e-9)
+    assert source == pytest.approx(np.full(len(BAND), 2.5), rel=1e-9)
+
+    # the lower of the two wins in either order
+    for network in (round_trip(tmp_path, s), round_trip(tmp_path, s[:, ::-1, ::-1])):
+        assert stab.mu_least(network)[0] == pytest.approx(1 / 0.7, rel=1e-6)
+
+
+def test_mu_with_complex_reflections():
+    # Delta = -0.1 + 0.25j, and S22 - Delta conj(S11) = 0.375 - 0.05j, so the conjugate counts
+    load, source = stab.edwards_sinsky(two_port(0.5j, 1.0, 0.1, 0.5))
+    expected = 0.75 / (math.sqrt(0.375 ** 2 + 0.05 ** 2) + 0.1)
+    assert load[0] == pytest.approx(expected, rel=1e-9)
+    assert source[0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_potentially_unstable_although_k_is_above_one(tmp_path):
+    # |Delta| = 2.25, so K = 6.0625 / 4.5 passes alone while mu = 1 / 2.25 does not
+    network = round_trip(tmp_path, two_port(0, 1.5, 1.5, 0))
+    assert stab.k_min(network) == pytest.approx(1.3472, abs=1e-4)
+    assert stab.mu_least(network)[0] == pytest.approx(0.4444, abs=1e-4)
+
+
+def test_negative_resistance_at_the_input():
+    # |S11| above 1 makes load mu negative: Delta = 0.355, load mu = -0.44 / (0.126 + 0.005)
+    load, source = stab.edwards_sinsky(two_port(1.2, 0.5, 0.01, 0.3))
+    assert load[0] == pytest.approx(-0.44 / 0.131, rel=1e-6)
+    assert source[0] == pytest.approx(0.91 / 1.0985, rel=1e-6)
+
+
+@pytest.mark.parametrize("dip", [0, 300, len(BAND) - 1])
+def test_least_mu_and_k_with_their_frequency(tmp_path, dip):
+    through = np.full(len(BAND), 0.5)
+    through[dip] = 0.8
+    network = round_trip(tmp_path, two_port(0, through, through, 0))
+
+    # mu = 1 / |S12 S21|, 4 away from the dip and 1 / 0.64 at it
+    mu, mu_hz = stab.mu_least(network)
+    assert mu == pytest.approx(1.5625, rel=1e-6)
+    assert mu_hz == pytest.approx(BAND[dip], abs=1.0)
+    k, k_hz = stab.k_least(network)
+    assert k == pytest.approx(1.1013, abs=0.001)
+    assert k_hz == pytest.approx(BAND[dip], abs=1.0)
+
+
+def test_mu_outside_the_band_is_ignored(tmp_path):
+    frequency = np.concatenate(([0.5e9], BAND, [45e9]))
+    through = np.full(len(frequency), 0.5)
+    through[[0, -1]] = 0.8
+    network = round_trip(tmp_path, two_port(0, through, through, 0, frequency), frequency)
+    assert stab.mu_least(network)[0] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_mu_refuses_bad_input(tmp_path):
+    with pytest.raises(stab.StabilityError, match="short of"):
+        stab.mu_least(round_trip(tmp_path, two_port(0, 0.5, 0.5, 0, BAND[:-1]), BAND[:-1]))
+    # no reverse path and a matched output: load mu = 0.75 / 0 stands aside for source mu = 1 / 0.5,
+    # but a lossless input makes load mu 0 / 0
+    assert stab.mu_least(round_trip(tmp_path, two_port(0.5, 0.5, 0, 0)))[0] == pytest.approx(2.0, rel=1e-6)
+    with pytest.raises(stab.StabilityError, match="not finite"):
+        stab.mu_least(round_trip(tmp_path, two_port(1.0, 0.5, 0, 0)))
+    with pytest.raises(stab.StabilityError, match="not finite"):
+        stab.edwards_sinsky(two_port(0.5, np.nan, 0.1, 0))
+    with pytest.raises(stab.StabilityError, match="2x2"):
+        stab.edwards_sinsky(np.zeros((len(BAND), 2, 3)))

@@ -143,8 +143,8 @@ against a CI limit of 120 minutes.
 | tx | trim search for band code and VTUNE (short whole-circuit runs), then a 5 ns whole-circuit transient into 50 ohm, and two runs at VDD plus and minus 5% | f_ghz, pout_dbm, eff_pct, pdc_mw, vd_peak_v, largest Vgs, Vgd and Vds of every MOS, push_mhz_v, DC power of each block, the output stage's losses, h2_dbc, h3_dbc |
 | tune | code with the most margin to both channel edges, at VTUNE 0 and 1.2 V with a 0.2 ps step | fmin_ghz, fmax_ghz, code |
 | pull | one trim into 50 ohm, then code and VTUNE held for 50 ohm (twice) and 100 ohm behind 50 ohm lines of 0, 45, 90 and 135 degrees, and the same loads again without L_n | shift_mhz, shift_noln_mhz, floor_mhz, stress over the loads |
-| pn | trim, transient for f0 and amplitude, AC for the loaded tank, `.noise` for the excess noise factor, Kv from two runs for the tuning line's FM noise | pn_est_dbchz (an estimate) with its Leeson and tuning-line parts |
-| stab | S-parameters of the buffer and of the output stage at their bias point, 1 to 40 GHz, K from scikit-rf | k_buffer_min, k_output_min, S12 at f0 with and without L_n, s12_null_ghz |
+| pn | trim, transient for f0 and amplitude, AC for the loaded tank, `.noise` for the excess noise factor, Kv from two runs for the FM noise of the tuning line and of the varactors' bias resistors (`.noise` of copies of each at 10 MHz) | pn_est_dbchz (an estimate) with its Leeson, tuning-line and bias-resistor parts |
+| stab | S-parameters of the buffer, of the output stage and of the output stage without L_n (as in the pull control) at their bias point, 1 to 40 GHz, K from scikit-rf and the lower of source and load mu | least K and mu of each with their frequencies, S12 at f0 with and without L_n, s12_null_ghz |
 | start | EN_OSC edge from a kit standard-cell buffer, from fully disabled | t90_ns |
 | start in `signoff/vco.toml` | the plain deck `benches/vco_start.sp`: the oscillator with its tank inductors and the core's buffer inputs as its load, EN_OSC from `sg13g2_buf_4` at 0.3 ns, code 3, VTUNE 0.6 V and a 0.09 fC kick; its own `meas` lines | t90_ns, amplitude_v |
 | model | block runs give the model's parameters (vco, the match's AC run, the switch's DC and AC runs, the buffer driven at the tank's level at both ends of VDD, an EN_PA pulse on the output stage); the model runs in Icarus and Verilator; whole-circuit runs at the same trim are the reference at the corner's supplies and at each end of VDD and VDDPA | pout_err_db, pout_err_vdd_low_db, pout_err_vdd_high_db, pout_err_vddpa_low_db, pout_err_vddpa_high_db, pout_err_worst_db |

@@ -120,8 +120,9 @@ The tx run splits the DC power by the current each block draws: the oscillator t
 pair, the buffer through its load inductor, and the bias and enable inverters take the rest of
 the core supply. At the drain every path but the switch is measured (the DC feed's and the series
 arm's loss from their currents, the share of the neutralization branch that the drain supplies,
-the port), so the switch's dissipation is what the balance leaves. The shunt arm is a MIM capacitor,
-lossless in the kit's model. All figures are extracted, from the tx runs of 449b9a2.
+the port), so the switch's dissipation is what the balance leaves. The shunt arm is a series trap
+(90 pH and a MIM capacitor). tx prints its inductor's loss apart as loss_trap_mw, but in the runs
+below it is still inside the switch's figure. All figures are extracted, from the tx runs of 449b9a2.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -152,6 +153,11 @@ operating point with .noise for the excess noise factor F of the active devices,
 from an AC run and the amplitude from a transient, in Leeson's form, and adds the FM noise of the
 10 kohm tuning source through Kv from two short runs. The tank's own part is Leeson's form with
 F = 1, and the devices' part is the rest of it. Schematic oscillator, extracted core as its load.
+
+pn also counts the varactors' two 5 kohm bias resistors, which the runs of 449b9a2 in the table
+below did not. Each one moves only its own varactor gate, which carries half of Kv, and the two are
+uncorrelated, so together they act like 2.5 kohm in series with the tuning source. Their part lies
+about 6 dB under the tuning line's.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
