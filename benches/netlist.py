@@ -46,21 +46,27 @@ class Device:
     within: tuple = ()
 
 
-def logical_lines(text):
-    """Lines with continuations joined, comments dropped and everything in lower case."""
-    lines = []
-    for raw in text.splitlines():
+def statements(text):
+    """Each statement as its first and last line index and its text, continuations joined and comments dropped."""
+    found = []
+    for index, raw in enumerate(text.splitlines()):
         line = re.split(r"\s\$|;", raw, maxsplit=1)[0].rstrip()
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
             continue
         if stripped.startswith("+"):
-            if not lines:
+            if not found:
                 raise NetlistError(f"continuation with nothing to continue: {raw.strip()}")
-            lines[-1] += " " + stripped[1:].strip()
+            first, _, joined = found[-1]
+            found[-1] = (first, index, joined + " " + stripped[1:].strip())
         else:
-            lines.append(stripped)
-    return [re.sub(r"\s*=\s*", "=", line.lower()) for line in lines]
+            found.append((index, index, stripped))
+    return found
+
+
+def logical_lines(text):
+    """Lines with continuations joined, comments dropped and everything in lower case."""
+    return [re.sub(r"\s*=\s*", "=", joined.lower()) for _, _, joined in statements(text)]
 
 
 def element(line):

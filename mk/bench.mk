@@ -1,6 +1,6 @@
 # longer sweeps outside CI, each writing its record in docs/
 
-.PHONY: headroom crossings pull-step
+.PHONY: headroom crossings pull-step rfmode
 
 headroom: setup extracted
 	$(PYTHON) benches/records.py headroom
@@ -10,3 +10,8 @@ crossings: setup extracted
 
 pull-step: setup extracted
 	$(PYTHON) benches/records.py pull-step
+
+# The kit's rfmode=1 card on the RF devices against rfmode=0 at the four corners of the comparison.
+# It writes no record: each corner's command.log holds the figures.
+rfmode: setup extracted vco-extracted
+	signoff sim benches/sweeps.toml rfmode --corner tt,ss_hot,ff_worst_passives,ss_best_passives --samples 0 -j 2 --out build/sweeps/rfmode
