@@ -1,5 +1,6 @@
 """The kit's rfmode=1 card against rfmode=0 on the pair, the buffer and the switch, at the rfmode=0 trim."""
 
+import argparse
 import os
 import re
 import sys
@@ -149,11 +150,27 @@ def held_figures(waves, start=SETTLE, stop=STOP):
             "gate_swing_v": figures["gate_swing_v"], "drift_pct": 100 * (halves[1] - halves[0]) / halves[0]}
 
 
-def compare():
+def arguments(argv):
+    """Code and VTUNE to hold, or two Nones for the corner's own trim."""
+    parser = argparse.ArgumentParser(description="rfmode=1 against rfmode=0 at the rfmode=0 trim or a held point")
+    parser.add_argument("--code", type=int, choices=range(8), help="band code to hold, with --vtune")
+    parser.add_argument("--vtune", type=float, help="VTUNE in V to hold, with --code")
+    found = parser.parse_args(argv)
+    if (found.code is None) != (found.vtune is None):
+        parser.error("--code and --vtune go together")
+    if found.vtune is not None and not 0 <= found.vtune <= 1.2:
+        parser.error(f"VTUNE {found.vtune} V is outside 0 to 1.2 V")
+    return found.code, found.vtune
+
+
+def compare(code=None, vtune=None):
     original = os.environ.get("SIGNOFF_NETLIST")
     if not original or not Path(original).is_file():
         raise spice.SimulationError("SIGNOFF_NETLIST is not set or missing; run the bench through signoff")
-    code, vtune, _ = trim.trim(carrier.trim_measure(), carrier.TARGET_HZ, tolerance_hz=carrier.TRIM_TOLERANCE)
+    if code is None:
+        code, vtune, _ = trim.trim(carrier.trim_measure(), carrier.TARGET_HZ, tolerance_hz=carrier.TRIM_TOLERANCE)
+    else:
+        print(f"* held at code {code} and VTUNE {vtune:.4f} V without a trim", flush=True)
     spice.figure("code", code)
     spice.figure("vtune_v", vtune)
 
@@ -186,6 +203,6 @@ def compare():
 
 if __name__ == "__main__":
     try:
-        compare()
+        compare(*arguments(sys.argv[1:]))
     except (RfmodeError, measure.MeasureError, trim.TrimError, spice.SimulationError, netlist.NetlistError) as error:
         sys.exit(f"rfmode: {error}")

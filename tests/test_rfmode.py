@@ -149,3 +149,16 @@ def test_window_past_the_run_fails(corner):
     waves, _, _ = held(lambda time: np.full_like(time, 1.0))
     with pytest.raises(measure.MeasureError, match="no samples"):
         rfmode.held_figures(waves, 3e-9, 4e-9)
+
+
+def test_held_point_arguments():
+    assert rfmode.arguments([]) == (None, None)
+    assert rfmode.arguments(["--code", "0", "--vtune", "0"]) == (0, 0.0)
+    assert rfmode.arguments(["--vtune", "1.2", "--code", "7"]) == (7, 1.2)
+
+
+@pytest.mark.parametrize("argv", [["--code", "0"], ["--vtune", "0.5"], ["--code", "8", "--vtune", "0"],
+                                  ["--code", "0", "--vtune", "1.3"], ["--code", "0", "--vtune", "-0.1"]])
+def test_bad_held_point_fails(argv):
+    with pytest.raises(SystemExit):
+        rfmode.arguments(argv)
