@@ -176,6 +176,90 @@ kit's worst-case and best-case MIM capacitance span about seven codes. The 192 p
 A fourth band bit, or a larger step with more tuning per code, would leave a step in hand at
 both ends.
 
+## The kit's RF card on the pair, buffer and switch
+
+Every MOS runs the sg13_lv card with rfmode=0, and the extracted devices carry pre_layout=0. The
+kit's sg13_lv_nmos subcircuit takes rfmode as an instance parameter, and rfmode=1 switches the
+instance to the NQS model (sg13g2_lv_nmos_psp_rf) with gate and substrate resistance and a wider
+charge width. We compared the two cards on XMP and XMN in the oscillator, XM1, XM2 and XM1D in the
+buffer and the switch XSW with `make rfmode` (`benches/rfmode.py`). It trims at rfmode=0 as tx does,
+writes a copy of the merged extraction with rfmode=1 on those six devices (found by model, gate and
+diffusion nets), and runs both cards for 20 ns at that code and VTUNE, with the figures taken over
+the last 3 ns. Before each card's transient an operating point prints ngspice's expanded netlist,
+and the bench stops unless the `_rf` model sits on exactly those six instances, and on none in the
+rfmode=0 run.
+
+At ff_worst_passives the rfmode=0 trim fails, because code 0 reaches only 23.80 GHz at VTUNE 0 with
+the drawn oscillator, so both cards were held at code 0 and VTUNE 0 there.
+
+| Corner | Code, VTUNE | Carrier, rfmode=0 | Carrier, rfmode=1 | Power, rfmode=0 | Power, rfmode=1 |
+|---|---|---|---|---|---|
+| tt | 0, 0.474 V | 24.119 GHz | 24.666 GHz | 4.33 dBm | -25.91 dBm |
+| ss_hot | 0, 0 V | 24.152 GHz | no oscillation | 3.06 dBm | no oscillation |
+| ff_worst_passives | 0, 0 V (held) | 23.796 GHz | 24.756 GHz | 5.35 dBm | -19.84 dBm |
+| ss_best_passives | 3, 0.482 V | 24.124 GHz | no oscillation | 2.53 dBm | no oscillation |
+
+| Corner | Tank, differential peak, rfmode=0 | rfmode=1 | Switch gate swing, peak, rfmode=0 | rfmode=1 |
+|---|---|---|---|---|
+| tt | 1.348 V | 0.286 V | 0.561 V | 0.031 V |
+| ss_hot | 1.297 V | 15 pV | 0.453 V | none |
+| ff_worst_passives | 1.350 V | 0.479 V | 0.649 V | 0.058 V |
+| ss_best_passives | 1.139 V | 5 pV | 0.382 V | none |
+
+The runs are `make rfmode` on commit 0f8885a for tt, ss_hot and ss_best_passives, and for
+ff_worst_passives the same bench with `--code 0 --vtune 0` on commit 9dffa21, run by `signoff sim`
+through a configuration outside the repository that includes `benches/sweeps.toml`. The core and the
+oscillator are extracted. Every running tank held its amplitude within 0.06% over the window.
+
+The cards differ by far more than 0.3 dB and 50 MHz. The rf card adds a gate resistance RGO of 40
+ohm once per instance, whatever the number of fingers, because PSP gives each finger NF times RGO.
+The bench prints the gate resistance that each card gives (the kit's lp_rg over the fingers): 40.5
+ohm for XM1 and XM1D, 40.3 ohm for XM2, 40.4 ohm for XSW and 47.9 ohm for each pair device, against
+0.42, 0.25, 0.25 and 7.2 ohm at rfmode=0 from the per-finger term that both cards share. At 24 GHz
+the input of XM1 (about 215 fF, 31 ohm) and the switch gate (about 370 fF, 18 ohm) then look mostly
+resistive (AC hand run of the single devices at their tt bias). The buffer inputs load the tank
+through their coupling capacitors, which cuts the swing and at the slow corners stops the start-up,
+and the switch gate gets a tenth of its drive or less. The same resistance hides part of the
+buffer's input capacitance from the tank, so the carrier rises. Hand runs of the tx deck at tt (5
+ns, rfmode=1 on one group at a time) put most of it on the buffer: the tank swung 0.58 V with the
+buffer devices alone, 1.23 V with the pair alone and 1.38 V with the switch alone.
+
+The rfmode=0 card is the one that matches the drawn fingers, and it stays the model of record. Our
+devices are the kit's plain nmos PCell, and each finger's gate is contacted into a Metal2 strap at
+its end (at both ends for XSW), so no resistance is shared by all fingers. The rf card's RGO stands
+for the single gate feed of the kit's RF transistor cell (rfnmos, with its gate ring), and the kit's
+LVS gives rfmode=1 to that cell only. With our layouts its result follows how the netlist groups the
+fingers rather than what is drawn. A hand run at tt with the six devices written finger by finger
+(ng=1 and m equal to the fingers, as Magic writes them before `layout/merge_fingers.py`) gave 0.79
+ohm for XM1 and 0.89 ohm for XSW, and then 23.085 GHz, 2.64 dBm, 1.21 V of tank and 0.275 V of gate
+swing. What is left of the gap comes from the rf card's charge width, 0.48 um more per finger (dwq,
+with a longer charge length below 3 fingers), about a quarter more intrinsic capacitance on a 2 um
+finger. That also stands for the RF cell's gate ring, while Magic already extracts the poly of our
+straps.
+
+Changing the model of record anyway would take, on the main branch:
+
+1. `layout/merge_fingers.py` appends rfmode=1 to the merged lines of the six devices, because Magic
+   does not carry rfmode: in vco the two NMOS with their gates on TANKP and TANKN, and in
+   hak24e_core the NMOS with their gates on xbuf_ing, vcas, xbuf_ingd and xsw_gate. `with_rfmode` in
+   `benches/rfmode.py` makes exactly this edit and stops on a device that does not match once.
+2. The schematic lines XMP and XMN in `cells/vco.sp`, XM1, XM2 and XM1D in `cells/buffer.sp` and XSW
+   in `cells/pa_switch.sp` get rfmode=1, so that runs with `--schematic` use the same card. The
+   kit's netgen setup deletes rfmode and pre_layout before it compares, so LVS is unchanged.
+3. `make extracted vco-extracted`, then `make signoff` and `make crossings`. The rfmode bench
+   refuses a netlist that already sets rfmode, so it would have to be turned round to compare
+   against rfmode=0.
+
+With the card as it stands every power row would miss by 25 to 30 dB and the oscillator would not
+start at ss_hot, so the buffer and the switch would have to be redesigned as well.
+
+The 20 ns runs also show the trimmed carrier settling after the trim has read it. At tt the rfmode=0
+carrier is 24.150 GHz from 3 to 5 ns, where tx reads it, and 24.119 GHz from 17 to 20 ns. The
+varactor gate VARP falls from 0.474 to 0.436 V while the tank starts and climbs back over about 10
+ns through its 5 kohm and the bench's 10 kohm VTUNE source (hand run of the same tt deck with VARP
+saved). At ss_hot, with VTUNE at 0, the carrier does not move. Wherever VTUNE sits mid-range the
+trim therefore reads about 30 MHz high, inside the 100 MHz half channel.
+
 ## Second harmonic at the port
 
 The tx bench's new harmonic figures gave H2 at -18.9 dBc at tt and -17.0 dBc at ff_cold (CI
