@@ -323,7 +323,9 @@ def tx():
 
 
 def tune():
-    code, _ = trim.pick_code(trim_measure(), TARGET_HZ)
+    measure_at = trim.cached(trim_measure())
+    code, _ = trim.pick_code(measure_at, TARGET_HZ)
+    step = trim.band_step(measure_at, code)
     devices = circuit_devices()
     low, low_waves = frequency(code, 0.0, "tune_low", step=FINE_STEP, devices=devices)
     high, high_waves = frequency(code, 1.2, "tune_high", step=FINE_STEP, devices=devices)
@@ -331,6 +333,9 @@ def tune():
     spice.figure("fmin_ghz", min(low, high) / 1e9)
     spice.figure("fmax_ghz", max(low, high) / 1e9)
     spice.figure("tune_gain_ghz_v", (high - low) / 1.2 / 1e9)
+    # the chosen code must reach one band step and the channel, so a neighbour can take over
+    spice.figure("band_step_ghz", step / 1e9)
+    spice.figure("range_margin_ghz", (abs(high - low) - step - trim.CHANNEL_HZ) / 1e9)
     print_stress(worst_stress({"tune_low": stress(low_waves, devices), "tune_high": stress(high_waves, devices)}))
 
 

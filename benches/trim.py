@@ -10,7 +10,7 @@ class TrimError(Exception):
 CHANNEL_HZ = 200e6
 
 
-def _cached(measure):
+def cached(measure):
     if getattr(measure, "cached", False):
         return measure
     results = {}
@@ -50,7 +50,7 @@ def pick_code(measure, target_hz, codes=8, low=0.0, high=1.2, channel_hz=CHANNEL
     code's range crosses the target. A bisection finds that crossing, and the codes on both
     sides of it are measured too: at most log2(codes) + 2 codes of two runs each.
     """
-    measure = _cached(measure)
+    measure = cached(measure)
     spans = {}
 
     def at(code):
@@ -92,6 +92,26 @@ def pick_code(measure, target_hz, codes=8, low=0.0, high=1.2, channel_hz=CHANNEL
     best = max((code for code in (first, first + 1) if code < codes),
                key=lambda code: margin(*at(code), target_hz, channel_hz))
     return best, margin(*at(best), target_hz, channel_hz)
+
+
+def band_step(measure, code, codes=8, low=0.0, high=1.2):
+    """Distance in Hz between the middles of the code's range and of the next code down.
+
+    Code 0 has none below it, so it takes the step to code 1 instead.
+    """
+    measure = cached(measure)
+    other = code - 1 if code > 0 else code + 1
+    if not 0 <= other < codes:
+        raise TrimError(f"code {code} has no neighbour among {codes} codes")
+
+    def middle(which):
+        fmin, fmax = span(measure, which, low, high)
+        return (fmin + fmax) / 2
+
+    step = abs(middle(other) - middle(code))
+    if step == 0:
+        raise TrimError(f"codes {code} and {other} tune over the same range")
+    return step
 
 
 def tune_vtune(measure, code, target_hz, low=0.0, high=1.2, tolerance_hz=3e6, max_calls=8, inner=None):
@@ -149,6 +169,6 @@ def trim(measure, target_hz, codes=8, low=0.0, high=1.2, tolerance_hz=3e6, max_c
     The code is the one with the most margin to the channel edges. Its two ends come from
     the cache, so the VTUNE search adds at most max_calls - 2 runs.
     """
-    measure = _cached(measure)
+    measure = cached(measure)
     code, _ = pick_code(measure, target_hz, codes, low, high, channel_hz)
     return (code, *tune_vtune(measure, code, target_hz, low, high, tolerance_hz, max_calls))

@@ -38,8 +38,8 @@ rtune vtunes vtune 10k
 
 * the oscillator and its tank inductors
 xvco vdd 0 vtune b2 b1 b0 en_osc vbp tankp tankn ct vco
-xltp ct tankp ind l=176p
-xltn ct tankn ind l=176p
+xltp ct tankp ind l=179p
+xltn ct tankn ind l=179p
 
 * its load: the core's buffer inputs, biased from IREF with the output stage off (EN_PA low)
 iref vdd iref 100u

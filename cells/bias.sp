@@ -18,19 +18,21 @@ XPA VBP VBP SA VDD sg13_lv_pmos w=20u l=0.13u ng=4
 * always-on series PMOS under the diode; the tail has none, which the leg current allows for
 XPAS SA VSS VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
 
-* supply feed-forward: takes current from leg A in proportion to VDD above about 1.1 V
+* supply feed-forward: takes current from leg A in proportion to VDD above about 1.15 V
 * Above that the tail leaves triode and the tank grows with VDD; the pair's single-ended
-* peak is its stress. The resistor's current less a copy of IREF flows in XNFD, and three
+* peak is its stress. The resistor's current less a copy of IREF flows in XNFD, and five
 * times that is fed into VBP, so less of leg A flows in the tail's diode. Below the knee
-* XNFC takes all of the resistor's current and the leg gives nothing.
-* 10 kohm in two parts, short enough to stand between the bias rows' rails
-XRFF1 VDD FFR VSS rppd w=0.5u l=9.5u
-XRFF2 FFR FF VSS rppd w=0.5u l=9.5u
-XNFC FF IREF VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1
+* XNFC takes all of the resistor's current and the leg gives nothing. XNFL caps the leg at
+* about 75 uA into VBP, because the knee comes early at the fast corner and an unlimited
+* leg starved the tank there.
+XRFF1 VDD FFR VSS rppd w=0.5u l=4.75u
+XRFF2 FFR FF VSS rppd w=0.5u l=4.75u
+XNFC FF IREF VSS VSS sg13_lv_nmos w=1.9u l=0.13u ng=1
 XNFD FF FF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XNFO FG FF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XNFO FG FF FS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XNFL FS IREF VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 XPFD FG FG VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XPFO VBP FG VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3
+XPFO VBP FG VDD VDD sg13_lv_pmos w=10u l=0.13u ng=5
 
 * enable inverter
 XI1P ENB EN_PA VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
@@ -53,9 +55,9 @@ XCBN VBN VSS cap_cmim w=36u l=36u
 * supply feed-forward never moves the switch bias or its S12 null. XPSW gives less than
 * 280 uA at 1.08 V, so the diode is narrower than XNA to hold the reference diode's Vgs
 * at ss_hot with a few mV to spare.
-XNSM VBS IREF VSS VSS sg13_lv_nmos w=1.12u l=0.13u ng=1
+XNSM VBS IREF VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 XPSD VBS VBS SB VDD sg13_lv_pmos w=5u l=0.13u ng=1
-XPSE SB ENB VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
+XPSE SB ENB VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
 XPSW VSWD VBS SB VDD sg13_lv_pmos w=20u l=0.13u ng=4
 XDSW VSWD VSWD VSS VSS sg13_lv_nmos w=3.3u l=0.13u ng=3
 XNOFF VSWD ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1

@@ -1,6 +1,6 @@
 * vco: cross-coupled NMOS LC oscillator core, varactor and 3-bit band bank
 
-* The tank inductors (222 pH a side) sit outside in the top level. The tail current comes
+* The tank inductors (179 pH a side) sit outside in the top level. The tail current comes
 * in at the centre tap CT, so the tank common mode is the pair's Vgs, about 0.8 V. No tank
 * capacitor is biased from VDD: the varactor takes VTUNE and the off band bits take CT.
 * Wire loads come from the extracted layout (layout/vco.py), so none are estimated here.
@@ -36,12 +36,13 @@ XI2N EN ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * The gates take VTUNE through 5 kohm and the tank through 97 fF, so the C-V curve is
 * set by VTUNE alone. The NMOS inverts near 0.4 V and the PMOS (well at VSS) accumulates
 * near 0.85 V, so Kv stays within a factor of about three over 0 to 1.2 V. Frequency falls
-* as VTUNE rises. The coupling cap keeps the gate swing near 0.45 V, so the gate oxide sees
-* at most 1.64 V at VTUNE 1.2 V at ff_cold.
+* as VTUNE rises. The NMOS body is the substrate, so only a smaller gate swing protects its
+* oxide at VTUNE 1.2 V: the varactor is twice as wide as the coupling cap alone would ask,
+* which cuts the gate swing to about 0.58 of the tank's and widens each code's range.
 XCVP TANKP VARP cap_cmim w=8u l=8u
 XCVN TANKN VARN cap_cmim w=8u l=8u
 * 5 kohm costs about 2.5% of tank Q. Its noise reaches the varactor like 2.5 kohm more in
-* series with the VTUNE source, which the phase-noise estimate does not count.
+* series with the VTUNE source, and pn counts it as a part of its own.
 XRVP VTUNE VARP VSS rppd w=0.5u l=9.5u
 XRVN VTUNE VARN VSS rppd w=0.5u l=9.5u
 * about 4% of tuning for each band code

@@ -16,16 +16,17 @@ MOS = {
     "XI1P": ("pmos", 2, 0.13, 1, "ENB", "EN_PA", "VDD"),
     "XI1N": ("nmos", 1, 0.13, 1, "ENB", "EN_PA", "VSS"),
     "XPRF": ("pmos", 2, 0.13, 1, "IRF", "VSS", "VBN"),
-    "XPSE": ("pmos", 10, 0.13, 2, "SB", "ENB", "VDD"),
+    "XPSE": ("pmos", 15, 0.13, 3, "SB", "ENB", "VDD"),
     "XPSW": ("pmos", 20, 0.13, 4, "VSWD", "VBS", "SB"),
     "XPSD": ("pmos", 5, 0.13, 1, "VBS", "VBS", "SB"),
-    "XNSM": ("nmos", 1.12, 0.13, 1, "VBS", "IREF", "VSS"),
+    "XNSM": ("nmos", 1.5, 0.13, 1, "VBS", "IREF", "VSS"),
     "XNCO": ("nmos", 4, 0.13, 2, "VCAS", "ENB", "VSS"),
-    "XNFC": ("nmos", 1.1, 0.13, 1, "FF", "IREF", "VSS"),
+    "XNFC": ("nmos", 1.9, 0.13, 1, "FF", "IREF", "VSS"),
     "XNFD": ("nmos", 2, 0.13, 1, "FF", "FF", "VSS"),
-    "XNFO": ("nmos", 2, 0.13, 1, "FG", "FF", "VSS"),
+    "XNFO": ("nmos", 2, 0.13, 1, "FG", "FF", "FS"),
+    "XNFL": ("nmos", 1.2, 0.13, 1, "FS", "IREF", "VSS"),
     "XPFD": ("pmos", 2, 0.13, 1, "FG", "FG", "VDD"),
-    "XPFO": ("pmos", 6, 0.13, 3, "VBP", "FG", "VDD"),
+    "XPFO": ("pmos", 10, 0.13, 5, "VBP", "FG", "VDD"),
     "XDSW": ("nmos", 3.3, 0.13, 3, "VSWD", "VSWD", "VSS"),
     "XNOFF": ("nmos", 1, 0.13, 1, "VSWD", "ENB", "VSS"),
     "XPCS": ("pmos", 6, 0.13, 3, "VCT", "ENB", "VDD"),
@@ -44,8 +45,8 @@ RES = {
     "XRIND": (0.5, 9.5, "VBN", "INGD"),
     "XRGS": (262, 0.5, "SWG", "GATE"),
     "XRG": (1, 0.6, "VSW", "SWG"),
-    "XRFF1": (0.5, 9.5, "VDD", "FFR"),
-    "XRFF2": (0.5, 9.5, "FFR", "FF"),
+    "XRFF1": (0.5, 4.75, "VDD", "FFR"),
+    "XRFF2": (0.5, 4.75, "FFR", "FF"),
     "XRCN": (120, 0.5, "NEUT", "NEUTR"),
 }
 # cmim: w, l, top plate, bottom plate
@@ -66,7 +67,7 @@ CAP = {
 # Bias rows, left to right. A name with a suffix is one unit of a device split into
 # equal parallel parts, and DUMMY is a shorted device that LVS drops.
 BIAS_NMOS_ROW = ["DUMMY", "XNA.1", "XDREF", "XNA.2", "XNA.3", "DUMMY", "XNC", "XI1N", "XNOFF", "XDSW", "XNSM", "XNCO",
-                 "XNFC", "XNFD", "XNFO"]
+                 "XNFC", "XNFD", "XNFO", "XNFL"]
 BIAS_PMOS_ROW = ["DUMMY", "XPA.1", "XPSW.1", "XPA.2", "XPSW.2", "DUMMY", "XPSD", "XPAS", "XPSE", "XI1P", "XPRF", "XPCS",
                  "XPFD", "XPFO"]
 BIAS_RESISTORS = ["XRC", "XRSEP", "XRSW", "XRFF1", "XRFF2"]

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from trim import TrimError, margin, pick_code, span, trim, tune_vtune
+from trim import TrimError, band_step, cached, margin, pick_code, span, trim, tune_vtune
 
 TARGET = 24.15e9
 STEP = 0.016
@@ -188,3 +188,37 @@ def test_trim_gap_between_codes_fails():
     table = linear_table(centred_between(0.5), tuning=0.01)
     with pytest.raises(TrimError, match="outside"):
         trim(table, TARGET)
+
+
+# band step
+
+@pytest.mark.parametrize("code", [1, 3, 7])
+def test_band_step_to_the_code_below(code):
+    table = linear_table(25e9)
+    # the middle of code k sits at 25 GHz times (1 - 0.016 k)
+    assert band_step(table, code) == pytest.approx(25e9 * STEP, rel=1e-9)
+
+
+def test_band_step_of_code_zero_looks_up():
+    def uneven(code, vtune):
+        return {0: 25.0e9, 1: 24.6e9, 2: 24.3e9}[code] + 0.1e9 * vtune
+    assert band_step(uneven, 0) == pytest.approx(0.4e9)
+    assert band_step(uneven, 1) == pytest.approx(0.4e9)
+    assert band_step(uneven, 2) == pytest.approx(0.3e9)
+
+
+def test_band_step_reuses_the_cache():
+    counter = Counter(linear_table(25e9))
+    measure = cached(counter)
+    pick_code(measure, TARGET)
+    before = len(counter.calls)
+    code, _ = pick_code(measure, TARGET)
+    band_step(measure, code)
+    assert len(counter.calls) == before
+
+
+def test_band_step_refuses_equal_codes_and_a_lone_code():
+    with pytest.raises(TrimError, match="same range"):
+        band_step(lambda code, vtune: 24e9 + 1e8 * vtune, 2)
+    with pytest.raises(TrimError, match="no neighbour"):
+        band_step(linear_table(25e9), 0, codes=1)
