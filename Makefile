@@ -23,7 +23,11 @@ check: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; start=$$(date +%s); \
+	  signoff run $$config || exit 1; \
+	  echo "== $$config: $$(( $$(date +%s) - start )) s wall"; \
+	done
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

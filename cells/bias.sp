@@ -55,7 +55,7 @@ XCBN VBN VSS cap_cmim w=36u l=36u
 * supply feed-forward never moves the switch bias or its S12 null. XPSW gives less than
 * 280 uA at 1.08 V, so the diode is narrower than XNA to hold the reference diode's Vgs
 * at ss_hot with a few mV to spare.
-XNSM VBS IREF VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XNSM VBS IREF VSS VSS sg13_lv_nmos w=1.12u l=0.13u ng=1
 XPSD VBS VBS SB VDD sg13_lv_pmos w=5u l=0.13u ng=1
 XPSE SB ENB VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3
 XPSW VSWD VBS SB VDD sg13_lv_pmos w=20u l=0.13u ng=4

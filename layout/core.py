@@ -19,7 +19,7 @@ MOS = {
     "XPSE": ("pmos", 15, 0.13, 3, "SB", "ENB", "VDD"),
     "XPSW": ("pmos", 20, 0.13, 4, "VSWD", "VBS", "SB"),
     "XPSD": ("pmos", 5, 0.13, 1, "VBS", "VBS", "SB"),
-    "XNSM": ("nmos", 1.5, 0.13, 1, "VBS", "IREF", "VSS"),
+    "XNSM": ("nmos", 1.12, 0.13, 1, "VBS", "IREF", "VSS"),
     "XNCO": ("nmos", 4, 0.13, 2, "VCAS", "ENB", "VSS"),
     "XNFC": ("nmos", 1.9, 0.13, 1, "FF", "IREF", "VSS"),
     "XNFD": ("nmos", 2, 0.13, 1, "FF", "FF", "VSS"),

@@ -520,3 +520,47 @@ run. The attempts below are schematic, at tt unless named, and in hand runs.
    (model bench, ss_hot). The switch carries more current at the higher supply with the same
    drive. The on-resistance now also has its own value at both ends of VDDPA, from the same
    solution, which leaves 0.36 dB there.
+
+## Oscillator stress at the kit's 1.6 V
+
+The kit's LV card rates Vgs, Vgd, Vds and Vgb at 1.6 V, and the pair reached 1.618 V at ff_cold
+and 1.73 V at ss with 1.32 V, because the tail leaves triode as VDD rises and the tank grows with
+it. Once the bulk is counted, the pair's Vgb (its gate against the substrate) is the largest
+figure: the single-ended tank peak. A supply feed-forward leg (cells/bias.sp, XRFF1 to XPFO)
+feeds current into VBP above a knee near 1.15 V, so less of leg A reaches the tail's diode, and
+the switch gate leg has its own mirror of IREF so the leg never moves the switch bias. The
+attempts below are tx (and where named tune and start) from `signoff sim signoff/hak24e.toml
+BENCH --corner C` on working trees, with the core and the oscillator extracted, tanks at 176 or
+179 pH. "top" is the corner at 1.32 V and 0.38 V. Stress is the largest held figure, always the
+pair's Vgb.
+
+| Attempt | Feed-forward leg | ss_hot power (dBm), differential amplitude (V) | ss_cold, ss_cold top, ss_hot top stress (V) | ff_cold power (dBm), amplitude (V) |
+|---|---|---|---|---|
+| A3 | 10 kohm, knee from a 1.1 um copy of IREF, gain 4 | 2.89, 1.106 | 1.518, 1.560, 1.489 | 4.64, 0.974 (code 7) |
+| A4 | 5 kohm, 2.2 um copy, gain 3 | 3.04, 1.185 | 1.545, 1.650, 1.590 | 4.81, 1.089 |
+| A5 | 5 kohm, 1.9 um copy, gain 5 | 2.93, 1.129 | 1.536, 1.471, 1.344 | 1.30, 0.472 |
+| A6 | as A5, leg capped by a 0.3 um copy of IREF | 2.99, 1.159 | 1.537, 1.622, 1.613 | 4.97, 1.269 |
+| A7 | cap 0.6 um | 2.97, 1.148 | 1.537, 1.581, 1.544 | 4.89, 1.164 |
+| A8 | cap 1.2 um (the design) | 2.95, 1.140 | 1.563 in start, 1.579 in tune, 1.464 | 4.67, 0.989 |
+
+The knee is an NMOS Vgs plus a resistor drop, so it comes later at the slow and cold corners,
+which are the ones that need the leg most, and earlier at ff_cold, where an uncapped leg starved
+the tank (A5). The cap (XNFL) bounds the leg at about 75 uA into VBP. The same temperature
+dependence sets ss_cold against ss_hot at 1.08 V: ss_cold runs a larger tank at the same leg
+current, so more leg A current for ss_hot's drive (XNA 5.1 um, a hand run) took ss_cold at
+1.08 V to 1.589 V and ss_cold top to 1.712 V. The largest stress is now in the start bench at ss
+with 1.32 V (1.616 V, EN_PA low, so the buffer does not load the tank) and at VTUNE 0 in tune
+(1.579 V). An amplitude loop with a detector referred to the pair's own threshold would hold
+the peak over temperature too; it stays the open fix, with its stability shown by transient.
+
+The varactor's gates reached 1.68 V at VTUNE 1.2 V at ff_cold. The NMOS and PMOS varactors are
+now twice as wide (16 and 10 um), which takes the gate swing from about 0.66 to 0.58 of the tank's
+and, with the feed-forward, keeps every varactor under 1.5 V in tune. The wider varactor widened
+each code's range (23.76 to 24.67 GHz at ss_cold, code 1) and added fixed capacitance, so the
+tanks went from 192 to 179 pH. Tanks of 176 pH put ff_cold at code 7 (A3).
+
+Two changes cost power at ss_hot on the way. The switch gate leg's own PMOS diode first copied
+280 uA through the same enable switch as XPSW, whose larger drop put XPSW deeper into triode and
+took the gate bias 20 mV down (2.75 dBm at ss_hot). A wider enable switch (15 um) and 94 uA in
+the diode brought 2.84 dBm. A larger buffer coupling capacitor (13 um) would have added drive
+but moved code 0 to 23.27 GHz at ss_hot (hand run), so it stays at 10 um.
