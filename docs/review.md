@@ -7,11 +7,11 @@ each finding with the run or test that shows it closed, or says why it is still 
 | # | Failing case | Severity | Fix in the design | Evidence | State |
 |---|---|---|---|---|---|
 | R1 | L-section with its shunt arm at the drain can only present 50 ohm or more, so power falls below 2 dBm | high | `match` has the shunt arm across RFOUT and the series arm (1 pF, 205 pH) towards the drain | stab prints the parallel R and L that match presents to the drain at 24.15 GHz with the port in 50 ohm (19.9 ohm and 97.7 pH at tt). The planted fault `lsection_reversed` turns the section round; the model_match bench then sees 45 ohm at the drain and the model gives 0.77 dBm at tt, and signoff's fault check fails the row model_output_power | closed |
-| R2 | Cgd counted in the class E shunt capacitance although L_n resonates it, so the drain rings near 70 GHz | high | C_sh (220 fF cap_cmim) completes the shunt capacitance; L_n is sized for the operating Cgd | stab prints S12 of the output stage at 24.15 GHz with and without L_n; `docs/tx_waveforms_tt.png` shows the drain settling to the rail before the switch turns on | closed |
+| R2 | Cgd counted in the class E shunt capacitance although L_n resonates it, so the drain rings near 70 GHz | high | C_sh (46 fF cap_cmim beside the extracted drain wiring) completes the shunt capacitance; L_n (340 pH) is sized for the operating Cgd | stab prints S12 of the output stage at 24.15 GHz with and without L_n; `docs/tx_waveforms_tt.png` shows the drain settling to the rail before the switch turns on | closed |
 | R3 | DC-feed loss not in the budget, margin to 2 dBm nearly gone at ss_hot | high | two inductors in the output path; tx prints core and output-stage supply power | tx prints the DC feed's, the series arm's, the neutralization branch's and the switch's loss at every corner (datasheet, "Power and efficiency by block"); ss_hot gives 3.26 dBm | closed |
 | R4 | Switch gate swing too small at ss_hot | high | cascode at 16 mA design current, 2 pF Cc (about 7x the gate at bias), gate bias 0.1 V above threshold | tx prints gate_swing_v at every corner in CI; output power at ss_hot is 3.26 dBm | closed for power; the 0.65 V swing target stays in the pending list (0.43 V at ss_hot) |
 | R5 | Buffer DC-coupled to the tank follows the tank swing, not IREF | medium | cap_cmim coupling on both tank sides, gates biased from the mirror through rppd | tx prints ibuf_ma at every corner in CI | closed for the first cut |
-| R6 | Band bank could not reach the fast corner | high | 7, 14 and 27 fF per side (about 1.6% a step), each code tunes about 7% over 0 to 1.2 V, typical between codes 3 and 4 | tune prints the chosen code at every corner in CI, and `make crossings` covers the channel at all seven crossings | closed for coverage; at ff_worst_passives the trim sits at code 0, the end of the bank (pending list) |
+| R6 | Band bank could not reach the fast corner | high | 11, 21 and 40 fF per side (about 1.6% a step), each code tunes about 3.7% over 0 to 1.2 V, typical at code 3 | tune prints the chosen code at every corner in CI, and `make crossings` covers the channel at all seven crossings | closed for coverage; at ff_worst_passives the trim sits at code 0, the end of the bank (pending list) |
 | R7 | Pull loads of 0/90/180/270 degree lines give only real loads; a trim rerun per load hides the shift | high | 100 ohm behind 50 ohm lines of 0, 45, 90 and 135 degrees, one trim into 50 ohm held for all runs | pull prints the reflection of each load from an AC run (magnitude 1/3 at 0, -90, 180 and 90 degrees at tt) | closed |
 | R8 | Integration error larger than the pulling limit | high | trap with a 0.2 ps maximum step in pull; the 50 ohm run is repeated through a matched line and the difference printed as floor_mhz | pull in CI prints floor_mhz (under 0.03 MHz); `make pull-step` (`docs/pull-step.md`) moved the largest shift by 0.036 MHz | closed |
 | R9 | A dead oscillator passed start-up and gave frequencies | high | every carrier bench gets the same seeded noise kick; the measurements refuse a tank under 0.1 V or fewer than 40 crossings; start refuses an envelope already above 10% at the edge | tests/test_measure.py (dead tank, too few crossings, already running, never settling) | closed |
@@ -34,4 +34,37 @@ extracted core, whose figures are in the README.
 | R16 | The phase-noise estimate leaves out the tuning line | medium | pn adds the FM noise of the 10 kohm VTUNE source through Kv from its own runs and prints each part | pn in CI | closed |
 | R17 | Tuning reaches 24.25 GHz at ss_cold only at the rail | medium | the trim picks the code with the most margin to both channel edges; the varactor is AC-coupled with an NMOS and a PMOS so Kv stays within a factor of three; tune measures at 0.2 ps | tune in CI prints the code and both ends; `docs/crossings.md` | closed |
 | R18 | Supply pushing is -1.24 GHz/V | medium | nothing that sets the frequency is biased from VDD: the tail sits on VDD with the enable switch in the pair source, the varactor is referred to VSS | tx prints push_mhz_v at every corner | closed, see the README |
-| R19 | The second harmonic at the port is -16 dBc | medium | none yet; a trap at 2f0 is weighed against its loss now that the datasheet reports H2 and H3 at every corner | tx prints h2_dbc and h3_dbc: H2 is -17.0 to -21.1 dBc and H3 -38.9 to -47.2 dBc (datasheet) | open: no trap is designed |
+| R19 | The second harmonic at the port is -16 dBc | medium | the shunt arm of the match is a series trap at twice the carrier (90 pH with 121 fF) | tx prints h2_dbc and h3_dbc at every corner in CI (README) | closed |
+
+## Review of the signed-off design and of the plan beyond the specification
+
+These findings came from a review of the signed-off design (R20 to R24) and of the plan that
+goes past the specification (R25 to R29). R25 and R26 belong to the push-pull variant, which is
+not built yet. "CI" means `signoff run` of the configuration named, on a clean clone, with the
+oscillator and the core extracted; the figures are in the README.
+
+| # | Failing case | Severity | Fix in the design | Evidence | State |
+|---|---|---|---|---|---|
+| R20 | The varactor gates see 1.68 V at VTUNE 1.2 V at ff_cold | high | varactor twice as wide against the same 97 fF coupling, so its gates swing about 0.58 of the tank instead of 0.66, and the feed-forward leg takes the tank down at the top supply | tune prints the stress of every device at VTUNE 0 and 1.2 V; rows stress_tune and stress_tune_slow_top at 1.6 V; no varactor is the largest figure at any corner | closed |
+| R21 | The pair exceeds the kit's 1.6 V | high | supply feed-forward leg into leg A (XRFF1 to XPFO in bias), capped by XNFL | rows stress_50ohm, stress_vswr, stress_tune, stress_start at ff_cold, and the same at ss_hot and ss_cold with 1.32 V and 0.38 V, all at 1.6 V | partly: see signoff/pending for the rows over 1.6 V and for the 1.55 V window; attempts in docs/failures.md, "Oscillator stress at the kit's 1.6 V" |
+| R22 | EN_PA low leaves the buffer running for 60 to 90 ns | high | XNCO pulls VCAS to VSS on ENB; hak24e_ctrl holds 3 cycles of off time after EN_PA falls and after reset, and raises ready 7 cycles after EN_PA | release bench (buffer current 10 ns after the edge, rows release_buffer and release_carrier_step); ctrl bench checks off time and ready count; sequence runs a release and a second request and judges the leak of both | closed |
+| R23 | The model's power agrees by construction | high | every constant from block runs; the ideal finite-feed constants derived in benches/output_stage.py; a VDD and VDDPA term in R_ON; EN_PA delays from an output-stage pulse | model bench prints the error at the corner and at both ends of VDD and VDDPA, own rows model_vdd_low/high and model_vddpa_low/high at 1 dB | closed |
+| R24 | Stress leaves out the bulk and the RF device card | medium | stress takes Vgb (held) and Vdb, Vsb (printed: the card's 1.6 V VDB also stands on its 3.3 V devices); rfmode=1 compared in hand runs | tests/test_measure.py; `make rfmode` and docs/failures.md, "The kit's RF card on the pair, buffer and switch": rfmode=1 models the RF cell's single gate feed, which our fingers do not have, so rfmode=0 stays the model of record | closed |
+| R27 | The drawn tank loses the channel at ff with worst-case passives | high | the oscillator is drawn (13.6 fF a tank node, 0.02 fF apart), tanks re-centred at 179 pH on the extracted oscillator | own rows trim_code (code 1 to 6) and tune_range (range of the chosen code at least one band step and the channel) at every corner and over ten mismatch samples | closed at the CI corners; the crossings were not rerun on this revision (signoff/pending) |
+| R28 | An amplitude loop overshoots at enable | high | no loop: the feed-forward has no state to wind up | start prints the largest stress over the enable transient (rows stress_start, stress_start_slow_top) | see signoff/pending for the start stress at ss with 1.32 V |
+| R29 | A loop's phase margin cannot come from an AC run | high | no loop, so no loop stability to show | none needed | not applicable |
+
+Lesser points:
+
+| Point | Answer | Evidence |
+|---|---|---|
+| stab prints K alone; the output stage without L_n has K under 1 | stab prints the least mu beside K for the buffer, the output stage and the stage without L_n, with their frequencies; own rows hold mu above 1 for the buffer and the output stage | stab in CI; tests/test_stab.py. The stage without L_n is potentially unstable (K 0.6 to 0.8), which the pull control accepts: it runs only as a comparison |
+| L_p missing from the tx power split | tx prints loss_trap_mw and takes it out of the switch's figure | tests/test_carrier.py |
+| match and top level carry no estimated wire loads | not mended: the match stays schematic, and 20, 10 and 30 fF at the drain, series node and port move the drain load from 20.3 to 17.8 ohm, which needs C_sh and L_n re-tuned with the match drawn | open |
+| dummy input loads tank N unlike the active input | not mended: the dummy still has drain and source at VSS | open |
+| XDREF is one 1.6 um finger against M1's 2 um fingers, in another block | not mended: a 2 um reference finger at 100 uA runs the buffer at 50 uA/um (12 mA) unless M1 grows by a quarter, which loads tank P further | open |
+| start runs code 3 at 0.6 V everywhere | start trims at each corner first | start in CI prints code and VTUNE |
+| tx reads its carrier at 0.5 ps | tx's main run is at 0.2 ps | benches/carrier.py |
+| pn leaves out the varactors' bias resistors | pn prints pn_bias_dbchz and adds it | pn in CI; tests/test_pn.py |
+| stale sizes in this table and the vco header | R2, R6 and R19 above and the vco header are up to date | this file, cells/vco.sp |
+| a reset during transmit drops both enables at once | the off time also counts from reset | ctrl bench |
