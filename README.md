@@ -14,9 +14,11 @@ enables to carrier, output power and efficiency.
 
 The core (bias, buffer and output switch with its MIM capacitors) is drawn in `layout/core.py`
 and the oscillator in `layout/vco.py`, and `signoff/hak24e.toml` simulates both extracted. The
-match stays schematic with the kit's junction areas. The results below come from revision
-449b9a2, before the oscillator was drawn, when it was schematic with estimated wire loads. The
-oscillator's own sign-off is `signoff/vco.toml`. The datasheet is `docs/datasheet.md`.
+match stays schematic with the kit's junction areas. A supply feed-forward leg in the bias takes
+the oscillator tail's current down as VDD rises, so the pair stays near the kit's 1.6 V rating
+at the top supply, and EN_PA low pulls the cascode gate to VSS, so the buffer stops within a few
+nanoseconds. The oscillator's own sign-off is `signoff/vco.toml`. The datasheet is
+`docs/datasheet.md`.
 
 ```
             VDD                         VDD                       VDDPA
@@ -26,14 +28,14 @@ oscillator's own sign-off is `signoff/vco.toml`. The datasheet is `docs/datashee
              |  VSW (own leg)   Cin      |   Cc       L_n 340p  Cn   |     C_s   L_s 205p
   VTUNE ->[vco]--- TANKP ------||--[cascode]--||--+--ind--||-R-+---- D --+--||---ind---+--- RFOUT
   B2 B1 B0 ->|  -- TANKN ------||--[dummy]        |              |   |   |             |   50 ohm
-  EN_OSC  -> |  L_tank 192p x2                  gate--0.76R-[switch 400u] C_sh 46f     L_p 90p
+  EN_OSC  -> |  L_tank 179p x2                  gate--0.76R-[switch 400u] C_sh 46f     L_p 90p
   EN_PA   ->[bias]                                  |              |   |   |             |
             VSS                                    VSS            VSS VSS VSS          C_p 121f
                                                                                         |
   request, band  ->[hak24e_ctrl]-> EN_OSC, EN_PA, B2..B0                               VSS
 
-  hak24e_core (drawn, 19402 um2): bias, buffer with its coupling and dummy, pa_switch with Cn and C_sh
-  vco (drawn, 4512 um2): pair, tail with its 2f0 trap, enable, varactor and band bank
+  hak24e_core (drawn, 21988 um2): bias, buffer with its coupling and dummy, pa_switch with Cn and C_sh
+  vco (drawn, VCO_AREA um2): pair, tail with its 2f0 trap, enable, varactor and band bank
   match and every inductor stay schematic; hak24e_ctrl is placed and routed by the stock flow
 ```
 
