@@ -431,6 +431,8 @@ def pull(step=PULL_STEP):
 START_EDGE = 0.3e-9
 START_STOP = 5.8e-9
 START_SETTLE = 1.0e-9
+START_CODE = 3
+START_VTUNE = 0.6
 
 
 def startup_figures(time, tank, edge=START_EDGE, stop=START_STOP, settle=START_SETTLE):
@@ -455,7 +457,13 @@ def startup_figures(time, tank, edge=START_EDGE, stop=START_STOP, settle=START_S
 
 def start():
     """Start-up at the corner's own trim, from fully disabled, with the stress over the enable transient."""
-    code, vtune, _ = trim.trim(trim_measure(), TARGET_HZ, tolerance_hz=TRIM_TOLERANCE)
+    # A tank that is dead with EN_OSC held high cannot be trimmed. Start-up then runs at the
+    # middle of the bank, so the row fails on its own figure rather than on a missing one.
+    try:
+        code, vtune, _ = trim.trim(trim_measure(), TARGET_HZ, tolerance_hz=TRIM_TOLERANCE)
+    except (trim.TrimError, measure.MeasureError) as error:
+        print(f"* no trim ({error}): start runs at code {START_CODE} and VTUNE {START_VTUNE} V", flush=True)
+        code, vtune = START_CODE, START_VTUNE
     devices = circuit_devices()
     nodes = device_nodes(devices)
     enable = f"pwl(0 0 {START_EDGE:.4g} 0 {START_EDGE + 20e-12:.4g} {{vsupply}})"

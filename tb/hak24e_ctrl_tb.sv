@@ -218,9 +218,10 @@ module hak24e_ctrl_tb;
       // band register
       if (en_osc_was || !en_osc) check(band === band_was, $sformatf("band moved from %0d to %0d outside the capture", band_was, band));
 
-      // model: no power while EN_PA is low, power once EN_PA is high
-      if (!en_pa) check(pout_w == 0.0 && pout_dbm <= -150.0, $sformatf("output power %g W while EN_PA is low", pout_w));
-      if (en_pa && en_pa_was) check(pout_w > 0.0, "no output power while EN_PA is high");
+      // model: the output stage follows EN_PA after its own on and off delays, so power is
+      // judged once EN_PA has been low for a cycle and once ready is high
+      if (!en_pa && !en_pa_was) check(pout_w == 0.0 && pout_dbm <= -150.0, $sformatf("output power %g W while EN_PA is low", pout_w));
+      if (ready) check(pout_w > 0.0, "no output power while ready is high");
 
       en_pa_before = en_pa_was;
       en_pa_was    = en_pa;
