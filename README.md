@@ -35,7 +35,7 @@ nanoseconds. The oscillator's own sign-off is `signoff/vco.toml`. The datasheet 
   request, band  ->[hak24e_ctrl]-> EN_OSC, EN_PA, B2..B0                               VSS
 
   hak24e_core (drawn, 21988 um2): bias, buffer with its coupling and dummy, pa_switch with Cn and C_sh
-  vco (drawn, VCO_AREA um2): pair, tail with its 2f0 trap, enable, varactor and band bank
+  vco (drawn, 5200 um2): pair, tail with its 2f0 trap, enable, varactor and band bank
   match and every inductor stay schematic; hak24e_ctrl is placed and routed by the stock flow
 ```
 
