@@ -41,63 +41,75 @@ nanoseconds. The oscillator's own sign-off is `signoff/vco.toml`. The datasheet 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hak24e.toml` in a run of `.ci/run` on a clean
-clone of revision 449b9a2, at the four corners. The core is the extracted layout; the oscillator,
-the match and the inductors are schematic, and the model's figures are the model's. `signoff run
-signoff/core.toml` ends SIGNOFF PASS on the drawn core (DRC, LVS, extraction, stability and the
-planted layout fault). `signoff run signoff/hak24e.toml` ends SIGNOFF PASS too: every locked
-row and our own rows hold, and the three planted faults of that configuration are caught. The
-design targets beyond the specification that are not met yet are listed in `signoff/pending`,
-which CI prints.
+Every figure below comes from a run of `.ci/run` on a clean clone of revision 6efc75f, at the four
+corners, with the oscillator and the core extracted; the match and the inductors are schematic,
+and the model's figures are the model's. The table is printed by `docs/results.py` from that
+run's folders. `signoff run signoff/core.toml` and `signoff run signoff/vco.toml` end SIGNOFF PASS
+on the two drawn blocks (DRC, LVS, extraction, stability or start-up, and each planted layout
+fault). `signoff run signoff/hak24e.toml` ends SIGNOFF OPEN: every row of the specification holds
+and all three planted faults are caught, but our own stress row over the EN_OSC edge at ss with
+1.32 V reads 1.616 V against the kit's 1.6 V, and stands in `signoff/pending` with the other
+design targets not met yet. CI prints that list.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Carrier (GHz), code / VTUNE from the trim search | 24.05 to 24.25 | 24.144 (2 / 0.70 V) | 24.142 (1 / 0.76 V) | 24.143 (1 / 0.71 V) | 24.153 (3 / 0.69 V) |
-| Output power (dBm) | at least 2 | 4.42 | 3.06 | 4.02 | 4.98 |
-| Drain efficiency (%) | at least 20 | 37.9 | 30.8 | 37.4 | 40.2 |
-| Peak switch drain voltage (V) | at most 1.4 at ff_cold | 0.87 | 0.74 | 0.80 | 0.97 |
-| Total DC power (mW) | at most 45 at tt | 34.1 | 26.9 | 27.3 | 39.9 |
-| Lowest carrier over VTUNE 0 to 1.2 V (GHz) | at most 24.05 | 23.922 | 23.963 | 23.868 | 23.943 |
-| Highest carrier over VTUNE 0 to 1.2 V (GHz) | at least 24.25 | 24.584 | 24.671 | 24.607 | 24.576 |
-| Shift into 2:1 VSWR (MHz), largest of four phases | at most 10 | 0.35 | 0.34 | 0.04 | 0.81 |
-| Same shift with L_n removed (MHz), control | printed | 1.87 | 1.78 | 1.82 | 1.64 |
-| Phase noise at 10 MHz, estimate (dBc/Hz) | at most -105 | -121.2 | -120.1 | -121.5 | -122.6 |
-| Least K of the buffer, 1 to 40 GHz | above 1 | 2.45 | 3.18 | 2.82 | 2.03 |
-| Least K of the output stage, 1 to 40 GHz | above 1 | 1.36 | 1.60 | 1.29 | 1.21 |
-| Start-up to 90% amplitude (ns) | at most 5 | 0.97 | 2.14 | 1.51 | 0.51 |
-| Model output power error, Icarus and Verilator (dB, model) | at most 1 | 0.029 | 0.085 | 0.062 | 0.014 |
-| Largest Vgs or Vds of any MOS, 50 ohm (V) | at most 1.65 at ff_cold (own rows) | 1.60 | 1.49 | 1.54 | 1.62 |
-| Largest Vgd of any MOS, 50 ohm (V) | at most 1.65 at ff_cold (own rows) | 1.46 | 1.33 | 1.40 | 1.51 |
-| Largest Vgs or Vds of any MOS over the 2:1 loads (V) | at most 1.65 at ff_cold (own rows) | 1.60 | 1.49 | 1.54 | 1.62 |
-| Port power after the logic's sequence (dBm) | at least 2 (own row) | 4.45 | 3.09 | 4.06 | 5.00 |
-| Final power over the port's power before ready (dB) | at least 30 (own row) | 49.3 | 50.7 | 50.6 | 48.3 |
-| Request to 90% of final output power (ns) | printed | 65.6 | 76.7 | 75.2 | 58.3 |
-| Supply pushing (MHz/V) | printed | -185 | -43 | -159 | -240 |
-| H2 / H3 at the port (dBc) | printed | -43.8 / -43.5 | -39.7 / -46.7 | -39.2 / -41.2 | -35.1 / -43.8 |
-| S12 of the output stage at f0, with / without L_n (dB) | printed | -25.9 / -16.6 | -25.6 / -15.6 | -25.3 / -16.0 | -26.0 / -17.5 |
-| S12 null of the output stage near f0 (GHz) | printed | 24.0 | 24.8 | 24.6 | 22.8 |
+| Carrier (GHz), code / VTUNE from the trim search | 24.05 to 24.25 | 24.147 (3 / 0.54 V) | 24.162 (1 / 0.62 V) | 24.146 (1 / 0.64 V) | 24.147 (6 / 0.42 V) |
+| Output power (dBm) | at least 2 | 4.11 | 2.81 | 3.89 | 4.57 |
+| Drain efficiency (%) | at least 20 (30 at tt, stretch) | 36.1 | 30.1 | 37.3 | 36.5 |
+| Peak switch drain voltage (V) | at most 1.4 at ff_cold | 0.84 | 0.72 | 0.79 | 0.93 |
+| Total DC power (mW) | at most 45 at tt | 31.1 | 26.3 | 27.0 | 34.4 |
+| Differential tank amplitude (V) | printed | 1.12 | 1.14 | 1.30 | 0.99 |
+| Lowest carrier over VTUNE 0 to 1.2 V (GHz) | at most 24.05 | 23.753 | 23.836 | 23.758 | 23.667 |
+| Highest carrier over VTUNE 0 to 1.2 V (GHz) | at least 24.25 | 24.615 | 24.724 | 24.674 | 24.504 |
+| Tune code's range less a band step and the channel (GHz) | at least 0 (own row) | 0.385 | 0.364 | 0.394 | 0.444 |
+| Shift into 2:1 VSWR (MHz), largest of four phases | at most 10 | 0.18 | 0.45 | 0.14 | 0.31 |
+| Same shift with L_n removed (MHz), control | printed | 2.03 | 1.78 | 1.84 | 2.08 |
+| Phase noise at 10 MHz, estimate (dBc/Hz) | at most -105 (-112 at tt, stretch) | -117.4 | -116.7 | -118.6 | -118.0 |
+| Least K of the buffer, 1 to 40 GHz | above 1 | 2.48 | 3.21 | 2.84 | 2.06 |
+| Least K of the output stage, 1 to 40 GHz | above 1 | 1.32 | 1.54 | 1.24 | 1.19 |
+| Least mu of the output stage, 1 to 40 GHz | above 1 (own row) | 1.017 | 1.020 | 1.020 | 1.010 |
+| S12 null of the output stage near f0 (GHz) | printed | 24.1 | 25.0 | 24.8 | 22.9 |
+| Start-up to 90% amplitude (ns) | at most 5 | 0.91 | 2.22 | 1.25 | 0.57 |
+| Model output power error (dB, model) | at most 1 | 0.07 | 0.17 | 0.12 | 0.00 |
+| Largest held stress of any MOS, 50 ohm (V) | at most 1.6 (own rows) | 1.384 | 1.460 | 1.536 | 1.336 |
+| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.464 | 1.539 |  |
+| Largest held stress over the 2:1 loads (V) | at most 1.6 (own rows) | 1.385 | 1.460 | 1.537 | 1.336 |
+| Largest held stress at VTUNE 0 and 1.2 V (V) | at most 1.6 (own rows) | 1.483 | 1.510 | 1.576 | 1.431 |
+| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.508 | 1.580 |  |
+| Largest held stress over the EN_OSC edge (V) | at most 1.6 (own rows) | 1.439 | 1.481 | 1.563 | 1.375 |
+| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.502 | 1.616 |  |
+| Port power after the logic's sequence (dBm) | at least 2 (own row) | 4.18 | 2.87 | 3.94 | 4.65 |
+| Leak before EN_PA, worse of two requests (dB) | at least 30 (own row) | 50.9 | 51.3 | 50.8 | 50.6 |
+| H2 / H3 at the port (dBc) | printed | -44.2 / -45.6 | -40.3 / -45.4 | -39.7 / -40.0 | -35.3 / -52.6 |
 
-Ten fixed-seed mismatch samples at tt give at least 4.32 dBm, and every sample covers the
-channel (lowest carrier at most 23.954 GHz, highest at least 24.565 GHz). The stretch
-rows at tt are met: 37.9% drain efficiency and -121.2 dBc/Hz. The phase noise is an
-estimate in Leeson's form from `.noise` at the oscillator's operating point, the loaded tank Q
-and the amplitude, plus the FM noise of the 10 kohm tuning source through Kv (-125.5 and
--123.1 dBc/Hz at tt); ngspice has no periodic noise analysis.
+"Held stress" is the largest of |Vgs|, |Vgd|, |Vds| and |Vgb| of every MOS; at every corner it
+is the pair's gate against the substrate, its single-ended tank peak. "Same at 1.32 V" is the
+slow corner with both supplies at the top of their ranges.
 
-The control logic passes its self-checking testbench in Icarus and Verilator with
-0 failures and shows 0 unknown outputs after reset. Through the stock OpenROAD flow it routes
-with 0 violations, and its worst slack with 5% derate is 0.295 ns at the slow Liberty and
-0.124 ns at the fast one (both hold). In the sequence bench the logic runs in d_cosim
-beside the transistors: ready comes 41.1 ns after the request, and until then the port stays at least
-48 dB under its final power.
+Ten fixed-seed mismatch samples at tt give at least 3.89 dBm, every sample trims at code 3 and
+covers the channel (lowest carrier at most 23.768 GHz, highest at least 24.514 GHz), and the
+chosen code's range exceeds one band step and the channel by at least 0.354 GHz. The stretch
+rows at tt are met: 36.1% drain efficiency and -117.4 dBc/Hz. The phase noise is an estimate in
+Leeson's form from `.noise` at the oscillator's operating point, the loaded tank Q and the
+amplitude (-124.4 dBc/Hz at tt), plus the FM noise of the 10 kohm tuning source (-119.3) and of
+the varactors' two 5 kohm bias resistors (-125.4) through Kv; ngspice has no periodic noise
+analysis.
 
-`make crossings` (`docs/crossings.md`) meets every binding row at seven crossings of the
-specification's ranges. It misses two of our own figures there: the oscillator pair reaches
-1.73 V at ss with 1.32 V against 1.65 V, and at ff_worst_passives the trim takes the bank's
-end code. The drawn core measures 19402 um2, and the whole IP about 0.1 mm2 with its inductors
-estimated. The layouts are shown in `docs/layout.png` and `docs/vco_layout.png`, and every block's split of power,
-efficiency and phase noise is in the datasheet.
+The control logic passes its self-checking testbench in Icarus and Verilator with 0 failures and
+shows 0 unknown outputs after reset. It holds EN_OSC low for at least 30 ns after EN_PA falls or
+a reset ends, and raises ready 70 ns after EN_PA. Through the stock OpenROAD flow it routes with
+0 violations, and its worst slack with 5% derate is 0.294 ns at the slow Liberty and 0.125 ns at
+the fast one. In the sequence bench the logic runs in d_cosim beside the transistors through a
+first request, a release and a second request with the neighbouring band: the port power after
+the sequence is 4.18, 2.87, 3.94 and 4.65 dBm at tt, ss_hot, ss_cold and ff_cold, ready comes at
+least 32.8 ns after the port reaches 90% of its power, and before EN_PA the port stays at least
+50.6 dB under its final power in both requests. With EN_PA falling, the buffer's current is
+under 0.23% of its on value 10 ns later, and the carrier moves by at most 20 MHz between EN_PA
+low and high at the held trim.
 
+`make crossings` was not rerun on this revision; `docs/crossings.md` holds revision 449b9a2,
+before the oscillator was drawn. The drawn core measures 21988 um2 and the drawn oscillator
+5200 um2. The layouts are shown in `docs/layout.png` and `docs/vco_layout.png`.
 
 ## Running it
 
@@ -135,8 +147,8 @@ pull-step` (pull at 0.1 ps against 0.2 ps). `make curves` sweeps every band code
 tt, and `make plots` draws the datasheet's plots from it and from the last `make signoff`.
 
 On this machine (8 cores) a whole-circuit transient of 4 ns takes about 10 s, and the whole
-of `.ci/run` on a clean clone took 24 minutes of wall time (145 CPU minutes, revision 449b9a2),
-against a CI limit of 120 minutes.
+of `.ci/run` on a clean clone took 48 minutes of wall time (revision 6efc75f), against a CI
+limit of 120 minutes.
 
 ## Benches
 

@@ -10,10 +10,11 @@ trap at twice the carrier, which looks like 161 fF at 24.15 GHz and shorts the s
 The control logic hak24e_ctrl sequences the enables and holds the band code.
 
 Every figure below names the run that made it and says whether it comes from the model, the
-schematic or the extracted layout. Unless a table says otherwise, the figures are from
-`signoff run signoff/hak24e.toml` in `.ci/run` on a clean clone of revision 449b9a2, where the core
-(bias, buffer, output switch and its capacitors) is the extracted layout and the oscillator, the
-match and the inductors are schematic. We call that "extracted" below.
+schematic or the extracted layout. The results table comes from `signoff run
+signoff/hak24e.toml` in `.ci/run` on a clean clone of revision 6efc75f, with the oscillator and
+the core extracted and the match and the inductors schematic. The sections on power by block,
+phase noise by part, pulling, crossings and the plots still hold revision 449b9a2, whose
+oscillator was schematic with estimated wire loads and whose tanks were 192 pH; each says so.
 
 ## Operating conditions
 
@@ -61,40 +62,58 @@ hak24e_ctrl drives EN_OSC, EN_PA and the band pins from its own inputs.
 
 ## Results against the specification
 
+From the CI run of 6efc75f (extracted; the model's row is the model's).
+
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Carrier (GHz), code / VTUNE from the trim search | 24.05 to 24.25 | 24.144 (2 / 0.70 V) | 24.142 (1 / 0.76 V) | 24.143 (1 / 0.71 V) | 24.153 (3 / 0.69 V) |
-| Output power (dBm) | at least 2 | 4.42 | 3.06 | 4.02 | 4.98 |
-| Drain efficiency (%) | at least 20 (30 at tt, stretch) | 37.9 | 30.8 | 37.4 | 40.2 |
-| Peak switch drain voltage (V) | at most 1.4 at ff_cold | 0.87 | 0.74 | 0.80 | 0.97 |
-| Total DC power (mW) | at most 45 at tt | 34.1 | 26.9 | 27.3 | 39.9 |
-| Lowest carrier over VTUNE 0 to 1.2 V (GHz) | at most 24.05 | 23.922 | 23.963 | 23.868 | 23.943 |
-| Highest carrier over VTUNE 0 to 1.2 V (GHz) | at least 24.25 | 24.584 | 24.671 | 24.607 | 24.576 |
-| Shift into 2:1 VSWR (MHz), largest of four phases | at most 10 | 0.35 | 0.34 | 0.04 | 0.81 |
-| Phase noise at 10 MHz, estimate (dBc/Hz) | at most -105 (-112 at tt, stretch) | -121.2 | -120.1 | -121.5 | -122.6 |
-| Least K of the buffer, 1 to 40 GHz | above 1 | 2.45 | 3.18 | 2.82 | 2.03 |
-| Least K of the output stage, 1 to 40 GHz | above 1 | 1.36 | 1.60 | 1.29 | 1.21 |
-| Start-up to 90% amplitude (ns) | at most 5 | 0.97 | 2.14 | 1.51 | 0.51 |
-| Largest Vgs or Vds of any MOS, 50 ohm (V) | at most 1.65 at ff_cold (own rows) | 1.60 | 1.49 | 1.54 | 1.62 |
-| Largest Vgd of any MOS, 50 ohm (V) | at most 1.65 at ff_cold (own rows) | 1.46 | 1.33 | 1.40 | 1.51 |
-| Largest Vgs or Vds of any MOS over the 2:1 loads (V) | at most 1.65 at ff_cold (own rows) | 1.60 | 1.49 | 1.54 | 1.62 |
+| Carrier (GHz), code / VTUNE from the trim search | 24.05 to 24.25 | 24.147 (3 / 0.54 V) | 24.162 (1 / 0.62 V) | 24.146 (1 / 0.64 V) | 24.147 (6 / 0.42 V) |
+| Output power (dBm) | at least 2 | 4.11 | 2.81 | 3.89 | 4.57 |
+| Drain efficiency (%) | at least 20 (30 at tt, stretch) | 36.1 | 30.1 | 37.3 | 36.5 |
+| Peak switch drain voltage (V) | at most 1.4 at ff_cold | 0.84 | 0.72 | 0.79 | 0.93 |
+| Total DC power (mW) | at most 45 at tt | 31.1 | 26.3 | 27.0 | 34.4 |
+| Differential tank amplitude (V) | printed | 1.12 | 1.14 | 1.30 | 0.99 |
+| Lowest carrier over VTUNE 0 to 1.2 V (GHz) | at most 24.05 | 23.753 | 23.836 | 23.758 | 23.667 |
+| Highest carrier over VTUNE 0 to 1.2 V (GHz) | at least 24.25 | 24.615 | 24.724 | 24.674 | 24.504 |
+| Tune code's range less a band step and the channel (GHz) | at least 0 (own row) | 0.385 | 0.364 | 0.394 | 0.444 |
+| Shift into 2:1 VSWR (MHz), largest of four phases | at most 10 | 0.18 | 0.45 | 0.14 | 0.31 |
+| Same shift with L_n removed (MHz), control | printed | 2.03 | 1.78 | 1.84 | 2.08 |
+| Phase noise at 10 MHz, estimate (dBc/Hz) | at most -105 (-112 at tt, stretch) | -117.4 | -116.7 | -118.6 | -118.0 |
+| Least K of the buffer, 1 to 40 GHz | above 1 | 2.48 | 3.21 | 2.84 | 2.06 |
+| Least K of the output stage, 1 to 40 GHz | above 1 | 1.32 | 1.54 | 1.24 | 1.19 |
+| Least mu of the output stage, 1 to 40 GHz | above 1 (own row) | 1.017 | 1.020 | 1.020 | 1.010 |
+| S12 null of the output stage near f0 (GHz) | printed | 24.1 | 25.0 | 24.8 | 22.9 |
+| Start-up to 90% amplitude (ns) | at most 5 | 0.91 | 2.22 | 1.25 | 0.57 |
+| Model output power error (dB, model) | at most 1 | 0.07 | 0.17 | 0.12 | 0.00 |
+| Largest held stress of any MOS, 50 ohm (V) | at most 1.6 (own rows) | 1.384 | 1.460 | 1.536 | 1.336 |
+| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.464 | 1.539 |  |
+| Largest held stress over the 2:1 loads (V) | at most 1.6 (own rows) | 1.385 | 1.460 | 1.537 | 1.336 |
+| Largest held stress at VTUNE 0 and 1.2 V (V) | at most 1.6 (own rows) | 1.483 | 1.510 | 1.576 | 1.431 |
+| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.508 | 1.580 |  |
+| Largest held stress over the EN_OSC edge (V) | at most 1.6 (own rows) | 1.439 | 1.481 | 1.563 | 1.375 |
+| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.502 | 1.616 |  |
+| Port power after the logic's sequence (dBm) | at least 2 (own row) | 4.18 | 2.87 | 3.94 | 4.65 |
+| Leak before EN_PA, worse of two requests (dB) | at least 30 (own row) | 50.9 | 51.3 | 50.8 | 50.6 |
+| H2 / H3 at the port (dBc) | printed | -44.2 / -45.6 | -40.3 / -45.4 | -39.7 / -40.0 | -35.3 / -52.6 |
 
 Ten fixed-seed mismatch samples at tt (mirror, switch, band capacitor and pair matching, all
-extracted) give at least 4.32 dBm, and every sample covers the channel (lowest carrier at most
-23.954 GHz, highest at least 24.565 GHz). Both stretch rows at tt are met.
+extracted) give at least 3.89 dBm, and every sample trims at code 3 and covers the channel
+(lowest carrier at most 23.768 GHz, highest at least 24.514 GHz). Both stretch rows at tt are
+met. The stress over the EN_OSC edge at ss_cold with 1.32 V (1.616 V) is over our own 1.6 V row
+and stands in the pending list.
 
 The real-number model (model) agrees with the whole circuit (extracted) within the specification's
-1 dB at every corner. Its parameters come from block runs at the same corner in the model bench,
+1 dB at every corner, from the CI run of 6efc75f. No constant is fitted to a whole-circuit run. Its parameters come from block runs at the same corner in the model bench,
 and it runs in Icarus Verilog and in Verilator with the same result.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Output power, whole circuit (dBm, extracted) |  | 4.42 | 3.06 | 4.02 | 4.98 |
-| Output power, model (dBm, model) |  | 4.45 | 3.15 | 4.08 | 4.99 |
-| Model error, larger of Icarus and Verilator (dB) | at most 1 | 0.029 | 0.085 | 0.062 | 0.014 |
-| Carrier, model (GHz, model) |  | 24.158 | 24.161 | 24.154 | 24.168 |
-| Drain efficiency, model (%, model) |  | 38.3 | 31.5 | 37.8 | 40.6 |
-| Output power of the model from the match and switch runs alone (dBm, model) | at least 2 (own row) | 3.89 | 3.07 | 3.27 | 4.26 |
+| Output power, whole circuit (dBm, extracted) |  | 4.11 | 2.81 | 3.88 | 4.57 |
+| Output power, model (dBm, model) |  | 4.18 | 2.98 | 4.00 | 4.57 |
+| Model error at the corner, larger of Icarus and Verilator (dB) | at most 1 | 0.07 | 0.17 | 0.12 | 0.00 |
+| Worst model error at the corner and at both ends of VDD and VDDPA, trim held (dB) | at most 1 (own rows) | 0.08 | 0.17 | 0.12 | 0.03 |
+| Carrier, model (GHz, model) |  | 24.143 | 24.161 | 24.153 | 24.145 |
+| Drain efficiency, model (%, model) |  | 33.1 | 25.6 | 32.5 | 35.8 |
+| Output power of the model from the block runs alone at code 3 and 0.6 V (dBm, model) | at least 2 (own row) | 4.19 | 2.94 | 4.04 | 4.54 |
 
 ### Crossings
 
