@@ -18,13 +18,13 @@ XPA VBP VBP SA VDD sg13_lv_pmos w=20u l=0.13u ng=4
 * always-on series PMOS under the diode; the tail has none, which the leg current allows for
 XPAS SA VSS VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
 
-* supply feed-forward: takes current from leg A in proportion to VDD above about 1.15 V
-* Above that the tail leaves triode and the tank grows with VDD; the pair's single-ended
-* peak is its stress. The resistor's current less a copy of IREF flows in XNFD, and five
-* times that is fed into VBP, so less of leg A flows in the tail's diode. Below the knee
-* XNFC takes all of the resistor's current and the leg gives nothing. XNFL caps the leg at
-* about 75 uA into VBP, because the knee comes early at the fast corner and an unlimited
-* leg starved the tank there.
+* supply feed-forward: takes current from leg A in proportion to VDD above a knee
+* Above the knee the tail leaves triode and the tank grows with VDD; the pair's single-ended
+* peak is its stress. The current of 5 kohm (in two parts) less a copy of IREF flows in XNFD,
+* and five times that is fed into VBP, so less of leg A flows in the tail's diode. Below the
+* knee XNFC takes all of the resistor's current and the leg gives nothing. XNFL holds XNFO
+* under about 75 uA (so under about 375 uA at VBP), because the knee comes early at the fast
+* corner and an unlimited leg starved the tank there.
 XRFF1 VDD FFR VSS rppd w=0.5u l=4.75u
 XRFF2 FFR FF VSS rppd w=0.5u l=4.75u
 XNFC FF IREF VSS VSS sg13_lv_nmos w=1.9u l=0.13u ng=1

@@ -527,7 +527,7 @@ The kit's LV card rates Vgs, Vgd, Vds and Vgb at 1.6 V, and the pair reached 1.6
 and 1.73 V at ss with 1.32 V, because the tail leaves triode as VDD rises and the tank grows with
 it. Once the bulk is counted, the pair's Vgb (its gate against the substrate) is the largest
 figure: the single-ended tank peak. A supply feed-forward leg (cells/bias.sp, XRFF1 to XPFO)
-feeds current into VBP above a knee near 1.15 V, so less of leg A reaches the tail's diode, and
+feeds current into VBP above a knee in VDD, so less of leg A reaches the tail's diode, and
 the switch gate leg has its own mirror of IREF so the leg never moves the switch bias. The
 attempts below are tx (and where named tune and start) from `signoff sim signoff/hak24e.toml
 BENCH --corner C` on working trees, with the core and the oscillator extracted, tanks at 176 or
@@ -545,7 +545,7 @@ pair's Vgb.
 
 The knee is an NMOS Vgs plus a resistor drop, so it comes later at the slow and cold corners,
 which are the ones that need the leg most, and earlier at ff_cold, where an uncapped leg starved
-the tank (A5). The cap (XNFL) bounds the leg at about 75 uA into VBP. The same temperature
+the tank (A5). The cap (XNFL) holds XNFO under about 75 uA, five times that at VBP (an estimate from the reference's current density, not a run). The same temperature
 dependence sets ss_cold against ss_hot at 1.08 V: ss_cold runs a larger tank at the same leg
 current, so more leg A current for ss_hot's drive (XNA 5.1 um, a hand run) took ss_cold at
 1.08 V to 1.589 V and ss_cold top to 1.712 V. The largest stress is now in the start bench at ss
