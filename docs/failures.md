@@ -564,3 +564,12 @@ Two changes cost power at ss_hot on the way. The switch gate leg's own PMOS diod
 took the gate bias 20 mV down (2.75 dBm at ss_hot). A wider enable switch (15 um) and 94 uA in
 the diode brought 2.84 dBm. A larger buffer coupling capacitor (13 um) would have added drive
 but moved code 0 to 23.27 GHz at ss_hot (hand run), so it stays at 10 um.
+
+## S12 null under 18 GHz at ff_cold with a stronger switch gate leg
+
+With the switch gate leg's own mirror at 94 uA (XNSM 1.5 um, so about 375 uA in XPSW), the stab
+bench at ff_cold found no S12 null between 18 and 32 GHz, and stab failed there (`make signoff`
+on bc1ab02, extracted core). The higher gate bias raised the switch's Cgd, and the null moved to
+about 15 GHz. The mirror went back to 70 uA (XNSM 1.12 um), which puts the null at 22.9 GHz at
+ff_cold again (`signoff sim signoff/core.toml stab --corner ff_cold` on 9397f66). It cost about
+0.14 dB at ss_hot.
