@@ -2,13 +2,13 @@
 
 .PHONY: headroom crossings pull-step rfmode
 
-headroom: setup extracted
+headroom: setup extracted vco-extracted
 	$(PYTHON) benches/records.py headroom
 
-crossings: setup extracted
+crossings: setup extracted vco-extracted
 	$(PYTHON) benches/records.py crossings
 
-pull-step: setup extracted
+pull-step: setup extracted vco-extracted
 	$(PYTHON) benches/records.py pull-step
 
 # The kit's rfmode=1 card on the RF devices against rfmode=0 at the four corners of the comparison.
