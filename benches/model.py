@@ -70,8 +70,9 @@ def _renamed(child, renames):
 def variant(subcircuits, top, name, drop, join=None):
     """The top level as subcircuit NAME, without the instances of the models in drop.
 
-    An inductor left on a net that no other element of the variant or port of the top level
-    touches goes too (the tank inductors without their oscillator). join maps a dropped model
+    An inductor or wire capacitor left on a net that no other element of the variant or port
+    of the top level touches goes too (the tank inductors and the centre tap's wire load
+    without their oscillator). join maps a dropped model
     to two of its ports: the net on the first is renamed to the net on the second, so the
     variant holds that node at the other (the switch drain at the output supply, without the
     match).
@@ -94,14 +95,17 @@ def variant(subcircuits, top, name, drop, join=None):
                 raise netlist.NetlistError(f"{child.model} has no port {first if first not in ports else second}")
             renames[child.nodes[ports.index(first)]] = child.nodes[ports.index(second)]
 
+    def passive(child):
+        return child.model == "ind" or child.name[0] == "c"
+
     kept = [child for child in definition.elements if child.model not in drop]
     while True:
         used = set(definition.ports)
         for child in kept:
-            if child.model != "ind":
+            if not passive(child):
                 used.update(renames.get(node, node) for node in child.nodes)
         dangling = [child for child in kept
-                    if child.model == "ind" and any(renames.get(node, node) not in used for node in child.nodes)]
+                    if passive(child) and any(renames.get(node, node) not in used for node in child.nodes)]
         if not dangling:
             break
         kept = [child for child in kept if child not in dangling]

@@ -38,6 +38,23 @@ def inductor(instance, node_a, node_b, path=spice.CELLS / "hak24e.sp"):
     return found[0]
 
 
+# Nets of the top level that the stability decks rebuild, with their wire loads
+WIRED_NETS = ("TANKP", "TANKN", "BUFD", "SWG", "NEUT", "DRAIN")
+
+
+def wire_loads(nets=WIRED_NETS, path=spice.CELLS / "hak24e.sp"):
+    """The top level's wire capacitor to VSS on each net, as deck lines to ground."""
+    text = Path(path).read_text()
+    lines = []
+    for net in nets:
+        found = re.findall(rf"(?im)^\s*(C\w+)\s+{net}\s+VSS\s+(\S+)\s*$", text)
+        if len(found) != 1:
+            raise StabilityError(f"{path} has {len(found)} wire capacitors from {net} to VSS, not one")
+        name, value = found[0]
+        lines.append(f"{name} {net.lower()} 0 {value}")
+    return lines
+
+
 # Decks
 
 def core(neutralized=True):
@@ -50,6 +67,7 @@ def core(neutralized=True):
         "XCORE vdd 0 iref vdd vbp tankp tankn bufd swg neut drain hak24e_core",
         f"XLBUF vdd bufd ind l={inductor('XLBUF', 'VDD', 'BUFD')}",
         "XMATCH vddpa 0 drain rfout match",
+        *wire_loads(),
     ]
     if neutralized:
         lines.append(f"XLN swg neut ind l={inductor('XLN', 'SWG', 'NEUT')}")

@@ -36,18 +36,25 @@ xdrive_b0 b0 b0_in vlogic 0 sg13g2_buf_4
 vtunes vtunes 0 0.6
 rtune vtunes vtune 10k
 
-* the oscillator and its tank inductors
+* the oscillator and its tank inductors, with the top level's values and wire loads
 xvco vdd 0 vtune b2 b1 b0 en_osc vbp tankp tankn ct vco
-xltp ct tankp ind l=179p
-xltn ct tankn ind l=179p
+xltp ct tankp ind l=172p
+xltn ct tankn ind l=172p
+cwtp tankp 0 10f
+cwtn tankn 0 10f
+cwct ct 0 7.5f
 
 * its load: the core's buffer inputs, biased from IREF with the output stage off (EN_PA low)
 iref vdd iref 100u
 ven_pa en_pa_in 0 0
 xdrive_pa en_pa en_pa_in vlogic 0 sg13g2_buf_4
 xcore vdd 0 iref en_pa vbp tankp tankn bufd swg neut drain hak24e_core
-xlbuf vdd bufd ind l=85p
+xlbuf vdd bufd ind l=84p
 xln swg neut ind l=340p
+cwbufd bufd 0 8f
+cwswg swg 0 7f
+cwneut neut 0 4f
+cwdrain drain 0 6f
 xmatch vddpa 0 drain rfout match
 rl rfout 0 50
 

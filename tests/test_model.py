@@ -39,7 +39,17 @@ def test_oscillator_variant_holds_the_drain_at_the_supply():
 def test_output_variant_drops_the_tank_inductors():
     body = lines(model.variant(subcircuits(), "hak24e", "out_only", ("vco",)))
     names = [line.split()[0] for line in body[1:-1]]
-    assert names == ["xcore", "xlbuf", "xln", "xmatch"]
+    assert names == ["xcore", "xlbuf", "xln", "xmatch", "cwtp", "cwdrain"]
+
+
+def test_wire_loads_follow_their_nets():
+    # the centre tap's wire load goes with the oscillator; the drain's moves to VDDPA with the match
+    body = lines(model.variant(subcircuits(), "hak24e", "osc_only", ("match",), join={"match": ("drain", "vddpa")}))
+    assert "cwct ct vss 7.5f" in body
+    assert "cwdrain vddpa vss 6f" in body
+    switch = lines(model.variant(subcircuits(), "hak24e", "sw_only", ("vco", "match")))
+    assert not any(line.startswith("cwct") for line in switch)
+    assert "cwtp tankp vss 10f" in switch
 
 
 def test_variant_of_a_missing_block_fails():

@@ -115,6 +115,21 @@ def test_inductor_values():
         stab.inductor("XLN", "SWG", "DRAIN", top)
 
 
+def test_wire_loads():
+    top = CASES / "stab_top.sp"
+
+    assert stab.wire_loads(("BUFD",), top) == ["CWBUFD bufd 0 8f"]
+    # two capacitors on one net, or one to another net than VSS, are no single wire load
+    with pytest.raises(stab.StabilityError, match="2 wire capacitors from SWG"):
+        stab.wire_loads(("SWG",), top)
+    with pytest.raises(stab.StabilityError, match="0 wire capacitors from NEUT"):
+        stab.wire_loads(("BUFD", "NEUT"), top)
+
+
+def test_every_wired_net_of_the_top_level_has_its_load():
+    assert len(stab.wire_loads()) == len(stab.WIRED_NETS)
+
+
 # Load that match presents to the drain, through ngspice with a stand-in network
 
 @pytest.mark.parametrize("element, resistance, inductance_ph", [

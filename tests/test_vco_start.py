@@ -53,3 +53,24 @@ def test_tank_already_running_at_the_edge_fails(tmp_path):
 def test_missing_tank_node_gives_no_passing_value(tmp_path):
     value = t90(tmp_path, RAMP.format(span="2e-9"), tankn=False)
     assert value is None or value > 5
+
+
+def top_level_lines(text, names):
+    """Inductor and wire-load lines of the given instances, node names in lower case and VSS as 0."""
+    found = {}
+    for line in text.splitlines():
+        words = line.lower().replace(" vss ", " 0 ").split()
+        if words and words[0] in names:
+            found[words[0]] = " ".join(words[1:])
+    return found
+
+
+def test_deck_holds_the_top_level_inductors_and_wire_loads():
+    # the deck is run by hand too, so it writes the top level out; it must not drift from it
+    top = (DECK.parent.parent / "cells" / "hak24e.sp").read_text()
+    names = ("xltp", "xltn", "xlbuf", "xln", "cwtp", "cwtn", "cwct", "cwbufd", "cwswg", "cwneut", "cwdrain")
+    expected = top_level_lines(top, names)
+    assert sorted(expected) == sorted(names)
+    deck = top_level_lines(DECK.read_text(), names)
+    for name in names:
+        assert deck.get(name) == expected[name], name

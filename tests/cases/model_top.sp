@@ -16,4 +16,7 @@ XCORE VDD VSS IREF EN_PA VBP TANKP TANKN BUFD SWG NEUT DRAIN core
 XLBUF VDD BUFD ind l=85p
 XLN SWG NEUT ind l=340p
 XMATCH VDDPA VSS DRAIN RFOUT match
+CWTP TANKP VSS 10f
+CWCT CT VSS 7.5f
+CWDRAIN DRAIN VSS 6f
 .ends hak24e
