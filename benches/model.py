@@ -1,9 +1,12 @@
 """Real-number model benches: block runs give the model's parameters, Icarus and Verilator run it."""
 
 import argparse
+import collections
+import dataclasses
 import math
 import subprocess
 import sys
+import types
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -26,9 +29,14 @@ VTUNE_POINTS = 5
 # time the model bench gives the oscillator after EN_OSC before it raises EN_PA, in T90s
 MODEL_SETTLE = 20
 
-# the specification's supply ranges, where the model is judged with the trim held
-VDD_RANGE = (1.08, 1.32)
-VDDPA_RANGE = (0.34, 0.38)
+# the specification's supply ranges with their middles, the grid the model is judged on
+VDD_LEVELS = (1.08, 1.2, 1.32)
+VDDPA_LEVELS = (0.34, 0.36, 0.38)
+VDD_RANGE = (VDD_LEVELS[0], VDD_LEVELS[-1])
+VDDPA_RANGE = (VDDPA_LEVELS[0], VDDPA_LEVELS[-1])
+
+# VTUNE of the judged band point, halfway between two points of the varactor table
+OFFGRID_VTUNE = 0.45
 
 # drain harmonics of the periodic solution
 HARMONICS = 10
@@ -483,8 +491,8 @@ def output_parameters(vdd, vddpa, load_ohm, feed_ohm, net_eff, ideal, on_ohm):
     }
 
 
-def judged_points(vdd, vddpa):
-    """The corner's own supplies, and each end of one supply's range with the other at the corner's."""
+def fit_points(vdd, vddpa):
+    """The supply pairs R_ON is taken at: the corner's own, and each end of one supply's range with the other at the corner's."""
     return {
         "nominal": (vdd, vddpa),
         "vdd_low": (VDD_RANGE[0], vddpa),
@@ -492,6 +500,129 @@ def judged_points(vdd, vddpa):
         "vddpa_low": (vdd, VDDPA_RANGE[0]),
         "vddpa_high": (vdd, VDDPA_RANGE[1]),
     }
+
+
+Point = collections.namedtuple("Point", "vdd vddpa code vtune")
+
+
+def same(first, second):
+    return len(first) == len(second) and all(math.isclose(a, b, rel_tol=0, abs_tol=1e-9) for a, b in zip(first, second))
+
+
+@dataclasses.dataclass(frozen=True)
+class FitSet:
+    """Where the block runs take the model's parameters.
+
+    R_ON comes from the output stage at each of pairs with the trim's drive, the tank from the
+    oscillator at each (code, VTUNE) of tank at the corner's supplies, and the pushing from
+    the oscillator at the trim with VDD at each level of push.
+    """
+    supplies: tuple
+    trim: tuple
+    pairs: tuple
+    tank: tuple
+    push: tuple
+
+    def points(self):
+        vdd, vddpa = self.supplies
+        code, vtune = self.trim
+        return ([Point(*pair, code, vtune) for pair in self.pairs]
+                + [Point(vdd, vddpa, *each) for each in self.tank]
+                + [Point(level, vddpa, code, vtune) for level in self.push])
+
+    def holds(self, point):
+        return any(same(point, each) for each in self.points())
+
+    def other_code(self):
+        """The tank's band code beside the trim code."""
+        others = {each[0] for each in self.tank} - {self.trim[0]}
+        if len(others) != 1:
+            raise ModelError(f"the tank is fit at {len(others)} codes beside the trim code, not one")
+        return others.pop()
+
+
+def fit_set(vdd, vddpa, code, vtune, other):
+    """The corner's fit set: R_ON at fit_points, the trim code over the varactor table, other at its middle."""
+    for label, value, (low, high) in (("VDD", vdd, VDD_RANGE), ("VDDPA", vddpa, VDDPA_RANGE), ("VTUNE", vtune, (0.0, 1.2))):
+        if not (isinstance(value, (int, float)) and low <= value <= high):
+            raise ModelError(f"{label} of {value} V is not within {low} to {high} V")
+    for value in (code, other):
+        if not (isinstance(value, int) and 0 <= value <= 7):
+            raise ModelError(f"band code {value} is not 0 to 7")
+    if other == code:
+        raise ModelError("the band capacitance needs two different codes")
+    pairs = tuple(dict.fromkeys(fit_points(vdd, vddpa).values()))
+    tank = tuple((code, index * VTUNE_STEP) for index in range(VTUNE_POINTS)) + ((other, 2 * VTUNE_STEP),)
+    push = (vdd * (1 - carrier.PUSH), vdd * (1 + carrier.PUSH))
+    return FitSet((vdd, vddpa), (code, vtune), pairs, tank, push)
+
+
+def supply_distance(pair, pairs):
+    """Distance from pair to the nearest of pairs, each supply counted in half its range."""
+    scales = ((VDD_RANGE[1] - VDD_RANGE[0]) / 2, (VDDPA_RANGE[1] - VDDPA_RANGE[0]) / 2)
+    return min(math.hypot(*((a - b) / scale for a, b, scale in zip(pair, each, scales))) for each in pairs)
+
+
+def pair_name(pair):
+    positions = ("low", "mid", "high")
+    try:
+        return f"vdd_{positions[VDD_LEVELS.index(pair[0])]}_vddpa_{positions[VDDPA_LEVELS.index(pair[1])]}"
+    except ValueError:
+        raise ModelError(f"{pair[0]} V and {pair[1]} V is not a pair of the supply grid") from None
+
+
+def offgrid_code(code, other):
+    """The band code beside code on the side away from other, or past other at the bank's end."""
+    for candidate in (2 * code - other, 2 * other - code):
+        if 0 <= candidate <= 7:
+            return candidate
+    raise ModelError(f"no band code off {code} and {other}")
+
+
+def offfit_points(fit, code=None, vtune=OFFGRID_VTUNE):
+    """Judged points off the fit set, by name.
+
+    On each diagonal of the supply grid, the pair off the fit pairs that lies farthest from
+    them, at the trim's code and VTUNE. Ties go to the lower VDD, where the buffer's drive and
+    with it R_ON move most. Then "band", at the corner's supplies, with code (by default
+    offgrid_code) and vtune. A point in the fit set raises.
+    """
+    trim_code, trim_vtune = fit.trim
+    diagonals = (tuple(zip(VDD_LEVELS, VDDPA_LEVELS)), tuple(zip(VDD_LEVELS, reversed(VDDPA_LEVELS))))
+    points = {}
+    for diagonal in diagonals:
+        candidates = [pair for pair in diagonal if not any(same(pair, each) for each in fit.pairs)]
+        if candidates:
+            pair = max(candidates, key=lambda each: (round(supply_distance(each, fit.pairs), 9), -each[0], -each[1]))
+            points[pair_name(pair)] = Point(*pair, trim_code, trim_vtune)
+    if not points:
+        raise ModelError("every pair on the supply grid's diagonals is a fit pair")
+
+    band = offgrid_code(trim_code, fit.other_code()) if code is None else code
+    if not (isinstance(band, int) and 0 <= band <= 7) or not 0 <= vtune <= 1.2:
+        raise ModelError(f"no band point at code {band} and VTUNE {vtune} V")
+    points["band"] = Point(*fit.supplies, band, vtune)
+
+    for name, point in points.items():
+        if fit.holds(point):
+            raise ModelError(f"judged point {name} (VDD {point.vdd:.4g} V, VDDPA {point.vddpa:.4g} V, "
+                             f"code {point.code}, VTUNE {point.vtune:.4g} V) is in the fit set")
+    return points
+
+
+def point_errors(results, references, points):
+    """Power error in dB of each point over the simulators, and the model's carrier less the circuit's in Hz.
+
+    references maps each point's name to the whole circuit's carrier and port power there.
+    """
+    power, carrier_hz = {}, {}
+    for name in points:
+        if name not in references:
+            raise ModelError(f"no whole-circuit run at {name}")
+        reference_hz, reference_dbm = references[name]
+        power[name], _ = agreement({simulator: figures[f"pout_dbm_{name}"] for simulator, figures in results.items()}, reference_dbm)
+        carrier_hz[name] = max((figures[f"freq_hz_{name}"] - reference_hz for figures in results.values()), key=abs)
+    return power, carrier_hz
 
 
 def worst_error(errors):
@@ -551,6 +682,8 @@ TESTBENCH = """module hak24e_model_bench;
     $display("pout_dbm = %e", pout_dbm);
     $display("eff_pct = %e", eff_pct);
 {points}
+    vtune = {vtune};
+    band = 3'd{band};
     vdd = {vdd};
     vddpa = {vddpa};
     #1000;
@@ -563,19 +696,24 @@ TESTBENCH = """module hak24e_model_bench;
 endmodule
 """
 
-POINT = """    vdd = {vdd};
+POINT = """    vtune = {vtune};
+    band = 3'd{band};
+    vdd = {vdd};
     vddpa = {vddpa};
     #1000;
-    $display("pout_dbm_{name} = %e", pout_dbm);"""
+    $display("pout_dbm_{name} = %e", pout_dbm);
+    $display("freq_hz_{name} = %e", freq_hz);"""
 
 
 def testbench(parameters, vtune, band, vdd, vddpa, points=None):
-    """The model's bench: off state, start-up, EN_PA delays and the power at each of points {name: (vdd, vddpa)}."""
-    if not 0 <= band <= 7:
-        raise ModelError(f"band code {band} is not 0 to 7")
+    """The model's bench: off state, start-up, EN_PA delays, then the power and carrier at each of points {name: Point}."""
+    for code in (band, *(each.code for each in (points or {}).values())):
+        if not (isinstance(code, int) and 0 <= code <= 7):
+            raise ModelError(f"band code {code} is not 0 to 7")
     t90 = parameters.get("T90_S", 1e-9)
     lines = ",\n".join(f"    .{name}({value:.10g})" for name, value in parameters.items())
-    shown = "\n".join(POINT.format(name=name, vdd=f"{each[0]:.6g}", vddpa=f"{each[1]:.6g}")
+    shown = "\n".join(POINT.format(name=name, vdd=f"{each.vdd:.6g}", vddpa=f"{each.vddpa:.6g}", band=each.code,
+                                   vtune=f"{each.vtune:.6g}")
                       for name, each in (points or {}).items())
     return TESTBENCH.format(vtune=f"{vtune:.6g}", band=band, vdd=f"{vdd:.6g}", vddpa=f"{vddpa:.6g}", parameters=lines,
                             points=shown, limit_ps=round(10 * t90 * 1e12), settle_ps=round(MODEL_SETTLE * t90 * 1e12),
@@ -584,7 +722,7 @@ def testbench(parameters, vtune, band, vdd, vddpa, points=None):
 
 def model_figures(text, points=()):
     """The figures one simulator printed; a missing one or a wrong off state raises."""
-    names = MODEL_FIGURES + tuple(f"pout_dbm_{name}" for name in points)
+    names = MODEL_FIGURES + tuple(f"{figure}_{name}" for name in points for figure in ("pout_dbm", "freq_hz"))
     try:
         found = spice.values(text, names)
     except spice.SimulationError as error:
@@ -690,17 +828,16 @@ def print_model(results):
     spice.figure("t90_model_ns", first["t90_ns"])
 
 
-def output_stage_at(parts, subcircuits, channel, hertz, drives, outputs, ideal):
+def output_stage_at(parts, subcircuits, channel, hertz, drives, pairs, ideal):
     """The model's output-stage parameters from the match, the switch and the gate drive.
 
-    drives maps each VDD to the gate's mean and swing there, and outputs lists the VDDPA
-    levels to solve at with the corner's drive. Returns the parameters, the match run and the
-    port power of the periodic solution at each (VDD, VDDPA) pair.
+    drives maps each VDD to the gate's mean and swing there, and pairs lists the (VDD, VDDPA)
+    pairs to take R_ON at. Returns the parameters, the match run and the port power of the
+    periodic solution at each pair.
     """
     vdd, vddpa = spice.corner_parameter("vdd"), spice.corner_parameter("vddpa")
     match = match_run(subcircuits, hertz)
     load_ohm, net_eff = network(match["impedance"], match["port_v"])
-    pairs = [(level, vddpa) for level in drives] + [(vdd, level) for level in outputs if level != vddpa]
     stage_w, on_ohm = {}, {}
     for core, output in pairs:
         mean, swing = drives[core]
@@ -719,9 +856,13 @@ def model_bench():
     parts, subcircuits = variants()
     osc, out = parts["hak24e_osc"], parts["hak24e_out"]
     inductance = 2 * carrier.tank_inductance()
-    points = judged_points(vdd, vddpa)
-    supplies = sorted({VDD_RANGE[0], vdd, VDD_RANGE[1]})
     ideal = output_stage.ideal_class_e()
+
+    # fit set and judged points
+    fit = fit_set(vdd, vddpa, code, vtune, other)
+    checks = {name: Point(*pair, code, vtune) for name, pair in fit_points(vdd, vddpa).items()}
+    offfit = offfit_points(fit)
+    supplies = sorted({pair[0] for pair in fit.pairs})
 
     def drive(level, enable=False):
         tag = f"{level * 1e3:.0f}mv"
@@ -730,57 +871,67 @@ def model_bench():
         delays = enable_run(out, hertz, sides) if enable else None
         return hertz, amplitude, gate, delays
 
-    def whole(supply, output_supply):
-        name = f"model_tx_{supply * 1e3:.0f}mv_{output_supply * 1e3:.0f}mv"
-        hertz, waves = circuit_point(code, vtune, supply, output_supply, name)
+    def whole(point):
+        name = f"model_tx_{point.vdd * 1e3:.0f}mv_{point.vddpa * 1e3:.0f}mv_code{point.code}_{point.vtune * 1e3:.0f}mv"
+        hertz, waves = circuit_point(point.code, point.vtune, point.vdd, point.vddpa, name)
         # supply powers are taken at the corner's supplies, so only its own point has figures
-        figures = carrier.operating_figures(waves, hertz, carrier.TX_SETTLE) if (supply, output_supply) == (vdd, vddpa) else None
+        figures = carrier.operating_figures(waves, hertz, carrier.TX_SETTLE) if same(point, checks["nominal"]) else None
         return hertz, port_dbm(waves, hertz), figures
 
-    def tuning(indices):
-        return [oscillator_frequency(osc, code, index * VTUNE_STEP, f"model_tune{index}") for index in indices]
+    def tuning(points):
+        return [oscillator_frequency(osc, *each, f"model_tune_code{each[0]}_{each[1] * 1e3:.0f}mv") for each in points]
 
-    def pushing(factor, name):
-        return oscillator_frequency(osc, code, vtune, name, step=carrier.FINE_STEP, supply=factor)
+    def pushing(level, name):
+        return oscillator_frequency(osc, code, vtune, name, step=carrier.FINE_STEP, supply=level / vdd)
 
     # two runs at a time, the longest first
     with ThreadPoolExecutor(max_workers=2) as pool:
         drives = {vdd: pool.submit(drive, vdd, True)}
         jobs = {
-            "push_low": pool.submit(pushing, 1 - carrier.PUSH, "model_push_low"),
-            "push_high": pool.submit(pushing, 1 + carrier.PUSH, "model_push_high"),
+            "push_low": pool.submit(pushing, fit.push[0], "model_push_low"),
+            "push_high": pool.submit(pushing, fit.push[1], "model_push_high"),
             "start": pool.submit(oscillator_start, osc, code, vtune),
         }
         drives.update({level: pool.submit(drive, level) for level in supplies if level != vdd})
-        wholes = {pair: pool.submit(whole, *pair) for pair in dict.fromkeys(points.values())}
+        half = (len(fit.tank) + 1) // 2
         jobs.update({
-            "tune_low": pool.submit(tuning, range(0, 3)),
-            "tune_high": pool.submit(tuning, range(3, VTUNE_POINTS)),
-            "other": pool.submit(oscillator_frequency, osc, other, 2 * VTUNE_STEP, "model_band"),
+            "tune_low": pool.submit(tuning, fit.tank[:half]),
+            "tune_high": pool.submit(tuning, fit.tank[half:]),
             "channel": pool.submit(channel_run, parts["hak24e_sw"]),
         })
         done = {name: job.result() for name, job in jobs.items()}
         drives = {level: job.result() for level, job in drives.items()}
-        wholes = {pair: job.result() for pair, job in wholes.items()}
-    done["push"] = carrier.pushing(done["push_low"], done["push_high"], vdd) * 1e6
+        done["push"] = carrier.pushing(done["push_low"], done["push_high"], vdd) * 1e6
 
-    hertz, amplitude, gate, (on_delay, off_delay) = drives[vdd]
-    parameters = tank_parameters(done["tune_low"] + done["tune_high"], code, other, done["other"], inductance)
-    parameters.update({"VDD_NOM_V": vdd, "PUSH_HZ_V": done["push"]})
-    output, match, stage_w = output_stage_at(parts, subcircuits, done["channel"], hertz,
-                                             {level: each[2] for level, each in drives.items()}, VDDPA_RANGE, ideal)
-    parameters.update(output)
-    t90, level = done["start"]
-    parameters.update({"T90_S": t90, "ENV_START": level, "T_PA_ON_S": on_delay, "T_PA_OFF_S": off_delay})
+        # parameters from the block runs alone
+        tank_hz = dict(zip(fit.tank, done["tune_low"] + done["tune_high"]))
+        hertz, amplitude, gate, (on_delay, off_delay) = drives[vdd]
+        parameters = tank_parameters([tank_hz[each] for each in fit.tank if each[0] == code], code, other,
+                                     tank_hz[next(each for each in fit.tank if each[0] == other)], inductance)
+        parameters.update({"VDD_NOM_V": vdd, "PUSH_HZ_V": done["push"]})
+        output, match, stage_w = output_stage_at(parts, subcircuits, done["channel"], hertz,
+                                                 {level: each[2] for level, each in drives.items()}, fit.pairs, ideal)
+        parameters.update(output)
+        t90, level = done["start"]
+        parameters.update({"T90_S": t90, "ENV_START": level, "T_PA_ON_S": on_delay, "T_PA_OFF_S": off_delay})
+        parameters = types.MappingProxyType(parameters)
 
-    ends = {name: pair for name, pair in points.items() if name != "nominal"}
-    results = run_model(parameters, vtune, code, vdd, vddpa, ends)
+        # whole-circuit runs judge the frozen parameters while the model runs
+        judged = {**{name: point for name, point in checks.items() if name != "nominal"}, **offfit}
+        wholes = {point: pool.submit(whole, point) for point in dict.fromkeys([checks["nominal"], *judged.values()])}
+        results = run_model(parameters, vtune, code, vdd, vddpa, judged)
+        wholes = {point: job.result() for point, job in wholes.items()}
+
     model_agree(results)
     check_start(results, t90)
     check_enable(results, on_delay, off_delay)
 
-    reference_hz, reference_dbm, reference_figures = wholes[points["nominal"]]
+    reference_hz, reference_dbm, reference_figures = wholes[checks["nominal"]]
     error, worst = agreement({simulator: figures["pout_dbm"] for simulator, figures in results.items()}, reference_dbm)
+    references = {name: wholes[point][:2] for name, point in judged.items()}
+    errors, _ = point_errors(results, references, [name for name in judged if name not in offfit])
+    offfit_errors, offfit_carrier = point_errors(results, references, offfit)
+    first = results[SIMULATORS[0]]
 
     spice.figure("code", code)
     spice.figure("vtune_v", vtune)
@@ -806,18 +957,32 @@ def model_bench():
     print(f"* largest power error in {worst}", flush=True)
     spice.figure("pout_err_db", error)
 
-    errors = {}
-    for name, pair in ends.items():
-        reference = wholes[pair][1]
-        errors[name], simulator = agreement({each: figures[f"pout_dbm_{name}"] for each, figures in results.items()}, reference)
-        spice.figure(f"pout_ref_{name}_dbm", reference)
-        spice.figure(f"pout_model_{name}_dbm", results[SIMULATORS[0]][f"pout_dbm_{name}"])
+    # fit points
+    for name in errors:
+        spice.figure(f"pout_ref_{name}_dbm", references[name][1])
+        spice.figure(f"pout_model_{name}_dbm", first[f"pout_dbm_{name}"])
         spice.figure(f"pout_err_{name}_db", errors[name])
     largest, where = worst_error({**errors, "nominal": error})
-    print(f"* largest power error of the judged points at {where}", flush=True)
+    print(f"* largest power error of the fit points at {where}", flush=True)
     spice.figure("pout_err_worst_db", largest)
-    spice.figure("t_pa_on_model_ns", results[SIMULATORS[0]]["pa_on_ns"])
-    spice.figure("t_pa_off_model_ns", results[SIMULATORS[0]]["pa_off_ns"])
+
+    # points off the fit set
+    for name, point in offfit.items():
+        print(f"* off-fit point {name}: VDD {point.vdd:.4g} V, VDDPA {point.vddpa:.4g} V, code {point.code}, "
+              f"VTUNE {point.vtune:.4g} V", flush=True)
+        spice.figure(f"pout_ref_offfit_{name}_dbm", references[name][1])
+        spice.figure(f"pout_model_offfit_{name}_dbm", first[f"pout_dbm_{name}"])
+        spice.figure(f"pout_err_offfit_{name}_db", offfit_errors[name])
+    spice.figure("offfit_band_code", offfit["band"].code)
+    spice.figure("offfit_band_vtune_v", offfit["band"].vtune)
+    spice.figure("f_ref_offfit_band_ghz", references["band"][0] / 1e9)
+    spice.figure("f_model_offfit_band_ghz", first["freq_hz_band"] / 1e9)
+    spice.figure("f_err_offfit_band_mhz", offfit_carrier["band"] / 1e6)
+    largest, where = worst_error(offfit_errors)
+    print(f"* largest power error off the fit set at {where}", flush=True)
+    spice.figure("pout_err_offfit_worst_db", largest)
+    spice.figure("t_pa_on_model_ns", first["pa_on_ns"])
+    spice.figure("t_pa_off_model_ns", first["pa_off_ns"])
 
 
 def match_bench():
@@ -837,7 +1002,7 @@ def match_bench():
         hertz, gate = driven.result()
         channel = channel.result()
 
-    parameters, match, stage_w = output_stage_at(parts, subcircuits, channel, hertz, {vdd: gate}, (), ideal)
+    parameters, match, stage_w = output_stage_at(parts, subcircuits, channel, hertz, {vdd: gate}, [(vdd, vddpa)], ideal)
     parameters["VDD_NOM_V"] = vdd
     results = run_model(parameters, MATCH_VTUNE, MATCH_CODE, vdd, vddpa)
     model_agree(results)

@@ -153,10 +153,146 @@ def test_output_parameters_place_each_supply_end():
         model.output_parameters(1.2, 0.36, 20, 1.5, 0.75, IDEAL, {(1.08, 0.36): 8.0})
 
 
-def test_judged_points_hold_one_supply_at_the_corner():
-    points = model.judged_points(1.2, 0.36)
+def test_fit_points_hold_one_supply_at_the_corner():
+    points = model.fit_points(1.2, 0.36)
     assert points == {"nominal": (1.2, 0.36), "vdd_low": (1.08, 0.36), "vdd_high": (1.32, 0.36),
                       "vddpa_low": (1.2, 0.34), "vddpa_high": (1.2, 0.38)}
+
+
+# fit set and the points judged off it
+
+def test_fit_set_at_the_typical_corner():
+    fit = model.fit_set(1.2, 0.36, 3, 0.54, 4)
+    assert fit.pairs == ((1.2, 0.36), (1.08, 0.36), (1.32, 0.36), (1.2, 0.34), (1.2, 0.38))
+    assert [code for code, _ in fit.tank] == [3, 3, 3, 3, 3, 4]
+    assert [vtune for _, vtune in fit.tank] == pytest.approx([0, 0.3, 0.6, 0.9, 1.2, 0.6])
+    assert fit.push == pytest.approx((1.14, 1.26))
+    assert fit.other_code() == 4
+
+    assert fit.holds(model.Point(1.2, 0.36, 3, 0.54))
+    assert fit.holds(model.Point(1.32, 0.36, 3, 0.54))
+    assert fit.holds(model.Point(1.2, 0.36, 4, 0.6))
+    assert fit.holds(model.Point(1.14, 0.36, 3, 0.54))
+    # a fit pair at another code or VTUNE, and a tank point at another supply, were not fit
+    assert not fit.holds(model.Point(1.32, 0.36, 3, 0.6))
+    assert not fit.holds(model.Point(1.08, 0.36, 4, 0.6))
+    assert not fit.holds(model.Point(1.08, 0.34, 3, 0.54))
+
+
+def test_fit_set_at_a_range_end_holds_three_pairs():
+    fit = model.fit_set(1.08, 0.34, 1, 0.62, 2)
+    assert fit.pairs == ((1.08, 0.34), (1.32, 0.34), (1.08, 0.38))
+
+
+@pytest.mark.parametrize("arguments", [
+    (float("nan"), 0.36, 3, 0.54, 4),
+    (1.5, 0.36, 3, 0.54, 4),
+    (1.2, "0.36", 3, 0.54, 4),
+    (1.2, 0.36, 3, 1.4, 4),
+    (1.2, 0.36, 8, 0.54, 7),
+    (1.2, 0.36, 3, 0.54, 3),
+    (1.2, 0.36, 3.0, 0.54, 4),
+])
+def test_fit_set_rejects_garbled_input(arguments):
+    with pytest.raises(model.ModelError):
+        model.fit_set(*arguments)
+
+
+def test_offgrid_code_goes_away_from_the_other_code():
+    assert model.offgrid_code(3, 4) == 2
+    assert model.offgrid_code(3, 2) == 4
+    # at the bank's ends the point goes past the other code
+    assert model.offgrid_code(0, 1) == 2
+    assert model.offgrid_code(7, 6) == 5
+    with pytest.raises(model.ModelError):
+        model.offgrid_code(0, 8)
+
+
+def test_supply_distance_counts_half_ranges():
+    assert model.supply_distance((1.08, 0.34), [(1.2, 0.36)]) == pytest.approx(math.sqrt(2))
+    assert model.supply_distance((1.32, 0.38), [(1.32, 0.34), (1.2, 0.38)]) == pytest.approx(1.0)
+
+
+# each corner's supplies, trim code and VTUNE, and the pairs and band code judged there
+CORNERS = {
+    "tt": ((1.2, 0.36, 3, 0.54, 4), {"vdd_low_vddpa_low": (1.08, 0.34), "vdd_low_vddpa_high": (1.08, 0.38)}, 2),
+    "ss_hot": ((1.08, 0.34, 1, 0.62, 2), {"vdd_high_vddpa_high": (1.32, 0.38), "vdd_mid_vddpa_mid": (1.2, 0.36)}, 0),
+    "ss_cold": ((1.08, 0.34, 1, 0.64, 2), {"vdd_high_vddpa_high": (1.32, 0.38), "vdd_mid_vddpa_mid": (1.2, 0.36)}, 0),
+    "ff_cold": ((1.32, 0.38, 6, 0.42, 7), {"vdd_low_vddpa_low": (1.08, 0.34), "vdd_mid_vddpa_mid": (1.2, 0.36)}, 5),
+}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_offfit_points_at_each_corner(corner):
+    arguments, pairs, band = CORNERS[corner]
+    vdd, vddpa, code, vtune, _ = arguments
+    fit = model.fit_set(*arguments)
+    points = model.offfit_points(fit)
+    assert set(points) == {*pairs, "band"}
+    for name, pair in pairs.items():
+        assert points[name] == (*pair, code, vtune)
+    assert points["band"] == (vdd, vddpa, band, 0.45)
+    assert not any(fit.holds(point) for point in points.values())
+
+
+@pytest.mark.parametrize("code, vtune", [(3, 0.3), (3, 1.2), (4, 0.6), (3, 0.54)])
+def test_offfit_points_refuse_a_fit_point(code, vtune):
+    fit = model.fit_set(1.2, 0.36, 3, 0.54, 4)
+    with pytest.raises(model.ModelError, match="in the fit set"):
+        model.offfit_points(fit, code=code, vtune=vtune)
+
+
+def test_offfit_points_refuse_a_grid_with_no_pair_off_the_fit_set():
+    fit = model.fit_set(1.2, 0.36, 3, 0.54, 4)
+    covered = model.FitSet(fit.supplies, fit.trim, fit.pairs + ((1.08, 0.34), (1.32, 0.38), (1.08, 0.38), (1.32, 0.34)),
+                           fit.tank, fit.push)
+    with pytest.raises(model.ModelError, match="diagonals"):
+        model.offfit_points(covered)
+
+
+@pytest.mark.parametrize("code, vtune", [(8, 0.45), (2, -0.1), (2, 1.5)])
+def test_offfit_points_refuse_a_band_point_off_the_bank(code, vtune):
+    with pytest.raises(model.ModelError):
+        model.offfit_points(model.fit_set(1.2, 0.36, 3, 0.54, 4), code=code, vtune=vtune)
+
+
+def test_fit_set_with_no_other_code_fails():
+    fit = model.fit_set(1.2, 0.36, 3, 0.54, 4)
+    with pytest.raises(model.ModelError, match="beside the trim code"):
+        model.offfit_points(model.FitSet(fit.supplies, fit.trim, fit.pairs, fit.tank[:5], fit.push))
+
+
+def simulated(power, carrier):
+    return {name: {"pout_dbm_band": power[name], "freq_hz_band": carrier[name]} for name in power}
+
+
+def test_point_errors_take_the_worse_simulator_and_the_signed_carrier_in_either_order():
+    references = {"band": (24.30e9, 3.0)}
+    power, carrier = model.point_errors(simulated({"icarus": 3.4, "verilator": 2.5}, {"icarus": 24.32e9, "verilator": 24.26e9}),
+                                        references, ["band"])
+    assert power["band"] == pytest.approx(0.5)
+    assert carrier["band"] == pytest.approx(-40e6)
+    power, carrier = model.point_errors(simulated({"icarus": 2.5, "verilator": 3.4}, {"icarus": 24.26e9, "verilator": 24.32e9}),
+                                        references, ["band"])
+    assert power["band"] == pytest.approx(0.5)
+    assert carrier["band"] == pytest.approx(-40e6)
+    power, carrier = model.point_errors(simulated({"icarus": 2.8, "verilator": 3.7}, {"icarus": 24.35e9, "verilator": 24.29e9}),
+                                        references, ["band"])
+    assert (power["band"], carrier["band"]) == (pytest.approx(0.7), pytest.approx(50e6))
+
+
+def test_point_errors_without_a_reference_or_a_model_figure_fail():
+    results = simulated({"icarus": 3.4, "verilator": 2.5}, {"icarus": 24.32e9, "verilator": 24.26e9})
+    with pytest.raises(model.ModelError, match="no whole-circuit run"):
+        model.point_errors(results, {}, ["band"])
+    with pytest.raises(KeyError):
+        model.point_errors(results, {"vdd_low_vddpa_low": (24.3e9, 3.0)}, ["vdd_low_vddpa_low"])
+
+
+def test_worst_off_fit_error_in_either_order():
+    assert model.worst_error({"vdd_low_vddpa_low": 0.7, "band": 0.3}) == (0.7, "vdd_low_vddpa_low")
+    assert model.worst_error({"band": 0.3, "vdd_low_vddpa_low": 0.7}) == (0.7, "vdd_low_vddpa_low")
+    assert model.worst_error({"vdd_low_vddpa_low": 0.2, "band": 0.3}) == (0.3, "band")
 
 
 def test_worst_error_in_either_order():
@@ -272,6 +408,7 @@ def test_start_level_of_a_running_tank_fails():
 
 def test_model_figures_known_answer():
     found = model.model_figures((CASES / "model_run.log").read_text(), ["vdd_low", "vddpa_high"])
+    assert found["freq_hz_vdd_low"] == pytest.approx(24.141e9)
     assert found["pout_dbm"] == pytest.approx(4.456366)
     assert found["freq_hz"] == pytest.approx(24.153e9)
     assert found["t90_ns"] == pytest.approx(0.901)
@@ -285,6 +422,11 @@ def test_model_figures_known_answer():
 def test_model_figures_reject_a_garbled_run(case):
     with pytest.raises(model.ModelError):
         model.model_figures((CASES / case).read_text())
+
+
+def test_model_figures_reject_a_garbled_point_carrier():
+    with pytest.raises(model.ModelError, match="freq_hz_band"):
+        model.model_figures((CASES / "model_run_point_garbled.log").read_text(), ["vdd_low", "band"])
 
 
 def test_agreement_takes_the_worse_simulator_in_either_order():
@@ -307,6 +449,8 @@ def test_simulators_that_disagree_fail():
 def test_testbench_rejects_a_band_code_out_of_range():
     with pytest.raises(model.ModelError):
         model.testbench({}, 0.6, 8, 1.2, 0.36)
+    with pytest.raises(model.ModelError):
+        model.testbench({}, 0.6, 3, 1.2, 0.36, {"band": model.Point(1.2, 0.36, 9, 0.45)})
 
 
 # the model itself, in both simulators
@@ -330,8 +474,11 @@ def test_model_known_answer_in_both_simulators(tmp_path, monkeypatch):
     # of that: 3.2984 mW (5.1830 dBm).
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     # 1.08 V gives 6.5 ohm (4.3149 dBm); 0.38 V adds 0.6 ohm and 0.34 V at 1.14 V gives
-    # 5.75 + 4.6 - 5 = 5.35 ohm (4.2247 dBm).
-    points = {"vdd_low": (1.08, 0.36), "vddpa_high": (1.3, 0.38), "between": (1.14, 0.34)}
+    # 5.75 + 4.6 - 5 = 5.35 ohm (4.2247 dBm). At code 3 and 0.45 V the tank holds 118 fF,
+    # 23.1659 GHz less 20 MHz, with the power of the main point; code 2 at 0.45 V holds the
+    # main point's 113 fF, and 1.08 V pushes it up by 24 MHz.
+    points = {"vdd_low": model.Point(1.08, 0.36, 2, 0.45), "vddpa_high": model.Point(1.3, 0.38, 2, 0.45),
+              "between": model.Point(1.14, 0.34, 2, 0.45), "band": model.Point(1.3, 0.36, 3, 0.45)}
     results = model.run_model(KNOWN, 0.45, 2, 1.3, 0.36, points)
     assert set(results) == {"icarus", "verilator"}
     for found in results.values():
@@ -343,6 +490,9 @@ def test_model_known_answer_in_both_simulators(tmp_path, monkeypatch):
         assert found["pout_dbm_vdd_low"] == pytest.approx(4.3149, abs=1e-3)
         assert found["pout_dbm_vddpa_high"] == pytest.approx(5.4123, abs=1e-3)
         assert found["pout_dbm_between"] == pytest.approx(4.2247, abs=1e-3)
+        assert found["pout_dbm_band"] == pytest.approx(5.1830, abs=1e-3)
+        assert found["freq_hz_band"] == pytest.approx(23.14590e9, rel=1e-6)
+        assert found["freq_hz_vdd_low"] == pytest.approx(23.69687e9, rel=1e-6)
     model.check_enable(results, 20e-9, 2e-9)
     with pytest.raises(model.ModelError, match="on delay"):
         model.check_enable(results, 2e-9, 2e-9)
