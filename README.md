@@ -161,7 +161,7 @@ limit of 120 minutes.
 | stab | S-parameters of the buffer, of the output stage and of the output stage without L_n (as in the pull control) at their bias point, 1 to 40 GHz, K from scikit-rf and the lower of source and load mu | least K and mu of each with their frequencies, S12 at f0 with and without L_n, s12_null_ghz |
 | start | EN_OSC edge from a kit standard-cell buffer, from fully disabled | t90_ns |
 | start in `signoff/vco.toml` | the plain deck `benches/vco_start.sp`: the oscillator with its tank inductors and the core's buffer inputs as its load, EN_OSC from `sg13g2_buf_4` at 0.3 ns, code 3, VTUNE 0.6 V and a 0.09 fC kick; its own `meas` lines | t90_ns, amplitude_v |
-| model | block runs give the model's parameters (vco, the match's AC run, the switch's DC and AC runs, the buffer driven at the tank's level at both ends of VDD, an EN_PA pulse on the output stage); the model runs in Icarus and Verilator; whole-circuit runs at the same trim are the reference at the corner's supplies and at each end of VDD and VDDPA | pout_err_db, pout_err_vdd_low_db, pout_err_vdd_high_db, pout_err_vddpa_low_db, pout_err_vddpa_high_db, pout_err_worst_db |
+| model | block runs give the model's parameters (vco, the match's AC run, the switch's DC and AC runs, the buffer driven at the tank's level at both ends of VDD, an EN_PA pulse on the output stage); the model runs in Icarus and Verilator; once the parameters are set, whole-circuit runs at the same trim are the reference at the pairs R_ON is taken at (the corner's supplies and each end of VDD and VDDPA), and off the fit set at two more supply pairs of the 3 by 3 grid and at a band code beside the trim code at VTUNE 0.45 V | pout_err_db, pout_err_vdd_low_db, pout_err_vdd_high_db, pout_err_vddpa_low_db, pout_err_vddpa_high_db, pout_err_worst_db, pout_err_offfit_worst_db, f_err_offfit_band_mhz |
 | model_match | the same block runs for the output stage at code 3 and VTUNE 0.6, without a trim or a whole-circuit run, through the model | pout_model_dbm |
 | sequence | the whole circuit in ngspice with hak24e_ctrl in d_cosim (Icarus), from reset through a request, a release and a second request with the neighbouring band code, each to a settled carrier | leak_db and ready_margin_ns (worse of the two requests), pout_final_dbm, off_ns, t90_after_en_pa_ns of each request |
 | release | trim, then EN_PA falling with EN_OSC high, and the carrier with EN_PA held low and high at the same code and VTUNE | ibuf_10ns_pct, buffer and VDD current before and 10 and 30 ns after the edge, step_abs_mhz |
