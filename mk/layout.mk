@@ -1,4 +1,5 @@
-# layouts: make layout and make layout-plot for the core, make vco-layout and make vco-plot for the oscillator
+# layouts: make layout and make layout-plot for the core, make vco-layout and make vco-plot for the oscillator,
+# make lef for the abstracts of both
 
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -42,3 +43,20 @@ vco-caps: vco-extracted
 	python3 layout/net_caps.py build/extracted/vco_merged.spice TANKP TANKN
 
 signoff: vco-extracted
+
+# LEF abstracts of both drawn blocks
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: lef
+
+lef: layout vco-layout
+	mkdir -p build/lef
+	for cell in vco hak24e_core; do \
+	  rm -f build/lef/$$cell.lef; \
+	  LEF_GDS=build/gds/$$cell.gds LEF_CELL=$$cell LEF_OUT=build/lef/$$cell.lef \
+	    magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lef.tcl > build/lef/$$cell.log 2>&1 \
+	    || { cat build/lef/$$cell.log; exit 1; }; \
+	  test -s build/lef/$$cell.lef || { cat build/lef/$$cell.log; echo "lef: no build/lef/$$cell.lef"; exit 1; }; \
+	done
+
+signoff: lef
