@@ -140,6 +140,12 @@ each finger as a device and runs about 80 times slower in ngspice. `make vco-lay
 vco-extracted` and `make vco-plot` do the same for the oscillator, and `make vco-caps` prints
 the extracted capacitance of its tank nodes.
 
+`make lef` writes the abstracts that the level above places, `build/lef/hak24e_core.lef` and
+`build/lef/vco.lef`, from the drawn GDS with Magic's `lef write` (`layout/lef.tcl`). Each block is
+a macro of class BLOCK whose pins are its port labels, on the metal of their own nets, and every
+other shape is hidden under obstructions. `make signoff` builds them first, and the lef check of
+`signoff/core.toml` and `signoff/vco.toml` compares each with its layout.
+
 Longer sweeps stay out of CI and write their records in `docs/`: `make headroom` (operating
 points of the bias, the buffer and the oscillator tail at the four corners), `make crossings`
 (each block's shortest bench at the crossings of the specification's ranges) and `make
@@ -191,7 +197,7 @@ through 10 kohm, and the band and enable pins from `sg13g2_buf_4` cells.
 | Path | Contents |
 |---|---|
 | `cells/` | one block a file: ind, vco, bias, buffer, pa_switch, hak24e_core, match and the top level hak24e |
-| `layout/` | the layout scripts of the core and the oscillator with their shared primitives (`layout/draw.py`), the finger merge of the extraction, the extraction's own configuration and the tank nodes' capacitance (`layout/net_caps.py`) |
+| `layout/` | the layout scripts of the core and the oscillator with their shared primitives (`layout/draw.py`), the finger merge of the extraction, the extraction's own configuration, the tank nodes' capacitance (`layout/net_caps.py`) and the Magic script of the LEF abstracts |
 | `rtl/` | hak24e_ctrl |
 | `model/` | hak24e_model |
 | `tb/` | the testbenches of hak24e_ctrl, and its wrapper for d_cosim |
