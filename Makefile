@@ -22,11 +22,13 @@ sim: setup
 check: setup
 	$(PYTHON) -m pytest -q tests
 
+# Each configuration runs in a subshell, so the children's line of `times` is its CPU time alone.
 signoff: setup
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; start=$$(date +%s); \
-	  signoff run $$config || exit 1; \
-	  echo "== $$config: $$(( $$(date +%s) - start )) s wall"; \
+	  ( signoff run $$config && times > build/times.txt ) || exit 1; \
+	  cpu=$$(awk 'NR == 2 { split($$1, u, /[ms]/); split($$2, s, /[ms]/); printf "%.1f", u[1] + s[1] + (u[2] + s[2]) / 60 }' build/times.txt); \
+	  echo "== $$config: $$(( $$(date +%s) - start )) s wall, $$cpu CPU-min"; \
 	done
 
 pending:

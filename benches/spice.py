@@ -1,8 +1,10 @@
 """ngspice decks for the command benches: the corner's header, the cells, one run each."""
 
+import atexit
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -12,8 +14,31 @@ CELLS = ROOT / "cells"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
+CPU_RECORD = "cpu_seconds.txt"
+
+
 class SimulationError(Exception):
     pass
+
+
+def cpu_seconds():
+    """User and system time of this process and of every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def record_cpu():
+    """The bench's CPU time, left in its run folder for docs/cpu_budget.py."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder and Path(folder).is_dir():
+        (Path(folder) / CPU_RECORD).write_text(f"{cpu_seconds():.2f}\n")
+
+
+# every command bench imports this module, so each run leaves its CPU time behind
+atexit.register(record_cpu)
 
 
 def workdir():

@@ -1,6 +1,6 @@
 * buffer: AC-coupled cascode that drives the class E switch gate
 
-* The load inductor (85 pH to VDD) sits outside. It resonates the cascode drain and the
+* The load inductor (78 pH to VDD) sits outside. It resonates the cascode drain and the
 * series pair Cc and switch gate near 24 GHz.
 .subckt buffer VDD VSS TANKP TANKN VBN VCAS BUFD SWG
 
@@ -17,8 +17,9 @@ XM2 BUFD VCAS MID VSS sg13_lv_nmos w=400u l=0.13u ng=120
 * RF ground at the cascode gate, 2 ohm at f0 against 70 ohm of Cgd
 XCCAS VCAS VSS cap_cmim w=45u l=45u
 
-* dummy input on tank N, same coupling and device, so the tank sees a balanced load
-* Drain and source are tied, so the dummy draws no current.
+* dummy input on tank N, same coupling and device as the active input
+* Drain and source sit at VSS, so it draws no current, but at that operating point it loads
+* tank N with about twice the active input's capacitance. The tank is not balanced.
 XCIND TANKN INGD cap_cmim w=10u l=10u
 XRIND VBN INGD VSS rppd w=0.5u l=9.5u
 XM1D VSS INGD VSS VSS sg13_lv_nmos w=240u l=0.13u ng=120

@@ -8,7 +8,7 @@ XLTP CT TANKP ind l=172p
 XLTN CT TANKN ind l=172p
 
 XCORE VDD VSS IREF EN_PA VBP TANKP TANKN BUFD SWG NEUT DRAIN hak24e_core
-XLBUF VDD BUFD ind l=84p
+XLBUF VDD BUFD ind l=78p
 XLN SWG NEUT ind l=340p
 
 XMATCH VDDPA VSS DRAIN RFOUT match
