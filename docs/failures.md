@@ -573,3 +573,26 @@ on bc1ab02, extracted core). The higher gate bias raised the switch's Cgd, and t
 about 15 GHz. The mirror went back to 70 uA (XNSM 1.12 um), which puts the null at 22.9 GHz at
 ff_cold again (`signoff sim signoff/core.toml stab --corner ff_cold` on 9397f66). It cost about
 0.14 dB at ss_hot.
+
+## Wire loads on the match and the top level
+
+The match and the top level had no wire loads. They now carry plain capacitors from a floorplan
+estimate (cells/hak24e.sp and cells/match.sp give each route's length, width and layer): 10 fF on
+each tank node, 7.5 fF on CT, 8 fF on BUFD, 7 and 4 fF on L_n's leads, 6 fF on the drain, 12 fF on
+the series node (with C_s's Metal5 bottom plate) and 10 fF at the port. With the old values the
+carrier fell by about 1.3 codes and the drain load moved, so the parts were re-centred in the order
+of the frequency plan. Figures are tx and stab from `signoff sim signoff/hak24e.toml` on working
+trees, oscillator and core extracted, match schematic.
+
+| Step | Change | Result |
+|---|---|---|
+| tank | 179 to 172 pH, for 10 fF on about 243 fF a side | trim codes unchanged: 3 at tt, 1 at ss_hot (tune) |
+| L-section | L_s 205 to 210 pH, L_p 90 to 93 pH, C_p 8.9 to 8.7 um | drain sees 20.35 ohm and 95.7 pH at 24.15 GHz against 20.34 ohm and 95.6 pH before, trap null at 48.4 GHz (AC run of the match alone) |
+| L_buf 84 pH | first guess, 8 fF on about 510 fF | 3.96 dBm at tt, 2.58 at ss_hot (2.81 before the wire loads) |
+| L_buf 86, 82, 80, 78, 76, 74 pH | ss_hot: 2.48, 2.67, 2.73, 2.77, 2.79, 2.77 dBm; tt: 4.00 (82), 4.03, 4.05, 4.05, 4.03 | 78 pH kept: the top is flat from 74 to 80 pH. ff_cold at 78 pH gives 4.53 dBm, 0.91 V peak drain and 1.335 V largest stress |
+| C_sh 5.2 um | for the drain's 6 fF | 2.59 against 2.58 dBm at ss_hot, so C_sh stays at 5.5 um and the core's layout is unchanged |
+| L_n | checked, not changed | S12 null 24.12, 24.96, 24.83 and 22.95 GHz at tt, ss_hot, ss_cold and ff_cold, as before; least K of the output stage 1.26 to 1.62 |
+
+The 85 pH buffer load was already on the high side of its optimum before the wire loads: the
+switch gate swing at ss_hot went from 0.38 V at 84 pH to 0.41 V at 78 pH. ss_hot stays under its
+3.06 dBm target (pending row ss_hot_drive).
