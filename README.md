@@ -23,20 +23,21 @@ nanoseconds. The oscillator's own sign-off is `signoff/vco.toml`. The datasheet 
 ```
             VDD                         VDD                       VDDPA
              |                           |                          |
-  IREF ->[bias]---- VBP (tail gate)     L_buf 85p                  L_dc 97p
+  IREF ->[bias]---- VBP (tail gate)     L_buf 78p                  L_dc 97p
              |  VBN, VCAS                |                          |
-             |  VSW (own leg)   Cin      |   Cc       L_n 340p  Cn   |     C_s   L_s 205p
+             |  VSW (own leg)   Cin      |   Cc       L_n 340p  Cn   |     C_s   L_s 210p
   VTUNE ->[vco]--- TANKP ------||--[cascode]--||--+--ind--||-R-+---- D --+--||---ind---+--- RFOUT
   B2 B1 B0 ->|  -- TANKN ------||--[dummy]        |              |   |   |             |   50 ohm
-  EN_OSC  -> |  L_tank 179p x2                  gate--0.76R-[switch 400u] C_sh 46f     L_p 90p
+  EN_OSC  -> |  L_tank 172p x2                  gate--0.76R-[switch 400u] C_sh 46f     L_p 93p
   EN_PA   ->[bias]                                  |              |   |   |             |
-            VSS                                    VSS            VSS VSS VSS          C_p 121f
+            VSS                                    VSS            VSS VSS VSS          C_p 116f
                                                                                         |
   request, band  ->[hak24e_ctrl]-> EN_OSC, EN_PA, B2..B0                               VSS
 
   hak24e_core (drawn, 21988 um2): bias, buffer with its coupling and dummy, pa_switch with Cn and C_sh
   vco (drawn, 5200 um2): pair, tail with its 2f0 trap, enable, varactor and band bank
-  match and every inductor stay schematic; hak24e_ctrl is placed and routed by the stock flow
+  match and every inductor stay schematic, with estimated wire loads between the blocks;
+  hak24e_ctrl is placed and routed by the stock flow
 ```
 
 ## Results
