@@ -50,7 +50,7 @@ ven_pa en_pa_in 0 0
 xdrive_pa en_pa en_pa_in vlogic 0 sg13g2_buf_4
 xcore vdd 0 iref en_pa vbp tankp tankn bufd swg neut drain hak24e_core
 xlbuf vdd bufd ind l=78p
-xln swg neut ind l=340p
+xln swg neut ind l=320p
 cwbufd bufd 0 8f
 cwswg swg 0 7f
 cwneut neut 0 4f

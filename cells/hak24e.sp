@@ -9,7 +9,7 @@ XLTN CT TANKN ind l=172p
 
 XCORE VDD VSS IREF EN_PA VBP TANKP TANKN BUFD SWG NEUT DRAIN hak24e_core
 XLBUF VDD BUFD ind l=78p
-XLN SWG NEUT ind l=340p
+XLN SWG NEUT ind l=320p
 
 XMATCH VDDPA VSS DRAIN RFOUT match
 

@@ -1,7 +1,8 @@
 * pa_switch: class E switch with its neutralization capacitor and shunt capacitance
 
-* L_n (340 pH) runs outside from SWG to NEUT. With Cn in series it places the S12 null
-* of the output stage at 24.15 GHz with the Cgd seen at the gate bias.
+* L_n (320 pH) runs outside from SWG to NEUT. With Cn in series it places the S12 null
+* of the output stage near 24.15 GHz with the Cgd seen at the gate bias. The buffer's load
+* is in that loop too: with L_buf at 78 pH, 340 pH left ff_cold with only a dip at 16 GHz.
 .subckt pa_switch VSS VSW SWG DRAIN NEUT
 
 * switch, 400 um in 5 um fingers

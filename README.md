@@ -25,7 +25,7 @@ nanoseconds. The oscillator's own sign-off is `signoff/vco.toml`. The datasheet 
              |                           |                          |
   IREF ->[bias]---- VBP (tail gate)     L_buf 78p                  L_dc 97p
              |  VBN, VCAS                |                          |
-             |  VSW (own leg)   Cin      |   Cc       L_n 340p  Cn   |     C_s   L_s 210p
+             |  VSW (own leg)   Cin      |   Cc       L_n 320p  Cn   |     C_s   L_s 210p
   VTUNE ->[vco]--- TANKP ------||--[cascode]--||--+--ind--||-R-+---- D --+--||---ind---+--- RFOUT
   B2 B1 B0 ->|  -- TANKN ------||--[dummy]        |              |   |   |             |   50 ohm
   EN_OSC  -> |  L_tank 172p x2                  gate--0.76R-[switch 400u] C_sh 46f     L_p 93p

@@ -591,8 +591,14 @@ trees, oscillator and core extracted, match schematic.
 | L_buf 84 pH | first guess, 8 fF on about 510 fF | 3.96 dBm at tt, 2.58 at ss_hot (2.81 before the wire loads) |
 | L_buf 86, 82, 80, 78, 76, 74 pH | ss_hot: 2.48, 2.67, 2.73, 2.77, 2.79, 2.77 dBm; tt: 4.00 (82), 4.03, 4.05, 4.05, 4.03 | 78 pH kept: the top is flat from 74 to 80 pH. ff_cold at 78 pH gives 4.53 dBm, 0.91 V peak drain and 1.335 V largest stress |
 | C_sh 5.2 um | for the drain's 6 fF | 2.59 against 2.58 dBm at ss_hot, so C_sh stays at 5.5 um and the core's layout is unchanged |
-| L_n | checked, not changed | S12 null 24.12, 24.96, 24.83 and 22.95 GHz at tt, ss_hot, ss_cold and ff_cold, as before; least K of the output stage 1.26 to 1.62 |
+| L_n 340 pH, L_buf 84 pH | checked before L_buf moved | S12 null 24.12, 24.96, 24.83 and 22.95 GHz at tt, ss_hot, ss_cold and ff_cold, as before; least K of the output stage 1.26 to 1.62 |
+| L_n 340 pH, L_buf 78 pH | the buffer's load sits in the neutralization loop | stab failed at ff_cold: S12 had only a dip at 15.8 GHz and a shoulder at 22.6 GHz, no minimum between 18.15 and 32.1 GHz (clean-clone `signoff run signoff/core.toml`); the null at tt fell to 23.41 GHz |
+| L_n 330 pH | | nulls 24.17, 25.18 and 25.02 GHz at tt, ss_hot and ss_cold, none inside the window at ff_cold |
+| L_n 300 pH | | nulls 26.14, 26.86, 26.76 and 25.17 GHz; least K at ff_cold 1.15 |
+| L_n 320 pH (kept) | | nulls 24.87, 25.76, 25.63 and 23.53 GHz, least K 1.25 to 1.75; tx gives 4.03, 2.74 and 4.53 dBm at tt, ss_hot and ff_cold (2.77 at ss_hot with 340 pH). ff_cold now trims at code 5 |
 
 The 85 pH buffer load was already on the high side of its optimum before the wire loads: the
 switch gate swing at ss_hot went from 0.38 V at 84 pH to 0.41 V at 78 pH. ss_hot stays under its
-3.06 dBm target (pending row ss_hot_drive).
+3.06 dBm target (pending row ss_hot_drive). The S12 null now lies within 0.62 GHz of the carrier at
+ff_cold but 1.61 GHz above it at ss_hot. The null at ff_cold has a second, deeper dip near 16 GHz
+beside it, so L_n keeps some room on the short side rather than centring the spread.

@@ -7,7 +7,7 @@ each finding with the run or test that shows it closed, or says why it is still 
 | # | Failing case | Severity | Fix in the design | Evidence | State |
 |---|---|---|---|---|---|
 | R1 | L-section with its shunt arm at the drain can only present 50 ohm or more, so power falls below 2 dBm | high | `match` has the shunt arm across RFOUT and the series arm (1 pF, 205 pH) towards the drain | stab prints the parallel R and L that match presents to the drain at 24.15 GHz with the port in 50 ohm (19.9 ohm and 97.7 pH at tt). The planted fault `lsection_reversed` turns the section round; the model_match bench then sees 45 ohm at the drain and the model gives 0.77 dBm at tt, and signoff's fault check fails the row model_output_power | closed |
-| R2 | Cgd counted in the class E shunt capacitance although L_n resonates it, so the drain rings near 70 GHz | high | C_sh (46 fF cap_cmim beside the extracted drain wiring) completes the shunt capacitance; L_n (340 pH) is sized for the operating Cgd | stab prints S12 of the output stage at 24.15 GHz with and without L_n; `docs/tx_waveforms_tt.png` shows the drain settling to the rail before the switch turns on | closed |
+| R2 | Cgd counted in the class E shunt capacitance although L_n resonates it, so the drain rings near 70 GHz | high | C_sh (46 fF cap_cmim beside the extracted drain wiring) completes the shunt capacitance; L_n (320 pH since the wire loads) is sized for the operating Cgd | stab prints S12 of the output stage at 24.15 GHz with and without L_n; `docs/tx_waveforms_tt.png` shows the drain settling to the rail before the switch turns on | closed |
 | R3 | DC-feed loss not in the budget, margin to 2 dBm nearly gone at ss_hot | high | two inductors in the output path; tx prints core and output-stage supply power | tx prints the DC feed's, the series arm's, the neutralization branch's and the switch's loss at every corner (datasheet, "Power and efficiency by block"); ss_hot gives 3.26 dBm | closed |
 | R4 | Switch gate swing too small at ss_hot | high | cascode at 16 mA design current, 2 pF Cc (about 7x the gate at bias), gate bias 0.1 V above threshold | tx prints gate_swing_v at every corner in CI; output power at ss_hot is 3.26 dBm | closed for power; the 0.65 V swing target stays in the pending list (0.43 V at ss_hot) |
 | R5 | Buffer DC-coupled to the tank follows the tank swing, not IREF | medium | cap_cmim coupling on both tank sides, gates biased from the mirror through rppd | tx prints ibuf_ma at every corner in CI | closed for the first cut |
@@ -27,7 +27,7 @@ extracted core, whose figures are in the README.
 
 | # | Failing case | Severity | Fix in the design | Evidence | State |
 |---|---|---|---|---|---|
-| R12 | The 200 um switch limits output power whatever the drive | high | switch of 400 um in 5 um fingers, C_sh 46 fF beside the extracted drain wiring, L_n 340 pH, switch gate biased near the reference diode's Vgs from its own leg | tx in CI at every corner (output power, efficiency, peak drain); the switch alone with an ideal gate sine in a hand run | closed, see the README for the ss_hot margin |
+| R12 | The 200 um switch limits output power whatever the drive | high | switch of 400 um in 5 um fingers, C_sh 46 fF beside the extracted drain wiring, L_n 320 pH, switch gate biased near the reference diode's Vgs from its own leg | tx in CI at every corner (output power, efficiency, peak drain); the switch alone with an ideal gate sine in a hand run | closed, see the README for the ss_hot margin |
 | R13 | The bias chain leaves saturation at 1.08 V | high | the reference diode biases the buffer input directly and the switch gate through its own leg switched at VDD, which also brings the output stage up within about 30 ns of EN_PA; the cascode runs at 37 uA/um under a VCAS leg 30 mV below VDD | `make headroom` (`docs/headroom.md`), operating points at the four corners | closed for leg A and the buffer: leg A keeps 104 and 95 mV at ss_hot and ss_cold, M1 76 mV at ss_hot. The oscillator tail is in triode at the slow corners and the switch gate leg's PMOS keeps 15 mV at ss_hot (pending list) |
 | R14 | The neutralization does not isolate; pulling comes through the buffer | high | L_n at the S12 null on the extracted core; RC filters on VSW, VBN and the reference side; a 75 fF MIM from the cascode node into the dummy input | stab prints s12_null_ghz and S12 at f0 with and without L_n; pull prints each shift with its control without L_n | closed: the control without L_n pulls at least twice as far at every corner (0.81 against 1.64 MHz at ff_cold). The S12 null sits at 24.0 to 24.8 GHz but at 22.8 GHz at ff_cold (pending list) |
 | R15 | Off band switches see 1.72 V at ff_cold | high | each band bit is a differential switch whose off nodes sit at the tank common mode through rhigh | tx and pull print the largest Vgs, Vgd and Vds of every MOS, held at 1.65 V at ff_cold by the project's own rows | see the stress rows in the README |
