@@ -27,6 +27,7 @@ ROWS = [
     ("S12 null of the output stage near f0 (GHz)", "printed", "stab", "s12_null_ghz", "{:.1f}", None),
     ("Start-up to 90% amplitude (ns)", "at most 5", "start", "t90_ns", "{:.2f}", None),
     ("Model output power error (dB, model)", "at most 1", "model", "pout_err_db", "{:.2f}", None),
+    ("Largest model error off its fit set (dB, model)", "at most 1 (own row)", "model", "pout_err_offfit_worst_db", "{:.2f}", None),
     ("Largest held stress of any MOS, 50 ohm (V)", "at most 1.6 (own rows)", "tx", "stress_max_v", "{:.3f}", None),
     ("Same at 1.32 V and 0.38 V (V)", "at most 1.6 (own rows)", "tx", "stress_max_v", "{:.3f}", "top"),
     ("Largest held stress over the 2:1 loads (V)", "at most 1.6 (own rows)", "pull", "stress_max_v", "{:.3f}", None),

@@ -54,13 +54,33 @@ oscillator and the core extracted; the figures are in the README.
 | R28 | An amplitude loop overshoots at enable | high | no loop: the feed-forward has no state to wind up | start prints the largest stress over the enable transient (rows stress_start, stress_start_slow_top) | see signoff/pending for the start stress at ss with 1.32 V |
 | R29 | A loop's phase margin cannot come from an AC run | high | no loop, so no loop stability to show | none needed | not applicable |
 
+## Review of the drawn oscillator and of the drive-margin plan
+
+These findings came from a review of the revision with both active blocks drawn (R30 to R35) and
+of the plan to repair them (R36 to R40). "CI" means `signoff run` on a clean clone with the
+oscillator and the core extracted.
+
+| # | Failing case | Severity | Fix in the design | Evidence | State |
+|---|---|---|---|---|---|
+| R30 | The tail gate's noise is frequency noise that pn does not count, about -115 dBc/Hz at tt | high | none yet: the RC filter on the tail gate and the bias-path term in pn are not built | pending row pn_bias_path | open |
+| R31 | The model is judged only where R_ON was fitted | high | the model bench freezes one parameter set per corner from block runs, then judges supply pairs outside the fit set and a band code and VTUNE off the tank's grid; a point in the fit set is refused | model in CI (model_offfit at most 1 dB, model_offfit_target 0.5 dB stretch); tests/test_model.py | closed |
+| R32 | The match and the top level carry no wire loads | high | plain capacitors from a floorplan estimate on every route between the blocks and inside the match; tank 172 pH, L_buf 78 pH, L_s 210 pH, trap 93 pH with 116 fF, L_n 320 pH | every row in CI; docs/failures.md, "Wire loads on the match and the top level" | closed |
+| R33 | CI near its limit with a second variant to come | medium | benches listed longest first, so the sequence starts first; each bench run leaves its CPU time and `docs/cpu_budget.py` tabulates it; `make signoff` prints each configuration's wall and CPU time | docs/cpu-budget.md | open for CPU: the run stays over 200 CPU-minutes (pending row ci_time) |
+| R34 | Output power rests on the drive chain's exact capacitances | high | none yet | pending row by_finger_margin | open |
+| R35 | The rfmode=1 comparison used the merged form as its control | medium | none yet: the comparison against the by-finger control waits for the by-finger make target | pending row by_finger_margin | open |
+| R36 | By-finger trim rows would fight the rows that stand | medium | the plan for R34 keeps the by-finger row at tt alone with a fresh trim | not built | open |
+| R37 | A tail filter kicks the start and counts noise twice | medium | the plan for R30 takes at least 10 pF of MOS capacitance, a fast path after the filter, and CT's own current noise only | not built | open |
+| R38 | Off-fit points that are fit points | high | the fit set is an explicit value of the bench and the judged points are checked against it | tests/test_model.py; model in CI | closed |
+| R39 | A split sequence bench saves no wall time | medium | the sequence stays one deck, started first | signoff/hak24e.toml lists it first | closed |
+| R40 | Wire loads after the re-centring would undo it | medium | wire loads first, then L_tank, L_buf, the L-section, C_sh and L_n, in that order | docs/failures.md, "Wire loads on the match and the top level" | closed |
+
 Lesser points:
 
 | Point | Answer | Evidence |
 |---|---|---|
 | stab prints K alone; the output stage without L_n has K under 1 | stab prints the least mu beside K for the buffer, the output stage and the stage without L_n, with their frequencies; own rows hold mu above 1 for the buffer and the output stage | stab in CI; tests/test_stab.py. The stage without L_n is potentially unstable (K 0.6 to 0.8), which the pull control accepts: it runs only as a comparison |
 | L_p missing from the tx power split | tx prints loss_trap_mw and takes it out of the switch's figure | tests/test_carrier.py |
-| match and top level carry no estimated wire loads | not mended: the match stays schematic, and 20, 10 and 30 fF at the drain, series node and port move the drain load from 20.3 to 17.8 ohm, which needs C_sh and L_n re-tuned with the match drawn | open |
+| match and top level carry no estimated wire loads | mended: see R32 above | CI |
 | dummy input loads tank N unlike the active input | not mended: the dummy still has drain and source at VSS | open |
 | XDREF is one 1.6 um finger against M1's 2 um fingers, in another block | not mended: a 2 um reference finger at 100 uA runs the buffer at 50 uA/um (12 mA) unless M1 grows by a quarter, which loads tank P further | open |
 | start runs code 3 at 0.6 V everywhere | start trims at each corner first | start in CI prints code and VTUNE |
@@ -68,3 +88,6 @@ Lesser points:
 | pn leaves out the varactors' bias resistors | pn prints pn_bias_dbchz and adds it | pn in CI; tests/test_pn.py |
 | stale sizes in this table and the vco header | R2, R6 and R19 above and the vco header are up to date | this file, cells/vco.sp |
 | a reset during transmit drops both enables at once | the off time also counts from reset | ctrl bench |
+| `cells/buffer.sp` calls the dummy input a balanced load | the comment now says that the dummy loads tank N with about twice the active input's capacitance | cells/buffer.sp; pending row dummy_input |
+| the README's CI limit and the pending row's 45 min differ | both name 45 minutes of wall time on eight cores and 200 CPU-minutes | README, signoff/pending |
+| LEF abstracts of the drawn blocks | `make lef` writes both from the GDS with Magic; the lef check of core and vco judges them | `signoff run` of core and vco in CI |
