@@ -64,3 +64,47 @@ def test_merged_netlist_merges_to_itself():
     once = merge_fingers.merge(NETLIST)
     twice = merge_fingers.merge("\n".join(once))
     assert devices(twice) == devices(once)
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+EXTRACTED = (CASES / "by_finger_extracted.spice").read_text()
+SCHEMATIC = (CASES / "by_finger_schematic.sp").read_text()
+
+
+def test_named_device_keeps_magic_fingers():
+    lines = merge_fingers.merge(EXTRACTED, ["XS1.XSW"], SCHEMATIC)
+    merged = devices(lines)
+    # XS1.XSW is gate xs1_gate with A and VSS, written as Magic wrote it
+    assert "X2 A xs1_gate VSS VSS sg13_lv_nmos ad=0.4p pd=2.4u as=0.6p ps=4u w=2u l=0.13u pre_layout=0" in lines
+    assert "X3 VSS xs1_gate A VSS sg13_lv_nmos ad=0.2p pd=1u as=0.4p ps=2.4u w=2u l=0.13u pre_layout=0" in lines
+    assert "w=4u" in merged["X0"] and "ng=2" in merged["X0"]
+    assert "w=4u" in merged["X4"] and "ng=2" in merged["X4"] and "X5" not in merged
+
+
+def test_device_at_the_top_by_its_own_name():
+    merged = devices(merge_fingers.merge(EXTRACTED, ["XM0"], SCHEMATIC))
+    assert "X1" in merged and "w=2u" in merged["X0"] and "ng" not in merged["X0"]
+    assert "ng=2" in merged["X2"] and "ng=2" in merged["X4"]
+
+
+def test_flattened_nets():
+    flat = {device[0]: device for device in merge_fingers.schematic_devices(SCHEMATIC, "cell")}
+    assert flat["XS2.XSW"][1:6] == ("sg13_lv_nmos", "b", "xs2_gate", "vss", "vss")
+    assert flat["XM0"][-1] == 2
+
+
+def test_unknown_or_ambiguous_name_fails():
+    with pytest.raises(merge_fingers.MergeError, match="0 MOS"):
+        merge_fingers.merge(EXTRACTED, ["XFOO"], SCHEMATIC)
+    with pytest.raises(merge_fingers.MergeError, match="2 MOS"):
+        merge_fingers.merge(EXTRACTED, ["XSW"], SCHEMATIC)
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge(EXTRACTED, ["XM0"], None)
+
+
+def test_finger_count_must_agree():
+    with pytest.raises(merge_fingers.MergeError, match="fingers"):
+        merge_fingers.merge(EXTRACTED, ["XS1.XSW"], SCHEMATIC.replace("ng=2\n.ends\n", "ng=3\n.ends\n"))
+    renamed = EXTRACTED.replace("X3 VSS xs1_gate", "X3 VSS xs1_other")
+    with pytest.raises(merge_fingers.MergeError, match="fingers"):
+        merge_fingers.merge(renamed, ["XS1.XSW"], SCHEMATIC)
