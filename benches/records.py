@@ -1,4 +1,4 @@
-"""The longer sweeps outside CI and their records in docs/: headroom, crossings and pull-step."""
+"""The longer sweeps outside CI and their records in docs/: headroom, crossings, pull-step and by-finger."""
 
 import argparse
 import json
@@ -6,12 +6,16 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import carrier  # noqa: E402
 import headroom  # noqa: E402
 import spice  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+import merge_fingers  # noqa: E402
 
 ROOT = spice.ROOT
 CONFIG = "benches/sweeps.toml"
@@ -291,7 +295,129 @@ def make_pull_step():
         raise RecordError(f"shift_mhz moved by {difference:.3f} MHz when the step was halved")
 
 
-RECORDS = {"headroom": make_headroom, "crossings": make_crossings, "pull-step": make_pull_step}
+# Drive chain by finger
+
+# the six RF devices, each with the drawn block that holds it and the variable naming its netlist
+FINGER_DEVICES = {"XMP": "vco", "XMN": "vco", "XM1": "hak24e_core", "XM2": "hak24e_core",
+                  "XM1D": "hak24e_core", "XSW": "hak24e_core"}
+NETLIST_VARS = {"vco": "vco_netlist", "hak24e_core": "core_netlist"}
+EXTRACTED = ROOT / "build" / "extracted"
+FINGER_FIGURES = ["code", "vtune_v", "f_ghz", "pout_dbm", "eff_pct", "gate_swing_v", "vbuf_peak_v", "tank_amplitude_v"]
+FINGER_SECTION = "## Drive chain by finger"
+
+
+def finger_forms():
+    """Each form's name and the devices it leaves finger by finger: the control, each device, all six."""
+    return [("merged", [])] + [(name, [name]) for name in FINGER_DEVICES] + [("all six", list(FINGER_DEVICES))]
+
+
+def finger_netlists(form, names, folder):
+    """-D settings pointing signoff at the form's netlists, written under folder."""
+    settings = []
+    for cell, variable in NETLIST_VARS.items():
+        chosen = [name for name in names if FINGER_DEVICES[name] == cell]
+        if not chosen:
+            continue
+        source = EXTRACTED / f"{cell}.spice"
+        if not source.is_file():
+            raise RecordError(f"{source} is missing; run make extracted vco-extracted")
+        schematic = "\n".join(path.read_text() for path in merge_fingers.schematic_files(cell))
+        try:
+            lines = merge_fingers.merge(source.read_text(), chosen, schematic)
+        except merge_fingers.MergeError as error:
+            raise RecordError(f"{form}: {error}") from None
+        target = folder / f"{cell}.spice"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        note = f"* {cell} from {source.name}, fingers merged except {' '.join(chosen)}"
+        target.write_text("\n".join([note] + lines) + "\n")
+        settings += ["-D", f"{variable}={target.relative_to(ROOT)}"]
+    return settings
+
+
+def finger_run(form, settings, out):
+    """tx at tt for one form. Returns its figures, or the reason it gave none."""
+    command = ["signoff", "sim", CONFIG, "tx", "--corner", "tt", "--samples", "0", "-j", "1",
+               "--out", str(out), *settings]
+    print("$ " + " ".join(command), flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (out.parent / f"{out.name}.log").write_text(done.stdout + done.stderr)
+    # a missed row at tt makes signoff sim exit non-zero, so we take what tx printed
+    try:
+        return bench_figures(out, "tx", "tt", FINGER_FIGURES)
+    except (RecordError, spice.SimulationError) as error:
+        reasons = printed_lines(done.stdout + done.stderr, ["tx"], "tt")
+        return f"{error}" + (f" ({reasons[-1]})" if reasons else "")
+
+
+def finger_rows(results):
+    rows = []
+    for form, figures in results.items():
+        if isinstance(figures, str):
+            rows.append([form, "no figures: " + figures.replace("|", "/")] + [""] * 7)
+            continue
+        rows.append([form, f"{figures['code']:g}", f"{figures['vtune_v']:.3f}", f"{figures['f_ghz']:.3f}",
+                     f"{figures['pout_dbm']:.2f}", f"{figures['eff_pct']:.1f}", f"{figures['gate_swing_v']:.3f}",
+                     f"{figures['vbuf_peak_v']:.3f}", f"{figures['tank_amplitude_v']:.3f}"])
+    return rows
+
+
+def finger_record(results, command, schematic_revision):
+    lines = [
+        FINGER_SECTION,
+        "",
+        "The kit's PSP card gives a device written finger by finger (one instance a finger, as Magic",
+        "extracts it) about 0.6 fF more gate capacitance a finger than the same device written with ng",
+        "fingers. With all six RF devices in that form the trim at tt had moved from code 3 to code 0 and",
+        "the output power from about 4.1 to -0.2 dBm. To find the device that carries the loss, each of",
+        "XMP and XMN in the oscillator and XM1, XM2, XM1D and XSW in the core was left finger by finger",
+        "alone (`layout/merge_fingers.py --by-finger`), with every other device merged, and then all six",
+        "together. Each form runs tx at tt with its own trim. \"merged\" is the netlist of record.",
+        "",
+        f"This record was made by `{command}` on revision {schematic_revision}, which runs",
+        f"`signoff sim {CONFIG} tx --corner tt --samples 0` once for each form, with `-D vco_netlist=...`",
+        "and `-D core_netlist=...` for the forms that change a block. The oscillator and the core are",
+        "extracted, and the match and the inductors are schematic. The swing of the switch gate (SWG) is",
+        "half its peak to peak, and the tank amplitude is the differential one.",
+        "",
+        markdown_table(["Form", "Band code", "VTUNE (V)", "Carrier (GHz)", "Output power (dBm)", "Drain efficiency (%)",
+                        "Switch gate swing (V)", "BUFD peak (V)", "Tank amplitude (V)"], finger_rows(results)),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def replace_section(document, section):
+    """The document with its by-finger section replaced, keeping any text that follows the table."""
+    start = document.find(FINGER_SECTION + "\n")
+    if start < 0:
+        return document.rstrip("\n") + "\n\n" + section
+    end = document.find("\n## ", start + len(FINGER_SECTION))
+    end = len(document) if end < 0 else end + 1
+    old = document[start:end].splitlines()
+    table = [index for index, line in enumerate(old) if line.startswith("|")]
+    after = "\n".join(old[table[-1] + 1:]).strip("\n") if table else ""
+    new = section + ("\n" + after + "\n" if after else "")
+    return document[:start] + new + ("\n" + document[end:] if end < len(document) else "")
+
+
+def make_by_finger():
+    folder = OUT / "by-finger"
+    jobs = []
+    for form, names in finger_forms():
+        tag = form.replace(" ", "_")
+        jobs.append((form, finger_netlists(form, names, folder / "netlists" / tag), folder / tag))
+    # two forms at a time, one ngspice each
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        figures = list(pool.map(lambda job: finger_run(*job), jobs))
+    results = {form: found for (form, _, _), found in zip(jobs, figures)}
+    document = DOCS / "failures.md"
+    document.write_text(replace_section(document.read_text(), finger_record(results, "make by-finger", STARTED_AT)))
+    print(f"wrote {FINGER_SECTION[3:]} in {document}")
+    missing = [form for form, found in results.items() if isinstance(found, str)]
+    if missing:
+        raise RecordError(f"no figures for {', '.join(missing)}; see docs/failures.md")
+
+
+RECORDS = {"headroom": make_headroom, "crossings": make_crossings, "pull-step": make_pull_step, "by-finger": make_by_finger}
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="sweeps outside CI and their records")

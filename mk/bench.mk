@@ -1,6 +1,6 @@
 # longer sweeps outside CI, each writing its record in docs/
 
-.PHONY: headroom crossings pull-step rfmode
+.PHONY: headroom crossings pull-step rfmode by-finger
 
 headroom: setup extracted vco-extracted
 	$(PYTHON) benches/records.py headroom
@@ -10,6 +10,10 @@ crossings: setup extracted vco-extracted
 
 pull-step: setup extracted vco-extracted
 	$(PYTHON) benches/records.py pull-step
+
+# tx at tt with each RF device alone, then all six, left finger by finger as Magic extracts them
+by-finger: setup extracted vco-extracted
+	$(PYTHON) benches/records.py by-finger
 
 # The kit's rfmode=1 card on the RF devices against rfmode=0 at the four corners of the comparison.
 # It writes no record: each corner's command.log holds the figures.
