@@ -150,7 +150,9 @@ other shape is hidden under obstructions. `make signoff` builds them first, and 
 Longer sweeps stay out of CI and write their records in `docs/`: `make headroom` (operating
 points of the bias, the buffer and the oscillator tail at the four corners), `make crossings`
 (each block's shortest bench at the crossings of the specification's ranges) and `make
-pull-step` (pull at 0.1 ps against 0.2 ps). `make curves` sweeps every band code over VTUNE at
+pull-step` (pull at 0.1 ps against 0.2 ps). `make by-finger` runs tx at tt with each of the six RF
+devices left finger by finger in turn (`layout/merge_fingers.py --by-finger XSW`), then all six,
+and writes its table into "Drive chain by finger" in Design failures. `make curves` sweeps every band code over VTUNE at
 tt, and `make plots` draws the datasheet's plots from it and from the last `make signoff`.
 
 On this machine (8 cores) a whole-circuit transient of 4 ns takes about 10 s, and the whole
