@@ -602,3 +602,42 @@ switch gate swing at ss_hot went from 0.38 V at 84 pH to 0.41 V at 78 pH. ss_hot
 3.06 dBm target (pending row ss_hot_drive). The S12 null now lies within 0.62 GHz of the carrier at
 ff_cold but 1.61 GHz above it at ss_hot. The null at ff_cold has a second, deeper dip near 16 GHz
 beside it, so L_n keeps some room on the short side rather than centring the spread.
+
+## Drive chain by finger
+
+The kit's PSP card gives a device written finger by finger (one instance a finger, as Magic
+extracts it) about 0.6 fF more gate capacitance a finger than the same device written with ng
+fingers. With all six RF devices in that form the trim at tt had moved from code 3 to code 0 and
+the output power from about 4.1 to -0.2 dBm. To find the device that carries the loss, each of
+XMP and XMN in the oscillator and XM1, XM2, XM1D and XSW in the core was left finger by finger
+alone (`layout/merge_fingers.py --by-finger`), with every other device merged, and then all six
+together. Each form runs tx at tt with its own trim. "merged" is the netlist of record.
+
+This record was made by `make by-finger` on revision 94b8f8d, which runs
+`signoff sim benches/sweeps.toml tx --corner tt --samples 0` once for each form, with `-D vco_netlist=...`
+and `-D core_netlist=...` for the forms that change a block. The oscillator and the core are
+extracted, and the match and the inductors are schematic. The swing of the switch gate (SWG) is
+half its peak to peak, and the tank amplitude is the differential one.
+
+| Form | Band code | VTUNE (V) | Carrier (GHz) | Output power (dBm) | Drain efficiency (%) | Switch gate swing (V) | BUFD peak (V) | Tank amplitude (V) |
+|---|---|---|---|---|---|---|---|---|
+| merged | 3 | 0.524 | 24.148 | 4.03 | 35.2 | 0.492 | 1.828 | 1.098 |
+| XMP | 2 | 0.493 | 24.148 | 4.05 | 35.3 | 0.499 | 1.837 | 1.118 |
+| XMN | 2 | 0.495 | 24.148 | 4.06 | 35.4 | 0.500 | 1.838 | 1.117 |
+| XM1 | 2 | 0.524 | 24.148 | 3.70 | 32.3 | 0.398 | 1.708 | 1.108 |
+| XM2 | no figures: not finished when this record was committed |  |  |  |  |  |  |  |
+| XM1D | no figures: not finished when this record was committed |  |  |  |  |  |  |  |
+| XSW | no figures: not finished when this record was committed |  |  |  |  |  |  |  |
+| all six | no figures: not finished when this record was committed |  |  |  |  |  |  |  |
+
+XM2, XM1D, XSW and all six together had not finished when this record was committed, so the
+reading below rests on the control, the pair and XM1. The tank does not carry the loss. Either
+device of the pair alone moves the trim down one code, as its added capacitance on the tank
+should, and leaves the tank amplitude and the output power where they were (1.12 V and 4.05 dBm
+against 1.10 V and 4.03 dBm). XM1 alone costs 0.33 dB and 2.9 points of drain efficiency with the
+tank amplitude unchanged, while BUFD falls by 0.12 V and the switch gate swing by a fifth. Its
+added gate capacitance sits behind the 154 fF input coupling capacitor, so the input gets a
+smaller share of the tank swing and the buffer drives the switch gate less. That is a fraction of
+the 4.2 dB lost with all six, and the rest is expected from XM2 at BUFD (the buffer's resonance
+with its 78 pH load) and from XSW (its gate in the same resonance through Cc, its drain in the
+output stage's tuning), which the missing rows will separate.
