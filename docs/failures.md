@@ -565,6 +565,11 @@ took the gate bias 20 mV down (2.75 dBm at ss_hot). A wider enable switch (15 um
 the diode brought 2.84 dBm. A larger buffer coupling capacitor (13 um) would have added drive
 but moved code 0 to 23.27 GHz at ss_hot (hand run), so it stays at 10 um.
 
+With the wire loads and the tank at 172 pH (see "Wire loads on the match and the
+top level") the start bench at ss with 1.32 V gives 1.593 V (clean-clone `.ci/run` of a60675d),
+under the kit's 1.6 V by 7 mV, so that row is met. The 1.55 V window is still not, and the margin
+is too thin to count as closed for the pair; the amplitude loop stays the fix.
+
 ## S12 null under 18 GHz at ff_cold with a stronger switch gate leg
 
 With the switch gate leg's own mirror at 94 uA (XNSM 1.5 um, so about 375 uA in XPSW), the stab
