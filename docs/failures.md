@@ -646,3 +646,12 @@ smaller share of the tank swing and the buffer drives the switch gate less. That
 the 4.2 dB lost with all six, and the rest is expected from XM2 at BUFD (the buffer's resonance
 with its 78 pH load) and from XSW (its gate in the same resonance through Cc, its drain in the
 output stage's tuning), which the missing rows will separate.
+
+## CI: the sequence starts last
+
+The sequence bench runs about 19 minutes a corner, against at most 10 for any other run, and it
+starts last, so the end of CI runs four processes on eight cores. Listing its [[bench]] first
+did not move it, and neither did its rows in a file included ahead of the locked limits: in both
+clean-clone runs signoff started tx, tune, pull and pn first, in the order of the locked rows,
+and the own rows' benches after them. The sequence's start cannot be moved from the
+configuration, so its wall time has to come down by CPU savings elsewhere (docs/cpu-budget.md).
