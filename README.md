@@ -42,59 +42,64 @@ nanoseconds. The oscillator's own sign-off is `signoff/vco.toml`. The datasheet 
 
 ## Results
 
-Every figure below comes from a run of `.ci/run` on a clean clone of revision 6efc75f, at the four
-corners, with the oscillator and the core extracted; the match and the inductors are schematic,
-and the model's figures are the model's. The table is printed by `docs/results.py` from that
-run's folders. `signoff run signoff/core.toml` and `signoff run signoff/vco.toml` end SIGNOFF PASS
-on the two drawn blocks (DRC, LVS, extraction, stability or start-up, and each planted layout
-fault). `signoff run signoff/hak24e.toml` ends SIGNOFF OPEN: every row of the specification holds
-and all three planted faults are caught, but our own stress row over the EN_OSC edge at ss with
-1.32 V reads 1.616 V against the kit's 1.6 V, and stands in `signoff/pending` with the other
-design targets not met yet. CI prints that list.
+Every figure below comes from a run of `.ci/run` on a clean clone of revision a6e8ab5, at the four
+corners, with the oscillator and the core extracted; the match and the inductors are schematic
+with estimated wire loads, and the model's figures are the model's. The table is printed by
+`docs/results.py` from that run's folders. All three configurations end SIGNOFF PASS:
+`signoff/core.toml` and `signoff/vco.toml` on the two drawn blocks (DRC, LVS, extraction, LEF,
+stability or start-up, and each planted layout fault), and `signoff/hak24e.toml` with every row
+of the specification and every own row met and all three planted faults caught. Design targets
+beyond the rows stay in `signoff/pending`, which CI prints.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Carrier (GHz), code / VTUNE from the trim search | 24.05 to 24.25 | 24.147 (3 / 0.54 V) | 24.162 (1 / 0.62 V) | 24.146 (1 / 0.64 V) | 24.147 (6 / 0.42 V) |
-| Output power (dBm) | at least 2 | 4.11 | 2.81 | 3.89 | 4.57 |
-| Drain efficiency (%) | at least 20 (30 at tt, stretch) | 36.1 | 30.1 | 37.3 | 36.5 |
-| Peak switch drain voltage (V) | at most 1.4 at ff_cold | 0.84 | 0.72 | 0.79 | 0.93 |
-| Total DC power (mW) | at most 45 at tt | 31.1 | 26.3 | 27.0 | 34.4 |
-| Differential tank amplitude (V) | printed | 1.12 | 1.14 | 1.30 | 0.99 |
-| Lowest carrier over VTUNE 0 to 1.2 V (GHz) | at most 24.05 | 23.753 | 23.836 | 23.758 | 23.667 |
-| Highest carrier over VTUNE 0 to 1.2 V (GHz) | at least 24.25 | 24.615 | 24.724 | 24.674 | 24.504 |
-| Tune code's range less a band step and the channel (GHz) | at least 0 (own row) | 0.385 | 0.364 | 0.394 | 0.444 |
-| Shift into 2:1 VSWR (MHz), largest of four phases | at most 10 | 0.18 | 0.45 | 0.14 | 0.31 |
-| Same shift with L_n removed (MHz), control | printed | 2.03 | 1.78 | 1.84 | 2.08 |
-| Phase noise at 10 MHz, estimate (dBc/Hz) | at most -105 (-112 at tt, stretch) | -117.4 | -116.7 | -118.6 | -118.0 |
-| Least K of the buffer, 1 to 40 GHz | above 1 | 2.48 | 3.21 | 2.84 | 2.06 |
-| Least K of the output stage, 1 to 40 GHz | above 1 | 1.32 | 1.54 | 1.24 | 1.19 |
-| Least mu of the output stage, 1 to 40 GHz | above 1 (own row) | 1.017 | 1.020 | 1.020 | 1.010 |
-| S12 null of the output stage near f0 (GHz) | printed | 24.1 | 25.0 | 24.8 | 22.9 |
-| Start-up to 90% amplitude (ns) | at most 5 | 0.91 | 2.22 | 1.25 | 0.57 |
-| Model output power error (dB, model) | at most 1 | 0.07 | 0.17 | 0.12 | 0.00 |
-| Largest held stress of any MOS, 50 ohm (V) | at most 1.6 (own rows) | 1.384 | 1.460 | 1.536 | 1.336 |
-| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.464 | 1.539 |  |
-| Largest held stress over the 2:1 loads (V) | at most 1.6 (own rows) | 1.385 | 1.460 | 1.537 | 1.336 |
-| Largest held stress at VTUNE 0 and 1.2 V (V) | at most 1.6 (own rows) | 1.483 | 1.510 | 1.576 | 1.431 |
-| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.508 | 1.580 |  |
-| Largest held stress over the EN_OSC edge (V) | at most 1.6 (own rows) | 1.439 | 1.481 | 1.563 | 1.375 |
-| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.502 | 1.616 |  |
-| Port power after the logic's sequence (dBm) | at least 2 (own row) | 4.18 | 2.87 | 3.94 | 4.65 |
-| Leak before EN_PA, worse of two requests (dB) | at least 30 (own row) | 50.9 | 51.3 | 50.8 | 50.6 |
-| H2 / H3 at the port (dBc) | printed | -44.2 / -45.6 | -40.3 / -45.4 | -39.7 / -40.0 | -35.3 / -52.6 |
+| Carrier (GHz), code / VTUNE from the trim search | 24.05 to 24.25 | 24.148 (3 / 0.52 V) | 24.164 (1 / 0.60 V) | 24.147 (1 / 0.63 V) | 24.148 (5 / 0.56 V) |
+| Output power (dBm) | at least 2 | 4.03 | 2.74 | 3.81 | 4.53 |
+| Drain efficiency (%) | at least 20 (30 at tt, stretch) | 35.2 | 29.6 | 36.4 | 36.0 |
+| Peak switch drain voltage (V) | at most 1.4 at ff_cold | 0.83 | 0.72 | 0.79 | 0.91 |
+| Total DC power (mW) | at most 45 at tt | 30.9 | 26.1 | 26.7 | 34.1 |
+| Differential tank amplitude (V) | printed | 1.10 | 1.11 | 1.28 | 0.98 |
+| Lowest carrier over VTUNE 0 to 1.2 V (GHz) | at most 24.05 | 23.755 | 23.826 | 23.762 | 23.848 |
+| Highest carrier over VTUNE 0 to 1.2 V (GHz) | at least 24.25 | 24.580 | 24.686 | 24.640 | 24.663 |
+| Tune code's range less a band step and the channel (GHz) | at least 0 (own row) | 0.360 | 0.346 | 0.370 | 0.373 |
+| Shift into 2:1 VSWR (MHz), largest of four phases | at most 10 | 0.35 | 0.47 | 0.25 | 0.37 |
+| Same shift with L_n removed (MHz), control | printed | 2.23 | 2.03 | 2.02 | 2.19 |
+| Phase noise at 10 MHz, estimate (dBc/Hz) | at most -105 (-112 at tt, stretch) | -117.6 | -116.8 | -118.9 | -119.1 |
+| Least K of the buffer, 1 to 40 GHz | above 1 | 2.56 | 3.31 | 2.93 | 2.13 |
+| Least K of the output stage, 1 to 40 GHz | above 1 | 1.49 | 1.75 | 1.41 | 1.25 |
+| Least mu of the output stage, 1 to 40 GHz | above 1 (own row) | 1.017 | 1.021 | 1.021 | 1.007 |
+| S12 null of the output stage near f0 (GHz) | printed | 24.9 | 25.8 | 25.6 | 23.5 |
+| Start-up to 90% amplitude (ns) | at most 5 | 0.98 | 2.42 | 1.34 | 0.61 |
+| Model output power error (dB, model) | at most 1 | 0.11 | 0.21 | 0.15 | 0.03 |
+| Largest model error off its fit set (dB, model) | at most 1 (own row) | 0.12 | 0.18 | 0.17 | 0.05 |
+| Largest held stress of any MOS, 50 ohm (V) | at most 1.6 (own rows) | 1.369 | 1.440 | 1.520 | 1.337 |
+| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.444 | 1.521 |  |
+| Largest held stress over the 2:1 loads (V) | at most 1.6 (own rows) | 1.369 | 1.440 | 1.520 | 1.337 |
+| Largest held stress at VTUNE 0 and 1.2 V (V) | at most 1.6 (own rows) | 1.475 | 1.498 | 1.556 | 1.428 |
+| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.496 | 1.559 |  |
+| Largest held stress over the EN_OSC edge (V) | at most 1.6 (own rows) | 1.418 | 1.460 | 1.546 | 1.375 |
+| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.477 | 1.593 |  |
+| Port power after the logic's sequence (dBm) | at least 2 (own row) | 4.10 | 2.78 | 3.86 | 4.59 |
+| Leak before EN_PA, worse of two requests (dB) | at least 30 (own row) | 50.4 | 50.9 | 50.3 | 50.2 |
+| H2 / H3 at the port (dBc) | printed | -44.6 / -44.3 | -40.5 / -44.4 | -39.9 / -39.7 | -36.0 / -49.8 |
 
 "Held stress" is the largest of |Vgs|, |Vgd|, |Vds| and |Vgb| of every MOS; at every corner it
 is the pair's gate against the substrate, its single-ended tank peak. "Same at 1.32 V" is the
-slow corner with both supplies at the top of their ranges.
+slow corner with both supplies at the top of their ranges. Over the EN_OSC edge there the pair
+reaches 1.593 V, 7 mV under the kit's rating, so it is met with little to spare.
 
-Ten fixed-seed mismatch samples at tt give at least 3.89 dBm, every sample trims at code 3 and
-covers the channel (lowest carrier at most 23.768 GHz, highest at least 24.514 GHz), and the
-chosen code's range exceeds one band step and the channel by at least 0.354 GHz. The stretch
-rows at tt are met: 36.1% drain efficiency and -117.4 dBc/Hz. The phase noise is an estimate in
+Ten fixed-seed mismatch samples at tt give at least 3.81 dBm, every sample trims at code 3 and
+covers the channel (lowest carrier at most 23.769 GHz, highest at least 24.487 GHz), and the
+chosen code's range exceeds one band step and the channel by at least 0.331 GHz. The stretch
+rows at tt are met: 35.2% drain efficiency and -117.6 dBc/Hz. The phase noise is an estimate in
 Leeson's form from `.noise` at the oscillator's operating point, the loaded tank Q and the
-amplitude (-124.4 dBc/Hz at tt), plus the FM noise of the 10 kohm tuning source (-119.3) and of
-the varactors' two 5 kohm bias resistors (-125.4) through Kv; ngspice has no periodic noise
-analysis.
+amplitude (-124.6 dBc/Hz at tt), plus the FM noise of the 10 kohm tuning source (-119.6) and of
+the varactors' two 5 kohm bias resistors (-125.6) through Kv; ngspice has no periodic noise
+analysis. The estimate does not yet count the noise of the tail bias (pending row pn_bias_path).
+
+The model is judged at points where none of its parameters were taken: two supply pairs of the
+3 by 3 grid off its fit set and a band code beside the trim code at VTUNE 0.45 V. Its largest
+error there is 0.18 dB.
 
 The control logic passes its self-checking testbench in Icarus and Verilator with 0 failures and
 shows 0 unknown outputs after reset. It holds EN_OSC low for at least 30 ns after EN_PA falls or
@@ -102,15 +107,18 @@ a reset ends, and raises ready 70 ns after EN_PA. Through the stock OpenROAD flo
 0 violations, and its worst slack with 5% derate is 0.294 ns at the slow Liberty and 0.125 ns at
 the fast one. In the sequence bench the logic runs in d_cosim beside the transistors through a
 first request, a release and a second request with the neighbouring band: the port power after
-the sequence is 4.18, 2.87, 3.94 and 4.65 dBm at tt, ss_hot, ss_cold and ff_cold, ready comes at
-least 32.8 ns after the port reaches 90% of its power, and before EN_PA the port stays at least
-50.6 dB under its final power in both requests. With EN_PA falling, the buffer's current is
-under 0.23% of its on value 10 ns later, and the carrier moves by at most 20 MHz between EN_PA
+the sequence is 4.10, 2.78, 3.86 and 4.59 dBm at tt, ss_hot, ss_cold and ff_cold, ready comes at
+least 31.9 ns after the port reaches 90% of its power, and before EN_PA the port stays at least
+50.2 dB under its final power in both requests. With EN_PA falling, the buffer's current is
+under 0.25% of its on value 10 ns later, and the carrier moves by at most 34 MHz between EN_PA
 low and high at the held trim.
 
-`make crossings` was not rerun on this revision; `docs/crossings.md` holds revision 449b9a2,
-before the oscillator was drawn. The drawn core measures 21988 um2 and the drawn oscillator
-5200 um2. The layouts are shown in `docs/layout.png` and `docs/vco_layout.png`.
+`make crossings` ran on revision a22f63c, before the wire loads (`docs/crossings.md`). It trims
+at the bank's ends at the two crossings with the passives against the transistors (code 0 at
+ff_worst_passives, code 7 at ss_best_passives), gives 1.90 dBm at ss_best_passives, and reaches
+1.616 V over the EN_OSC edge at ss_cold_top; those stand in `signoff/pending`. The drawn core
+measures 21988 um2 and the drawn oscillator 5200 um2. The layouts are shown in
+`docs/layout.png` and `docs/vco_layout.png`.
 
 ## Running it
 
@@ -155,9 +163,11 @@ devices left finger by finger in turn (`layout/merge_fingers.py --by-finger XSW`
 and writes its table into "Drive chain by finger" in Design failures. `make curves` sweeps every band code over VTUNE at
 tt, and `make plots` draws the datasheet's plots from it and from the last `make signoff`.
 
-On this machine (8 cores) a whole-circuit transient of 4 ns takes about 10 s, and the whole
-of `.ci/run` on a clean clone took 48 minutes of wall time (revision 6efc75f), against a CI
-limit of 120 minutes.
+On this machine (8 cores) a whole-circuit transient of 4 ns takes about 10 s. The whole of
+`.ci/run` on a clean clone of a6e8ab5 took 45.6 minutes of wall time, and its three sign-off runs 294.8 CPU-minutes,
+against our targets of 45 minutes on eight cores and 200 CPU-minutes, so that a two-core machine
+lands within CI's 120 minutes. `make signoff` prints each configuration's wall and CPU time, and
+`docs/cpu-budget.md` breaks the CPU time down by bench.
 
 ## Benches
 
