@@ -65,13 +65,13 @@ oscillator and the core extracted.
 | R30 | The tail gate's noise is frequency noise that pn does not count, about -115 dBc/Hz at tt | high | none yet: the RC filter on the tail gate and the bias-path term in pn are not built | pending row pn_bias_path | open |
 | R31 | The model is judged only where R_ON was fitted | high | the model bench freezes one parameter set per corner from block runs, then judges supply pairs outside the fit set and a band code and VTUNE off the tank's grid; a point in the fit set is refused | model in CI (model_offfit at most 1 dB, model_offfit_target 0.5 dB stretch); tests/test_model.py | closed |
 | R32 | The match and the top level carry no wire loads | high | plain capacitors from a floorplan estimate on every route between the blocks and inside the match; tank 172 pH, L_buf 78 pH, L_s 210 pH, trap 93 pH with 116 fF, L_n 320 pH | every row in CI; docs/failures.md, "Wire loads on the match and the top level" | closed |
-| R33 | CI near its limit with a second variant to come | medium | benches listed longest first, so the sequence starts first; each bench run leaves its CPU time and `docs/cpu_budget.py` tabulates it; `make signoff` prints each configuration's wall and CPU time | docs/cpu-budget.md | open for CPU: the run stays over 200 CPU-minutes (pending row ci_time) |
+| R33 | CI near its limit with a second variant to come | medium | each bench run leaves its CPU time and `docs/cpu_budget.py` tabulates it; `make signoff` prints each configuration's wall and CPU time. The sequence cannot be started first: signoff starts the benches in the order of the locked rows, whatever the configuration lists first (docs/failures.md, "CI: the sequence starts last") | docs/cpu-budget.md: 45.6 minutes and 294.8 CPU-minutes on a6e8ab5 | open: the savings found there are not taken yet (pending row ci_time) |
 | R34 | Output power rests on the drive chain's exact capacitances | high | none yet | pending row by_finger_margin | open |
 | R35 | The rfmode=1 comparison used the merged form as its control | medium | none yet: the comparison against the by-finger control waits for the by-finger make target | pending row by_finger_margin | open |
 | R36 | By-finger trim rows would fight the rows that stand | medium | the plan for R34 keeps the by-finger row at tt alone with a fresh trim | not built | open |
 | R37 | A tail filter kicks the start and counts noise twice | medium | the plan for R30 takes at least 10 pF of MOS capacitance, a fast path after the filter, and CT's own current noise only | not built | open |
 | R38 | Off-fit points that are fit points | high | the fit set is an explicit value of the bench and the judged points are checked against it | tests/test_model.py; model in CI | closed |
-| R39 | A split sequence bench saves no wall time | medium | the sequence stays one deck, started first | signoff/hak24e.toml lists it first | closed |
+| R39 | A split sequence bench saves no wall time | medium | the sequence stays one deck | benches/sequence.py | closed for the split; its late start is R33's |
 | R40 | Wire loads after the re-centring would undo it | medium | wire loads first, then L_tank, L_buf, the L-section, C_sh and L_n, in that order | docs/failures.md, "Wire loads on the match and the top level" | closed |
 
 Lesser points:
