@@ -11,8 +11,10 @@ The control logic hak24e_ctrl sequences the enables and holds the band code.
 
 Every figure below names the run that made it and says whether it comes from the model, the
 schematic or the extracted layout. The results table comes from `signoff run
-signoff/hak24e.toml` in `.ci/run` on a clean clone of revision 6efc75f, with the oscillator and
-the core extracted and the match and the inductors schematic. The sections on power by block,
+signoff/hak24e.toml` in `.ci/run` on a clean clone of revision a6e8ab5, with the oscillator and
+the core extracted and the match and the inductors schematic with estimated wire loads. The
+sections after it were not regenerated on that revision: the model table and the logic come
+from 6efc75f, before the wire loads, and the sections on power by block,
 phase noise by part, pulling, crossings and the plots still hold revision 449b9a2, whose
 oscillator was schematic with estimated wire loads and whose tanks were 192 pH; each says so.
 
@@ -62,44 +64,46 @@ hak24e_ctrl drives EN_OSC, EN_PA and the band pins from its own inputs.
 
 ## Results against the specification
 
-From the CI run of 6efc75f (extracted; the model's row is the model's).
+From the CI run of a6e8ab5 (extracted oscillator and core; match and inductors schematic with
+estimated wire loads; the model's rows are the model's).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Carrier (GHz), code / VTUNE from the trim search | 24.05 to 24.25 | 24.147 (3 / 0.54 V) | 24.162 (1 / 0.62 V) | 24.146 (1 / 0.64 V) | 24.147 (6 / 0.42 V) |
-| Output power (dBm) | at least 2 | 4.11 | 2.81 | 3.89 | 4.57 |
-| Drain efficiency (%) | at least 20 (30 at tt, stretch) | 36.1 | 30.1 | 37.3 | 36.5 |
-| Peak switch drain voltage (V) | at most 1.4 at ff_cold | 0.84 | 0.72 | 0.79 | 0.93 |
-| Total DC power (mW) | at most 45 at tt | 31.1 | 26.3 | 27.0 | 34.4 |
-| Differential tank amplitude (V) | printed | 1.12 | 1.14 | 1.30 | 0.99 |
-| Lowest carrier over VTUNE 0 to 1.2 V (GHz) | at most 24.05 | 23.753 | 23.836 | 23.758 | 23.667 |
-| Highest carrier over VTUNE 0 to 1.2 V (GHz) | at least 24.25 | 24.615 | 24.724 | 24.674 | 24.504 |
-| Tune code's range less a band step and the channel (GHz) | at least 0 (own row) | 0.385 | 0.364 | 0.394 | 0.444 |
-| Shift into 2:1 VSWR (MHz), largest of four phases | at most 10 | 0.18 | 0.45 | 0.14 | 0.31 |
-| Same shift with L_n removed (MHz), control | printed | 2.03 | 1.78 | 1.84 | 2.08 |
-| Phase noise at 10 MHz, estimate (dBc/Hz) | at most -105 (-112 at tt, stretch) | -117.4 | -116.7 | -118.6 | -118.0 |
-| Least K of the buffer, 1 to 40 GHz | above 1 | 2.48 | 3.21 | 2.84 | 2.06 |
-| Least K of the output stage, 1 to 40 GHz | above 1 | 1.32 | 1.54 | 1.24 | 1.19 |
-| Least mu of the output stage, 1 to 40 GHz | above 1 (own row) | 1.017 | 1.020 | 1.020 | 1.010 |
-| S12 null of the output stage near f0 (GHz) | printed | 24.1 | 25.0 | 24.8 | 22.9 |
-| Start-up to 90% amplitude (ns) | at most 5 | 0.91 | 2.22 | 1.25 | 0.57 |
-| Model output power error (dB, model) | at most 1 | 0.07 | 0.17 | 0.12 | 0.00 |
-| Largest held stress of any MOS, 50 ohm (V) | at most 1.6 (own rows) | 1.384 | 1.460 | 1.536 | 1.336 |
-| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.464 | 1.539 |  |
-| Largest held stress over the 2:1 loads (V) | at most 1.6 (own rows) | 1.385 | 1.460 | 1.537 | 1.336 |
-| Largest held stress at VTUNE 0 and 1.2 V (V) | at most 1.6 (own rows) | 1.483 | 1.510 | 1.576 | 1.431 |
-| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.508 | 1.580 |  |
-| Largest held stress over the EN_OSC edge (V) | at most 1.6 (own rows) | 1.439 | 1.481 | 1.563 | 1.375 |
-| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.502 | 1.616 |  |
-| Port power after the logic's sequence (dBm) | at least 2 (own row) | 4.18 | 2.87 | 3.94 | 4.65 |
-| Leak before EN_PA, worse of two requests (dB) | at least 30 (own row) | 50.9 | 51.3 | 50.8 | 50.6 |
-| H2 / H3 at the port (dBc) | printed | -44.2 / -45.6 | -40.3 / -45.4 | -39.7 / -40.0 | -35.3 / -52.6 |
+| Carrier (GHz), code / VTUNE from the trim search | 24.05 to 24.25 | 24.148 (3 / 0.52 V) | 24.164 (1 / 0.60 V) | 24.147 (1 / 0.63 V) | 24.148 (5 / 0.56 V) |
+| Output power (dBm) | at least 2 | 4.03 | 2.74 | 3.81 | 4.53 |
+| Drain efficiency (%) | at least 20 (30 at tt, stretch) | 35.2 | 29.6 | 36.4 | 36.0 |
+| Peak switch drain voltage (V) | at most 1.4 at ff_cold | 0.83 | 0.72 | 0.79 | 0.91 |
+| Total DC power (mW) | at most 45 at tt | 30.9 | 26.1 | 26.7 | 34.1 |
+| Differential tank amplitude (V) | printed | 1.10 | 1.11 | 1.28 | 0.98 |
+| Lowest carrier over VTUNE 0 to 1.2 V (GHz) | at most 24.05 | 23.755 | 23.826 | 23.762 | 23.848 |
+| Highest carrier over VTUNE 0 to 1.2 V (GHz) | at least 24.25 | 24.580 | 24.686 | 24.640 | 24.663 |
+| Tune code's range less a band step and the channel (GHz) | at least 0 (own row) | 0.360 | 0.346 | 0.370 | 0.373 |
+| Shift into 2:1 VSWR (MHz), largest of four phases | at most 10 | 0.35 | 0.47 | 0.25 | 0.37 |
+| Same shift with L_n removed (MHz), control | printed | 2.23 | 2.03 | 2.02 | 2.19 |
+| Phase noise at 10 MHz, estimate (dBc/Hz) | at most -105 (-112 at tt, stretch) | -117.6 | -116.8 | -118.9 | -119.1 |
+| Least K of the buffer, 1 to 40 GHz | above 1 | 2.56 | 3.31 | 2.93 | 2.13 |
+| Least K of the output stage, 1 to 40 GHz | above 1 | 1.49 | 1.75 | 1.41 | 1.25 |
+| Least mu of the output stage, 1 to 40 GHz | above 1 (own row) | 1.017 | 1.021 | 1.021 | 1.007 |
+| S12 null of the output stage near f0 (GHz) | printed | 24.9 | 25.8 | 25.6 | 23.5 |
+| Start-up to 90% amplitude (ns) | at most 5 | 0.98 | 2.42 | 1.34 | 0.61 |
+| Model output power error (dB, model) | at most 1 | 0.11 | 0.21 | 0.15 | 0.03 |
+| Largest model error off its fit set (dB, model) | at most 1 (own row) | 0.12 | 0.18 | 0.17 | 0.05 |
+| Largest held stress of any MOS, 50 ohm (V) | at most 1.6 (own rows) | 1.369 | 1.440 | 1.520 | 1.337 |
+| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.444 | 1.521 |  |
+| Largest held stress over the 2:1 loads (V) | at most 1.6 (own rows) | 1.369 | 1.440 | 1.520 | 1.337 |
+| Largest held stress at VTUNE 0 and 1.2 V (V) | at most 1.6 (own rows) | 1.475 | 1.498 | 1.556 | 1.428 |
+| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.496 | 1.559 |  |
+| Largest held stress over the EN_OSC edge (V) | at most 1.6 (own rows) | 1.418 | 1.460 | 1.546 | 1.375 |
+| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.477 | 1.593 |  |
+| Port power after the logic's sequence (dBm) | at least 2 (own row) | 4.10 | 2.78 | 3.86 | 4.59 |
+| Leak before EN_PA, worse of two requests (dB) | at least 30 (own row) | 50.4 | 50.9 | 50.3 | 50.2 |
+| H2 / H3 at the port (dBc) | printed | -44.6 / -44.3 | -40.5 / -44.4 | -39.9 / -39.7 | -36.0 / -49.8 |
 
 Ten fixed-seed mismatch samples at tt (mirror, switch, band capacitor and pair matching, all
-extracted) give at least 3.89 dBm, and every sample trims at code 3 and covers the channel
-(lowest carrier at most 23.768 GHz, highest at least 24.514 GHz). Both stretch rows at tt are
-met. The stress over the EN_OSC edge at ss_cold with 1.32 V (1.616 V) is over our own 1.6 V row
-and stands in the pending list.
+extracted) give at least 3.81 dBm, and every sample trims at code 3 and covers the channel
+(lowest carrier at most 23.769 GHz, highest at least 24.487 GHz). Both stretch rows at tt are
+met. The stress over the EN_OSC edge at ss_cold with 1.32 V (1.593 V) meets our own 1.6 V row by
+7 mV.
 
 The real-number model (model) agrees with the whole circuit (extracted) within the specification's
 1 dB at every corner, from the CI run of 6efc75f. No constant is fitted to a whole-circuit run. Its parameters come from block runs at the same corner in the model bench,
@@ -378,8 +382,10 @@ All from the runs named in their titles.
 
 ## Open items
 
-Every row of the specification is met. What is not met is listed in `signoff/pending`, which
-CI prints, and holds design targets beyond the specification: the switch gate swing (0.43 V at
-ss_hot against 0.65 V), the headroom of the oscillator tail and of the switch gate's bias leg at
-1.08 V, the S12 null at ff_cold, and the two misses at the crossings above. `docs/failures.md`
-records the attempts on each.
+Every row of the specification is met at the four corners of CI, and every own row of
+`signoff/hak24e.toml` with it. What is not met is listed in `signoff/pending`, which CI prints:
+the 1.55 V window on the pair, the drive and gate swing at ss_hot, the bias headroom at 1.08 V,
+the spread of the S12 null, the crossings (the bank's ends with the passives against the
+transistors, and 1.90 dBm at ss_best_passives on a22f63c), the drive chain's margin on its
+capacitances, the bias path in the phase noise, the dummy input, the reference finger and CI
+time. `docs/failures.md` records the attempts on each.
