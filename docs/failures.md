@@ -618,7 +618,7 @@ XMP and XMN in the oscillator and XM1, XM2, XM1D and XSW in the core was left fi
 alone (`layout/merge_fingers.py --by-finger`), with every other device merged, and then all six
 together. Each form runs tx at tt with its own trim. "merged" is the netlist of record.
 
-This record was made by `make by-finger` on revision 94b8f8d, which runs
+This record was made by `make by-finger` on revision b325ef9, which runs
 `signoff sim benches/sweeps.toml tx --corner tt --samples 0` once for each form, with `-D vco_netlist=...`
 and `-D core_netlist=...` for the forms that change a block. The oscillator and the core are
 extracted, and the match and the inductors are schematic. The swing of the switch gate (SWG) is
@@ -630,22 +630,27 @@ half its peak to peak, and the tank amplitude is the differential one.
 | XMP | 2 | 0.493 | 24.148 | 4.05 | 35.3 | 0.499 | 1.837 | 1.118 |
 | XMN | 2 | 0.495 | 24.148 | 4.06 | 35.4 | 0.500 | 1.838 | 1.117 |
 | XM1 | 2 | 0.524 | 24.148 | 3.70 | 32.3 | 0.398 | 1.708 | 1.108 |
-| XM2 | no figures: not finished when this record was committed |  |  |  |  |  |  |  |
-| XM1D | no figures: not finished when this record was committed |  |  |  |  |  |  |  |
-| XSW | no figures: not finished when this record was committed |  |  |  |  |  |  |  |
-| all six | no figures: not finished when this record was committed |  |  |  |  |  |  |  |
+| XM2 | 3 | 0.547 | 24.147 | 3.57 | 31.0 | 0.366 | 1.663 | 1.089 |
+| XM1D | 2 | 0.584 | 24.147 | 4.04 | 35.2 | 0.496 | 1.833 | 1.116 |
+| XSW | 3 | 0.549 | 24.147 | 2.63 | 23.8 | 0.276 | 1.603 | 1.093 |
+| all six | no figures: stopped: Magic's netlists of both blocks unmerged ran one 4 ns trim run in 17 minutes, so the form was left out |  |  |  |  |  |  |  |
 
-XM2, XM1D, XSW and all six together had not finished when this record was committed, so the
-reading below rests on the control, the pair and XM1. The tank does not carry the loss. Either
-device of the pair alone moves the trim down one code, as its added capacitance on the tank
-should, and leaves the tank amplitude and the output power where they were (1.12 V and 4.05 dBm
-against 1.10 V and 4.03 dBm). XM1 alone costs 0.33 dB and 2.9 points of drain efficiency with the
-tank amplitude unchanged, while BUFD falls by 0.12 V and the switch gate swing by a fifth. Its
-added gate capacitance sits behind the 154 fF input coupling capacitor, so the input gets a
-smaller share of the tank swing and the buffer drives the switch gate less. That is a fraction of
-the 4.2 dB lost with all six, and the rest is expected from XM2 at BUFD (the buffer's resonance
-with its 78 pH load) and from XSW (its gate in the same resonance through Cc, its drain in the
-output stage's tuning), which the missing rows will separate.
+The table was written from the sweep's run folders after the all-six form was stopped. Before
+the wire loads, "Review of the drawn oscillator" (R34) found 4.11 dBm merged and -0.17 dBm at
+code 0 with all six by finger.
+
+The tank does not carry the loss: either device of the pair alone moves the trim down one code,
+as its added capacitance on the tank should, and leaves the tank amplitude and the output power
+where they were. The dummy input XM1D costs nothing. The loss is in the drive of the switch gate,
+and most of it in the switch itself: XSW alone costs 1.40 dB and 11 points of drain efficiency,
+with the gate swing down from 0.49 to 0.28 V and BUFD from 1.83 to 1.60 V, at an unchanged tank.
+Its 80 fingers add about 50 fF of gate capacitance (0.6 fF a finger) to the series pair Cc and switch gate, which
+the 78 pH buffer load resonates near 24 GHz, so the resonance falls under the carrier. XM2 at
+BUFD costs 0.46 dB and XM1 behind the input coupling capacitor 0.33 dB, both through the same
+gate swing. The three together come near 2.2 dB. The rest of the 4.2 dB seen with all six was not
+separated here; the trim's move to code 0 with the pair by finger is one candidate. The fix to try first is a
+drive resonance with margin on the switch's gate capacitance: a lower-Q BUFD node or a gate-side
+resonator whose frequency depends less on Cgs, with the merged form's ss_hot held.
 
 ## CI: the sequence starts last
 
