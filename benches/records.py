@@ -43,9 +43,10 @@ def revision():
 STARTED_AT = revision()
 
 
-def simulate(benches, corners, out, schematic=False):
-    """signoff sim of some benches at some corners, two at a time. Returns its exit code and output."""
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--samples", "0", "-j", "2", "--out", str(out)]
+def simulate(benches, corners, out, schematic=False, jobs=2, settings=()):
+    """signoff sim of some benches at some corners, jobs at a time, with extra -D settings. Returns its exit code and output."""
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--samples", "0", "-j", str(jobs),
+               "--out", str(out), *settings]
     if schematic:
         command.append("--schematic")
     print("$ " + " ".join(command), flush=True)
@@ -336,16 +337,13 @@ def finger_netlists(form, names, folder):
 
 def finger_run(form, settings, out):
     """tx at tt for one form. Returns its figures, or the reason it gave none."""
-    command = ["signoff", "sim", CONFIG, "tx", "--corner", "tt", "--samples", "0", "-j", "1",
-               "--out", str(out), *settings]
-    print("$ " + " ".join(command), flush=True)
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (out.parent / f"{out.name}.log").write_text(done.stdout + done.stderr)
+    _, output = simulate(["tx"], ["tt"], out, jobs=1, settings=settings)
+    (out.parent / f"{out.name}.log").write_text(output)
     # a missed row at tt makes signoff sim exit non-zero, so we take what tx printed
     try:
         return bench_figures(out, "tx", "tt", FINGER_FIGURES)
     except (RecordError, spice.SimulationError) as error:
-        reasons = printed_lines(done.stdout + done.stderr, ["tx"], "tt")
+        reasons = printed_lines(output, ["tx"], "tt")
         return f"{error}" + (f" ({reasons[-1]})" if reasons else "")
 
 
