@@ -660,3 +660,11 @@ did not move it, and neither did its rows in a file included ahead of the locked
 clean-clone runs signoff started tx, tune, pull and pn first, in the order of the locked rows,
 and the own rows' benches after them. The sequence's start cannot be moved from the
 configuration, so its wall time has to come down by CPU savings elsewhere (docs/cpu-budget.md).
+
+## L-section fault patch left behind by the re-centred match
+
+The clean-clone CI run of a60675d failed its faults check: `tests/faults/lsection_reversed.patch`
+still named the trap's old line (90 pH), so it no longer applied to `cells/match.sp` once the trap
+went to 93 pH. The patch was written again on the new lines. An AC run of the turned-round match
+alone gives 42.9 ohm at the drain, and `signoff sim signoff/hak24e.toml model_match` on a patched
+copy gives -0.66 dBm at ss_hot and 0.43 dBm at tt, so the fault fails its row as before.
