@@ -228,9 +228,17 @@ def crossings_record(results, codes, command, schematic_revision):
 def make_crossings():
     corners = [corner["name"] for corner in tomllib.loads((ROOT / CONFIG).read_text())["corner"]]
     results, codes = {}, {}
-    for corner in corners:
+
+    # three crossings at a time, two benches each
+    def run(corner):
         out = OUT / "crossings" / corner
         _, output = simulate(list(CROSSING_BENCHES), [corner], out)
+        return out, output
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        runs = dict(zip(corners, pool.map(run, corners)))
+    for corner in corners:
+        out, output = runs[corner]
         results[corner] = (signoff_rows_from(out / "spec" / "table.md"), printed_lines(output, CROSSING_BENCHES, corner))
         try:
             codes[corner] = f"{bench_figures(out, 'tune', corner, ['code'])['code']:g}"
