@@ -570,6 +570,38 @@ top level") the start bench at ss with 1.32 V gives 1.593 V (clean-clone `.ci/ru
 under the kit's 1.6 V by 7 mV, so that row is met. The 1.55 V window is still not, and the margin
 is too thin to count as closed for the pair; the amplitude loop stays the fix.
 
+## Bank ends at the crossings against tank Q
+
+`make crossings` on a22f63c trimmed at code 0 at ff_worst_passives (fast transistors, the kit's
+worst-case passives, whose MIMs are 10% larger) and code 7 at ss_best_passives (slow, hot,
+1.08 V, MIMs 10% smaller). The two crossings lie about 6.3 codes apart, so the bank's six inner
+codes cannot hold both. We tried larger band steps, with the tank inductance moved so that the
+two crossings sit inside the bank. The runs are hand runs of `signoff sim signoff/hak24e.toml
+tune|tx --corner C` and `signoff sim benches/sweeps.toml tune|tx --corner C` on working trees of
+a89106f with the oscillator drawn and extracted. Codes are those tune chose, power is tx's.
+
+| Attempt | Band MIMs a side (fF), switches (um, finger) | L_tank (pH) | Codes tt, ss_hot, ff_cold, ff_worst, ss_best | ss_hot, ss_best, ff_hot_low power (dBm) |
+|---|---|---|---|---|
+| today | 11, 21, 40; 10, 20, 40 (2 um) | 172 | 3, 1, 5, not run, 7 | 2.74, 1.72, not run |
+| B1 | 15, 26, 52; 14, 26, 52 (2 um) | 161 | 3, 2, 5, 1, 6 | 2.47, 0.21, 1.75 |
+| B2 | as B1, switches 20, 40, 80 (2 um) | 161 | not run, extracted netlist edited by hand | not run, 1.57, not run |
+| B3 | as B1, switches 20, 40, 80 (4 um) | 161 | 3, not run, not run, 0, 6 | not run, 1.63, not run |
+| B4 | 17, 31, 60; 20, 40, 80 (4 um) | 158 | 2, 1, not run, 0, 5 | 2.55, 0.89, not run |
+
+B1 keeps both crossings off the bank's ends (the middle of code 1 lies 0.6 of a step above the
+end at ff_worst_passives, code 6 0.3 of a step below it at ss_best_passives), but costs 1.5 dB
+at ss_best_passives. A bank that covers more must hold more capacitance at the middle code, so
+the tank inductance falls with it (172 to 161 pH), and with the inductors' fixed Q the tank's
+parallel resistance falls in proportion. At 1.08 V and 105 C with the smaller MIMs the output
+stage is only just switched (gate from 0.46 to 1.05 V), so the tank amplitude's 10% loss (0.86
+to 0.77 V) costs most of the power. Wider band switches (B2, B3) recover most of that but leave
+more off capacitance, which shrinks the step and puts ff_worst_passives at code 0 again, and
+larger MIMs with them (B4) fall back to 0.89 dBm. B2's 40-finger switch also shorted CT to the
+substrate in the drawn oscillator. Every attempt lowers the power at the weakest crossing, which
+already misses the specification's 2 dBm, so the bank stays as it was. The trade goes the other
+way once the drive chain has margin at 1.08 V: then B1 or B3 with a shorter tank inductor is
+the fix, or a fourth band bit, which needs the same capacitance at its middle code.
+
 ## S12 null under 18 GHz at ff_cold with a stronger switch gate leg
 
 With the switch gate leg's own mirror at 94 uA (XNSM 1.5 um, so about 375 uA in XPSW), the stab
