@@ -295,8 +295,8 @@ def pushing(low_hz, high_hz, vdd):
     return (high_hz - low_hz) / (2 * PUSH * vdd) / 1e6
 
 
-def tx():
-    code, vtune, _ = trim.trim(trim_measure(), TARGET_HZ, tolerance_hz=TRIM_TOLERANCE)
+def tx_figures(code, vtune):
+    """The 5 ns run at the fine step: carrier, power, power split, harmonics and stress."""
     devices = circuit_devices()
     hertz, waves = frequency(code, vtune, "tx", TX_STOP, TX_SETTLE, step=FINE_STEP, devices=devices,
                              inductors=SPLIT_INDUCTORS)
@@ -314,12 +314,26 @@ def tx():
         spice.figure(name, value)
     print_stress(worst_stress({"tx": stress(waves, devices)}))
 
-    # pushing from two short runs at the fine step
+
+def push_figures(code, vtune):
+    """Pushing from two short runs at the fine step."""
     low, _ = frequency(code, vtune, "push_low", step=FINE_STEP, supply=1 - PUSH)
     high, _ = frequency(code, vtune, "push_high", step=FINE_STEP, supply=1 + PUSH)
     spice.figure("f_vdd_low_ghz", low / 1e9)
     spice.figure("f_vdd_high_ghz", high / 1e9)
     spice.figure("push_mhz_v", pushing(low, high, spice.corner_parameter("vdd")))
+
+
+def tx():
+    sample = spice.mismatch_seed()
+    code, vtune, _ = trim.trim(trim_measure(), TARGET_HZ, tolerance_hz=TRIM_TOLERANCE)
+    tx_figures(code, vtune)
+
+    # The mismatch samples leave pushing out, because only output power is judged there.
+    if sample is None:
+        push_figures(code, vtune)
+    else:
+        print(f"* mismatch sample {sample}: no pushing runs", flush=True)
 
 
 def tune():

@@ -56,6 +56,22 @@ def corner_parameter(name, default=None):
     return float(value)
 
 
+def mismatch_seed():
+    """The seed of the mismatch sample that signoff runs, or None at a corner, where it sets an empty seed."""
+    value = os.environ.get("SIGNOFF_SEED")
+    if value is None:
+        raise SimulationError("SIGNOFF_SEED is not set; run the bench through signoff")
+    if not value.strip():
+        return None
+    try:
+        seed = int(value)
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_SEED = {value!r} is not a whole number") from None
+    if seed < 1:
+        raise SimulationError(f"SIGNOFF_SEED = {seed} is no sample's seed")
+    return seed
+
+
 def cell_includes():
     """The corner's models and the cells under test, as signoff hands them over, then our top level."""
     header = os.environ.get("SIGNOFF_HEADER")

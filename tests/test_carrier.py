@@ -434,3 +434,56 @@ def test_harmonics_of_the_port():
     found = carrier.harmonics_dbc(waves, 24e9, 0.5e-9)
     assert found["h2_dbc"] == pytest.approx(-40.0, abs=0.1)
     assert found["h3_dbc"] == pytest.approx(-20.0, abs=0.1)
+
+
+# mismatch samples
+
+@pytest.mark.parametrize("value, seed", [("", None), ("  ", None), ("10001", 10001), ("3", 3)])
+def test_mismatch_seed(monkeypatch, value, seed):
+    monkeypatch.setenv("SIGNOFF_SEED", value)
+    assert spice.mismatch_seed() == seed
+
+
+@pytest.mark.parametrize("value, message", [(None, "not set"), ("1.5", "whole number"), ("seed", "whole number"),
+                                            ("0", "no sample"), ("-2", "no sample")])
+def test_mismatch_seed_refuses_a_bad_seed(monkeypatch, value, message):
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_SEED", value)
+    with pytest.raises(spice.SimulationError, match=message):
+        spice.mismatch_seed()
+
+
+def fake_tx(monkeypatch, seed):
+    """tx with the trim and its runs replaced, and the names of the runs it asked for."""
+    runs = []
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(carrier.trim, "trim", lambda *args, **options: (3, 0.52, F))
+    monkeypatch.setattr(carrier, "tx_figures", lambda code, vtune: runs.append(("tx", code, vtune)))
+
+    def frequency(code, vtune, name, **options):
+        runs.append((name, code, vtune))
+        return F * (1 + 0.01 * (options["supply"] - 1)), None
+
+    monkeypatch.setattr(carrier, "frequency", frequency)
+    carrier.tx()
+    return runs
+
+
+def test_tx_pushes_at_a_corner(monkeypatch, capsys):
+    assert fake_tx(monkeypatch, "") == [("tx", 3, 0.52), ("push_low", 3, 0.52), ("push_high", 3, 0.52)]
+    printed = capsys.readouterr().out
+    assert "f_vdd_low_ghz = 24.1379" in printed and "f_vdd_high_ghz = 24.1621" in printed
+    assert "push_mhz_v = 201.25" in printed
+
+
+def test_tx_leaves_pushing_out_at_a_sample(monkeypatch, capsys):
+    assert fake_tx(monkeypatch, "10003") == [("tx", 3, 0.52)]
+    assert "push_mhz_v" not in capsys.readouterr().out
+
+
+def test_tx_refuses_a_garbled_seed_before_any_run(monkeypatch):
+    with pytest.raises(spice.SimulationError, match="whole number"):
+        fake_tx(monkeypatch, "ten")
