@@ -74,6 +74,23 @@ def test_pick_code_every_code(target_code):
     assert len(set(measure.calls)) <= 10
 
 
+@pytest.mark.parametrize("first, count", [(0, 4), (1, 4), (2, 4), (3, 3), (4, 4), (5, 3), (6, 4)])
+@pytest.mark.parametrize("step", [STEP, 1.3 * STEP])
+def test_pick_code_measures_the_proof_and_at_most_one_code_more(first, count, step):
+    # target a third of the way from the centre of code first to that of the next code
+    def table(code, vtune):
+        return 25.5e9 * (1 - step * code) * (1 + RANGE * (vtune - 0.6) / 1.2)
+
+    upper, lower = (sum(span(table, code)) / 2 for code in (first, first + 1))
+    measure = Counter(table)
+    code, _ = pick_code(measure, upper + (lower - upper) / 3)
+    assert code == first
+    codes = {code for code, _ in measure.calls}
+    assert {code for code in (first - 1, first, first + 1) if code >= 0} <= codes
+    assert len(codes) == count
+    assert len(measure.calls) == 2 * count
+
+
 def test_pick_code_prefers_margin_to_the_nearest_code_at_mid_range():
     # The C-V step sits low, so the curve is flat above 0.6 V. Code 3 is nearest the target
     # at 0.6 V but reaches past the upper channel edge by 16 MHz only; code 2 has room.
