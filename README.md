@@ -173,7 +173,7 @@ lands within CI's 120 minutes. `make signoff` prints each configuration's wall a
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| tx | trim search for band code and VTUNE (short whole-circuit runs), then a 5 ns whole-circuit transient into 50 ohm, and two runs at VDD plus and minus 5% | f_ghz, pout_dbm, eff_pct, pdc_mw, vd_peak_v, largest Vgs, Vgd and Vds of every MOS, push_mhz_v, DC power of each block, the output stage's losses, h2_dbc, h3_dbc |
+| tx | trim search for band code and VTUNE (short whole-circuit runs), then a 5 ns whole-circuit transient into 50 ohm, and at the corners two runs at VDD plus and minus 5% | f_ghz, pout_dbm, eff_pct, pdc_mw, vd_peak_v, largest Vgs, Vgd and Vds of every MOS, push_mhz_v, DC power of each block, the output stage's losses, h2_dbc, h3_dbc |
 | tune | code with the most margin to both channel edges, at VTUNE 0 and 1.2 V with a 0.2 ps step | fmin_ghz, fmax_ghz, code |
 | pull | one trim into 50 ohm, then code and VTUNE held for 50 ohm (twice) and 100 ohm behind 50 ohm lines of 0, 45, 90 and 135 degrees, and the same loads again without L_n | shift_mhz, shift_noln_mhz, floor_mhz, stress over the loads |
 | pn | trim, transient for f0 and amplitude, AC for the loaded tank, `.noise` for the excess noise factor, Kv from two runs for the FM noise of the tuning line and of the varactors' bias resistors (`.noise` of copies of each at 10 MHz) | pn_est_dbchz (an estimate) with its Leeson, tuning-line and bias-resistor parts |
