@@ -90,8 +90,9 @@ and 6, or below that of code 7, and four otherwise, as at ss_hot and at the firs
 (codes 4, 2, 3 and 1). The estimate of a third counted the bound of log2(8) + 2 codes, which no
 position reaches. The prediction itself would be good. Taking 1/f^2 as linear over codes 4 and 2
 puts the crossing at 3.13 at tt and 1.39 at ss_hot, where the measured codes give 3.03 and 1.35.
-Probing the second code at one end of VTUNE only would save one run where the answer is code 0
-or 4, which tt and the slow corners are not, so the search stays as it is.
+Probing the second code at one end of VTUNE only would save one run where the target lies above
+the centre of code 1 or between those of codes 4 and 5, which it does at neither tt nor the slow
+corners, so the search stays as it is.
 
 **Trim runs of 3 ns.** The carrier of a short run was taken from the 4 ns runs of every trim
 above, cut at 3 ns, and one 3 ns deck run by hand at ss_hot gives the same carrier to 0.01 MHz.
