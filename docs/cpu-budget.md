@@ -63,10 +63,12 @@ branch ci-trim.
 | tt sample 1, after | 3 | 0.46307 | 24.150 | 4.2210 | none | 185.3 |
 | tt sample 2, after | 3 | 0.53574 | 24.148 | 4.1290 | none | 204.4 |
 
-The tt run after the change prints every figure exactly as before. Its CPU time is higher because
-the machine was more heavily loaded (the run at 1.32 V and 0.38 V took 279.5 s against 198.2 s
-before), so the saving is taken from the pushing decks alone. The two decks of the tt run take
-63.3 CPU-seconds together when they are run by hand, so the ten samples of a whole run save about
+The tt run after the change prints every figure exactly as before, and so do tx at ss_hot and
+tune at tt (the same command with `--corner ss_hot`, and with `tune`, both `--samples 0`). The
+CPU time of a run moved with the load that other work put on the machine. tx at tt took 223.8 s
+after against 194.0 s before, and tx at ss_hot 294.7 s against 230.2 s, for the same decks. The
+saving is therefore taken from the pushing decks alone. The two decks of the tt run take 63.3
+CPU-seconds together when they are run by hand, so the ten samples of a whole run save about
 10.5 CPU-minutes.
 
 ## Savings looked at and not taken
