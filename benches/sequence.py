@@ -31,8 +31,6 @@ RETURN_CYCLES = 2
 
 # transient settings
 STEP = carrier.STEP
-# the switch gate's bias leg brings the port within 0.1 dB about 50 ns after EN_PA
-AFTER_EN_PA = 80e-9
 FINAL_WINDOW = 1e-9
 SETTLE_GAP = 4e-9
 SETTLED_DB = 0.2
@@ -85,7 +83,11 @@ def timeline(off_cycles=None, ready_cycles=None):
     """Request, enable and ready times of the run as the logic's timing puts them.
 
     The sequencer sees a request at the third edge after it (two synchroniser stages, then the
-    state machine), and EN_OSC waits for the off time after reset or after EN_PA fell.
+    state machine), and EN_OSC waits for the off time after reset or after EN_PA fell. The
+    request falls half a cycle after ready, and the first request is read up to the clock edge
+    that drops EN_PA, so the synchroniser's latency serves as settling time. The run stops half a
+    cycle after the second ready, some 75 ns after EN_PA, while the switch gate's bias leg brings
+    the port within 0.1 dB of its final power about 50 ns after EN_PA.
     """
     off_cycles = rtl_parameter("OFF_CYCLES") if off_cycles is None else off_cycles
     ready_cycles = rtl_parameter("READY_CYCLES") if ready_cycles is None else ready_cycles
@@ -95,14 +97,15 @@ def timeline(off_cycles=None, ready_cycles=None):
     times["osc"] = max(edge_after(REQUEST, 3), edge_after(RESET_RELEASE, off_cycles + 1)) + CLOCK_TO_OUTPUT
     times["pa"] = times["osc"] + settle
     times["ready"] = times["pa"] + ready
-    times["release"] = mid_cycle(times["pa"] + AFTER_EN_PA)
+    times["release"] = mid_cycle(times["ready"])
     times["pa_off"] = edge_after(times["release"], 3) + CLOCK_TO_OUTPUT
+    times["first_stop"] = times["pa_off"] - CLOCK_TO_OUTPUT
     times["second"] = times["release"] + RETURN_CYCLES * CLOCK_PERIOD
     off = max(off_cycles, 2) * CLOCK_PERIOD
     times["second_osc"] = max(edge_after(times["second"], 3) + CLOCK_TO_OUTPUT, times["pa_off"] + off)
     times["second_pa"] = times["second_osc"] + settle
     times["second_ready"] = times["second_pa"] + ready
-    times["stop"] = times["second_pa"] + AFTER_EN_PA
+    times["stop"] = mid_cycle(times["second_ready"])
     return times
 
 
@@ -363,7 +366,11 @@ def figures(waves, codes, expected_hz, times, level):
     codes and expected_hz hold the first and second request's band code and carrier. The first
     request's carrier is the trimmed one, so the power row takes it alone.
     """
-    first = request_figures(waves, codes[0], expected_hz[0], times["request"], times["release"], level)
+    released = crossing_time(waves["time"], waves["en_pa"], level, times["release"], "EN_PA", rising=False)
+    if not released > times["first_stop"]:
+        raise measure.MeasureError(f"EN_PA fell at {released * 1e9:.3f} ns, inside the first request's window, "
+                                   f"which ends at {times['first_stop'] * 1e9:.3f} ns")
+    first = request_figures(waves, codes[0], expected_hz[0], times["request"], times["first_stop"], level)
     second = request_figures(waves, codes[1], expected_hz[1], times["second"], waves["time"][-1], level)
     # each tank kick was placed at the edge the timeline expects
     edges = {}
@@ -372,7 +379,6 @@ def figures(waves, codes, expected_hz, times, level):
         if abs(edges[key] - times[key]) > KICK_SLIP:
             raise measure.MeasureError(f"EN_OSC rose at {edges[key] * 1e9:.3f} ns, but the tank kick was placed "
                                        f"for {times[key] * 1e9:.3f} ns")
-    released = crossing_time(waves["time"], waves["en_pa"], level, times["release"], "EN_PA", rising=False)
     if not released < edges["second_osc"]:
         raise measure.MeasureError("the second EN_OSC comes before the first EN_PA falls")
     results = {f"first_{name}": value for name, value in first.items()}

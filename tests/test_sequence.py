@@ -139,7 +139,7 @@ def test_rise_time_fails_without_a_rise():
 # the figures of one run: reset, a request, a release and a second request
 
 F2 = F + 390e6
-TIMES = {"request": 1e-9, "osc": 22.1e-9, "release": 60e-9, "second": 62e-9, "second_osc": 70.1e-9}
+TIMES = {"request": 1e-9, "osc": 22.1e-9, "release": 60e-9, "first_stop": 62.9e-9, "second": 62e-9, "second_osc": 70.1e-9}
 PA_OFF = 63e-9
 OSC_OFF = 66e-9
 
@@ -227,6 +227,22 @@ def test_figures_leak_is_the_largest_window_before_en_pa(at):
     assert found["leak_db"] == pytest.approx(20 * math.log10(0.5 / 0.05), abs=0.1)
 
 
+def test_figures_first_request_read_up_to_the_en_pa_edge():
+    # the port holds its power from the release until the edge that drops EN_PA
+    waves = run(finals=(0.5, 0.5))
+    late = (waves["time"] > TIMES["release"] + 0.5e-9) & (waves["time"] < PA_OFF)
+    waves["rfout"] = np.where(late, waves["rfout"] * 10 ** (0.1 / 20), waves["rfout"])
+    found = figures(waves)
+    assert found["pout_final_dbm"] == pytest.approx(10 * math.log10(0.5**2 / 100 / 1e-3) + 0.1, abs=0.02)
+
+
+@pytest.mark.parametrize("stop", [63.5e-9, 70e-9])
+def test_figures_en_pa_falling_inside_the_first_window_fails(stop, monkeypatch):
+    monkeypatch.setitem(TIMES, "first_stop", stop)
+    with pytest.raises(MeasureError, match="inside the first request's window"):
+        figures(run())
+
+
 def test_figures_port_after_the_release_is_no_leak():
     # the first transmission's tail before the second EN_OSC belongs to the release
     waves = run(finals=(0.5, 0.5))
@@ -294,7 +310,7 @@ def test_figures_second_carrier_taken_after_the_retune():
         figures(run(second_hz=F))
 
 
-@pytest.mark.parametrize("pas", [((56e-9, 80e-9)), ((42e-9, 96e-9))])
+@pytest.mark.parametrize("pas", [((58e-9, 80e-9)), ((42e-9, 96e-9))])
 def test_figures_unsettled_carrier_fails(pas):
     with pytest.raises(MeasureError, match="never settles"):
         figures(run(pas=pas, readies=(pas[0] + 1e-9, pas[1] + 1e-9)))
@@ -317,13 +333,15 @@ def test_timeline_known_answer():
     assert times["osc"] == pytest.approx(32e-9 + delay)
     assert times["pa"] == pytest.approx(52e-9 + delay)
     assert times["ready"] == pytest.approx(112e-9 + delay)
-    assert times["release"] == pytest.approx(137e-9)
-    assert times["pa_off"] == pytest.approx(162e-9 + delay)
-    assert times["second"] == pytest.approx(157e-9)
-    # the second request is seen at 182 ns, but the off time holds EN_OSC until 192 ns
-    assert times["second_osc"] == pytest.approx(192e-9 + delay)
-    assert times["second_ready"] == pytest.approx(272e-9 + delay)
-    assert times["stop"] == pytest.approx(times["second_pa"] + sequence.AFTER_EN_PA)
+    # the request falls half a cycle after ready, and EN_PA three edges later
+    assert times["release"] == pytest.approx(117e-9)
+    assert times["pa_off"] == pytest.approx(142e-9 + delay)
+    assert times["first_stop"] == pytest.approx(142e-9)
+    assert times["second"] == pytest.approx(137e-9)
+    # the second request is seen at 162 ns, but the off time holds EN_OSC until 172 ns
+    assert times["second_osc"] == pytest.approx(172e-9 + delay)
+    assert times["second_ready"] == pytest.approx(252e-9 + delay)
+    assert times["stop"] == pytest.approx(257e-9)
 
 
 def test_timeline_without_an_off_time():
@@ -448,10 +466,10 @@ def test_circuit_hands_the_pins_to_the_logic():
     source = next(line for line in deck.split("\n") if line.startswith("vband0 band0 0 pwl("))
     points = [field for field in source.split("pwl(")[1].rstrip(")").split()]
     assert points[:2] == ["0", "{vsupply}"] and points[-1] == "0"
-    assert float(points[-2]) == pytest.approx(147e-9 + sequence.EDGE / 2)
+    assert float(points[-2]) == pytest.approx(127e-9 + sequence.EDGE / 2)
     request = next(line for line in deck.split("\n") if line.startswith("vreq request 0 pwl("))
     edges = [float(field) for field in request.split("pwl(")[1].rstrip(")").split()[2::2]]
-    assert edges == pytest.approx(np.repeat([1e-9, 137e-9, 157e-9], 2) + np.tile([-1, 1], 3) * sequence.EDGE / 2)
+    assert edges == pytest.approx(np.repeat([1e-9, 117e-9, 137e-9], 2) + np.tile([-1, 1], 3) * sequence.EDGE / 2)
 
 
 def test_circuit_fails_when_the_pin_sources_move(monkeypatch):
