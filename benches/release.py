@@ -12,6 +12,8 @@ import trim
 EDGE = 4e-9
 AFTER = (10e-9, 30e-9)
 STOP = EDGE + 32e-9
+# no carrier is read from the release run
+STEP = 1e-12
 # currents are averaged over whole carrier periods around each instant
 WINDOW = 0.5e-9
 BUFFER_FLOOR = 1e-3
@@ -56,27 +58,30 @@ def carrier_step(high_hz, low_hz):
     return {"f_pa_high_ghz": high_hz / 1e9, "f_pa_low_ghz": low_hz / 1e9, "step_mhz": step, "step_abs_mhz": abs(step)}
 
 
-def held_carrier(code, vtune, en_pa, name):
-    waves = carrier.transient(name, carrier.bench(code, vtune, en_pa=en_pa), carrier.TRIM_STOP, carrier.FINE_STEP)
+def held_carrier(code, vtune, en_pa, name, step=carrier.STEP):
+    """Carrier of a run like the trim's, with EN_PA held as given."""
+    waves = carrier.transient(name, carrier.bench(code, vtune, en_pa=en_pa), carrier.TRIM_STOP, step)
     hertz, _ = measure.carrier(waves["time"], waves["tankp"] - waves["tankn"], carrier.TRIM_SETTLE, carrier.FLOOR_V)
     return hertz
 
 
 def release():
-    code, vtune, _ = trim.trim(carrier.trim_measure(), carrier.TARGET_HZ, tolerance_hz=carrier.TRIM_TOLERANCE)
+    code, vtune, trimmed = trim.trim(carrier.trim_measure(carrier.STEP), carrier.TARGET_HZ,
+                                     tolerance_hz=carrier.TRIM_TOLERANCE)
     spice.figure("code", code)
     spice.figure("vtune_v", vtune)
 
     # EN_PA falls with EN_OSC held high
     falling = f"pwl(0 {{vsupply}} {EDGE:.4g} {{vsupply}} {EDGE + 20e-12:.4g} 0)"
-    waves = carrier.transient("release", carrier.bench(code, vtune, en_pa=falling), STOP, carrier.STEP)
+    waves = carrier.transient("release", carrier.bench(code, vtune, en_pa=falling), STOP, STEP)
     for name, value in release_figures(waves["time"], waves["ibuf"], -waves["idd"]).items():
         spice.figure(name, value)
 
-    # carrier with EN_PA high and low, code and VTUNE held
-    high = held_carrier(code, vtune, "dc {vsupply}", "carrier_pa_high")
-    low = held_carrier(code, vtune, "dc 0", "carrier_pa_low")
-    for name, value in carrier_step(high, low).items():
+    # carrier with EN_PA low and high, code and VTUNE held
+    # The trim's last run already holds both enables high at this code and VTUNE, so its
+    # carrier is the one with EN_PA high, and the run with EN_PA low takes the trim's step.
+    low = held_carrier(code, vtune, "dc 0", "carrier_pa_low", carrier.STEP)
+    for name, value in carrier_step(trimmed, low).items():
         spice.figure(name, value)
 
 

@@ -96,3 +96,55 @@ def test_main_exits_with_the_bench_error():
     with pytest.raises(MeasureError):
         release.spice.main("release", dead)
     assert release.spice.main("release", lambda: None) is None
+
+
+def test_trim_deck_is_the_en_pa_high_deck():
+    assert release.carrier.bench(3, 0.52) == release.carrier.bench(3, 0.52, en_pa="dc {vsupply}")
+    assert release.carrier.bench(3, 0.52) != release.carrier.bench(3, 0.52, en_pa="dc 0")
+
+
+def fake_runs(monkeypatch, low_hz, trimmed_hz=24.16e9):
+    """release() on made-up runs; returns the runs it asked for as (name, circuit, step)."""
+    monkeypatch.setattr(release.trim, "trim", lambda measure, target, tolerance_hz: (3, 0.52, trimmed_hz))
+    runs = []
+
+    def transient(name, circuit, stop, step, **options):
+        runs.append((name, circuit, step))
+        if name == "release":
+            time, buffer, supply = decay()
+            return {"time": time, "ibuf": buffer, "idd": -supply}
+        time = np.linspace(0, stop, 40001)
+        tank = 0.4 * np.sin(2 * np.pi * low_hz * time)
+        return {"time": time, "tankp": tank, "tankn": -tank}
+
+    monkeypatch.setattr(release.carrier, "transient", transient)
+    return runs
+
+
+@pytest.mark.parametrize("low_hz, step_mhz", [(24.18e9, -20.0), (24.13e9, 30.0)])
+def test_release_steps_from_the_trim_run(monkeypatch, capsys, low_hz, step_mhz):
+    runs = fake_runs(monkeypatch, low_hz)
+    release.release()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["step_mhz"]) == pytest.approx(step_mhz, abs=0.2)
+    assert float(printed["f_pa_high_ghz"]) == pytest.approx(24.16)
+    assert float(printed["ibuf_10ns_pct"]) < 2
+    # one held run, EN_PA low, at the trim's own step
+    assert [name for name, _, _ in runs] == ["release", "carrier_pa_low"]
+    assert "ven_pain en_pa_in 0 dc 0\n" in runs[1][1]
+    assert runs[1][2] == release.carrier.STEP
+
+
+def test_release_with_a_dead_low_run_fails(monkeypatch):
+    fake_runs(monkeypatch, 24.18e9)
+    original = release.carrier.transient
+
+    def dead(name, circuit, stop, step, **options):
+        waves = original(name, circuit, stop, step, **options)
+        if name == "carrier_pa_low":
+            waves["tankp"] = waves["tankn"] = np.zeros_like(waves["time"])
+        return waves
+
+    monkeypatch.setattr(release.carrier, "transient", dead)
+    with pytest.raises(MeasureError, match="dead tank"):
+        release.release()
