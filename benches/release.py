@@ -12,8 +12,6 @@ import trim
 EDGE = 4e-9
 AFTER = (10e-9, 30e-9)
 STOP = EDGE + 32e-9
-# no carrier is read from the release run
-STEP = 1e-12
 # currents are averaged over whole carrier periods around each instant
 WINDOW = 0.5e-9
 BUFFER_FLOOR = 1e-3
@@ -73,7 +71,7 @@ def release():
 
     # EN_PA falls with EN_OSC held high
     falling = f"pwl(0 {{vsupply}} {EDGE:.4g} {{vsupply}} {EDGE + 20e-12:.4g} 0)"
-    waves = carrier.transient("release", carrier.bench(code, vtune, en_pa=falling), STOP, STEP)
+    waves = carrier.transient("release", carrier.bench(code, vtune, en_pa=falling), STOP, carrier.STEP)
     for name, value in release_figures(waves["time"], waves["ibuf"], -waves["idd"]).items():
         spice.figure(name, value)
 
