@@ -183,7 +183,7 @@ lands within CI's 120 minutes. `make signoff` prints each configuration's wall a
 | model | block runs give the model's parameters (vco, the match's AC run, the switch's DC and AC runs, the buffer driven at the tank's level at both ends of VDD, an EN_PA pulse on the output stage); the model runs in Icarus and Verilator; once the parameters are set, whole-circuit runs at the same trim are the reference at the pairs R_ON is taken at (the corner's supplies and each end of VDD and VDDPA), and off the fit set at two more supply pairs of the 3 by 3 grid and at a band code beside the trim code at VTUNE 0.45 V | pout_err_db, pout_err_vdd_low_db, pout_err_vdd_high_db, pout_err_vddpa_low_db, pout_err_vddpa_high_db, pout_err_worst_db, pout_err_offfit_worst_db, f_err_offfit_band_mhz |
 | model_match | the same block runs for the output stage at code 3 and VTUNE 0.6, without a trim or a whole-circuit run, through the model | pout_model_dbm |
 | sequence | the whole circuit in ngspice with hak24e_ctrl in d_cosim (Icarus), from reset through a request, a release and a second request with the neighbouring band code, each to a settled carrier | leak_db and ready_margin_ns (worse of the two requests), pout_final_dbm, off_ns, t90_after_en_pa_ns of each request |
-| release | trim, then EN_PA falling with EN_OSC high, and the carrier with EN_PA held low and high at the same code and VTUNE | ibuf_10ns_pct, buffer and VDD current before and 10 and 30 ns after the edge, step_abs_mhz |
+| release | trim, then EN_PA falling with EN_OSC high, and the carrier with EN_PA held low at the same code and VTUNE against the trim's last run, which holds EN_PA high | ibuf_10ns_pct, buffer and VDD current before and 10 and 30 ns after the edge, step_abs_mhz |
 | ctrl | self-checking testbench of hak24e_ctrl around the model in Icarus and Verilator, and the reset test in Icarus | failures, reset_unknowns, off_shortest_ns, ready_shortest_ns |
 | flow | hak24e_ctrl through the stock OpenROAD flow (ihp-sg13g2), then OpenSTA at the slow and fast Liberty with 5% derate | slack_slow_ns, slack_fast_ns, route_violations |
 

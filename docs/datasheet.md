@@ -304,10 +304,13 @@ The whole-circuit sequence bench runs the transistors in ngspice with hak24e_ctr
 (Icarus), its outputs reaching the analog pins through sg13g2_buf_4 cells, from fully disabled.
 Reset ends at 0.5 ns and the request rises at 1 ns with a settle count of 2. The off time from
 reset holds EN_OSC until about 32 ns, EN_PA follows at about 52 ns and ready at about 122 ns.
-The request falls at 137 ns and comes back 20 ns later with the neighbouring band code at the
-same VTUNE. EN_PA falls at about 162 ns, and the off time holds the second EN_OSC until 30 ns
-later. The leak is the largest one-period port power from each EN_OSC to its EN_PA, while the
-tank starts or retunes with the output stage off.
+The request falls at 127 ns, half a cycle after ready, and comes back 20 ns later with the
+neighbouring band code at the same VTUNE. EN_PA falls at about 152 ns, and the off time holds
+the second EN_OSC until 30 ns later. The first request is read up to the clock edge that drops
+EN_PA, and the run ends half a cycle after the second ready. The leak is the largest one-period
+port power from each EN_OSC to its EN_PA, while the tank starts or retunes with the output
+stage off. The table below comes from b6afa29, where the request fell at 137 ns and the second
+request was read up to 80 ns after its EN_PA.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -325,8 +328,9 @@ The output power at ss_hot falls under 2 dBm on the schematic core, as in tx on 
 that revision.
 
 The release bench trims the carrier, then drops EN_PA with EN_OSC held high, and runs the carrier
-with EN_PA held low and held high at the same code and VTUNE. The buffer current is the current
-of its load inductor, averaged over 0.5 ns.
+with EN_PA held low at the same code and VTUNE. The trim's last run holds EN_PA high, so it gives
+the other carrier. The buffer current is the current of its load inductor, averaged over 0.5 ns.
+The carriers of the table below come from b6afa29, where both held runs took 0.2 ps steps.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
