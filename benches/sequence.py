@@ -86,7 +86,7 @@ def timeline(off_cycles=None, ready_cycles=None):
     state machine), and EN_OSC waits for the off time after reset or after EN_PA fell. The
     request falls half a cycle after ready, and the first request is read up to the clock edge
     that drops EN_PA, so the synchroniser's latency serves as settling time. The run stops half a
-    cycle after the second ready, some 75 ns after EN_PA, while the switch gate's bias leg brings
+    cycle after the second ready, some 75 ns after EN_PA. The switch gate's bias leg has brought
     the port within 0.1 dB of its final power about 50 ns after EN_PA.
     """
     off_cycles = rtl_parameter("OFF_CYCLES") if off_cycles is None else off_cycles
