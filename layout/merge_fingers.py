@@ -4,7 +4,7 @@ Magic writes every finger of a PCell as a device of its own, and ngspice then ru
 circuit about 80 times slower. We merge fingers that share model, length, finger width, gate,
 bulk and the pair of diffusion nets into one device with ng fingers, and the parallel parts of a
 resistor into one. Junction areas and perimeters are summed per net, and every extracted
-capacitor is kept as it is. Devices named with --by-finger keep Magic's own lines.
+capacitor is kept as it is. Devices named with --by-finger stay ng=1 fingers, written once with m.
 """
 
 import argparse
@@ -191,9 +191,6 @@ def merge(text, by_finger=(), schematic=None):
 
     out = [lines[header[0]]]
     for key, fingers in devices.items():
-        if key in unmerged:
-            out += [line for *_, line in fingers]
-            continue
         model, length, _, gate, bulk, _ = key
         name, drain, source, first, _ = fingers[0]
         areas = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
@@ -205,10 +202,16 @@ def merge(text, by_finger=(), schematic=None):
         total = sum(number(parameters["w"]) for _, _, _, parameters, _ in fingers)
         count = sum(int(parameters.get("ng", "1")) for _, _, _, parameters, _ in fingers)
         extra = " ".join(f"{key}={value}" for key, value in first.items()
-                         if key not in ("w", "l", "ng", "ad", "as", "pd", "ps"))
-        out.append(f"{name} {drain} {gate} {source} {bulk} {model} w={engineering(total, 'u')} l={length} "
-                   f"ng={count} ad={engineering(areas['ad'], 'p')} as={engineering(areas['as'], 'p')} "
-                   f"pd={engineering(areas['pd'], 'u')} ps={engineering(areas['ps'], 'u')} {extra}".rstrip())
+                         if key not in ("w", "l", "ng", "m", "ad", "as", "pd", "ps"))
+        # A device left by finger is one ng=1 finger with m, which ngspice runs as fast as the
+        # merged device and exactly as Magic's separate fingers, since junctions are linear in
+        # area and perimeter. Its fingers then share one mismatch draw.
+        share = count if key in unmerged else 1
+        size = f"w={engineering(total / count, 'u')} l={length} ng=1 m={count}" if key in unmerged else \
+            f"w={engineering(total, 'u')} l={length} ng={count}"
+        out.append(f"{name} {drain} {gate} {source} {bulk} {model} {size} "
+                   f"ad={engineering(areas['ad'] / share, 'p')} as={engineering(areas['as'] / share, 'p')} "
+                   f"pd={engineering(areas['pd'] / share, 'u')} ps={engineering(areas['ps'] / share, 'u')} {extra}".rstrip())
     for (model, length, bend, substrate, _), parts in resistors.items():
         name, nodes, first = parts[0]
         total = sum(number(parameters["w"]) for _, _, parameters in parts)

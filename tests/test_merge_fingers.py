@@ -71,19 +71,22 @@ EXTRACTED = (CASES / "by_finger_extracted.spice").read_text()
 SCHEMATIC = (CASES / "by_finger_schematic.sp").read_text()
 
 
-def test_named_device_keeps_magic_fingers():
+def test_named_device_stays_single_fingers():
     lines = merge_fingers.merge(EXTRACTED, ["XS1.XSW"], SCHEMATIC)
     merged = devices(lines)
-    # XS1.XSW is gate xs1_gate with A and VSS, written as Magic wrote it
-    assert "X2 A xs1_gate VSS VSS sg13_lv_nmos ad=0.4p pd=2.4u as=0.6p ps=4u w=2u l=0.13u pre_layout=0" in lines
-    assert "X3 VSS xs1_gate A VSS sg13_lv_nmos ad=0.2p pd=1u as=0.4p ps=2.4u w=2u l=0.13u pre_layout=0" in lines
+    # XS1.XSW is gate xs1_gate with A and VSS: two 2 um fingers, X3 turned round, so A carries
+    # 0.4p + 0.4p and 2.4u + 2.4u, VSS 0.6p + 0.2p and 4u + 1u, shared by the two
+    assert "X2 A xs1_gate VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=2 ad=0.4p as=0.4p pd=2.4u ps=2.5u pre_layout=0" in lines
+    assert "X3" not in merged
     assert "w=4u" in merged["X0"] and "ng=2" in merged["X0"]
     assert "w=4u" in merged["X4"] and "ng=2" in merged["X4"] and "X5" not in merged
 
 
 def test_device_at_the_top_by_its_own_name():
     merged = devices(merge_fingers.merge(EXTRACTED, ["XM0"], SCHEMATIC))
-    assert "X1" in merged and "w=2u" in merged["X0"] and "ng" not in merged["X0"]
+    # A carries 0.3p and 2u, B 0.2p + 0.5p and 1u + 3u, over two fingers
+    assert "X1" not in merged
+    assert merged["X0"] == "X0 A G B VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=2 ad=0.15p as=0.35p pd=1u ps=2u pre_layout=0"
     assert "ng=2" in merged["X2"] and "ng=2" in merged["X4"]
 
 

@@ -240,6 +240,15 @@ number of carrier periods, and the current carries about 1 mA of carrier ripple.
 periods the current 30 ns after the edge is 9.7 uA at tt, not 3.1 uA, and 10 ns after it is
 34.2 uA, not 33.4 uA. The row's 2% is far from either.
 
+### Pull at the trim's step
+
+pull runs its ten held transients at 0.2 ps. At 0.5 ps (a working tree of ea4d7c6, `signoff sim
+signoff/hak24e.toml pull --corner tt`) the bench took 313 CPU-s against 489 s in the clean-clone
+run of adbb08d, with the same trim (code 3, VTUNE 0.5242 V). The largest shift into 2:1 read
+0.861 MHz against 0.354 MHz, shift_45 0.730 against 0.104 MHz, and the floor of two 50 ohm runs
+0.32 against 0.018 MHz. A step that moves the measured figure by more than a factor of two is
+too coarse for it, so pull stays at 0.2 ps.
+
 ## Where it stands
 
 With the samples' pushing runs, the sequence's shorter timeline and the release's reused trim
