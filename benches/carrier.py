@@ -2,11 +2,13 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 
 import numpy as np
 
+import fingers
 import measure
 import netlist
 import spice
@@ -495,7 +497,14 @@ def start():
     print_stress(worst_stress({"start": stress(waves, devices)}))
 
 
-BENCHES = {"tx": tx, "tune": tune, "pull": pull, "start": start}
+def by_finger():
+    """tx's trim and 5 ns run with the six RF devices finger by finger, without the pushing runs."""
+    os.environ["SIGNOFF_NETLIST"] = str(fingers.netlist())
+    code, vtune, _ = trim.trim(trim_measure(), TARGET_HZ, tolerance_hz=TRIM_TOLERANCE)
+    tx_figures(code, vtune)
+
+
+BENCHES = {"tx": tx, "tune": tune, "pull": pull, "start": start, "by_finger": by_finger}
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="whole-circuit carrier benches")

@@ -11,6 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import carrier  # noqa: E402
+import fingers  # noqa: E402
 import headroom  # noqa: E402
 import spice  # noqa: E402
 
@@ -306,9 +307,8 @@ def make_pull_step():
 
 # Drive chain by finger
 
-# the six RF devices, each with the drawn block that holds it and the variable naming its netlist
-FINGER_DEVICES = {"XMP": "vco", "XMN": "vco", "XM1": "hak24e_core", "XM2": "hak24e_core",
-                  "XM1D": "hak24e_core", "XSW": "hak24e_core"}
+FINGER_DEVICES = fingers.DEVICES
+# the variable naming each drawn block's netlist
 NETLIST_VARS = {"vco": "vco_netlist", "hak24e_core": "core_netlist"}
 EXTRACTED = ROOT / "build" / "extracted"
 FINGER_FIGURES = ["code", "vtune_v", "f_ghz", "pout_dbm", "eff_pct", "gate_swing_v", "vbuf_peak_v", "tank_amplitude_v"]

@@ -17,7 +17,7 @@ tune, the buffer and output stage by stab, and the whole chain with the match by
 | sf | sf | 1.2 | 0.36 | 27 | typical |
 | fs | fs | 1.2 | 0.36 | 27 | typical |
 
-This record was made by `make crossings` on revision a22f63c, which runs
+This record was made by `make crossings` on revision ea4d7c6, which runs
 `signoff sim benches/sweeps.toml start stab tune tx --corner NAME --samples 0` for each crossing.
 Every row of the sign-off configuration whose bench ran is judged at each crossing, including
 rows that CI holds at one corner only (total DC power at tt, peak drain voltage and device stress
@@ -29,7 +29,7 @@ the inductors are schematic, which is why signoff's status reads "on the schemat
 
 | Crossing | Band code | Binding rows met | Missed or not measured |
 |---|---|---|---|
-| ss_cold_top | 1 | 20 | 2 |
+| ss_cold_top | 1 | 22 | 0 |
 | ss_hot_top | 1 | 22 | 0 |
 | ff_hot_low | 6 | 22 | 0 |
 | ss_best_passives | 7 (bank end) | 19 | 4 |
@@ -41,257 +41,257 @@ the inductors are schematic, which is why signoff's status reads "on the schemat
 
 | Row | Limit | Value | Status |
 |---|---|---|---|
-| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 5.2614 dBm | met on the schematic |
+| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 5.1656 dBm | met on the schematic |
 | whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.144 GHz | met on the schematic |
 | whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.144 GHz | met on the schematic |
-| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 5.2614 dBm | met on the schematic |
-| port power over output-supply (vddpa) power, from transistors | at least 20 | 38.92 % | met on the schematic |
-| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.783 GHz | met on the schematic |
-| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.698 GHz | met on the schematic |
-| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.92215 V | met on the schematic |
-| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 36.52 mW | met on the schematic |
-| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.5508 | met on the schematic |
-| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.2454 | met on the schematic |
-| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 0.76718 ns | met on the schematic |
-| drain_efficiency_stretch | at least 30 | 38.92 % | met on the schematic (stretch) |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm | at most 1.6 | 1.5387 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.5387 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code | at most 1.6 | 1.5795 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.5795 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim | at most 1.6 | 1.6161 V | missed on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.6161 V | missed on the schematic |
+| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 5.1656 dBm | met on the schematic |
+| port power over output-supply (vddpa) power, from transistors | at least 20 | 37.89 % | met on the schematic |
+| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.785 GHz | met on the schematic |
+| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.663 GHz | met on the schematic |
+| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.916 V | met on the schematic |
+| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 36.119 mW | met on the schematic |
+| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.6298 | met on the schematic |
+| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.4167 | met on the schematic |
+| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 0.81729 ns | met on the schematic |
+| drain_efficiency_stretch | at least 30 | 37.89 % | met on the schematic (stretch) |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm | at most 1.6 | 1.5209 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.5209 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code | at most 1.6 | 1.559 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.559 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim | at most 1.6 | 1.5927 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.5927 V | met on the schematic |
 | least Edwards-Sinsky mu of the buffer at its bias point, the lower of source and load mu, 1 to 40 GHz | at least 1 | 1.0022 | met on the schematic |
-| least Edwards-Sinsky mu of the output stage with L_n at its bias point, the lower of source and load mu, 1 to 40 GHz | at least 1 | 1.0198 | met on the schematic |
+| least Edwards-Sinsky mu of the output stage with L_n at its bias point, the lower of source and load mu, 1 to 40 GHz | at least 1 | 1.0203 | met on the schematic |
 | band code that the trim search picks, with the drawn oscillator's capacitance | at least 1, at most 6 | 1 | met on the schematic |
-| tuning range of the chosen code over VTUNE 0 to 1.2 V, less one band step and the 200 MHz channel | at least 0 | 0.38457 GHz | met on the schematic |
+| tuning range of the chosen code over VTUNE 0 to 1.2 V, less one band step and the 200 MHz channel | at least 0 | 0.36136 GHz | met on the schematic |
 
 What the benches printed:
 
 ```
-tx ss_cold_top: code=1, vtune_v=0.67127, f_ghz=24.144, tank_amplitude_v=1.2855, tank_peak_v=1.4798, pout_dbm=5.2614, eff_pct=38.92, pdc_mw=36.52, pdc_core_mw=27.891, pdc_pa_mw=8.6291, vd_peak_v=0.92215, vgs_peak_v=1.4134, vgs_trough_v=0.18591, vgd_peak_v=1.3531, vbuf_peak_v=2.0771, gate_swing_v=0.61376, ibuf_ma=16.375, pdc_osc_mw=5.1946, pdc_buf_mw=21.615, pdc_bias_mw=1.0813, loss_feed_mw=1.3689, loss_series_mw=0.63668, loss_trap_mw=0.17799, loss_neut_mw=1.2184, neut_from_drain_mw=0.5996, loss_supply_mw=0.092574, loss_switch_mw=2.3948, h2_dbc=-38.984, h3_dbc=-40.416, vgs_max_v=1.4121 and 9 more
-tune ss_cold_top: code=1, fmin_ghz=23.783, fmax_ghz=24.698, tune_gain_ghz_v=-0.76257, band_step_ghz=0.3305, range_margin_ghz=0.38457, vgs_max_v=1.5414, vgd_max_v=1.5574, vds_max_v=1.5574, vgb_max_v=1.5795, vdb_max_v=2.1163, vsb_max_v=1.5795, stress_max_v=1.5795
-stab ss_cold_top: k_buffer_min=2.5508, k_buffer_ghz=14.3, mu_buffer_min=1.0022, mu_buffer_ghz=1, k_output_min=1.2454, k_output_ghz=31.25, mu_output_min=1.0198, mu_output_ghz=1, k_output_noln_min=0.60021, k_output_noln_ghz=24.25, mu_output_noln_min=0.51024, mu_output_noln_ghz=28.25, k_min=1.2454, s12_output_db=-25.39, s12_output_noln_db=-16.298, s12_null_ghz=24.744, s21_buffer_db=-0.60253, s21_output_db=6.8622, match_r_ohm=18.205, match_l_ph=90.805
-start ss_cold_top: code=1, vtune_v=0.67127, f_ghz=24.26, amplitude_v=1.2626, t90_ns=0.76718, tank_peak_v=1.6161, vgs_max_v=1.4544, vgd_max_v=1.5948, vds_max_v=1.5948, vgb_max_v=1.6161, vdb_max_v=1.4156, vsb_max_v=1.6161, stress_max_v=1.6161
+tx ss_cold_top: code=1, vtune_v=0.65799, f_ghz=24.144, tank_amplitude_v=1.26, tank_peak_v=1.4624, pout_dbm=5.1656, eff_pct=37.89, pdc_mw=36.119, pdc_core_mw=27.449, pdc_pa_mw=8.6703, vd_peak_v=0.916, vgs_peak_v=1.4415, vgs_trough_v=0.1607, vgd_peak_v=1.3835, vbuf_peak_v=2.1124, gate_swing_v=0.64041, ibuf_ma=16.033, pdc_osc_mw=5.1992, pdc_buf_mw=21.163, pdc_bias_mw=1.0863, loss_feed_mw=1.3737, loss_series_mw=0.65369, loss_trap_mw=0.16832, loss_neut_mw=1.3746, neut_from_drain_mw=0.62065, loss_supply_mw=0.092896, loss_switch_mw=2.4759, h2_dbc=-39.136, h3_dbc=-39.989, vgs_max_v=1.4401 and 9 more
+tune ss_cold_top: code=1, fmin_ghz=23.785, fmax_ghz=24.663, tune_gain_ghz_v=-0.73236, band_step_ghz=0.31747, range_margin_ghz=0.36136, vgs_max_v=1.5309, vgd_max_v=1.5363, vds_max_v=1.5363, vgb_max_v=1.559, vdb_max_v=2.1178, vsb_max_v=1.559, stress_max_v=1.559
+stab ss_cold_top: k_buffer_min=2.6298, k_buffer_ghz=14.9, mu_buffer_min=1.0022, mu_buffer_ghz=1, k_output_min=1.4167, k_output_ghz=31.35, mu_output_min=1.0203, mu_output_ghz=1, k_output_noln_min=0.6583, k_output_noln_ghz=24.45, mu_output_noln_min=0.5839, mu_output_noln_ghz=27.35, k_min=1.4167, s12_output_db=-24.901, s12_output_noln_db=-15.907, s12_null_ghz=25.539, s21_buffer_db=-0.79935, s21_output_db=6.6004, match_r_ohm=18.429, match_l_ph=90.317
+start ss_cold_top: code=1, vtune_v=0.65799, f_ghz=24.263, amplitude_v=1.23, t90_ns=0.81729, tank_peak_v=1.5927, vgs_max_v=1.4186, vgd_max_v=1.5701, vds_max_v=1.5701, vgb_max_v=1.5927, vdb_max_v=1.4017, vsb_max_v=1.5927, stress_max_v=1.5927
 ```
 
 ## ss_hot_top
 
 | Row | Limit | Value | Status |
 |---|---|---|---|
-| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 4.2965 dBm | met on the schematic |
-| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.154 GHz | met on the schematic |
-| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.154 GHz | met on the schematic |
-| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 4.2965 dBm | met on the schematic |
-| port power over output-supply (vddpa) power, from transistors | at least 20 | 32.229 % | met on the schematic |
-| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.854 GHz | met on the schematic |
-| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.737 GHz | met on the schematic |
-| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.8454 V | met on the schematic |
-| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 35.149 mW | met on the schematic |
-| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.8853 | met on the schematic |
-| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.5402 | met on the schematic |
-| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 1.3358 ns | met on the schematic |
-| drain_efficiency_stretch | at least 30 | 32.229 % | met on the schematic (stretch) |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm | at most 1.6 | 1.4643 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.4643 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code | at most 1.6 | 1.5079 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.5079 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim | at most 1.6 | 1.5016 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.5016 V | met on the schematic |
+| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 4.2032 dBm | met on the schematic |
+| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.165 GHz | met on the schematic |
+| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.165 GHz | met on the schematic |
+| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 4.2032 dBm | met on the schematic |
+| port power over output-supply (vddpa) power, from transistors | at least 20 | 31.567 % | met on the schematic |
+| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.846 GHz | met on the schematic |
+| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.698 GHz | met on the schematic |
+| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.83893 V | met on the schematic |
+| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 34.908 mW | met on the schematic |
+| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.9762 | met on the schematic |
+| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.7496 | met on the schematic |
+| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 1.4656 ns | met on the schematic |
+| drain_efficiency_stretch | at least 30 | 31.567 % | met on the schematic (stretch) |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm | at most 1.6 | 1.4436 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.4436 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code | at most 1.6 | 1.4961 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.4961 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim | at most 1.6 | 1.4766 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.4766 V | met on the schematic |
 | least Edwards-Sinsky mu of the buffer at its bias point, the lower of source and load mu, 1 to 40 GHz | at least 1 | 1.0023 | met on the schematic |
-| least Edwards-Sinsky mu of the output stage with L_n at its bias point, the lower of source and load mu, 1 to 40 GHz | at least 1 | 1.02 | met on the schematic |
+| least Edwards-Sinsky mu of the output stage with L_n at its bias point, the lower of source and load mu, 1 to 40 GHz | at least 1 | 1.0206 | met on the schematic |
 | band code that the trim search picks, with the drawn oscillator's capacitance | at least 1, at most 6 | 1 | met on the schematic |
-| tuning range of the chosen code over VTUNE 0 to 1.2 V, less one band step and the 200 MHz channel | at least 0 | 0.35116 GHz | met on the schematic |
+| tuning range of the chosen code over VTUNE 0 to 1.2 V, less one band step and the 200 MHz channel | at least 0 | 0.33276 GHz | met on the schematic |
 
 What the benches printed:
 
 ```
-tx ss_hot_top: code=1, vtune_v=0.64917, f_ghz=24.154, tank_amplitude_v=1.1448, tank_peak_v=1.4415, pout_dbm=4.2965, eff_pct=32.229, pdc_mw=35.149, pdc_core_mw=26.805, pdc_pa_mw=8.3446, vd_peak_v=0.8454, vgs_peak_v=1.264, vgs_trough_v=0.30674, vgd_peak_v=1.1757, vbuf_peak_v=1.9105, gate_swing_v=0.47862, ibuf_ma=15.68, pdc_osc_mw=4.9607, pdc_buf_mw=20.697, pdc_bias_mw=1.1467, loss_feed_mw=1.1955, loss_series_mw=0.51025, loss_trap_mw=0.14241, loss_neut_mw=0.82858, neut_from_drain_mw=0.44479, loss_supply_mw=0.080888, loss_switch_mw=3.2814, h2_dbc=-39.468, h3_dbc=-46.647, vgs_max_v=1.3548 and 9 more
-tune ss_hot_top: code=1, fmin_ghz=23.854, fmax_ghz=24.737, tune_gain_ghz_v=-0.73587, band_step_ghz=0.33188, range_margin_ghz=0.35116, vgs_max_v=1.5079, vgd_max_v=1.5079, vds_max_v=1.472, vgb_max_v=1.5079, vdb_max_v=1.9375, vsb_max_v=1.5011, stress_max_v=1.5079
-stab ss_hot_top: k_buffer_min=2.8853, k_buffer_ghz=14.55, mu_buffer_min=1.0023, mu_buffer_ghz=1, k_output_min=1.5402, k_output_ghz=31.65, mu_output_min=1.02, mu_output_ghz=1, k_output_noln_min=0.77157, k_output_noln_ghz=25.2, mu_output_noln_min=0.71827, mu_output_noln_ghz=27.35, k_min=1.5402, s12_output_db=-25.667, s12_output_noln_db=-15.867, s12_null_ghz=24.915, s21_buffer_db=-1.7085, s21_output_db=5.0459, match_r_ohm=18.195, match_l_ph=90.77
-start ss_hot_top: code=1, vtune_v=0.64917, f_ghz=24.258, amplitude_v=1.1282, t90_ns=1.3358, tank_peak_v=1.5016, vgs_max_v=1.3727, vgd_max_v=1.4731, vds_max_v=1.4731, vgb_max_v=1.5016, vdb_max_v=1.3742, vsb_max_v=1.5016, stress_max_v=1.5016
+tx ss_hot_top: code=1, vtune_v=0.61945, f_ghz=24.165, tank_amplitude_v=1.114, tank_peak_v=1.4236, pout_dbm=4.2032, eff_pct=31.567, pdc_mw=34.908, pdc_core_mw=26.57, pdc_pa_mw=8.3385, vd_peak_v=0.83893, vgs_peak_v=1.28, vgs_trough_v=0.2908, vgd_peak_v=1.1948, vbuf_peak_v=1.9303, gate_swing_v=0.4946, ibuf_ma=15.495, pdc_osc_mw=4.9602, pdc_buf_mw=20.453, pdc_bias_mw=1.1564, loss_feed_mw=1.1921, loss_series_mw=0.52448, loss_trap_mw=0.13503, loss_neut_mw=0.92101, neut_from_drain_mw=0.46033, loss_supply_mw=0.080653, loss_switch_mw=3.3137, h2_dbc=-39.689, h3_dbc=-45.298, vgs_max_v=1.353 and 9 more
+tune ss_hot_top: code=1, fmin_ghz=23.846, fmax_ghz=24.698, tune_gain_ghz_v=-0.71059, band_step_ghz=0.31995, range_margin_ghz=0.33276, vgs_max_v=1.4961, vgd_max_v=1.4961, vds_max_v=1.4479, vgb_max_v=1.4961, vdb_max_v=1.9299, vsb_max_v=1.4771, stress_max_v=1.4961
+stab ss_hot_top: k_buffer_min=2.9762, k_buffer_ghz=15.15, mu_buffer_min=1.0023, mu_buffer_ghz=1, k_output_min=1.7496, k_output_ghz=31.7, mu_output_min=1.0206, mu_output_ghz=1, k_output_noln_min=0.84056, k_output_noln_ghz=25.35, mu_output_noln_min=0.80051, mu_output_noln_ghz=26.55, k_min=1.7496, s12_output_db=-25.031, s12_output_noln_db=-15.455, s12_null_ghz=25.706, s21_buffer_db=-1.9284, s21_output_db=4.755, match_r_ohm=18.42, match_l_ph=90.28
+start ss_hot_top: code=1, vtune_v=0.61945, f_ghz=24.275, amplitude_v=1.0898, t90_ns=1.4656, tank_peak_v=1.4766, vgs_max_v=1.3727, vgd_max_v=1.4475, vds_max_v=1.4475, vgb_max_v=1.4766, vdb_max_v=1.3742, vsb_max_v=1.4766, stress_max_v=1.4766
 ```
 
 ## ff_hot_low
 
 | Row | Limit | Value | Status |
 |---|---|---|---|
-| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 2.1026 dBm | met on the schematic |
+| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 2.0803 dBm | met on the schematic |
 | whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.151 GHz | met on the schematic |
 | whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.151 GHz | met on the schematic |
-| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 2.1026 dBm | met on the schematic |
-| port power over output-supply (vddpa) power, from transistors | at least 20 | 24.213 % | met on the schematic |
+| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 2.0803 dBm | met on the schematic |
+| port power over output-supply (vddpa) power, from transistors | at least 20 | 24.163 % | met on the schematic |
 | lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.725 GHz | met on the schematic |
-| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.502 GHz | met on the schematic |
-| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.73115 V | met on the schematic |
-| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 27.289 mW | met on the schematic |
-| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.4805 | met on the schematic |
-| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.5277 | met on the schematic |
-| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 1.2798 ns | met on the schematic |
-| drain_efficiency_stretch | at least 30 | 24.213 % | missed on the schematic (stretch) |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm | at most 1.6 | 1.2079 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.3368 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code | at most 1.6 | 1.4167 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.4034 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim | at most 1.6 | 1.2338 V | met on the schematic |
+| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.47 GHz | met on the schematic |
+| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.72183 V | met on the schematic |
+| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 27.117 mW | met on the schematic |
+| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.5571 | met on the schematic |
+| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.7028 | met on the schematic |
+| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 1.3952 ns | met on the schematic |
+| drain_efficiency_stretch | at least 30 | 24.163 % | missed on the schematic (stretch) |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm | at most 1.6 | 1.1939 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.336 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code | at most 1.6 | 1.41 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.3969 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim | at most 1.6 | 1.2149 V | met on the schematic |
 | largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.3639 V | met on the schematic |
 | least Edwards-Sinsky mu of the buffer at its bias point, the lower of source and load mu, 1 to 40 GHz | at least 1 | 1.0019 | met on the schematic |
-| least Edwards-Sinsky mu of the output stage with L_n at its bias point, the lower of source and load mu, 1 to 40 GHz | at least 1 | 1.014 | met on the schematic |
+| least Edwards-Sinsky mu of the output stage with L_n at its bias point, the lower of source and load mu, 1 to 40 GHz | at least 1 | 1.0145 | met on the schematic |
 | band code that the trim search picks, with the drawn oscillator's capacitance | at least 1, at most 6 | 6 | met on the schematic |
-| tuning range of the chosen code over VTUNE 0 to 1.2 V, less one band step and the 200 MHz channel | at least 0 | 0.38417 GHz | met on the schematic |
+| tuning range of the chosen code over VTUNE 0 to 1.2 V, less one band step and the 200 MHz channel | at least 0 | 0.36018 GHz | met on the schematic |
 
 What the benches printed:
 
 ```
-tx ff_hot_low: code=6, vtune_v=0.3812, f_ghz=24.151, tank_amplitude_v=0.90416, tank_peak_v=1.1977, pout_dbm=2.1026, eff_pct=24.213, pdc_mw=27.289, pdc_core_mw=20.587, pdc_pa_mw=6.702, vd_peak_v=0.73115, vgs_peak_v=0.9905, vgs_trough_v=0.36527, vgd_peak_v=0.89982, vbuf_peak_v=1.4981, gate_swing_v=0.31261, ibuf_ma=14.675, pdc_osc_mw=3.7319, pdc_buf_mw=15.849, pdc_bias_mw=1.0059, loss_feed_mw=0.92473, loss_series_mw=0.2267, loss_trap_mw=0.052468, loss_neut_mw=0.47396, neut_from_drain_mw=0.31944, loss_supply_mw=0.062656, loss_switch_mw=3.4932, h2_dbc=-35.949, h3_dbc=-59.338, vgs_max_v=1.1017 and 9 more
-tune ff_hot_low: code=6, fmin_ghz=23.725, fmax_ghz=24.502, tune_gain_ghz_v=-0.64775, band_step_ghz=0.19312, range_margin_ghz=0.38417, vgs_max_v=1.4167, vgd_max_v=1.4167, vds_max_v=1.1952, vgb_max_v=1.4167, vdb_max_v=1.5208, vsb_max_v=1.2259, stress_max_v=1.4167
-stab ff_hot_low: k_buffer_min=2.4805, k_buffer_ghz=15.45, mu_buffer_min=1.0019, mu_buffer_ghz=1, k_output_min=1.5277, k_output_ghz=32.45, mu_output_min=1.014, mu_output_ghz=1, k_output_noln_min=0.90802, k_output_noln_ghz=26.3, mu_output_noln_min=0.90299, mu_output_noln_ghz=26.6, k_min=1.5277, s12_output_db=-26.198, s12_output_noln_db=-16.418, s12_null_ghz=23.32, s21_buffer_db=-2.7318, s21_output_db=4.0729, match_r_ohm=22.445, match_l_ph=98.681
-start ff_hot_low: code=6, vtune_v=0.3812, f_ghz=24.24, amplitude_v=0.89926, t90_ns=1.2798, tank_peak_v=1.2338, vgs_max_v=1.1192, vgd_max_v=1.2037, vds_max_v=1.2037, vgb_max_v=1.2338, vdb_max_v=1.1205, vsb_max_v=1.2338, stress_max_v=1.2338
+tx ff_hot_low: code=6, vtune_v=0.3621, f_ghz=24.151, tank_amplitude_v=0.88053, tank_peak_v=1.1849, pout_dbm=2.0803, eff_pct=24.163, pdc_mw=27.117, pdc_core_mw=20.435, pdc_pa_mw=6.6816, vd_peak_v=0.72183, vgs_peak_v=0.99979, vgs_trough_v=0.3537, vgd_peak_v=0.91211, vbuf_peak_v=1.5096, gate_swing_v=0.32304, ibuf_ma=14.531, pdc_osc_mw=3.7338, pdc_buf_mw=15.693, pdc_bias_mw=1.0084, loss_feed_mw=0.91745, loss_series_mw=0.23989, loss_trap_mw=0.050539, loss_neut_mw=0.52419, neut_from_drain_mw=0.35389, loss_supply_mw=0.062161, loss_switch_mw=3.4432, h2_dbc=-36.682, h3_dbc=-54.536, vgs_max_v=1.1008 and 9 more
+tune ff_hot_low: code=6, fmin_ghz=23.725, fmax_ghz=24.47, tune_gain_ghz_v=-0.62062, band_step_ghz=0.18456, range_margin_ghz=0.36018, vgs_max_v=1.41, vgd_max_v=1.41, vds_max_v=1.1787, vgb_max_v=1.41, vdb_max_v=1.5145, vsb_max_v=1.2097, stress_max_v=1.41
+stab ff_hot_low: k_buffer_min=2.5571, k_buffer_ghz=16.1, mu_buffer_min=1.0019, mu_buffer_ghz=1, k_output_min=1.7028, k_output_ghz=32.55, mu_output_min=1.0145, mu_output_ghz=1, k_output_noln_min=0.98535, k_output_noln_ghz=26.55, mu_output_noln_min=0.98415, mu_output_noln_ghz=26.6, k_min=1.7028, s12_output_db=-26.357, s12_output_noln_db=-16.038, s12_null_ghz=23.991, s21_buffer_db=-2.8535, s21_output_db=3.8074, match_r_ohm=22.285, match_l_ph=99.468
+start ff_hot_low: code=6, vtune_v=0.3621, f_ghz=24.249, amplitude_v=0.86855, t90_ns=1.3952, tank_peak_v=1.2149, vgs_max_v=1.1192, vgd_max_v=1.1844, vds_max_v=1.1844, vgb_max_v=1.2149, vdb_max_v=1.1205, vsb_max_v=1.2149, stress_max_v=1.2149
 ```
 
 ## ss_best_passives
 
 | Row | Limit | Value | Status |
 |---|---|---|---|
-| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 1.9025 dBm | missed on the schematic |
-| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.196 GHz | met on the schematic |
-| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.196 GHz | met on the schematic |
-| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 1.9025 dBm | missed on the schematic |
-| port power over output-supply (vddpa) power, from transistors | at least 20 | 25.63 % | met on the schematic |
-| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.679 GHz | met on the schematic |
-| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.488 GHz | met on the schematic |
-| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.70807 V | met on the schematic |
-| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 25.047 mW | met on the schematic |
-| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.8771 | met on the schematic |
-| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.3744 | met on the schematic |
-| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 2.7422 ns | met on the schematic |
-| drain_efficiency_stretch | at least 30 | 25.63 % | missed on the schematic (stretch) |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm | at most 1.6 | 1.3082 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.3364 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code | at most 1.6 | 1.4158 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.4056 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim | at most 1.6 | 1.3247 V | met on the schematic |
+| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 1.7228 dBm | missed on the schematic |
+| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.206 GHz | met on the schematic |
+| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.206 GHz | met on the schematic |
+| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 1.7228 dBm | missed on the schematic |
+| port power over output-supply (vddpa) power, from transistors | at least 20 | 24.289 % | met on the schematic |
+| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.672 GHz | met on the schematic |
+| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.442 GHz | met on the schematic |
+| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.69256 V | met on the schematic |
+| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 24.948 mW | met on the schematic |
+| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.9625 | met on the schematic |
+| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.545 | met on the schematic |
+| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 3.0054 ns | met on the schematic |
+| drain_efficiency_stretch | at least 30 | 24.289 % | missed on the schematic (stretch) |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm | at most 1.6 | 1.2917 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.3355 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code | at most 1.6 | 1.407 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.3971 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim | at most 1.6 | 1.3038 V | met on the schematic |
 | largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.3742 V | met on the schematic |
 | least Edwards-Sinsky mu of the buffer at its bias point, the lower of source and load mu, 1 to 40 GHz | at least 1 | 1.0021 | met on the schematic |
-| least Edwards-Sinsky mu of the output stage with L_n at its bias point, the lower of source and load mu, 1 to 40 GHz | at least 1 | 1.0142 | met on the schematic |
+| least Edwards-Sinsky mu of the output stage with L_n at its bias point, the lower of source and load mu, 1 to 40 GHz | at least 1 | 1.0146 | met on the schematic |
 | band code that the trim search picks, with the drawn oscillator's capacitance | at least 1, at most 6 | 7 | missed on the schematic |
-| tuning range of the chosen code over VTUNE 0 to 1.2 V, less one band step and the 200 MHz channel | at least 0 | 0.36214 GHz | met on the schematic |
+| tuning range of the chosen code over VTUNE 0 to 1.2 V, less one band step and the 200 MHz channel | at least 0 | 0.33551 GHz | met on the schematic |
 
 What the benches printed:
 
 ```
-tx ss_best_passives: code=7, vtune_v=0.41915, f_ghz=24.196, tank_amplitude_v=0.89837, tank_peak_v=1.3082, pout_dbm=1.9025, eff_pct=25.63, pdc_mw=25.047, pdc_core_mw=19, pdc_pa_mw=6.0464, vd_peak_v=0.70807, vgs_peak_v=1.0517, vgs_trough_v=0.45465, vgd_peak_v=0.9616, vbuf_peak_v=1.4692, gate_swing_v=0.29851, ibuf_ma=13.302, pdc_osc_mw=3.6983, pdc_buf_mw=14.366, pdc_bias_mw=0.93616, loss_feed_mw=0.79761, loss_series_mw=0.21579, loss_trap_mw=0.049679, loss_neut_mw=0.43815, neut_from_drain_mw=0.25221, loss_supply_mw=0.054032, loss_switch_mw=3.1274, h2_dbc=-37.65, h3_dbc=-51.724, vgs_max_v=1.1025 and 9 more
-tune ss_best_passives: code=7, fmin_ghz=23.679, fmax_ghz=24.488, tune_gain_ghz_v=-0.67372, band_step_ghz=0.24632, range_margin_ghz=0.36214, vgs_max_v=1.4158, vgd_max_v=1.4158, vds_max_v=1.292, vgb_max_v=1.4158, vdb_max_v=1.4808, vsb_max_v=1.3292, stress_max_v=1.4158
-stab ss_best_passives: k_buffer_min=2.8771, k_buffer_ghz=15.65, mu_buffer_min=1.0021, mu_buffer_ghz=1, k_output_min=1.3744, k_output_ghz=32.8, mu_output_min=1.0142, mu_output_ghz=1, k_output_noln_min=0.78761, k_output_noln_ghz=26, mu_output_noln_min=0.77874, mu_output_noln_ghz=26.7, k_min=1.3744, s12_output_db=-25.314, s12_output_noln_db=-15.303, s12_null_ghz=24.846, s21_buffer_db=-3.199, s21_output_db=4.5064, match_r_ohm=22.445, match_l_ph=98.681
-start ss_best_passives: code=7, vtune_v=0.41915, f_ghz=24.258, amplitude_v=0.91715, t90_ns=2.7422, tank_peak_v=1.3247, vgs_max_v=1.1364, vgd_max_v=1.2883, vds_max_v=1.2883, vgb_max_v=1.3247, vdb_max_v=1.1324, vsb_max_v=1.3247, stress_max_v=1.3247
+tx ss_best_passives: code=7, vtune_v=0.39042, f_ghz=24.206, tank_amplitude_v=0.86275, tank_peak_v=1.2917, pout_dbm=1.7228, eff_pct=24.289, pdc_mw=24.948, pdc_core_mw=18.826, pdc_pa_mw=6.1218, vd_peak_v=0.69256, vgs_peak_v=1.0481, vgs_trough_v=0.45687, vgd_peak_v=0.95914, vbuf_peak_v=1.463, gate_swing_v=0.29561, ibuf_ma=13.143, pdc_osc_mw=3.6927, pdc_buf_mw=14.194, pdc_bias_mw=0.93926, loss_feed_mw=0.79337, loss_series_mw=0.22053, loss_trap_mw=0.046157, loss_neut_mw=0.45092, neut_from_drain_mw=0.25141, loss_supply_mw=0.053742, loss_switch_mw=3.2697, h2_dbc=-38.501, h3_dbc=-48.899, vgs_max_v=1.1013 and 9 more
+tune ss_best_passives: code=7, fmin_ghz=23.672, fmax_ghz=24.442, tune_gain_ghz_v=-0.64146, band_step_ghz=0.23424, range_margin_ghz=0.33551, vgs_max_v=1.407, vgd_max_v=1.407, vds_max_v=1.2725, vgb_max_v=1.407, vdb_max_v=1.4746, vsb_max_v=1.3093, stress_max_v=1.407
+stab ss_best_passives: k_buffer_min=2.9625, k_buffer_ghz=16.3, mu_buffer_min=1.0021, mu_buffer_ghz=1, k_output_min=1.545, k_output_ghz=32.85, mu_output_min=1.0146, mu_output_ghz=1, k_output_noln_min=0.85603, k_output_noln_ghz=26.25, mu_output_noln_min=0.84744, mu_output_noln_ghz=26.75, k_min=1.545, s12_output_db=-24.594, s12_output_noln_db=-14.91, s12_null_ghz=25.627, s21_buffer_db=-3.5316, s21_output_db=4.0276, match_r_ohm=22.285, match_l_ph=99.468
+start ss_best_passives: code=7, vtune_v=0.39042, f_ghz=24.272, amplitude_v=0.87587, t90_ns=3.0054, tank_peak_v=1.3038, vgs_max_v=1.1364, vgd_max_v=1.2677, vds_max_v=1.2677, vgb_max_v=1.3038, vdb_max_v=1.1324, vsb_max_v=1.3038, stress_max_v=1.3038
 ```
 
 ## ff_worst_passives
 
 | Row | Limit | Value | Status |
 |---|---|---|---|
-| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 5.1815 dBm | met on the schematic |
-| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.141 GHz | met on the schematic |
-| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.141 GHz | met on the schematic |
-| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 5.1815 dBm | met on the schematic |
-| port power over output-supply (vddpa) power, from transistors | at least 20 | 37.654 % | met on the schematic |
+| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 5.0977 dBm | met on the schematic |
+| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.145 GHz | met on the schematic |
+| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.145 GHz | met on the schematic |
+| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 5.0977 dBm | met on the schematic |
+| port power over output-supply (vddpa) power, from transistors | at least 20 | 36.761 % | met on the schematic |
 | lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.831 GHz | met on the schematic |
-| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.752 GHz | met on the schematic |
-| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.91851 V | met on the schematic |
-| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 37.947 mW | met on the schematic |
-| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.3229 | met on the schematic |
-| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.3265 | met on the schematic |
-| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 0.50342 ns | met on the schematic |
-| drain_efficiency_stretch | at least 30 | 37.654 % | met on the schematic (stretch) |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm | at most 1.6 | 1.3843 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.3843 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code | at most 1.6 | 1.5108 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.5108 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim | at most 1.6 | 1.5173 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.5173 V | met on the schematic |
+| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.722 GHz | met on the schematic |
+| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.91288 V | met on the schematic |
+| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 37.398 mW | met on the schematic |
+| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.3969 | met on the schematic |
+| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.4959 | met on the schematic |
+| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 0.53411 ns | met on the schematic |
+| drain_efficiency_stretch | at least 30 | 36.761 % | met on the schematic (stretch) |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm | at most 1.6 | 1.3678 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.3678 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code | at most 1.6 | 1.5012 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.5012 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim | at most 1.6 | 1.4923 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.4923 V | met on the schematic |
 | least Edwards-Sinsky mu of the buffer at its bias point, the lower of source and load mu, 1 to 40 GHz | at least 1 | 1.0021 | met on the schematic |
-| least Edwards-Sinsky mu of the output stage with L_n at its bias point, the lower of source and load mu, 1 to 40 GHz | at least 1 | 1.0195 | met on the schematic |
+| least Edwards-Sinsky mu of the output stage with L_n at its bias point, the lower of source and load mu, 1 to 40 GHz | at least 1 | 1.0168 | met on the schematic |
 | band code that the trim search picks, with the drawn oscillator's capacitance | at least 1, at most 6 | 0 | missed on the schematic |
-| tuning range of the chosen code over VTUNE 0 to 1.2 V, less one band step and the 200 MHz channel | at least 0 | 0.40308 GHz | met on the schematic |
+| tuning range of the chosen code over VTUNE 0 to 1.2 V, less one band step and the 200 MHz channel | at least 0 | 0.38504 GHz | met on the schematic |
 
 What the benches printed:
 
 ```
-tx ff_worst_passives: code=0, vtune_v=0.63485, f_ghz=24.141, tank_amplitude_v=1.1892, tank_peak_v=1.3518, pout_dbm=5.1815, eff_pct=37.654, pdc_mw=37.947, pdc_core_mw=29.19, pdc_pa_mw=8.7566, vd_peak_v=0.91851, vgs_peak_v=1.2783, vgs_trough_v=0.18242, vgd_peak_v=1.2109, vbuf_peak_v=2.0128, gate_swing_v=0.54795, ibuf_ma=17.408, pdc_osc_mw=4.9986, pdc_buf_mw=22.978, pdc_bias_mw=1.2134, loss_feed_mw=1.3803, loss_series_mw=0.6263, loss_trap_mw=0.17575, loss_neut_mw=1.059, neut_from_drain_mw=0.64785, loss_supply_mw=0.093341, loss_switch_mw=2.5358, h2_dbc=-38.637, h3_dbc=-43.111, vgs_max_v=1.3223 and 9 more
-tune ff_worst_passives: code=0, fmin_ghz=23.831, fmax_ghz=24.752, tune_gain_ghz_v=-0.76785, band_step_ghz=0.31834, range_margin_ghz=0.40308, vgs_max_v=1.5108, vgd_max_v=1.5108, vds_max_v=1.3991, vgb_max_v=1.5108, vdb_max_v=2.0427, vsb_max_v=1.4166, stress_max_v=1.5108
-stab ff_worst_passives: k_buffer_min=2.3229, k_buffer_ghz=14.15, mu_buffer_min=1.0021, mu_buffer_ghz=1, k_output_min=1.3265, k_output_ghz=30.8, mu_output_min=1.0195, mu_output_ghz=1, k_output_noln_min=0.66903, k_output_noln_ghz=24.25, mu_output_noln_min=0.61004, mu_output_noln_ghz=27.25, k_min=1.3265, s12_output_db=-25.599, s12_output_noln_db=-17.216, s12_null_ghz=23.164, s21_buffer_db=-0.8104, s21_output_db=6.6108, match_r_ohm=18.205, match_l_ph=90.805
-start ff_worst_passives: code=0, vtune_v=0.63485, f_ghz=24.298, amplitude_v=1.1611, t90_ns=0.50342, tank_peak_v=1.5173, vgs_max_v=1.3857, vgd_max_v=1.4997, vds_max_v=1.4997, vgb_max_v=1.5173, vdb_max_v=1.3755, vsb_max_v=1.5173, stress_max_v=1.5173
+tx ff_worst_passives: code=0, vtune_v=0.61826, f_ghz=24.145, tank_amplitude_v=1.1652, tank_peak_v=1.3338, pout_dbm=5.0977, eff_pct=36.761, pdc_mw=37.398, pdc_core_mw=28.601, pdc_pa_mw=8.7979, vd_peak_v=0.91288, vgs_peak_v=1.3147, vgs_trough_v=0.14572, vgd_peak_v=1.2504, vbuf_peak_v=2.06, gate_swing_v=0.58447, ibuf_ma=16.951, pdc_osc_mw=5.0046, pdc_buf_mw=22.375, pdc_bias_mw=1.2207, loss_feed_mw=1.3857, loss_series_mw=0.64585, loss_trap_mw=0.16667, loss_neut_mw=1.2236, neut_from_drain_mw=0.71091, loss_supply_mw=0.093706, loss_switch_mw=2.5608, h2_dbc=-38.831, h3_dbc=-42.265, vgs_max_v=1.3227 and 9 more
+tune ff_worst_passives: code=0, fmin_ghz=23.831, fmax_ghz=24.722, tune_gain_ghz_v=-0.74296, band_step_ghz=0.30651, range_margin_ghz=0.38504, vgs_max_v=1.5012, vgd_max_v=1.5012, vds_max_v=1.3803, vgb_max_v=1.5012, vdb_max_v=2.0726, vsb_max_v=1.3983, stress_max_v=1.5012
+stab ff_worst_passives: k_buffer_min=2.3969, k_buffer_ghz=14.75, mu_buffer_min=1.0021, mu_buffer_ghz=1, k_output_min=1.4959, k_output_ghz=30.85, mu_output_min=1.0168, mu_output_ghz=3.65, k_output_noln_min=0.73279, k_output_noln_ghz=24.5, mu_output_noln_min=0.68016, mu_output_noln_ghz=26.45, k_min=1.4959, s12_output_db=-25.837, s12_output_noln_db=-16.865, s12_null_ghz=23.882, s21_buffer_db=-0.78186, s21_output_db=6.5744, match_r_ohm=18.429, match_l_ph=90.317
+start ff_worst_passives: code=0, vtune_v=0.61826, f_ghz=24.306, amplitude_v=1.1333, t90_ns=0.53411, tank_peak_v=1.4923, vgs_max_v=1.3736, vgd_max_v=1.4738, vds_max_v=1.4738, vgb_max_v=1.4923, vdb_max_v=1.3755, vsb_max_v=1.4923, stress_max_v=1.4923
 ```
 
 ## sf
 
 | Row | Limit | Value | Status |
 |---|---|---|---|
-| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 4.1621 dBm | met on the schematic |
-| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.146 GHz | met on the schematic |
-| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.146 GHz | met on the schematic |
-| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 4.1621 dBm | met on the schematic |
-| port power over output-supply (vddpa) power, from transistors | at least 20 | 36.338 % | met on the schematic |
-| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.8 GHz | met on the schematic |
-| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.657 GHz | met on the schematic |
-| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.84767 V | met on the schematic |
-| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 30.88 mW | met on the schematic |
-| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.5475 | met on the schematic |
-| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.3238 | met on the schematic |
-| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 0.99709 ns | met on the schematic |
-| drain_efficiency_stretch | at least 30 | 36.338 % | met on the schematic (stretch) |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm | at most 1.6 | 1.4272 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.3942 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code | at most 1.6 | 1.4898 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.4788 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim | at most 1.6 | 1.4698 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.4606 V | met on the schematic |
+| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 4.0729 dBm | met on the schematic |
+| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.147 GHz | met on the schematic |
+| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.147 GHz | met on the schematic |
+| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 4.0729 dBm | met on the schematic |
+| port power over output-supply (vddpa) power, from transistors | at least 20 | 35.363 % | met on the schematic |
+| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.799 GHz | met on the schematic |
+| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.619 GHz | met on the schematic |
+| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.83649 V | met on the schematic |
+| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 30.651 mW | met on the schematic |
+| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.626 | met on the schematic |
+| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.4939 | met on the schematic |
+| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 1.0738 ns | met on the schematic |
+| drain_efficiency_stretch | at least 30 | 35.363 % | met on the schematic (stretch) |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm | at most 1.6 | 1.4113 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.3783 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code | at most 1.6 | 1.4812 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.4702 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim | at most 1.6 | 1.4486 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.4358 V | met on the schematic |
 | least Edwards-Sinsky mu of the buffer at its bias point, the lower of source and load mu, 1 to 40 GHz | at least 1 | 1.0021 | met on the schematic |
-| least Edwards-Sinsky mu of the output stage with L_n at its bias point, the lower of source and load mu, 1 to 40 GHz | at least 1 | 1.0169 | met on the schematic |
+| least Edwards-Sinsky mu of the output stage with L_n at its bias point, the lower of source and load mu, 1 to 40 GHz | at least 1 | 1.0174 | met on the schematic |
 | band code that the trim search picks, with the drawn oscillator's capacitance | at least 1, at most 6 | 3 | met on the schematic |
-| tuning range of the chosen code over VTUNE 0 to 1.2 V, less one band step and the 200 MHz channel | at least 0 | 0.37779 GHz | met on the schematic |
+| tuning range of the chosen code over VTUNE 0 to 1.2 V, less one band step and the 200 MHz channel | at least 0 | 0.35258 GHz | met on the schematic |
 
 What the benches printed:
 
 ```
-tx sf: code=3, vtune_v=0.60892, f_ghz=24.146, tank_amplitude_v=1.1468, tank_peak_v=1.3885, pout_dbm=4.1621, eff_pct=36.338, pdc_mw=30.88, pdc_core_mw=23.704, pdc_pa_mw=7.1755, vd_peak_v=0.84767, vgs_peak_v=1.2518, vgs_trough_v=0.28429, vgd_peak_v=1.1849, vbuf_peak_v=1.8153, gate_swing_v=0.48378, ibuf_ma=15.124, pdc_osc_mw=4.5119, pdc_buf_mw=18.148, pdc_bias_mw=1.0437, loss_feed_mw=1.0991, loss_series_mw=0.42224, loss_trap_mw=0.10838, loss_neut_mw=0.87714, neut_from_drain_mw=0.52087, loss_supply_mw=0.074372, loss_switch_mw=2.3431, h2_dbc=-44.253, h3_dbc=-45.517, vgs_max_v=1.2525 and 9 more
-tune sf: code=3, fmin_ghz=23.8, fmax_ghz=24.657, tune_gain_ghz_v=-0.71345, band_step_ghz=0.27836, range_margin_ghz=0.37779, vgs_max_v=1.4898, vgd_max_v=1.4898, vds_max_v=1.4318, vgb_max_v=1.4898, vdb_max_v=1.8471, vsb_max_v=1.4595, stress_max_v=1.4898
-stab sf: k_buffer_min=2.5475, k_buffer_ghz=14.85, mu_buffer_min=1.0021, mu_buffer_ghz=1, k_output_min=1.3238, k_output_ghz=31.85, mu_output_min=1.0169, mu_output_ghz=1, k_output_noln_min=0.69995, k_output_noln_ghz=25.1, mu_output_noln_min=0.66992, mu_output_noln_ghz=27.3, k_min=1.3238, s12_output_db=-25.706, s12_output_noln_db=-16.285, s12_null_ghz=24.369, s21_buffer_db=-1.5295, s21_output_db=6.0325, match_r_ohm=20.156, match_l_ph=95.715
-start sf: code=3, vtune_v=0.60892, f_ghz=24.24, amplitude_v=1.1269, t90_ns=0.99709, tank_peak_v=1.4698, vgs_max_v=1.2774, vgd_max_v=1.4429, vds_max_v=1.4429, vgb_max_v=1.4698, vdb_max_v=1.2724, vsb_max_v=1.4698, stress_max_v=1.4698
+tx sf: code=3, vtune_v=0.5912, f_ghz=24.147, tank_amplitude_v=1.1223, tank_peak_v=1.3741, pout_dbm=4.0729, eff_pct=35.363, pdc_mw=30.651, pdc_core_mw=23.428, pdc_pa_mw=7.2233, vd_peak_v=0.83649, vgs_peak_v=1.2676, vgs_trough_v=0.26825, vgd_peak_v=1.2028, vbuf_peak_v=1.8348, gate_swing_v=0.49969, ibuf_ma=14.888, pdc_osc_mw=4.5145, pdc_buf_mw=17.866, pdc_bias_mw=1.0475, loss_feed_mw=1.0984, loss_series_mw=0.43725, loss_trap_mw=0.10278, loss_neut_mw=0.97088, neut_from_drain_mw=0.55184, loss_supply_mw=0.07433, loss_switch_mw=2.4043, h2_dbc=-44.648, h3_dbc=-44.348, vgs_max_v=1.2682 and 9 more
+tune sf: code=3, fmin_ghz=23.799, fmax_ghz=24.619, tune_gain_ghz_v=-0.68262, band_step_ghz=0.26656, range_margin_ghz=0.35258, vgs_max_v=1.4812, vgd_max_v=1.4812, vds_max_v=1.4125, vgb_max_v=1.4812, vdb_max_v=1.8385, vsb_max_v=1.4406, stress_max_v=1.4812
+stab sf: k_buffer_min=2.626, k_buffer_ghz=15.45, mu_buffer_min=1.0021, mu_buffer_ghz=1, k_output_min=1.4939, k_output_ghz=31.95, mu_output_min=1.0174, mu_output_ghz=1, k_output_noln_min=0.76475, k_output_noln_ghz=25.3, mu_output_noln_min=0.73505, mu_output_noln_ghz=26.7, k_min=1.4939, s12_output_db=-25.323, s12_output_noln_db=-15.896, s12_null_ghz=25.142, s21_buffer_db=-1.73, s21_output_db=5.7275, match_r_ohm=20.169, match_l_ph=95.75
+start sf: code=3, vtune_v=0.5912, f_ghz=24.246, amplitude_v=1.0944, t90_ns=1.0738, tank_peak_v=1.4486, vgs_max_v=1.2649, vgd_max_v=1.4207, vds_max_v=1.4207, vgb_max_v=1.4486, vdb_max_v=1.2599, vsb_max_v=1.4486, stress_max_v=1.4486
 ```
 
 ## fs
 
 | Row | Limit | Value | Status |
 |---|---|---|---|
-| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 4.0407 dBm | met on the schematic |
-| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.148 GHz | met on the schematic |
-| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.148 GHz | met on the schematic |
-| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 4.0407 dBm | met on the schematic |
-| port power over output-supply (vddpa) power, from transistors | at least 20 | 35.649 % | met on the schematic |
-| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.699 GHz | met on the schematic |
-| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.565 GHz | met on the schematic |
-| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.84091 V | met on the schematic |
-| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 31.332 mW | met on the schematic |
-| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.3971 | met on the schematic |
-| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.3158 | met on the schematic |
-| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 0.85387 ns | met on the schematic |
-| drain_efficiency_stretch | at least 30 | 35.649 % | met on the schematic (stretch) |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm | at most 1.6 | 1.3344 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.3425 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code | at most 1.6 | 1.4726 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.4605 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim | at most 1.6 | 1.4008 V | met on the schematic |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.3966 V | met on the schematic |
+| whole circuit, transistors, typical corner: fundamental power into the 50 ohm port | at least 2 | 3.9718 dBm | met on the schematic |
+| whole circuit, transistors, typical corner: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.149 GHz | met on the schematic |
+| whole circuit, transistors: carrier frequency with band and tuning set for 24.15 GHz | at least 24.05, at most 24.25 | 24.149 GHz | met on the schematic |
+| fundamental power delivered to the 50 ohm port, from transistors | at least 2 | 3.9718 dBm | met on the schematic |
+| port power over output-supply (vddpa) power, from transistors | at least 20 | 34.859 % | met on the schematic |
+| lowest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at most 24.05 | 23.703 GHz | met on the schematic |
+| highest carrier over tuning voltage 0 to 1.2 V, with the band pins set for this corner | at least 24.25 | 24.532 GHz | met on the schematic |
+| peak switch drain voltage, 50 ohm load, fast corner at the top supplies | at most 1.4 | 0.83142 V | met on the schematic |
+| total DC power from every supply and the reference, transmitting, from a transient | at most 45 | 31.074 mW | met on the schematic |
+| least Rollett stability factor K of the buffer at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 2.4732 | met on the schematic |
+| least Rollett stability factor K of the output stage at its bias point, 1 to 40 GHz, from scikit-rf | at least 1 | 1.4805 | met on the schematic |
+| time from the oscillator's enable edge to 90% of its final amplitude | at most 5 | 0.90812 ns | met on the schematic |
+| drain_efficiency_stretch | at least 30 | 34.859 % | met on the schematic (stretch) |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm | at most 1.6 | 1.3198 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, into 50 ohm, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.3415 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code | at most 1.6 | 1.4647 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, at VTUNE 0 and 1.2 V with the corner's band code, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.4527 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim | at most 1.6 | 1.3801 V | met on the schematic |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| or \|Vgb\| of any MOS in the circuit, band switches and varactors included, over the EN_OSC transient from fully disabled, at the corner's trim, slow transistors at 1.32 V and 0.38 V | at most 1.6 | 1.375 V | met on the schematic |
 | least Edwards-Sinsky mu of the buffer at its bias point, the lower of source and load mu, 1 to 40 GHz | at least 1 | 1.002 | met on the schematic |
-| least Edwards-Sinsky mu of the output stage with L_n at its bias point, the lower of source and load mu, 1 to 40 GHz | at least 1 | 1.0168 | met on the schematic |
+| least Edwards-Sinsky mu of the output stage with L_n at its bias point, the lower of source and load mu, 1 to 40 GHz | at least 1 | 1.0173 | met on the schematic |
 | band code that the trim search picks, with the drawn oscillator's capacitance | at least 1, at most 6 | 3 | met on the schematic |
-| tuning range of the chosen code over VTUNE 0 to 1.2 V, less one band step and the 200 MHz channel | at least 0 | 0.39113 GHz | met on the schematic |
+| tuning range of the chosen code over VTUNE 0 to 1.2 V, less one band step and the 200 MHz channel | at least 0 | 0.36644 GHz | met on the schematic |
 
 What the benches printed:
 
 ```
-tx fs: code=3, vtune_v=0.46495, f_ghz=24.148, tank_amplitude_v=1.0835, tank_peak_v=1.3046, pout_dbm=4.0407, eff_pct=35.649, pdc_mw=31.332, pdc_core_mw=24.219, pdc_pa_mw=7.1124, vd_peak_v=0.84091, vgs_peak_v=1.1702, vgs_trough_v=0.24983, vgd_peak_v=1.0991, vbuf_peak_v=1.7907, gate_swing_v=0.46019, ibuf_ma=15.643, pdc_osc_mw=4.3944, pdc_buf_mw=18.771, pdc_bias_mw=1.0534, loss_feed_mw=1.074, loss_series_mw=0.41078, loss_trap_mw=0.10559, loss_neut_mw=0.81946, neut_from_drain_mw=0.4893, loss_supply_mw=0.072678, loss_switch_mw=2.4245, h2_dbc=-44.228, h3_dbc=-45.713, vgs_max_v=1.2263 and 9 more
-tune fs: code=3, fmin_ghz=23.699, fmax_ghz=24.565, tune_gain_ghz_v=-0.7217, band_step_ghz=0.2749, range_margin_ghz=0.39113, vgs_max_v=1.4726, vgd_max_v=1.4726, vds_max_v=1.3357, vgb_max_v=1.4726, vdb_max_v=1.8267, vsb_max_v=1.36, stress_max_v=1.4726
-stab fs: k_buffer_min=2.3971, k_buffer_ghz=14.75, mu_buffer_min=1.002, mu_buffer_ghz=1, k_output_min=1.3158, k_output_ghz=31.7, mu_output_min=1.0168, mu_output_ghz=1, k_output_noln_min=0.71037, k_output_noln_ghz=25.1, mu_output_noln_min=0.68102, mu_output_noln_ghz=27.15, k_min=1.3158, s12_output_db=-25.698, s12_output_noln_db=-16.374, s12_null_ghz=23.853, s21_buffer_db=-1.4212, s21_output_db=5.8707, match_r_ohm=20.156, match_l_ph=95.715
-start fs: code=3, vtune_v=0.46495, f_ghz=24.261, amplitude_v=1.0797, t90_ns=0.85387, tank_peak_v=1.4008, vgs_max_v=1.2575, vgd_max_v=1.3769, vds_max_v=1.3769, vgb_max_v=1.4008, vdb_max_v=1.2542, vsb_max_v=1.4008, stress_max_v=1.4008
+tx fs: code=3, vtune_v=0.44927, f_ghz=24.149, tank_amplitude_v=1.0612, tank_peak_v=1.2905, pout_dbm=3.9718, eff_pct=34.859, pdc_mw=31.074, pdc_core_mw=23.914, pdc_pa_mw=7.1593, vd_peak_v=0.83142, vgs_peak_v=1.1907, vgs_trough_v=0.22776, vgd_peak_v=1.1221, vbuf_peak_v=1.8169, gate_swing_v=0.48146, ibuf_ma=15.383, pdc_osc_mw=4.3975, pdc_buf_mw=18.459, pdc_bias_mw=1.058, loss_feed_mw=1.0755, loss_series_mw=0.42766, loss_trap_mw=0.10061, loss_neut_mw=0.92094, neut_from_drain_mw=0.52737, loss_supply_mw=0.07278, loss_switch_mw=2.4597, h2_dbc=-44.619, h3_dbc=-44.403, vgs_max_v=1.225 and 9 more
+tune fs: code=3, fmin_ghz=23.703, fmax_ghz=24.532, tune_gain_ghz_v=-0.69159, band_step_ghz=0.26347, range_margin_ghz=0.36644, vgs_max_v=1.4647, vgd_max_v=1.4647, vds_max_v=1.3182, vgb_max_v=1.4647, vdb_max_v=1.8162, vsb_max_v=1.3431, stress_max_v=1.4647
+stab fs: k_buffer_min=2.4732, k_buffer_ghz=15.4, mu_buffer_min=1.002, mu_buffer_ghz=1, k_output_min=1.4805, k_output_ghz=31.8, mu_output_min=1.0173, mu_output_ghz=1, k_output_noln_min=0.77539, k_output_noln_ghz=25.3, mu_output_noln_min=0.74633, mu_output_noln_ghz=26.6, k_min=1.4805, s12_output_db=-25.598, s12_output_noln_db=-15.996, s12_null_ghz=24.597, s21_buffer_db=-1.553, s21_output_db=5.6349, match_r_ohm=20.169, match_l_ph=95.75
+start fs: code=3, vtune_v=0.44927, f_ghz=24.267, amplitude_v=1.0504, t90_ns=0.90812, tank_peak_v=1.3801, vgs_max_v=1.2575, vgd_max_v=1.3552, vds_max_v=1.3552, vgb_max_v=1.3801, vdb_max_v=1.2542, vsb_max_v=1.3801, stress_max_v=1.3801
 ```

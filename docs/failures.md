@@ -684,6 +684,33 @@ separated here; the trim's move to code 0 with the pair by finger is one candida
 drive resonance with margin on the switch's gate capacitance: a lower-Q BUFD node or a gate-side
 resonator whose frequency depends less on Cgs, with the merged form's ss_hot held.
 
+## Drive chain by finger: all six and the buffer load
+
+Written with m, a device left by finger is one ng=1 instance that ngspice runs as fast as the
+merged device, and it gives exactly the drain current and gate capacitance of Magic's separate
+fingers (a hand deck of XSW's 80 fingers at 0.6 V and 0.5 V: 9.742 mA and 650 fF at 24 GHz both
+ways, against 492 fF for the same switch written with ng=80). `layout/merge_fingers.py
+--by-finger` now writes that form, so the all-six form finishes and CI runs it (the by_finger
+bench). The runs below are `signoff sim signoff/hak24e.toml tx --corner tt --samples 0` with
+`-D vco_netlist=...` and `-D core_netlist=...` pointing at the all-six netlists, on working
+trees of ea4d7c6, with both blocks extracted.
+
+| L_buf (pH) | Form | Code | Output power (dBm) | Switch gate swing (V) | BUFD peak (V) |
+|---|---|---|---|---|---|
+| 78 (the design) | merged (make by-finger on b325ef9) | 3 | 4.03 | 0.49 | 1.83 |
+| 78 | all six by finger | 0 | 0.33 | 0.16 | 1.43 |
+| 68 | all six by finger | 0 | 1.51 | 0.20 | 1.50 |
+| 62 | all six by finger | 0 | 2.13 | 0.24 | 1.55 |
+
+All six by finger cost 3.7 dB at the design's buffer load and move the trim three codes down,
+to the bank's end. A shorter buffer load recovers the by-finger form, but its best lies at or
+below 62 pH while the merged form peaks at 78 pH (the scan of "Wire loads on the match and the
+top level"), so no buffer load keeps both forms within 1 dB. That is a resonance at BUFD too
+sharp for a 20% change in the capacitance it tunes, and re-centring alone can't give margin on
+both forms. Less of the switch's gate capacitance in the resonance (a smaller share of Cgs in
+the series pair with Cc, or a lower-Q BUFD node) is the next attempt, with the merged form's
+ss_hot held at 2.74 dBm. The own row by_finger_power stays pending with these figures.
+
 ## CI: the sequence starts last
 
 The sequence bench runs about 19 minutes a corner, against at most 10 for any other run, and it
