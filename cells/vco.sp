@@ -16,7 +16,17 @@ XMN TANKN TANKP SRC VSS sg13_lv_nmos w=14u l=0.13u ng=7
 * tail source
 * Wide and at low density, so its vdsat stays low. At 1.08 V the pair's Vgs still leaves it
 * under 0.2 V, so it runs in triode at the slow corners and sets the tank swing there.
-XTAIL CT VBP VDD VDD sg13_lv_pmos w=285u l=0.13u ng=57
+XTAIL CT VBPF VDD VDD sg13_lv_pmos w=285u l=0.13u ng=57
+
+* tail gate filter, corner near 3 MHz
+* VBP carries leg A's noise and the supply feed-forward's, about 20 nV/rtHz at 10 MHz, and the
+* tail turns it into FM at about 1.2 GHz/V. 5 kohm is the most that keeps the corner at a few
+* MHz with the capacitor below, whose size sets how little of the resistor's own 9 nV/rtHz is
+* left at 10 MHz. The capacitor is a PMOS in inversion to VDD, so the tail's Vgs stays put when
+* VDD moves, and it is ten times denser than a MIM. The EN_OSC edge reaches VBPF through the
+* tail's Cgd, about 0.1 pF against 11 pF here, so the kick is a few mV.
+XRTG VBP VBPF VSS rppd w=0.5u l=9.5u
+XCTG VDD VBPF VDD VDD sg13_lv_pmos w=225u l=4u ng=10
 
 * second-harmonic trap on the tail node, 3 ohm at 48 GHz
 XCTAIL CT VSS cap_cmim w=26u l=26u

@@ -200,12 +200,12 @@ def ptap(x0, y0, x1, y1, upper=M2):
 
 
 def ntap(x0, y0, x1, y1):
-    """NWell tie: n+ Activ inside the well, with Metal1 and Metal2 over it."""
+    """NWell tie: n+ Activ inside the well, with Metal1 and Metal2 over it; returns the Metal2 box."""
     rect(ACTIV, x0, y0, x1, y1)
     cuts(CONT, x0, y0, x1, y1, 0.16, 0.18, 0.07)
     rect(M1, x0, y0, x1, y1)
     cuts(VIA1, x0, y0, x1, y1, 0.19, 0.22, 0.05)
-    rect(M2, x0, y0, x1, y1)
+    return rect(M2, x0, y0, x1, y1)
 
 
 # Passives

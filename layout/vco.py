@@ -13,7 +13,8 @@ OUTPUT = os.environ.get("VCO_GDS", "build/gds/vco.gds")
 # MOS: kind, w, l, ng, drain, gate, source (bulk VSS for nmos and the varactor PMOS, VDD otherwise)
 MOS = {
     "XMP": ("nmos", 14, 0.13, 7, "TANKP", "TANKN", "SRC"),
-    "XTAIL": ("pmos", 285, 0.13, 57, "CT", "VBP", "VDD"),
+    "XTAIL": ("pmos", 285, 0.13, 57, "CT", "VBPF", "VDD"),
+    "XCTG": ("pmos", 225, 4, 10, "VDD", "VBPF", "VDD"),
     "XEN": ("nmos", 100, 0.13, 20, "SRC", "EN", "VSS"),
     "XI1P": ("pmos", 2, 0.13, 1, "ENB", "EN_OSC", "VDD"),
     "XI1N": ("nmos", 1, 0.13, 1, "ENB", "EN_OSC", "VSS"),
@@ -31,6 +32,7 @@ MOS = {
 # rppd and rhigh: w, l, first terminal, second terminal
 RPPD = {
     "XRVP": (0.5, 9.5, "VTUNE", "VARP"),
+    "XRTG": (0.5, 9.5, "VBP", "VBPF"),
 }
 RHIGH = {
     "XRP0": (0.5, 20, "CT", "SP0"),
@@ -247,6 +249,34 @@ rect(TM2, -1.0, tail_drain.bottom, 1.0, 0.0)
 cdec_w, cdec_h = cap_size("XCDEC")
 cdec = Cap("XCDEC", -cdec_w / 2, ctail.y0 - cdec_h)
 
+# Tail gate filter: the MOS capacitor under the decoupling, at the far end from the tank, so
+# none of the tank's wiring grows. Its fingers are too long for one well tie to reach, so it has
+# one above and one below. Six narrow bands keep every Metal2 line under the 5 um of the wide
+# spacing rule, and the VDD lines join them.
+gate_cap_wf = MOS["XCTG"][1] / MOS["XCTG"][3]
+y_gate_cap = cdec.y0 - 2.5 - gate_cap_wf
+gate_cap = mos("XCTG", -mos_width("XCTG") / 2, y_gate_cap, bands=("S", "D") * 3, gates="top")
+gate_cap_ties = [ntap(gate_cap.x0, y, gate_cap.x1, y + 0.6)
+                 for y in (y_gate_cap - 1.2, y_gate_cap + gate_cap_wf + 1.0)]
+rect(NWELL, gate_cap.x0 - 0.4, y_gate_cap - 1.6, gate_cap.x1 + 0.4, y_gate_cap + gate_cap_wf + 2.0)
+
+# VBPF from the tail's gate strap down the right side to the capacitor's gate strap, with the
+# series resistor beside it and VBP at the resistor's lower head
+x_filter = 18.5
+bias = tail.gate_straps[0]
+gate_cap_gate = gate_cap.gate_straps[0]
+if gate_cap_gate.right < x_filter + 0.3:
+    raise LayoutError("the tail gate line misses the capacitor's gate strap")
+rect(M2, bias.right - 0.3, bias.bottom, x_filter + 0.2, bias.top)
+via(x_filter - 0.2, bias.bottom, x_filter + 0.2, bias.top, M2, M3)
+vertical(x_filter, bias.center().y, gate_cap_gate.center().y, width=0.4)
+via(x_filter - 0.2, gate_cap_gate.bottom, x_filter + 0.2, gate_cap_gate.top, M2, M3)
+filter_res = Res("XRTG", x_filter + 0.8, bias.bottom - 2.0 - (RPPD["XRTG"][1] + 1.22))
+res_vbp, res_vbpf = filter_res.heads
+head_stack(res_vbpf)
+rect(M3, x_filter, res_vbpf.bottom - 0.05, res_vbpf.left, res_vbpf.top + 0.05)
+head_stack(res_vbp)
+
 
 # Tank half: drawn once on the P side and placed again mirrored about the axis
 
@@ -386,7 +416,9 @@ x_vdd = (tail.x0 - 1.2, tail.x0 - 0.7)
 rect(M2, x_vdd[0], y_rail, tail.x0, y_rail + 0.6)
 via(x_vdd[0], y_rail, x_vdd[1], y_rail + 0.6, M2, M4)
 vdd_pad = (cdec.plate.top - 4.0, cdec.plate.top - 2.0)
-rect(M4, x_vdd[0], vdd_pad[0], x_vdd[1], y_rail + 0.6)
+rect(M4, x_vdd[0], gate_cap_ties[0].bottom, x_vdd[1], y_rail + 0.6)
+for strap in gate_cap_ties + gate_cap.straps["S"] + gate_cap.straps["D"]:
+    via(x_vdd[0], strap.bottom, x_vdd[1], strap.top, M2, M4)
 via(x_vdd[0] - 1.5, vdd_pad[0], x_vdd[1], vdd_pad[1], M4, TM1)
 rect(TM1, x_vdd[0] - 1.5, vdd_pad[0], cdec.plate.left + 2.0, vdd_pad[1])
 
@@ -464,8 +496,7 @@ for bit in BITS:
     label(M4, f"B{bit}", x_vss - 0.7, bit_lines[bit], width=0.3)
 label(M2, "EN_OSC", x_vss - 0.7, gate_1.center().y, width=0.3)
 label(M2, "VDD", x_first, y_rail + 0.3, width=0.3)
-bias = tail.gate_straps[0]
-label(M2, "VBP", bias.left + 0.2, bias.center().y, width=0.3)
+label(M3, "VBP", (res_vbp.left + res_vbp.right) / 2, res_vbp.center().y, width=0.3)
 label(M5, "VSS", ctail.x0 + 0.3, (ctail.y0 + ctail.y1) / 2, width=0.3)
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
