@@ -1,5 +1,6 @@
 """Phase noise at 10 MHz offset: a Leeson estimate from .noise, the tank Q and the amplitude,
-plus the FM noise of the tuning line's source resistance and of the varactors' bias resistors through Kv."""
+plus the FM noise of the tuning line's source resistance and of the varactors' bias resistors through Kv,
+and of the tail's bias path through the tail gate and the centre tap."""
 
 import math
 import os
@@ -12,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import carrier  # noqa: E402
 import measure  # noqa: E402
+import netlist  # noqa: E402
 import spice  # noqa: E402
 import trim  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -21,6 +23,8 @@ OFFSET = 10e6
 SETTLE = 2e-9
 STOP = 4e-9
 KV_STEP = 0.05
+TAIL_GATE_STEP = 0.01
+CT_STEP = 0.4e-3
 VTUNE_RANGE = (0.0, 1.2)
 
 
@@ -66,6 +70,37 @@ def bias_resistors_line(kv, densities, offset=OFFSET):
     return 10 * math.log10(sum((kv / 2) ** 2 * density / (2 * offset ** 2) for density in densities))
 
 
+def frequency_noise(slope, density, offset=OFFSET):
+    """Phase noise in dBc/Hz of a noise density (unit^2/Hz) that moves the carrier by slope Hz per unit."""
+    for name, value in (("|slope|", abs(slope)), ("density", density), ("offset", offset)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"{name} = {value} can't go into the frequency noise")
+    return 10 * math.log10(slope ** 2 * density / (2 * offset ** 2))
+
+
+def tail_gate_line(kvbp, density, offset=OFFSET):
+    """Phase noise in dBc/Hz from the noise of the tail gate node (V^2/Hz) through Kvbp (Hz/V).
+
+    Kvbp is taken with the gate offset at DC, so it holds the whole path through the tail
+    current and the centre tap, and the gate's noise at the offset acts through it alone.
+    """
+    return frequency_noise(kvbp, density, offset)
+
+
+def tail_current_line(slope, densities, offset=OFFSET):
+    """Phase noise in dBc/Hz from the own drain current noise (A^2/Hz) of the tail and of the
+    enable switch, both taken as a current into the centre tap, through slope in Hz/A.
+
+    Their gate-driven noise is left out here because tail_gate_line counts it.
+    """
+    if len(densities) != 2:
+        raise MeasureError(f"the centre tap takes the noise of the tail and the enable switch, not {len(densities)} densities")
+    for value in densities:
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"S_i = {value} can't go into the centre tap's noise")
+    return frequency_noise(slope, sum(densities), offset)
+
+
 def combine(*levels):
     """Sum of uncorrelated noise levels given in dB."""
     if not levels or not all(math.isfinite(level) for level in levels):
@@ -73,11 +108,14 @@ def combine(*levels):
     return 10 * math.log10(sum(10 ** (level / 10) for level in levels))
 
 
-def gain(low, high):
-    """Kv in Hz/V from two (vtune, Hz) runs at the same code."""
+def gain(low, high, least=1e-3):
+    """Hz per unit from two (setting, Hz) runs at the same code, whose settings differ by more than least.
+
+    Kv takes VTUNE in volts, Kvbp the tail gate offset, and the centre tap's slope a current in amperes.
+    """
     (v1, f1), (v2, f2) = sorted([low, high])
-    if not all(math.isfinite(value) for value in (v1, f1, v2, f2)) or not v2 - v1 > 1e-3:
-        raise MeasureError(f"Kv needs two finite runs at different VTUNE, got {low} and {high}")
+    if not all(math.isfinite(value) for value in (v1, f1, v2, f2)) or not v2 - v1 > least:
+        raise MeasureError(f"a slope needs two finite runs at settings more than {least:g} apart, got {low} and {high}")
     return (f2 - f1) / (v2 - v1)
 
 
@@ -266,18 +304,74 @@ def bias_resistors(lines):
     return found
 
 
-def cut_top(text):
-    """hak24e as hak24e_cut, with vco_cut in place of vco."""
+def mos_lines(lines):
+    """The MOS instances of a subcircuit as (instance, drain, gate, source, bulk, model, parameters)."""
+    found = []
+    for line in lines[1:]:
+        words = line.split()
+        positional = [word for word in words if "=" not in word]
+        if len(positional) == 6 and positional[0][0].lower() == "x" and "mos" in positional[-1].lower():
+            found.append(tuple(positional) + (" ".join(word for word in words if "=" in word),))
+    return found
+
+
+def tail_path(lines):
+    """The tail and the enable switch of the vco, each as mos_lines gives it.
+
+    The tail is the PMOS on CT. The enable switch is the NMOS between the pair's common source
+    and VSS, where the pair is found as in cut_pair.
+    """
+    devices = mos_lines(lines)
+    tails = [device for device in devices
+             if "pmos" in device[5].lower() and "ct" in (device[1].lower(), device[3].lower())]
+    if len(tails) != 1:
+        raise MeasureError(f"the vco has {len(tails)} PMOS devices on CT, not one tail")
+    tank = {"tankp", "tankn"}
+    sources = []
+    for device in devices:
+        drain, gate, source = (node.lower() for node in device[1:4])
+        if "nmos" in device[5].lower() and gate in tank and (tank - {gate}) & {drain, source}:
+            sources.append(source if drain in tank else drain)
+    if len(sources) != 2 or sources[0] != sources[1]:
+        raise MeasureError(f"the vco's cross-coupled devices do not share one source node ({sources})")
+    switches = [device for device in devices
+                if "nmos" in device[5].lower() and {device[1].lower(), device[3].lower()} == {sources[0], "vss"}]
+    if len(switches) != 1:
+        raise MeasureError(f"the vco has {len(switches)} NMOS devices from the pair's source to VSS, not one enable switch")
+    return tails[0], switches[0]
+
+
+def offset_gate(lines, tail, step, name):
+    """The vco as NAME with its tail's gate held step volts above the tail gate node by a source of its own."""
+    ports = lines[0].split()[2:]
+    copy = [" ".join([".subckt", name] + ports)]
+    moved = 0
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0] == tail[0]:
+            if words[2] != tail[2]:
+                raise MeasureError(f"{tail[0]} has its gate on {words[2]}, not {tail[2]}")
+            words[2] = "pn_offset"
+            moved += 1
+        copy.append(" ".join(words))
+    if moved != 1:
+        raise MeasureError(f"the vco holds {moved} instances {tail[0]}, not one")
+    copy.insert(-1, f"vpn_offset pn_offset {tail[2]} dc {step:.6g}")
+    return copy
+
+
+def cut_top(text, suffix="cut"):
+    """hak24e as hak24e_SUFFIX, with vco_SUFFIX in place of vco."""
     lines = subcircuit(text, "hak24e")
     words = lines[0].split()
-    top = [" ".join([words[0], "hak24e_cut"] + words[2:])]
+    top = [" ".join([words[0], f"hak24e_{suffix}"] + words[2:])]
     swapped = 0
     for line in lines[1:]:
         words = line.split()
         positional = [word for word in words if "=" not in word]
         if words and words[0][0].lower() == "x" and positional[-1].lower() == "vco":
             index = len(positional) - 1
-            words[index] = "vco_cut"
+            words[index] = f"vco_{suffix}"
             swapped += 1
         top.append(" ".join(words))
     if swapped != 1:
@@ -287,10 +381,13 @@ def cut_top(text):
 
 # Decks
 
-def transient(code, vtune):
-    """Carrier and differential fundamental amplitude of the whole circuit into 50 ohm."""
-    f0, waves = carrier.frequency(code, vtune, "pn_tran", STOP, SETTLE)
-    return f0, abs(measure.fundamental(waves["time"], waves["tankp"] - waves["tankn"], f0, SETTLE))
+def transient(code, vtune, devices):
+    """Carrier and differential fundamental amplitude of the whole circuit into 50 ohm, and the
+    mean voltage of each terminal node of the devices once running."""
+    f0, waves = carrier.frequency(code, vtune, "pn_tran", STOP, SETTLE, devices=devices)
+    means = {node: measure.average(waves["time"], values, SETTLE) for node, values in waves["nodes"].items()}
+    means[netlist.GROUND] = 0.0
+    return f0, abs(measure.fundamental(waves["time"], waves["tankp"] - waves["tankn"], f0, SETTLE)), means
 
 
 def tuning_gain(code, vtune):
@@ -300,6 +397,53 @@ def tuning_gain(code, vtune):
         hertz, _ = carrier.frequency(code, point, f"pn_kv{index}")
         runs.append((point, hertz))
     return gain(*runs), runs
+
+
+def tail_gate_gain(code, vtune, vco, tail):
+    """Kvbp at the operating point, from two short whole-circuit runs with the tail gate offset both ways."""
+    top = cut_top((spice.CELLS / "hak24e.sp").read_text(), "pn")
+    runs = []
+    for index, step in enumerate((-TAIL_GATE_STEP, TAIL_GATE_STEP)):
+        cells = "\n".join(offset_gate(vco, tail, step, "vco_pn") + [""] + top)
+        hertz, _ = carrier.frequency(code, vtune, f"pn_kvbp{index}", top="hak24e_pn", cells=cells)
+        runs.append((step, hertz))
+    return gain(*runs), runs
+
+
+def centre_tap_gain(code, vtune, centre_tap):
+    """Carrier slope in Hz/A for a current into the centre tap, from two short whole-circuit runs."""
+    runs = []
+    for index, current in enumerate((-CT_STEP, CT_STEP)):
+        hertz, _ = carrier.frequency(code, vtune, f"pn_dfdi{index}", cells=f"ipn_ct 0 {centre_tap} dc {current:.6g}")
+        runs.append((current, hertz))
+    return gain(*runs, least=1e-6), runs
+
+
+def drain_noise(kelvin, parts):
+    """Own drain current noise at OFFSET in A^2/Hz of each device alone, every terminal held by an ideal source.
+
+    parts maps a key to (model, parameters, {terminal: volts}). Each drain source's current is read
+    through a 1 ohm CCVS, and a 5 kohm rppd read the same way must give 4kT/R.
+    """
+    elements = ["vpn_check pn_check 0 dc 0.1 ac 1", "XRPN_CHECK pn_check 0 0 rppd w=0.5u l=9.5u",
+                "hpn_check pn_check_i 0 vpn_check 1"]
+    control = [".control", "op", "print i(vpn_check)"]
+    for key, (model, parameters, volts) in parts.items():
+        nodes = {terminal: f"pn_{key}_{terminal}" for terminal in "dgsb"}
+        for terminal, node in nodes.items():
+            elements.append(f"vpn_{key}_{terminal} {node} 0 dc {volts[terminal]:.6g}" + (" ac 1" if terminal == "g" else ""))
+        elements.append(f"xpn_{key} {nodes['d']} {nodes['g']} {nodes['s']} {nodes['b']} {model} {parameters}")
+        elements.append(f"hpn_{key} pn_{key}_i 0 vpn_{key}_d 1")
+    for key, source in [("check", "vpn_check")] + [(key, f"vpn_{key}_g") for key in parts]:
+        control += [f"noise v(pn_{key}_i) {source} lin 1 {OFFSET:g} {OFFSET:g}",
+                    f"let {key}_noise = onoise_spectrum", f"print {key}_noise"]
+    log = spice.run("pn_drain_noise", "\n".join(elements + control + [".endc"]))
+    found = spice.values(log, ["i(vpn_check)"] + [f"{key}_noise" for key in ["check", *parts]])
+    ohms = 0.1 / abs(found["i(vpn_check)"])
+    ratio = found["check_noise"] ** 2 / (4 * BOLTZMANN * kelvin / ohms)
+    if not 0.8 < ratio < 1.25:
+        raise MeasureError(f"the current meter reads {ratio:.3g} times the thermal noise of {ohms / 1e3:.3g} kohm")
+    return {key: found[f"{key}_noise"] ** 2 for key in parts}
 
 
 def sweep_impedance(folder, name, top, sweep, code, vtune, elements=(), analyses=()):
@@ -320,11 +464,12 @@ def sweep_impedance(folder, name, top, sweep, code, vtune, elements=(), analyses
     return freq, columns["zr"] + 1j * columns["zi"], log
 
 
-def small_signal(folder, center, kelvin, code, vtune, points=801):
+def small_signal(folder, center, kelvin, code, vtune, gate, points=801):
     """Impedance of the oscillator and of its cut copy, and the cut copy's .noise, over +-25 % of center.
 
     The varactor bias resistors come back as (instance, gate node, ohms, V^2/Hz at OFFSET), from
-    copies of the same geometry alone between a node and ground.
+    copies of the same geometry alone between a node and ground. The whole circuit's .noise gives
+    the tail gate node's density at OFFSET in V^2/Hz.
     """
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     vco = subcircuit(netlist, "vco")
@@ -334,7 +479,10 @@ def small_signal(folder, center, kelvin, code, vtune, points=801):
                              + cut_top((spice.CELLS / "hak24e.sp").read_text())) + "\n")
     sweep = f"lin {points} {0.75 * center:.6g} {1.25 * center:.6g}"
 
-    freq, full, _ = sweep_impedance(folder, "pn_full", "hak24e", sweep, code, vtune)
+    tail_gate = ["delete all", f"noise v({gate}) IIN lin 1 {OFFSET:g} {OFFSET:g}",
+                 "let tail_gate_noise = onoise_spectrum", "print tail_gate_noise"]
+    freq, full, full_log = sweep_impedance(folder, "pn_full", "hak24e", sweep, code, vtune, analyses=tail_gate)
+    gate_density = spice.values(full_log, ["tail_gate_noise"])["tail_gate_noise"] ** 2
 
     noise_data = folder / "pn_noise.txt"
     noise_data.unlink(missing_ok=True)
@@ -393,18 +541,37 @@ def small_signal(folder, center, kelvin, code, vtune, points=801):
 
     bias = [(instance, gate, check[f"bias{index}_ohm"], check[f"bias{index}_noise"] ** 2)
             for index, (instance, gate, _) in enumerate(biasing)]
-    return freq, full, passive, noise["onoise_spectrum"], bias
+    return freq, full, passive, noise["onoise_spectrum"], bias, gate_density
 
 
 def main():
     folder = spice.workdir()
     kelvin = spice.corner_parameter("temp") + 273.15
 
+    vco = subcircuit(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "vco")
+    tail, switch = tail_path(vco)
+    circuit = carrier.circuit_devices()
+    devices = {}
+    for key, local in (("tail", tail), ("switch", switch)):
+        found = [device for device in circuit
+                 if device.within[-1:] == ("vco",) and device.path.endswith("." + local[0].lower())]
+        if len(found) != 1:
+            raise MeasureError(f"the whole circuit holds {len(found)} copies of the vco's {local[0]}, not one")
+        devices[key] = found[0]
+    tail_device = devices["tail"]
+    centre_tap = tail_device.drain if tail[1].lower() == "ct" else tail_device.source
+
     code, vtune, _ = trim.trim(carrier.trim_measure(), carrier.TARGET_HZ, tolerance_hz=carrier.TRIM_TOLERANCE)
-    f0, amplitude = transient(code, vtune)
+    f0, amplitude, means = transient(code, vtune, list(devices.values()))
     kv, runs = tuning_gain(code, vtune)
+    kvbp, gate_runs = tail_gate_gain(code, vtune, vco, tail)
+    slope, tap_runs = centre_tap_gain(code, vtune, centre_tap)
     resistance = line_resistance(carrier.bench(code, vtune))
-    freq, full, passive, onoise, bias = small_signal(folder, f0, kelvin, code, vtune)
+    freq, full, passive, onoise, bias, gate_density = small_signal(folder, f0, kelvin, code, vtune, tail_device.gate)
+    parts = {key: (local[5], local[6], {terminal: means[getattr(devices[key], name)]
+                                        for terminal, name in zip("dgsb", ("drain", "gate", "source", "bulk"))})
+             for key, local in (("tail", tail), ("switch", switch))}
+    current_density = drain_noise(kelvin, parts)
 
     tank = loaded_tank(full, passive)
     resonant, rp, q = resonance(freq, tank)
@@ -412,25 +579,44 @@ def main():
     # The tank part is Leeson's form with F from the cut tank's .noise near the carrier and Q and Rp
     # from the AC sweeps. The VTUNE source reaches both varactor gates alike, so its noise at the
     # offset acts through the whole Kv. Each bias resistor reaches its own gate alone and acts
-    # through Kv/2, and the two add in power.
+    # through Kv/2, and the two add in power. The tail gate's noise acts through Kvbp, which holds
+    # the whole path through the tail current and the centre tap, so the centre tap adds only the
+    # tail's and the enable switch's own current noise.
     tank_part = leeson(f0, q, amplitude, rp, factor, kelvin)
     line_part = tuning_line(kv, resistance, kelvin)
     bias_part = bias_resistors_line(kv, [density for _, _, _, density in bias])
-    estimate = combine(tank_part, line_part, bias_part)
+    gate_part = tail_gate_line(kvbp, gate_density)
+    tap_part = tail_current_line(slope, [current_density["tail"], current_density["switch"]])
+    estimate = combine(tank_part, line_part, bias_part, gate_part, tap_part)
 
     print(f"* pn_est_dbchz is an estimate at {OFFSET / 1e6:g} MHz, not a periodic noise simulation: "
           f"Leeson's form for the tank and the active devices, plus the FM noise of the "
-          f"{resistance / 1e3:g} kohm VTUNE source through Kv and of each varactor's bias resistor "
-          f"through Kv/2", flush=True)
+          f"{resistance / 1e3:g} kohm VTUNE source through Kv, of each varactor's bias resistor "
+          f"through Kv/2, of the tail gate node through Kvbp and of the tail's and the enable switch's "
+          f"own current noise through the centre tap's slope", flush=True)
     for instance, gate, ohms, density in bias:
         print(f"* bias resistor {instance} to {gate}: {ohms / 1e3:.4g} kohm, {math.sqrt(density) * 1e9:.4g} nV/rtHz", flush=True)
     print(f"* trim: code {code}, vtune {vtune:.4f} V; Kv from {runs[0][1] / 1e9:.4f} GHz at {runs[0][0]:.3f} V "
           f"and {runs[1][1] / 1e9:.4f} GHz at {runs[1][0]:.3f} V", flush=True)
+    print(f"* Kvbp from {gate_runs[0][1] / 1e9:.4f} GHz at {gate_runs[0][0] * 1e3:+.0f} mV and "
+          f"{gate_runs[1][1] / 1e9:.4f} GHz at {gate_runs[1][0] * 1e3:+.0f} mV on {tail[0]}'s gate; centre tap slope "
+          f"from {tap_runs[0][1] / 1e9:.4f} GHz at {tap_runs[0][0] * 1e3:+.2f} mA and {tap_runs[1][1] / 1e9:.4f} GHz "
+          f"at {tap_runs[1][0] * 1e3:+.2f} mA into {centre_tap}", flush=True)
+    for (key, (_, _, volts)), local in zip(parts.items(), (tail, switch)):
+        held = ", ".join(f"V{terminal} {value:.3f} V" for terminal, value in volts.items())
+        print(f"* {key} {local[0]} alone at {held}: {math.sqrt(current_density[key]) * 1e12:.4g} pA/rtHz", flush=True)
     print(f"* small-signal tank resonance {resonant / 1e9:.4g} GHz, carrier {f0 / 1e9:.4g} GHz", flush=True)
     spice.figure("pn_est_dbchz", estimate)
     spice.figure("pn_leeson_dbchz", tank_part)
     spice.figure("pn_tune_dbchz", line_part)
     spice.figure("pn_bias_dbchz", bias_part)
+    spice.figure("pn_tail_gate_dbchz", gate_part)
+    spice.figure("pn_tail_current_dbchz", tap_part)
+    spice.figure("pn_kvbp_ghz_v", kvbp / 1e9)
+    spice.figure("pn_tail_gate_nv", math.sqrt(gate_density) * 1e9)
+    spice.figure("pn_ct_slope_mhz_ma", slope / 1e9)
+    spice.figure("pn_tail_noise_pa", math.sqrt(current_density["tail"]) * 1e12)
+    spice.figure("pn_switch_noise_pa", math.sqrt(current_density["switch"]) * 1e12)
     spice.figure("pn_kv_ghz_v", kv / 1e9)
     spice.figure("pn_rtune_kohm", resistance / 1e3)
     spice.figure("code", code)
@@ -445,6 +631,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, trim.TrimError, spice.SimulationError) as error:
+    except (MeasureError, trim.TrimError, spice.SimulationError, netlist.NetlistError) as error:
         print(f"pn: {error}", file=sys.stderr)
         sys.exit(1)

@@ -363,3 +363,131 @@ def test_bias_resistors_of_an_extraction():
 def test_bias_resistors_refuse_another_circuit(old, new):
     with pytest.raises(pn.MeasureError, match="not one on each"):
         pn.bias_resistors(pn.subcircuit(VARACTORS.replace(old, new), "vco"))
+
+
+# Tail bias path
+
+def test_tail_gate_line_hand_case():
+    # Kvbp 1.2 GHz/V, 20 nV/rtHz, 10 MHz: 1.44e18 * 4e-16 = 576 Hz^2/Hz, over 2e14 gives 2.88e-12
+    assert pn.tail_gate_line(1.2e9, (20e-9) ** 2) == pytest.approx(-115.41, abs=0.01)
+
+
+def test_tail_gate_line_tracks_each_part():
+    base = pn.tail_gate_line(1.2e9, (20e-9) ** 2)
+    assert pn.tail_gate_line(2.4e9, (20e-9) ** 2) == pytest.approx(base + 6.02, abs=0.01)
+    assert pn.tail_gate_line(1.2e9, 2 * (20e-9) ** 2) == pytest.approx(base + 3.01, abs=0.01)
+    assert pn.tail_gate_line(1.2e9, (20e-9) ** 2, offset=20e6) == pytest.approx(base - 6.02, abs=0.01)
+    assert pn.tail_gate_line(-1.2e9, (20e-9) ** 2) == pytest.approx(base)
+
+
+@pytest.mark.parametrize("kvbp, density", [(0, 4e-16), (float("nan"), 4e-16), (1.2e9, 0), (1.2e9, -4e-16),
+                                           (1.2e9, float("inf")), (1.2e9, float("nan"))])
+def test_tail_gate_line_refuses_bad_parts(kvbp, density):
+    with pytest.raises(pn.MeasureError):
+        pn.tail_gate_line(kvbp, density)
+
+
+def test_tail_current_line_hand_case():
+    # 40 MHz/mA, tail 3e-22 and switch 1e-22 A^2/Hz: 1.6e21 * 4e-22 = 0.64, over 2e14 gives 3.2e-15
+    assert pn.tail_current_line(40e9, [3e-22, 1e-22]) == pytest.approx(-144.95, abs=0.01)
+
+
+def test_tail_current_line_adds_both_devices_in_either_order():
+    both = pn.tail_current_line(40e9, [3e-22, 1e-22])
+    assert pn.tail_current_line(40e9, [1e-22, 3e-22]) == pytest.approx(both, abs=1e-9)
+    assert pn.tail_current_line(40e9, [2e-22, 2e-22]) == pytest.approx(both, abs=1e-9)
+    assert pn.tail_current_line(-40e9, [3e-22, 1e-22]) == pytest.approx(both)
+    assert pn.tail_current_line(80e9, [3e-22, 1e-22]) == pytest.approx(both + 6.02, abs=0.01)
+    # the same as the gate line's arithmetic with the summed density
+    assert both == pytest.approx(pn.frequency_noise(40e9, 4e-22), abs=1e-9)
+
+
+@pytest.mark.parametrize("slope, densities", [
+    (40e9, [3e-22]), (40e9, [3e-22] * 3), (40e9, []), (40e9, [3e-22, 0]), (40e9, [3e-22, -1e-22]),
+    (40e9, [3e-22, float("nan")]), (0, [3e-22, 1e-22]), (float("inf"), [3e-22, 1e-22]),
+])
+def test_tail_current_line_refuses_bad_parts(slope, densities):
+    with pytest.raises(pn.MeasureError):
+        pn.tail_current_line(slope, densities)
+
+
+def test_gain_of_a_current_step_in_either_order():
+    low, high = (-0.4e-3, 24.10e9), (0.4e-3, 24.14e9)
+    assert pn.gain(low, high, least=1e-6) == pytest.approx(50e9)
+    assert pn.gain(high, low, least=1e-6) == pytest.approx(50e9)
+    assert pn.gain((-0.4e-3, 24.14e9), (0.4e-3, 24.10e9), least=1e-6) == pytest.approx(-50e9)
+    # in volts' resolution the two currents are the same setting
+    with pytest.raises(pn.MeasureError):
+        pn.gain(low, high)
+
+
+BIASED = """.subckt vco VDD VSS VTUNE EN_OSC VBP TANKP TANKN CT
+XMP TANKP TANKN SRC VSS sg13_lv_nmos w=14u l=0.13u ng=7
+XMN TANKN TANKP SRC VSS sg13_lv_nmos w=14u l=0.13u ng=7
+XTAIL CT VBPF VDD VDD sg13_lv_pmos w=285u l=0.13u ng=57
+XRTG VBP VBPF VSS rppd w=0.5u l=9.5u
+XCTG VDD VBPF VDD VDD sg13_lv_pmos w=225u l=4u ng=10
+XEN SRC EN VSS VSS sg13_lv_nmos w=100u l=0.13u ng=20
+XI2N EN ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+.ends vco
+"""
+
+
+def test_tail_path_of_the_schematic():
+    tail, switch = pn.tail_path(pn.subcircuit(BIASED, "vco"))
+    assert tail == ("XTAIL", "CT", "VBPF", "VDD", "VDD", "sg13_lv_pmos", "w=285u l=0.13u ng=57")
+    assert switch[:5] == ("XEN", "SRC", "EN", "VSS", "VSS")
+
+
+def test_tail_path_of_an_extraction():
+    # Magic's names and its choice of drain and source
+    text = (BIASED.replace("XTAIL CT VBPF VDD VDD", "X20 VDD vbpf CT VDD").replace("XEN SRC EN VSS VSS", "X11 VSS en src VSS")
+            .replace("XMP TANKP TANKN SRC", "X6 src TANKN TANKP").replace("SRC", "src"))
+    tail, switch = pn.tail_path(pn.subcircuit(text, "vco"))
+    assert tail[:5] == ("X20", "VDD", "vbpf", "CT", "VDD")
+    assert switch[:5] == ("X11", "VSS", "en", "src", "VSS")
+
+
+def test_tail_path_of_the_cell():
+    tail, switch = pn.tail_path(pn.subcircuit((pn.spice.CELLS / "vco.sp").read_text(), "vco"))
+    assert tail[0] == "XTAIL" and tail[2] == "VBPF"
+    assert switch[0] == "XEN"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XTAIL CT", "XTAIL CTX", "0 PMOS"),
+    ("XCTG VDD VBPF VDD", "XCTG CT VBPF VDD", "2 PMOS"),
+    ("XEN SRC EN VSS", "XEN SRC EN VDD", "0 NMOS"),
+    ("XMN TANKN TANKP SRC", "XMN TANKN TANKP SRC2", "share one source"),
+], ids=["no tail", "two on CT", "no switch", "split pair"])
+def test_tail_path_refuses_another_circuit(old, new, message):
+    with pytest.raises(pn.MeasureError, match=message):
+        pn.tail_path(pn.subcircuit(BIASED.replace(old, new), "vco"))
+
+
+def test_offset_gate_moves_the_tail_gate_alone():
+    lines = pn.subcircuit(BIASED, "vco")
+    tail, _ = pn.tail_path(lines)
+    copy = pn.offset_gate(lines, tail, -0.01, "vco_pn")
+    assert copy[0] == ".subckt vco_pn VDD VSS VTUNE EN_OSC VBP TANKP TANKN CT"
+    assert "XTAIL CT pn_offset VDD VDD sg13_lv_pmos w=285u l=0.13u ng=57" in copy
+    # the source holds the tail's gate at the filtered node plus the step
+    assert copy[-2:] == ["vpn_offset pn_offset VBPF dc -0.01", ".ends vco"]
+    assert "XCTG VDD VBPF VDD VDD sg13_lv_pmos w=225u l=4u ng=10" in copy
+    assert "XRTG VBP VBPF VSS rppd w=0.5u l=9.5u" in copy
+
+
+def test_offset_gate_refuses_a_missing_tail():
+    lines = pn.subcircuit(BIASED, "vco")
+    tail, _ = pn.tail_path(lines)
+    with pytest.raises(pn.MeasureError, match="0 instances"):
+        pn.offset_gate(lines, ("XOTHER",) + tail[1:], 0.01, "vco_pn")
+    with pytest.raises(pn.MeasureError, match="gate"):
+        pn.offset_gate(lines, tail[:2] + ("VBP",) + tail[3:], 0.01, "vco_pn")
+
+
+def test_cut_top_takes_a_suffix():
+    top = pn.cut_top((pn.spice.CELLS / "hak24e.sp").read_text(), "pn")
+    assert top[0].startswith(".subckt hak24e_pn ")
+    assert [line for line in top if line.split()[-1:] == ["vco_pn"]] != []
+    assert not [line for line in top if line.split()[-1:] == ["vco"]]
