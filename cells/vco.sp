@@ -18,13 +18,13 @@ XMN TANKN TANKP SRC VSS sg13_lv_nmos w=14u l=0.13u ng=7
 * under 0.2 V, so it runs in triode at the slow corners and sets the tank swing there.
 XTAIL CT VBPF VDD VDD sg13_lv_pmos w=285u l=0.13u ng=57
 
-* tail gate filter, corner near 3 MHz
-* VBP carries leg A's noise and the supply feed-forward's, about 20 nV/rtHz at 10 MHz, and the
-* tail turns it into FM at about 1.2 GHz/V. 5 kohm is the most that keeps the corner at a few
-* MHz with the capacitor below, whose size sets how little of the resistor's own 9 nV/rtHz is
-* left at 10 MHz. The capacitor is a PMOS in inversion to VDD, so the tail's Vgs stays put when
-* VDD moves, and it is ten times denser than a MIM. The EN_OSC edge reaches VBPF through the
-* tail's Cgd, about 0.1 pF against 11 pF here, so the kick is a few mV.
+* tail gate filter: 5 kohm into about 10 pF, a corner near 3 MHz
+* VBP carries about 20 nV/rtHz at 10 MHz from leg A and the supply feed-forward leg, and the
+* carrier moves about 1.1 GHz/V with the tail gate. About 6 nV/rtHz is left on VBPF, most of it
+* from VBP and the rest the resistor's own 9 nV/rtHz. With only the tail's 0.5 pF the same
+* corner would need 60 kohm, whose noise alone would exceed that, so the capacitance is large.
+* XCTG is a PMOS in inversion to VDD, ten times as dense as a MIM, and VBPF follows VDD above
+* the corner as the tail's source does. Ten fingers of 4 um span the drawn block's width.
 XRTG VBP VBPF VSS rppd w=0.5u l=9.5u
 XCTG VDD VBPF VDD VDD sg13_lv_pmos w=225u l=4u ng=10
 

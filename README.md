@@ -35,7 +35,7 @@ nanoseconds. The oscillator's own sign-off is `signoff/vco.toml`. The datasheet 
   request, band  ->[hak24e_ctrl]-> EN_OSC, EN_PA, B2..B0                               VSS
 
   hak24e_core (drawn, 21988 um2): bias, buffer with its coupling and dummy, pa_switch with Cn and C_sh
-  vco (drawn, 5200 um2): pair, tail with its 2f0 trap, enable, varactor and band bank
+  vco (drawn, 6487 um2): pair, tail with its gate filter and 2f0 trap, enable, varactor and band bank
   match and every inductor stay schematic, with estimated wire loads between the blocks;
   hak24e_ctrl is placed and routed by the stock flow
 ```
@@ -95,7 +95,10 @@ rows at tt are met: 35.2% drain efficiency and -117.6 dBc/Hz. The phase noise is
 Leeson's form from `.noise` at the oscillator's operating point, the loaded tank Q and the
 amplitude (-124.6 dBc/Hz at tt), plus the FM noise of the 10 kohm tuning source (-119.6) and of
 the varactors' two 5 kohm bias resistors (-125.6) through Kv; ngspice has no periodic noise
-analysis. The estimate does not yet count the noise of the tail bias (pending row pn_bias_path).
+analysis. It also counts the tail's bias path: the filtered tail gate's noise through Kvbp
+(-126.9 dBc/Hz at tt) and the own current noise of the tail and the enable switch through the
+centre tap (-135.5), which take the estimate from -117.6 to -117.1 dBc/Hz at tt (a `signoff sim` run of pn,
+docs/failures.md, "Tail gate filter and the bias path in pn").
 
 The model is judged at points where none of its parameters were taken: two supply pairs of the
 3 by 3 grid off its fit set and a band code beside the trim code at VTUNE 0.45 V. Its largest

@@ -387,5 +387,5 @@ Every row of the specification is met at the four corners of CI, and every own r
 the 1.55 V window on the pair, the drive and gate swing at ss_hot, the bias headroom at 1.08 V,
 the spread of the S12 null, the crossings (the bank's ends with the passives against the
 transistors, and 1.90 dBm at ss_best_passives on a22f63c), the drive chain's margin on its
-capacitances, the bias path in the phase noise, the dummy input, the reference finger and CI
+capacitances, the dummy input, the reference finger and CI
 time. `docs/failures.md` records the attempts on each.

@@ -668,3 +668,86 @@ still named the trap's old line (90 pH), so it no longer applied to `cells/match
 went to 93 pH. The patch was written again on the new lines. An AC run of the turned-round match
 alone gives 42.9 ohm at the drain, and `signoff sim signoff/hak24e.toml model_match` on a patched
 copy gives -0.66 dBm at ss_hot and 0.43 dBm at tt, so the fault fails its row as before.
+
+## Tail gate filter and the bias path in pn
+
+The tail's gate is now VBPF, fed from VBP through XRTG (5 kohm rppd) and held to VDD by XCTG, a
+PMOS of ten 4 um fingers in inversion. An AC run of XCTG alone at a source-gate voltage of 0.6 V
+gives 10.3 pF at tt, 9.7 pF at ss_hot and 11.0 pF at ff_cold, so with the tail's own gate the
+corner is near 3 MHz. The supply feed-forward leg still feeds VBP, ahead of the filter. The pn
+bench counts two new parts. Kvbp comes from two short runs at the held trim with a source in
+series with the tail's gate at plus and minus 10 mV, and multiplies the tail gate node's noise
+from `.noise` of the whole circuit at 10 MHz. The centre tap adds the own drain current noise of
+the tail and of the enable switch, each device alone with its terminals held at their mean
+voltages of the running oscillator, times the carrier's slope for a current of plus and minus
+0.4 mA into CT. XCTG is drawn under the decoupling capacitor, at the far end from the tank, and
+the drawn oscillator grows from 48.4 by 107.4 um (5200 um2) to 48.4 by 134.0 um (6487 um2);
+`signoff run signoff/vco.toml` passes on it.
+
+The figures below are `signoff sim signoff/hak24e.toml pn --corner C --samples 0` with the
+oscillator and the core extracted. "Before" is the new pn bench on an export of 0ed31de with its
+own extraction, so it shows what the unfiltered VBP costs. "After" is a working tree of 1d56b02.
+The old bench gave -117.62 dBc/Hz at tt and -116.78 at ss_hot on 0ed31de.
+
+| Figure | tt before | tt after | ss_hot before | ss_hot after |
+|---|---|---|---|---|
+| Tail gate noise at 10 MHz (nV/rtHz) | 21.1 | 5.83 | 21.6 | 5.81 |
+| Kvbp (GHz/V) | 1.066 | 1.100 | -0.253 | -0.244 |
+| Tail gate part (dBc/Hz) | -115.97 | -126.86 | -128.26 | -139.96 |
+| Centre tap slope (MHz/mA) | -30.3 | -31.3 | 16.9 | 16.6 |
+| Tail and switch own noise (pA/rtHz) | 55.1, 52.3 | 55.4, 52.3 | 55.0, 49.3 | 55.0, 49.3 |
+| Centre tap part (dBc/Hz) | -135.76 | -135.47 | -141.09 | -141.24 |
+| Leeson part (dBc/Hz) | -124.56 | -124.59 | -123.86 | -123.84 |
+| Tuning line part (dBc/Hz) | -119.57 | -119.58 | -118.79 | -118.78 |
+| Varactor bias resistors part (dBc/Hz) | -125.62 | -125.63 | -124.38 | -124.38 |
+| Estimate (dBc/Hz) | -113.68 | -117.08 | -116.47 | -116.74 |
+
+At ss_hot the tail is in triode, and the carrier moves little and the other way with its gate,
+so the bias path matters only at the typical and fast corners. Kvbp at ss_hot rests on a 5 MHz
+difference between the two runs, so it is good to about a fifth.
+
+The EN_OSC edge pulled the unfiltered VBP down by 49 mV at tt and 52 mV at ss_cold with 1.32 V
+for about a nanosecond, and the extra tail current overshot the tank. Behind the filter the tail
+gate moves 4 mV. The start bench (`signoff sim signoff/hak24e.toml start --corner C --samples 0`,
+same trees) gives:
+
+| Corner | t90 before (ns) | t90 after (ns) | stress before (V) | stress after (V) |
+|---|---|---|---|---|
+| tt | 0.976 | 1.091 | 1.418 | 1.388 |
+| tt, 1.32 V | 0.849 | 1.003 | 1.409 | 1.376 |
+| ss_hot | 2.422 | 2.450 | 1.460 | 1.465 |
+| ss_hot, 1.32 V | 1.466 | 1.593 | 1.477 | 1.474 |
+| ss_cold | 1.339 | 1.370 | 1.546 | 1.532 |
+| ss_cold, 1.32 V | 0.817 | 0.901 | 1.593 | 1.535 |
+| ff_cold | 0.613 | 0.793 | 1.376 | 1.376 |
+
+Start-up is up to 0.18 ns slower without the kick's extra current, and the pair's peak over the
+edge at ss_cold with 1.32 V falls from 1.593 to 1.535 V. Note that VBPF settles with a time
+constant near 50 ns while the whole-circuit benches run 4 to 6 ns. With EN_PA low, VBP rises
+about 10 mV once the tank runs, and VBPF is still 12 mV short of it when the start run ends, so
+its final amplitude (1.15 V at tt against 1.08 V before) lies above the settled one. The tail
+current falls as VBPF follows, so the peak does not grow after the run.
+
+The tx bench (`signoff sim signoff/hak24e.toml tx --corner C --samples 0`, same trees):
+
+| Figure | tt before | tt after | ss_hot before | ss_hot after |
+|---|---|---|---|---|
+| Code, VTUNE (V) | 3, 0.5242 | 3, 0.5222 | 1, 0.6007 | 1, 0.6012 |
+| Carrier (GHz) | 24.148 | 24.146 | 24.164 | 24.163 |
+| Output power (dBm) | 4.034 | 4.050 | 2.744 | 2.749 |
+| DC power (mW) | 30.89 | 31.06 | 26.08 | 26.11 |
+| Oscillator's DC power (mW) | 4.47 | 4.52 | 4.12 | 4.13 |
+| Differential tank amplitude (V) | 1.098 | 1.104 | 1.107 | 1.105 |
+| Pushing (MHz/V) | 97.8 | 97.8 | 341.9 | 344.0 |
+| Largest held stress (V) | 1.369 | 1.344 | 1.440 | 1.434 |
+
+The filter moves the trim by 2 mV of VTUNE at tt and costs 0.17 mW at tt, within the 4 to 6 ns
+runs where VBPF has not followed VBP's small rise. pn now takes 225 CPU-seconds at tt against 179
+before, for its four extra runs.
+
+Two attempts failed on the way. The first drawing of XCTG had a single well tie under fingers of
+22.5 um, whose far ends lay over 20 um from it (LU.a), and two 11 um Metal2 bands, which took the
+wide-metal spacing of 0.6 um to the gate strap (M2.f). It now has a tie above and below and six
+bands of 3.5 um joined by the VDD lines. The first before-runs ran in the working tree after
+`cells/vco.sp` had changed, and `signoff sim` refused the old extraction as not matching the
+schematic, so the before-runs went to the export of 0ed31de.

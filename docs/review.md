@@ -62,14 +62,14 @@ oscillator and the core extracted.
 
 | # | Failing case | Severity | Fix in the design | Evidence | State |
 |---|---|---|---|---|---|
-| R30 | The tail gate's noise is frequency noise that pn does not count, about -115 dBc/Hz at tt | high | none yet: the RC filter on the tail gate and the bias-path term in pn are not built | pending row pn_bias_path | open |
+| R30 | The tail gate's noise is frequency noise that pn does not count, about -115 dBc/Hz at tt | high | XRTG (5 kohm) and XCTG (about 10 pF of PMOS to VDD) filter the tail gate, which takes its noise from 21 to 5.8 nV/rtHz at 10 MHz, and pn counts the gate through Kvbp and the centre tap's own current noise: -126.9 and -135.5 dBc/Hz at tt | pn prints pn_tail_gate_dbchz and pn_tail_current_dbchz; tests/test_pn.py; docs/failures.md, "Tail gate filter and the bias path in pn" | closed |
 | R31 | The model is judged only where R_ON was fitted | high | the model bench freezes one parameter set per corner from block runs, then judges supply pairs outside the fit set and a band code and VTUNE off the tank's grid; a point in the fit set is refused | model in CI (model_offfit at most 1 dB, model_offfit_target 0.5 dB stretch); tests/test_model.py | closed |
 | R32 | The match and the top level carry no wire loads | high | plain capacitors from a floorplan estimate on every route between the blocks and inside the match; tank 172 pH, L_buf 78 pH, L_s 210 pH, trap 93 pH with 116 fF, L_n 320 pH | every row in CI; docs/failures.md, "Wire loads on the match and the top level" | closed |
 | R33 | CI near its limit with a second variant to come | medium | each bench run leaves its CPU time and `docs/cpu_budget.py` tabulates it; `make signoff` prints each configuration's wall and CPU time. The sequence cannot be started first: signoff starts the benches in the order of the locked rows, whatever the configuration lists first (docs/failures.md, "CI: the sequence starts last") | docs/cpu-budget.md: 45.6 minutes and 294.8 CPU-minutes on a6e8ab5 | open: the savings found there are not taken yet (pending row ci_time) |
 | R34 | Output power rests on the drive chain's exact capacitances | high | the element is found, not yet re-centred: `make by-finger` gives each RF device its by-finger form alone, and the switch's own gate capacitance costs 1.40 dB at tt (XM2 0.46, XM1 0.33, the pair and the dummy nothing) | docs/failures.md, "Drive chain by finger" | open (pending row by_finger_margin) |
 | R35 | The rfmode=1 comparison used the merged form as its control | medium | none yet: the comparison against the by-finger control waits for the by-finger make target | pending row by_finger_margin | open |
 | R36 | By-finger trim rows would fight the rows that stand | medium | the plan for R34 keeps the by-finger row at tt alone with a fresh trim | not built | open |
-| R37 | A tail filter kicks the start and counts noise twice | medium | the plan for R30 takes at least 10 pF of MOS capacitance, a fast path after the filter, and CT's own current noise only | not built | open |
+| R37 | A tail filter kicks the start and counts noise twice | medium | about 10 pF of MOS capacitance holds the EN_OSC kick on the tail gate to 4 mV, against 50 mV on the unfiltered VBP, so no fast path was needed; CT counts only the tail's and the enable switch's own current noise | start at tt, ss_hot, ss_cold and ff_cold before and after (docs/failures.md, "Tail gate filter and the bias path in pn") | closed |
 | R38 | Off-fit points that are fit points | high | the fit set is an explicit value of the bench and the judged points are checked against it | tests/test_model.py; model in CI | closed |
 | R39 | A split sequence bench saves no wall time | medium | the sequence stays one deck | benches/sequence.py | closed for the split; its late start is R33's |
 | R40 | Wire loads after the re-centring would undo it | medium | wire loads first, then L_tank, L_buf, the L-section, C_sh and L_n, in that order | docs/failures.md, "Wire loads on the match and the top level" | closed |
