@@ -704,7 +704,9 @@ The old bench gave -117.62 dBc/Hz at tt and -116.78 at ss_hot on 0ed31de.
 
 At ss_hot the tail is in triode, and the carrier moves little and the other way with its gate,
 so the bias path matters only at the typical and fast corners. Kvbp at ss_hot rests on a 5 MHz
-difference between the two runs, so it is good to about a fifth.
+difference between the two runs, so it is good to about a fifth. After the filter, ff_cold gives
+a tail gate part of -127.53 dBc/Hz (Kvbp 1.098 GHz/V, 5.41 nV/rtHz) and an estimate of -118.48,
+and ss_cold -131.15 (1.081 GHz/V, 3.62 nV/rtHz) and -118.62.
 
 The EN_OSC edge pulled the unfiltered VBP down by 49 mV at tt and 52 mV at ss_cold with 1.32 V
 for about a nanosecond, and the extra tail current overshot the tank. Behind the filter the tail
