@@ -16,7 +16,17 @@ XMN TANKN TANKP SRC VSS sg13_lv_nmos w=14u l=0.13u ng=7
 * tail source
 * Wide and at low density, so its vdsat stays low. At 1.08 V the pair's Vgs still leaves it
 * under 0.2 V, so it runs in triode at the slow corners and sets the tank swing there.
-XTAIL CT VBP VDD VDD sg13_lv_pmos w=285u l=0.13u ng=57
+XTAIL CT VBPF VDD VDD sg13_lv_pmos w=285u l=0.13u ng=57
+
+* tail gate filter: 5 kohm into about 10 pF, a corner near 3 MHz
+* VBP carries about 20 nV/rtHz at 10 MHz from leg A and the supply feed-forward leg, and the
+* carrier moves about 1.1 GHz/V with the tail gate. About 6 nV/rtHz is left on VBPF, most of it
+* from VBP and the rest the resistor's own 9 nV/rtHz. With only the tail's 0.5 pF the same
+* corner would need 60 kohm, whose noise alone would exceed that, so the capacitance is large.
+* XCTG is a PMOS in inversion to VDD, ten times as dense as a MIM, and VBPF follows VDD above
+* the corner as the tail's source does. Ten fingers of 4 um span the drawn block's width.
+XRTG VBP VBPF VSS rppd w=0.5u l=9.5u
+XCTG VDD VBPF VDD VDD sg13_lv_pmos w=225u l=4u ng=10
 
 * second-harmonic trap on the tail node, 3 ohm at 48 GHz
 XCTAIL CT VSS cap_cmim w=26u l=26u
