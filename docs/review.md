@@ -50,7 +50,7 @@ oscillator and the core extracted; the figures are in the README.
 | R22 | EN_PA low leaves the buffer running for 60 to 90 ns | high | XNCO pulls VCAS to VSS on ENB; hak24e_ctrl holds 3 cycles of off time after EN_PA falls and after reset, and raises ready 7 cycles after EN_PA | release bench (buffer current 10 ns after the edge, rows release_buffer and release_carrier_step); ctrl bench checks off time and ready count; sequence runs a release and a second request and judges the leak of both | closed |
 | R23 | The model's power agrees by construction | high | every constant from block runs; the ideal finite-feed constants derived in benches/output_stage.py; a VDD and VDDPA term in R_ON; EN_PA delays from an output-stage pulse | model bench prints the error at the corner and at both ends of VDD and VDDPA, own rows model_vdd_low/high and model_vddpa_low/high at 1 dB | closed |
 | R24 | Stress leaves out the bulk and the RF device card | medium | stress takes Vgb (held) and Vdb, Vsb (printed: the card's 1.6 V VDB also stands on its 3.3 V devices); rfmode=1 compared in hand runs | tests/test_measure.py; `make rfmode` and docs/failures.md, "The kit's RF card on the pair, buffer and switch": rfmode=1 models the RF cell's single gate feed, which our fingers do not have, so rfmode=0 stays the model of record | closed |
-| R27 | The drawn tank loses the channel at ff with worst-case passives | high | the oscillator is drawn (13.6 fF a tank node, 0.02 fF apart), tanks re-centred at 179 pH on the extracted oscillator | own rows trim_code (code 1 to 6) and tune_range (range of the chosen code at least one band step and the channel) at every corner and over ten mismatch samples | closed at the CI corners; the crossings were not rerun on this revision (signoff/pending) |
+| R27 | The drawn tank loses the channel at ff with worst-case passives | high | the oscillator is drawn (13.6 fF a tank node, 0.02 fF apart), tanks re-centred at 179 pH on the extracted oscillator | own rows trim_code (code 1 to 6) and tune_range (range of the chosen code at least one band step and the channel) at every corner and over ten mismatch samples | closed at the CI corners; `make crossings` on ea4d7c6 trims at code 0 at ff_worst_passives and 7 at ss_best_passives, and four larger band steps traded the bank's ends for power at the weakest crossing (docs/failures.md, "Bank ends at the crossings against tank Q"; pending row crossings_bank_end) |
 | R28 | An amplitude loop overshoots at enable | high | no loop: the feed-forward has no state to wind up | start prints the largest stress over the enable transient (rows stress_start, stress_start_slow_top) | see signoff/pending for the start stress at ss with 1.32 V |
 | R29 | A loop's phase margin cannot come from an AC run | high | no loop, so no loop stability to show | none needed | not applicable |
 
@@ -66,9 +66,9 @@ oscillator and the core extracted.
 | R31 | The model is judged only where R_ON was fitted | high | the model bench freezes one parameter set per corner from block runs, then judges supply pairs outside the fit set and a band code and VTUNE off the tank's grid; a point in the fit set is refused | model in CI (model_offfit at most 1 dB, model_offfit_target 0.5 dB stretch); tests/test_model.py | closed |
 | R32 | The match and the top level carry no wire loads | high | plain capacitors from a floorplan estimate on every route between the blocks and inside the match; tank 172 pH, L_buf 78 pH, L_s 210 pH, trap 93 pH with 116 fF, L_n 320 pH | every row in CI; docs/failures.md, "Wire loads on the match and the top level" | closed |
 | R33 | CI near its limit with a second variant to come | medium | each bench run leaves its CPU time and `docs/cpu_budget.py` tabulates it; `make signoff` prints each configuration's wall and CPU time. The sequence cannot be started first: signoff starts the benches in the order of the locked rows, whatever the configuration lists first (docs/failures.md, "CI: the sequence starts last") | docs/cpu-budget.md: 45.6 minutes and 294.8 CPU-minutes on a6e8ab5 | open: of the savings found there only the samples' pushing runs are taken, and the two trim savings did not hold up (pending row ci_time) |
-| R34 | Output power rests on the drive chain's exact capacitances | high | the element is found, not yet re-centred: `make by-finger` gives each RF device its by-finger form alone, and the switch's own gate capacitance costs 1.40 dB at tt (XM2 0.46, XM1 0.33, the pair and the dummy nothing) | docs/failures.md, "Drive chain by finger" | open (pending row by_finger_margin) |
-| R35 | The rfmode=1 comparison used the merged form as its control | medium | none yet: the comparison against the by-finger control waits for the by-finger make target | pending row by_finger_margin | open |
-| R36 | By-finger trim rows would fight the rows that stand | medium | the plan for R34 keeps the by-finger row at tt alone with a fresh trim | not built | open |
+| R34 | Output power rests on the drive chain's exact capacitances | high | the element is found, not re-centred: `make by-finger` gives each RF device its by-finger form alone, and the switch's own gate capacitance costs 1.40 dB at tt (XM2 0.46, XM1 0.33, the pair and the dummy nothing). With all six by finger the power falls to 0.33 dBm at code 0, and buffer loads of 68 and 62 pH recover the by-finger form (1.51 and 2.13 dBm) but not the merged one, whose best lies at 78 pH | by_finger bench in CI (rows by_finger_power and by_finger_code_slow); docs/failures.md, "Drive chain by finger" and "Drive chain by finger: all six and the buffer load" | open (pending rows by_finger_margin, hak24e:by_finger_power, hak24e:by_finger_code_slow) |
+| R35 | The rfmode=1 comparison used the merged form as its control | medium | none yet: the by-finger form now runs as fast as the merged one, but the comparison was not redone | pending row by_finger_margin | open |
+| R36 | By-finger trim rows would fight the rows that stand | medium | the by_finger bench trims afresh and its rows stand at tt (power) and ss_hot (a code reaches the channel) alone, beside the merged rows, which stay the model of record | signoff/hak24e.toml, by_finger rows | closed for the form of the rows; the rows themselves are unmet (R34) |
 | R37 | A tail filter kicks the start and counts noise twice | medium | about 10 pF of MOS capacitance holds the EN_OSC kick on the tail gate to 4 mV, against 50 mV on the unfiltered VBP, so no fast path was needed; CT counts only the tail's and the enable switch's own current noise | start at tt, ss_hot, ss_cold and ff_cold before and after (docs/failures.md, "Tail gate filter and the bias path in pn") | closed |
 | R38 | Off-fit points that are fit points | high | the fit set is an explicit value of the bench and the judged points are checked against it | tests/test_model.py; model in CI | closed |
 | R39 | A split sequence bench saves no wall time | medium | the sequence stays one deck | benches/sequence.py | closed for the split; its late start is R33's |
