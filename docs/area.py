@@ -1,4 +1,4 @@
-"""Area of the whole IP, with the inductors and the undrawn blocks estimated: python3 docs/area.py CORE_UM2."""
+"""Area of the whole IP, with the inductors and the undrawn match estimated: python3 docs/area.py CORE_UM2 VCO_UM2."""
 
 import math
 import re
@@ -49,12 +49,11 @@ def block_um2(name):
 
 
 def main():
-    if len(sys.argv) != 2:
+    if len(sys.argv) != 3:
         sys.exit(__doc__)
-    core = float(sys.argv[1])
-    rows = [("hak24e_core, drawn", core)]
-    for name in ("vco.sp", "match.sp"):
-        rows.append((f"{name[:-3]} devices and MIMs, estimated", block_um2(name)))
+    core, vco = float(sys.argv[1]), float(sys.argv[2])
+    rows = [("hak24e_core, drawn", core), ("vco, drawn", vco)]
+    rows.append(("match devices and MIMs, estimated", block_um2("match.sp")))
     coils = inductors()
     # the two tank halves are one centre-tapped loop of twice the inductance
     tank = coils.pop("XLTP") + coils.pop("XLTN")

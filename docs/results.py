@@ -96,7 +96,17 @@ FINGERS = [
     ("Band code and VTUNE, by finger", "printed", "by_finger", "f_ghz", "carrier", None),
     ("Output power, merged, the model of record (dBm)", "at least 2", "tx", "pout_dbm", "{:.2f}", None),
 ]
-TABLES = {"results": ROWS, "power": POWER, "noise": NOISE, "pull": PULL, "carrier": CARRIER, "fingers": FINGERS}
+MODEL = [
+    ("Output power, whole circuit (dBm, extracted)", "", "model", "pout_ref_dbm", "{:.2f}", None),
+    ("Output power, model (dBm, model)", "", "model", "pout_model_dbm", "{:.2f}", None),
+    ("Model error at the corner (dB)", "at most 1", "model", "pout_err_db", "{:.2f}", None),
+    ("Worst model error at the corner and at both ends of VDD and VDDPA (dB)", "at most 1 (own rows)", "model", "pout_err_worst_db", "{:.2f}", None),
+    ("Worst model error off its fit set (dB)", "at most 1 (own row)", "model", "pout_err_offfit_worst_db", "{:.2f}", None),
+    ("Carrier, model (GHz, model)", "", "model", "f_model_ghz", "{:.3f}", None),
+    ("Drain efficiency, model (%, model)", "", "model", "eff_model_pct", "{:.1f}", None),
+    ("Output power of the model from the block runs alone at code 3 and 0.6 V (dBm, model)", "at least 2 (own row)", "model_match", "pout_model_dbm", "{:.2f}", None),
+]
+TABLES = {"results": ROWS, "power": POWER, "noise": NOISE, "pull": PULL, "carrier": CARRIER, "fingers": FINGERS, "model": MODEL}
 
 
 def figures(log):
