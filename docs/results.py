@@ -124,6 +124,9 @@ def cell(spec, bench, figure, style, where):
     if not log.is_file():
         return "not run"
     values = figures(log)
+    needed = {"carrier": ("f_ghz", "code", "vtune_v"), "harmonics": ("h2_dbc", "h3_dbc")}.get(style, ())
+    if any(name not in values for name in needed):
+        return "not printed"
     if style == "carrier":
         return f"{values['f_ghz']:.3f} ({values['code']:.0f} / {values['vtune_v']:.2f} V)"
     if style == "milliwatts":

@@ -34,3 +34,12 @@ def test_unknown_table_or_missing_run_fails(tmp_path):
         results.main(tmp_path, "nothing")
     with pytest.raises(SystemExit, match="missing"):
         results.main(tmp_path / "absent")
+
+
+def test_carrier_without_its_figures(tmp_path, capsys):
+    spec = tmp_path / "spec"
+    write(spec, "by_finger", "tt", "pout_dbm = 0.4\nf_ghz = 24.151\ncode = 0\nvtune_v = 0.312\n")
+    write(spec, "by_finger", "ss_hot", "no figures, the trim stopped\n")
+    results.main(tmp_path, "fingers")
+    line = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("| Band code"))
+    assert line.split(" | ")[2:4] == ["24.151 (0 / 0.31 V)", "not printed"]

@@ -42,86 +42,89 @@ nanoseconds. The oscillator's own sign-off is `signoff/vco.toml`. The datasheet 
 
 ## Results
 
-Every figure below comes from a run of `.ci/run` on a clean clone of revision a6e8ab5, at the four
+Every figure below comes from a run of `.ci/run` on a clean clone of revision a3d7143, at the four
 corners, with the oscillator and the core extracted; the match and the inductors are schematic
 with estimated wire loads, and the model's figures are the model's. The table is printed by
-`docs/results.py` from that run's folders. All three configurations end SIGNOFF PASS:
-`signoff/core.toml` and `signoff/vco.toml` on the two drawn blocks (DRC, LVS, extraction, LEF,
-stability or start-up, and each planted layout fault), and `signoff/hak24e.toml` with every row
-of the specification and every own row met and all three planted faults caught. Design targets
-beyond the rows stay in `signoff/pending`, which CI prints.
+`docs/results.py` from that run's folders. `signoff/core.toml` and `signoff/vco.toml` end SIGNOFF
+PASS on the two drawn blocks (DRC, LVS, extraction, LEF, stability or start-up, and each planted
+layout fault). `signoff/hak24e.toml` ends SIGNOFF OPEN: every row of the specification and every
+own row but two is met, and all three planted faults are caught. The two open rows are our own
+and judge the drive chain with its six RF devices finger by finger (below). They stand in
+`signoff/pending` with the other design targets that are not met, and CI prints that list.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Carrier (GHz), code / VTUNE from the trim search | 24.05 to 24.25 | 24.148 (3 / 0.52 V) | 24.164 (1 / 0.60 V) | 24.147 (1 / 0.63 V) | 24.148 (5 / 0.56 V) |
-| Output power (dBm) | at least 2 | 4.03 | 2.74 | 3.81 | 4.53 |
-| Drain efficiency (%) | at least 20 (30 at tt, stretch) | 35.2 | 29.6 | 36.4 | 36.0 |
-| Peak switch drain voltage (V) | at most 1.4 at ff_cold | 0.83 | 0.72 | 0.79 | 0.91 |
-| Total DC power (mW) | at most 45 at tt | 30.9 | 26.1 | 26.7 | 34.1 |
-| Differential tank amplitude (V) | printed | 1.10 | 1.11 | 1.28 | 0.98 |
-| Lowest carrier over VTUNE 0 to 1.2 V (GHz) | at most 24.05 | 23.755 | 23.826 | 23.762 | 23.848 |
-| Highest carrier over VTUNE 0 to 1.2 V (GHz) | at least 24.25 | 24.580 | 24.686 | 24.640 | 24.663 |
-| Tune code's range less a band step and the channel (GHz) | at least 0 (own row) | 0.360 | 0.346 | 0.370 | 0.373 |
-| Shift into 2:1 VSWR (MHz), largest of four phases | at most 10 | 0.35 | 0.47 | 0.25 | 0.37 |
+| Carrier (GHz), code / VTUNE from the trim search | 24.05 to 24.25 | 24.146 (3 / 0.52 V) | 24.163 (1 / 0.60 V) | 24.146 (1 / 0.63 V) | 24.147 (5 / 0.56 V) |
+| Output power (dBm) | at least 2 | 4.05 | 2.75 | 3.82 | 4.55 |
+| Drain efficiency (%) | at least 20 (30 at tt, stretch) | 35.3 | 29.6 | 36.4 | 36.2 |
+| Peak switch drain voltage (V) | at most 1.4 at ff_cold | 0.84 | 0.72 | 0.79 | 0.91 |
+| Total DC power (mW) | at most 45 at tt | 31.1 | 26.1 | 26.8 | 34.3 |
+| Differential tank amplitude (V) | printed | 1.10 | 1.11 | 1.28 | 0.99 |
+| Lowest carrier over VTUNE 0 to 1.2 V (GHz) | at most 24.05 | 23.754 | 23.826 | 23.761 | 23.846 |
+| Highest carrier over VTUNE 0 to 1.2 V (GHz) | at least 24.25 | 24.578 | 24.687 | 24.639 | 24.660 |
+| Tune code's range less a band step and the channel (GHz) | at least 0 (own row) | 0.360 | 0.347 | 0.370 | 0.373 |
+| Shift into 2:1 VSWR (MHz), largest of four phases | at most 10 | 0.36 | 0.48 | 0.26 | 0.38 |
 | Same shift with L_n removed (MHz), control | printed | 2.23 | 2.03 | 2.02 | 2.19 |
-| Phase noise at 10 MHz, estimate (dBc/Hz) | at most -105 (-112 at tt, stretch) | -117.6 | -116.8 | -118.9 | -119.1 |
+| Phase noise at 10 MHz, estimate (dBc/Hz) | at most -105 (-112 at tt, stretch) | -117.1 | -116.7 | -118.6 | -118.5 |
 | Least K of the buffer, 1 to 40 GHz | above 1 | 2.56 | 3.31 | 2.93 | 2.13 |
 | Least K of the output stage, 1 to 40 GHz | above 1 | 1.49 | 1.75 | 1.41 | 1.25 |
 | Least mu of the output stage, 1 to 40 GHz | above 1 (own row) | 1.017 | 1.021 | 1.021 | 1.007 |
 | S12 null of the output stage near f0 (GHz) | printed | 24.9 | 25.8 | 25.6 | 23.5 |
-| Start-up to 90% amplitude (ns) | at most 5 | 0.98 | 2.42 | 1.34 | 0.61 |
-| Model output power error (dB, model) | at most 1 | 0.11 | 0.21 | 0.15 | 0.03 |
+| Start-up to 90% amplitude (ns) | at most 5 | 1.09 | 2.45 | 1.37 | 0.79 |
+| Model output power error (dB, model) | at most 1 | 0.11 | 0.21 | 0.15 | 0.02 |
 | Largest model error off its fit set (dB, model) | at most 1 (own row) | 0.12 | 0.18 | 0.17 | 0.05 |
-| Largest held stress of any MOS, 50 ohm (V) | at most 1.6 (own rows) | 1.369 | 1.440 | 1.520 | 1.337 |
-| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.444 | 1.521 |  |
-| Largest held stress over the 2:1 loads (V) | at most 1.6 (own rows) | 1.369 | 1.440 | 1.520 | 1.337 |
-| Largest held stress at VTUNE 0 and 1.2 V (V) | at most 1.6 (own rows) | 1.475 | 1.498 | 1.556 | 1.428 |
-| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.496 | 1.559 |  |
-| Largest held stress over the EN_OSC edge (V) | at most 1.6 (own rows) | 1.418 | 1.460 | 1.546 | 1.375 |
-| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.477 | 1.593 |  |
-| Port power after the logic's sequence (dBm) | at least 2 (own row) | 4.10 | 2.78 | 3.86 | 4.59 |
-| Leak before EN_PA, worse of two requests (dB) | at least 30 (own row) | 50.4 | 50.9 | 50.3 | 50.2 |
-| H2 / H3 at the port (dBc) | printed | -44.6 / -44.3 | -40.5 / -44.4 | -39.9 / -39.7 | -36.0 / -49.8 |
+| Largest held stress of any MOS, 50 ohm (V) | at most 1.6 (own rows) | 1.344 | 1.434 | 1.499 | 1.336 |
+| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.426 | 1.485 |  |
+| Largest held stress over the 2:1 loads (V) | at most 1.6 (own rows) | 1.344 | 1.434 | 1.499 | 1.336 |
+| Largest held stress at VTUNE 0 and 1.2 V (V) | at most 1.6 (own rows) | 1.474 | 1.499 | 1.539 | 1.428 |
+| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.494 | 1.525 |  |
+| Largest held stress over the EN_OSC edge (V) | at most 1.6 (own rows) | 1.388 | 1.465 | 1.532 | 1.375 |
+| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.474 | 1.535 |  |
+| Port power after the logic's sequence (dBm) | at least 2 (own row) | 4.10 | 2.79 | 3.87 | 4.60 |
+| Leak before EN_PA, worse of two requests (dB) | at least 30 (own row) | 50.7 | 50.9 | 50.4 | 51.1 |
+| H2 / H3 at the port (dBc) | printed | -44.6 / -44.2 | -40.5 / -44.3 | -39.8 / -39.7 | -36.0 / -49.3 |
 
 "Held stress" is the largest of |Vgs|, |Vgd|, |Vds| and |Vgb| of every MOS; at every corner it
 is the pair's gate against the substrate, its single-ended tank peak. "Same at 1.32 V" is the
-slow corner with both supplies at the top of their ranges. Over the EN_OSC edge there the pair
-reaches 1.593 V, 7 mV under the kit's rating, so it is met with little to spare.
+slow corner with both supplies at the top of their ranges.
 
-Ten fixed-seed mismatch samples at tt give at least 3.81 dBm, every sample trims at code 3 and
-covers the channel (lowest carrier at most 23.769 GHz, highest at least 24.487 GHz), and the
-chosen code's range exceeds one band step and the channel by at least 0.331 GHz. The stretch
-rows at tt are met: 35.2% drain efficiency and -117.6 dBc/Hz. The phase noise is an estimate in
-Leeson's form from `.noise` at the oscillator's operating point, the loaded tank Q and the
-amplitude (-124.6 dBc/Hz at tt), plus the FM noise of the 10 kohm tuning source (-119.6) and of
-the varactors' two 5 kohm bias resistors (-125.6) through Kv; ngspice has no periodic noise
-analysis. It also counts the tail's bias path: the filtered tail gate's noise through Kvbp
-(-126.9 dBc/Hz at tt) and the own current noise of the tail and the enable switch through the
-centre tap (-135.5), which take the estimate from -117.6 to -117.1 dBc/Hz at tt (a `signoff sim` run of pn,
-docs/failures.md, "Tail gate filter and the bias path in pn").
+Ten fixed-seed mismatch samples at tt (mirror, switch, band capacitor and pair matching, all extracted) give 3.8228 to 4.3291 dBm, every sample trims at code 3 and covers the channel (lowest carrier at most 23.794 GHz, highest at least 24.494 GHz), with at least 0.327 GHz of range past one band step and the channel. The stretch rows at tt (drain efficiency and phase noise) are met. The phase noise is an estimate in Leeson's form from `.noise` at the oscillator's
+operating point, the loaded tank Q and the amplitude, plus the FM noise that reaches the carrier
+through its control nodes: the 10 kohm tuning source and the varactors' two 5 kohm bias resistors
+through Kv, the tail gate behind its 5 kohm and 10 pF filter through Kvbp, and the own current
+noise of the tail and the enable switch through the centre tap. ngspice has no periodic noise
+analysis. The datasheet gives each part.
 
 The model is judged at points where none of its parameters were taken: two supply pairs of the
 3 by 3 grid off its fit set and a band code beside the trim code at VTUNE 0.45 V. Its largest
 error there is 0.18 dB.
 
+With the pair, the buffer's three devices and the switch written finger by finger (ng=1 on the
+same card, the other legal netlist of the same layout), the trim at tt falls to code 0 and the
+output power to 0.40 dBm, against 2 dBm in our own row, and at ss_hot the trim's second run
+(code 4 at VTUNE 1.2 V) had not started by 4 ns. The switch's own gate capacitance carries most of
+the loss, through the buffer's resonance at BUFD, and no buffer load serves both forms
+(`docs/failures.md`, "Drive chain by finger: all six and the buffer load").
+
 The control logic passes its self-checking testbench in Icarus and Verilator with 0 failures and
 shows 0 unknown outputs after reset. It holds EN_OSC low for at least 30 ns after EN_PA falls or
 a reset ends, and raises ready 70 ns after EN_PA. Through the stock OpenROAD flow it routes with
-0 violations, and its worst slack with 5% derate is 0.294 ns at the slow Liberty and 0.125 ns at
-the fast one. In the sequence bench the logic runs in d_cosim beside the transistors through a
-first request, a release and a second request with the neighbouring band: the port power after
-the sequence is 4.10, 2.78, 3.86 and 4.59 dBm at tt, ss_hot, ss_cold and ff_cold, ready comes at
-least 31.9 ns after the port reaches 90% of its power, and before EN_PA the port stays at least
-50.2 dB under its final power in both requests. With EN_PA falling, the buffer's current is
-under 0.25% of its on value 10 ns later, and the carrier moves by at most 34 MHz between EN_PA
-low and high at the held trim.
+0 violations, and its worst slack with 5% derate is 0.294 ns at the slow Liberty and
+0.124 ns at the fast one. In the sequence bench the logic runs in d_cosim beside the
+transistors through a first request, a release and a second request with the neighbouring band:
+the port power after the sequence is 4.10, 2.79, 3.87, 4.60 dBm at tt, ss_hot, ss_cold and ff_cold, ready
+comes at least 31.3 ns after the port reaches 90% of its power, and before EN_PA the
+port stays at least 50.4 dB under its final power in both requests. With EN_PA falling,
+the buffer's current is under 0.24% of its on value 10 ns later, and the carrier moves by
+at most 34 MHz between EN_PA low and high at the held trim.
 
-`make crossings` ran on revision a22f63c, before the wire loads (`docs/crossings.md`). It trims
-at the bank's ends at the two crossings with the passives against the transistors (code 0 at
-ff_worst_passives, code 7 at ss_best_passives), gives 1.90 dBm at ss_best_passives, and reaches
-1.616 V over the EN_OSC edge at ss_cold_top; those stand in `signoff/pending`. The drawn core
-measures 21988 um2 and the drawn oscillator 5200 um2. The layouts are shown in
-`docs/layout.png` and `docs/vco_layout.png`.
+`make crossings` ran on revision ea4d7c6, before the tail-gate filter (`docs/crossings.md`). It
+trims at the bank's ends at the two crossings with the passives against the transistors (code 0
+at ff_worst_passives, code 7 at ss_best_passives) and gives 1.72 dBm at ss_best_passives; those
+stand in `signoff/pending`. Larger band steps moved both crossings inside the bank but cost power
+at ss_best_passives. The drawn core measures 21988 um2 and the drawn oscillator
+6487 um2. The layouts are shown in `docs/layout.png` and `docs/vco_layout.png`.
+
 
 ## Running it
 
@@ -143,7 +146,7 @@ with the flow scripts under `$FLOW_HOME`, KLayout, Magic, netgen, the IHP SG13G2
 
 One bench at one corner, while designing: `signoff sim signoff/hak24e.toml BENCH --corner tt
 --samples 0`, with BENCH one of tx, tune, pull, start, pn, stab, model, model_match, sequence,
-release, ctrl and flow (`make ctrl` and `make flow` run the last two).
+release, by_finger, ctrl and flow (`make ctrl` and `make flow` run the last two).
 
 `make layout` draws the core into `build/gds/hak24e_core.gds`, and `make extracted` writes
 Magic's extraction with its fingers merged back into multi-finger devices
@@ -167,10 +170,11 @@ and writes its table into "Drive chain by finger" in Design failures. `make curv
 tt, and `make plots` draws the datasheet's plots from it and from the last `make signoff`.
 
 On this machine (8 cores) a whole-circuit transient of 4 ns takes about 10 s. The whole of
-`.ci/run` on a clean clone of a6e8ab5 took 45.6 minutes of wall time, and its three sign-off runs 294.8 CPU-minutes,
-against our targets of 45 minutes on eight cores and 200 CPU-minutes, so that a two-core machine
-lands within CI's 120 minutes. `make signoff` prints each configuration's wall and CPU time, and
-`docs/cpu-budget.md` breaks the CPU time down by bench.
+`.ci/run` on a clean clone of a3d7143 took 41 minutes of wall time, and its three sign-off runs
+272.0 CPU-minutes (hak24e 270.0 in 39 minutes, core 0.5, vco 1.5), against our targets of 45
+minutes on eight cores and 200 CPU-minutes, so that a two-core machine lands within CI's 120
+minutes. The CPU target is not met (`signoff/pending`, ci_time). `make signoff` prints each
+configuration's wall and CPU time, and `docs/cpu-budget.md` breaks the CPU time down by bench.
 
 ## Benches
 
@@ -179,7 +183,7 @@ lands within CI's 120 minutes. `make signoff` prints each configuration's wall a
 | tx | trim search for band code and VTUNE (short whole-circuit runs), then a 5 ns whole-circuit transient into 50 ohm, and at the corners two runs at VDD plus and minus 5% | f_ghz, pout_dbm, eff_pct, pdc_mw, vd_peak_v, largest Vgs, Vgd and Vds of every MOS, push_mhz_v, DC power of each block, the output stage's losses, h2_dbc, h3_dbc |
 | tune | code with the most margin to both channel edges, at VTUNE 0 and 1.2 V with a 0.2 ps step | fmin_ghz, fmax_ghz, code |
 | pull | one trim into 50 ohm, then code and VTUNE held for 50 ohm (twice) and 100 ohm behind 50 ohm lines of 0, 45, 90 and 135 degrees, and the same loads again without L_n | shift_mhz, shift_noln_mhz, floor_mhz, stress over the loads |
-| pn | trim, transient for f0 and amplitude, AC for the loaded tank, `.noise` for the excess noise factor, Kv from two runs for the FM noise of the tuning line and of the varactors' bias resistors (`.noise` of copies of each at 10 MHz) | pn_est_dbchz (an estimate) with its Leeson, tuning-line and bias-resistor parts |
+| pn | trim, transient for f0 and amplitude, AC for the loaded tank, `.noise` for the excess noise factor, Kv from two runs for the FM noise of the tuning line and of the varactors' bias resistors (`.noise` of copies of each at 10 MHz), Kvbp from two runs with the tail gate offset and df/dI from a current injection at the centre tap for the bias path | pn_est_dbchz (an estimate) with its Leeson, tuning-line, bias-resistor, tail-gate and centre-tap parts |
 | stab | S-parameters of the buffer, of the output stage and of the output stage without L_n (as in the pull control) at their bias point, 1 to 40 GHz, K from scikit-rf and the lower of source and load mu | least K and mu of each with their frequencies, S12 at f0 with and without L_n, s12_null_ghz |
 | start | EN_OSC edge from a kit standard-cell buffer, from fully disabled | t90_ns |
 | start in `signoff/vco.toml` | the plain deck `benches/vco_start.sp`: the oscillator with its tank inductors and the core's buffer inputs as its load, EN_OSC from `sg13g2_buf_4` at 0.3 ns, code 3, VTUNE 0.6 V and a 0.09 fC kick; its own `meas` lines | t90_ns, amplitude_v |
@@ -187,6 +191,7 @@ lands within CI's 120 minutes. `make signoff` prints each configuration's wall a
 | model_match | the same block runs for the output stage at code 3 and VTUNE 0.6, without a trim or a whole-circuit run, through the model | pout_model_dbm |
 | sequence | the whole circuit in ngspice with hak24e_ctrl in d_cosim (Icarus), from reset through a request, a release and a second request with the neighbouring band code, each to a settled carrier | leak_db and ready_margin_ns (worse of the two requests), pout_final_dbm, off_ns, t90_after_en_pa_ns of each request |
 | release | trim, then EN_PA falling with EN_OSC high, and the carrier with EN_PA held low at the same code and VTUNE against the trim's last run, which holds EN_PA high | ibuf_10ns_pct, buffer and VDD current before and 10 and 30 ns after the edge, step_abs_mhz |
+| by_finger | tx's trim and 5 ns run with the pair, the buffer's three devices and the switch left as ng=1 fingers with m in the extracted blocks (`benches/fingers.py`), without the pushing runs | pout_dbm, code and the rest of tx's figures |
 | ctrl | self-checking testbench of hak24e_ctrl around the model in Icarus and Verilator, and the reset test in Icarus | failures, reset_unknowns, off_shortest_ns, ready_shortest_ns |
 | flow | hak24e_ctrl through the stock OpenROAD flow (ihp-sg13g2), then OpenSTA at the slow and fast Liberty with 5% derate | slack_slow_ns, slack_fast_ns, route_violations |
 

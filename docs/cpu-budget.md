@@ -8,31 +8,33 @@ exit), and `docs/cpu_budget.py` adds them up by bench:
 
     python3 docs/cpu_budget.py build/signoff/hak24e/spec "label"
 
-## The budget of a6e8ab5
+## The budget of a3d7143
 
-The clean-clone run of a6e8ab5 took 45.6 minutes of wall time. Its sign-off runs printed 292.6
-CPU-minutes for `signoff/hak24e.toml`, 0.5 for `signoff/core.toml` and 1.7 for
-`signoff/vco.toml`. The table below is printed by `docs/cpu_budget.py` from that run's folders.
-It counts the spec runs of `signoff/hak24e.toml` (286.1 CPU-minutes); the other 6.5, which the
-spec folders do not hold, are signoff's own work and the planted faults. During the last 25 minutes of the run two more
-ngspice processes ran beside it, which lengthens the wall time a little and leaves the CPU time
-as it is.
+The clean-clone run of a3d7143 took 41 minutes of wall time. Its sign-off runs printed 270.0
+CPU-minutes for `signoff/hak24e.toml` (39 minutes of wall time), 0.5 for `signoff/core.toml` and
+1.5 for `signoff/vco.toml`. The table below is printed by `docs/cpu_budget.py` from that run's
+folders. It counts the spec runs of `signoff/hak24e.toml` (264.6 CPU-minutes); the other 5.4,
+which the spec folders do not hold, are signoff's own work and the planted faults. Against the
+run of a6e8ab5 (292.6 CPU-minutes, 45.6 minutes) the sequence fell from 70.6 to 56.3
+CPU-minutes and from 24.0 to 14.7 minutes a corner, tx from 53.2 to 47.3 and release from 17.7 to
+14.5, while pn grew from 9.5 to 13.3 with its bias-path runs and the by_finger bench added 2.7.
 
 | Bench | Runs | CPU (min) | Share | Longest run, wall (min) |
 |---|---|---|---|---|
-| sequence | 4 | 70.6 | 25% | 24.0 |
-| tx | 16 | 53.2 | 19% | 4.4 |
-| pull | 6 | 47.2 | 17% | 9.7 |
-| tune | 16 | 37.0 | 13% | 3.2 |
-| model | 4 | 32.1 | 11% | 6.8 |
-| release | 4 | 17.7 | 6% | 5.3 |
-| start | 6 | 13.5 | 5% | 3.1 |
-| pn | 4 | 9.5 | 3% | 2.5 |
-| model_match | 4 | 2.9 | 1% | 0.8 |
-| ctrl | 1 | 1.2 | 0% | 1.5 |
-| flow | 1 | 1.2 | 0% | 1.7 |
+| sequence | 4 | 56.3 | 21% | 14.7 |
+| pull | 6 | 47.7 | 18% | 9.3 |
+| tx | 16 | 47.3 | 18% | 4.6 |
+| tune | 16 | 36.0 | 14% | 2.6 |
+| model | 4 | 29.7 | 11% | 6.1 |
+| release | 4 | 14.5 | 5% | 3.8 |
+| pn | 4 | 13.3 | 5% | 3.4 |
+| start | 6 | 12.7 | 5% | 2.2 |
+| by_finger | 2 | 2.7 | 1% | 2.4 |
+| model_match | 4 | 2.3 | 1% | 0.5 |
+| ctrl | 1 | 1.1 | 0% | 1.2 |
+| flow | 1 | 1.1 | 0% | 1.2 |
 | stab | 4 | 0.1 | 0% | 0.0 |
-| all | 70 | 286.1 | 100% | |
+| all | 72 | 264.6 | 100% | |
 
 ## Where the time goes
 
@@ -40,8 +42,8 @@ Every carrier bench trims band code and VTUNE at every corner and sample with it
 whole-circuit runs, because benches share no results. A trim is about nine 4 ns runs at 0.5 ps,
 so trim searches take more than a third of all simulation time (37% of the ngspice time of a
 loaded run of a22f63c, from the decks' and logs' times). The sequence starts last, because
-signoff starts the benches in the order of the locked rows, and it runs 24 minutes a corner
-here, so the end of the run keeps four cores busy. tx and tune run at ten mismatch samples as
+signoff starts the benches in the order of the locked rows, and it runs about 15 minutes a
+corner in the run of a3d7143, so the end of the run keeps four cores busy. tx and tune run at ten mismatch samples as
 well as the four corners, and pull runs ten held transients of 5 ns at 0.2 ps after its trim.
 
 ## Savings taken
@@ -251,8 +253,9 @@ too coarse for it, so pull stays at 0.2 ps.
 
 ## Where it stands
 
-With the samples' pushing runs, the sequence's shorter timeline and the release's reused trim
-carrier, hak24e comes to about 275 CPU-minutes by these estimates, against 292.6 in the run of
-a6e8ab5. The sequence still starts last and runs about 20 minutes a corner. The push-pull
-configuration adds a second top level of about the same size with its own sequence. That is not
-met and stands in `signoff/pending` as ci_time.
+With the samples' pushing runs left out, the sequence's shorter timeline and the release's reused
+trim carrier, the clean-clone run of a3d7143 took 270.0 CPU-minutes for hak24e and 41 minutes
+of wall time for the whole of `.ci/run`, against 292.6 and 45.6 in the run of a6e8ab5, with the
+bias-path runs of pn and the by_finger bench added. The wall time is within 45 minutes, the CPU
+time is not within 200. The push-pull configuration adds a second top level of about the same
+size with its own sequence. That stands in `signoff/pending` as ci_time.

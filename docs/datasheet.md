@@ -1,8 +1,8 @@
 # hak24e datasheet
 
 hak24e is a 24 GHz transmit source for an automotive and ISM-band radar on IHP SG13G2. A
-cross-coupled NMOS LC oscillator with a MOS varactor and a 3-bit band bank drives a cascode
-buffer, the buffer switches a 400 um class E output stage, and an L-section match presents about
+cross-coupled NMOS LC oscillator with a MOS varactor, a 3-bit band bank and an RC filter on its
+tail gate drives a cascode buffer, the buffer switches a 400 um class E output stage, and an L-section match presents about
 20 ohm to the switch from the 50 ohm antenna port. An inductor in series with a DC-blocking MIM
 capacitor, from the switch gate to its drain, resonates the switch's gate-drain capacitance near
 the carrier, so the antenna load reaches the oscillator far less. The match's shunt arm is a series
@@ -10,13 +10,12 @@ trap at twice the carrier, which looks like 161 fF at 24.15 GHz and shorts the s
 The control logic hak24e_ctrl sequences the enables and holds the band code.
 
 Every figure below names the run that made it and says whether it comes from the model, the
-schematic or the extracted layout. The results table comes from `signoff run
-signoff/hak24e.toml` in `.ci/run` on a clean clone of revision a6e8ab5, with the oscillator and
-the core extracted and the match and the inductors schematic with estimated wire loads. The
-sections after it were not regenerated on that revision: the model table and the logic come
-from 6efc75f, before the wire loads, and the sections on power by block,
-phase noise by part, pulling, crossings and the plots still hold revision 449b9a2, whose
-oscillator was schematic with estimated wire loads and whose tanks were 192 pH; each says so.
+schematic or the extracted layout. The results table and every table by block come from `signoff
+run signoff/hak24e.toml` in `.ci/run` on a clean clone of revision a3d7143, with the oscillator
+and the core extracted and the match and the inductors schematic with estimated wire loads,
+written by `docs/results.py` from that run's folders. The crossings come from `make crossings`
+on ea4d7c6, which had no tail-gate filter yet, and the tuning curves from `make curves` on an
+older revision named in the plot. The logic's figures come from the same CI run.
 
 ## Operating conditions
 
@@ -64,186 +63,205 @@ hak24e_ctrl drives EN_OSC, EN_PA and the band pins from its own inputs.
 
 ## Results against the specification
 
-From the CI run of a6e8ab5 (extracted oscillator and core; match and inductors schematic with
+From the CI run of a3d7143 (extracted oscillator and core; match and inductors schematic with
 estimated wire loads; the model's rows are the model's).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Carrier (GHz), code / VTUNE from the trim search | 24.05 to 24.25 | 24.148 (3 / 0.52 V) | 24.164 (1 / 0.60 V) | 24.147 (1 / 0.63 V) | 24.148 (5 / 0.56 V) |
-| Output power (dBm) | at least 2 | 4.03 | 2.74 | 3.81 | 4.53 |
-| Drain efficiency (%) | at least 20 (30 at tt, stretch) | 35.2 | 29.6 | 36.4 | 36.0 |
-| Peak switch drain voltage (V) | at most 1.4 at ff_cold | 0.83 | 0.72 | 0.79 | 0.91 |
-| Total DC power (mW) | at most 45 at tt | 30.9 | 26.1 | 26.7 | 34.1 |
-| Differential tank amplitude (V) | printed | 1.10 | 1.11 | 1.28 | 0.98 |
-| Lowest carrier over VTUNE 0 to 1.2 V (GHz) | at most 24.05 | 23.755 | 23.826 | 23.762 | 23.848 |
-| Highest carrier over VTUNE 0 to 1.2 V (GHz) | at least 24.25 | 24.580 | 24.686 | 24.640 | 24.663 |
-| Tune code's range less a band step and the channel (GHz) | at least 0 (own row) | 0.360 | 0.346 | 0.370 | 0.373 |
-| Shift into 2:1 VSWR (MHz), largest of four phases | at most 10 | 0.35 | 0.47 | 0.25 | 0.37 |
+| Carrier (GHz), code / VTUNE from the trim search | 24.05 to 24.25 | 24.146 (3 / 0.52 V) | 24.163 (1 / 0.60 V) | 24.146 (1 / 0.63 V) | 24.147 (5 / 0.56 V) |
+| Output power (dBm) | at least 2 | 4.05 | 2.75 | 3.82 | 4.55 |
+| Drain efficiency (%) | at least 20 (30 at tt, stretch) | 35.3 | 29.6 | 36.4 | 36.2 |
+| Peak switch drain voltage (V) | at most 1.4 at ff_cold | 0.84 | 0.72 | 0.79 | 0.91 |
+| Total DC power (mW) | at most 45 at tt | 31.1 | 26.1 | 26.8 | 34.3 |
+| Differential tank amplitude (V) | printed | 1.10 | 1.11 | 1.28 | 0.99 |
+| Lowest carrier over VTUNE 0 to 1.2 V (GHz) | at most 24.05 | 23.754 | 23.826 | 23.761 | 23.846 |
+| Highest carrier over VTUNE 0 to 1.2 V (GHz) | at least 24.25 | 24.578 | 24.687 | 24.639 | 24.660 |
+| Tune code's range less a band step and the channel (GHz) | at least 0 (own row) | 0.360 | 0.347 | 0.370 | 0.373 |
+| Shift into 2:1 VSWR (MHz), largest of four phases | at most 10 | 0.36 | 0.48 | 0.26 | 0.38 |
 | Same shift with L_n removed (MHz), control | printed | 2.23 | 2.03 | 2.02 | 2.19 |
-| Phase noise at 10 MHz, estimate (dBc/Hz) | at most -105 (-112 at tt, stretch) | -117.6 | -116.8 | -118.9 | -119.1 |
+| Phase noise at 10 MHz, estimate (dBc/Hz) | at most -105 (-112 at tt, stretch) | -117.1 | -116.7 | -118.6 | -118.5 |
 | Least K of the buffer, 1 to 40 GHz | above 1 | 2.56 | 3.31 | 2.93 | 2.13 |
 | Least K of the output stage, 1 to 40 GHz | above 1 | 1.49 | 1.75 | 1.41 | 1.25 |
 | Least mu of the output stage, 1 to 40 GHz | above 1 (own row) | 1.017 | 1.021 | 1.021 | 1.007 |
 | S12 null of the output stage near f0 (GHz) | printed | 24.9 | 25.8 | 25.6 | 23.5 |
-| Start-up to 90% amplitude (ns) | at most 5 | 0.98 | 2.42 | 1.34 | 0.61 |
-| Model output power error (dB, model) | at most 1 | 0.11 | 0.21 | 0.15 | 0.03 |
+| Start-up to 90% amplitude (ns) | at most 5 | 1.09 | 2.45 | 1.37 | 0.79 |
+| Model output power error (dB, model) | at most 1 | 0.11 | 0.21 | 0.15 | 0.02 |
 | Largest model error off its fit set (dB, model) | at most 1 (own row) | 0.12 | 0.18 | 0.17 | 0.05 |
-| Largest held stress of any MOS, 50 ohm (V) | at most 1.6 (own rows) | 1.369 | 1.440 | 1.520 | 1.337 |
-| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.444 | 1.521 |  |
-| Largest held stress over the 2:1 loads (V) | at most 1.6 (own rows) | 1.369 | 1.440 | 1.520 | 1.337 |
-| Largest held stress at VTUNE 0 and 1.2 V (V) | at most 1.6 (own rows) | 1.475 | 1.498 | 1.556 | 1.428 |
-| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.496 | 1.559 |  |
-| Largest held stress over the EN_OSC edge (V) | at most 1.6 (own rows) | 1.418 | 1.460 | 1.546 | 1.375 |
-| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.477 | 1.593 |  |
-| Port power after the logic's sequence (dBm) | at least 2 (own row) | 4.10 | 2.78 | 3.86 | 4.59 |
-| Leak before EN_PA, worse of two requests (dB) | at least 30 (own row) | 50.4 | 50.9 | 50.3 | 50.2 |
-| H2 / H3 at the port (dBc) | printed | -44.6 / -44.3 | -40.5 / -44.4 | -39.9 / -39.7 | -36.0 / -49.8 |
+| Largest held stress of any MOS, 50 ohm (V) | at most 1.6 (own rows) | 1.344 | 1.434 | 1.499 | 1.336 |
+| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.426 | 1.485 |  |
+| Largest held stress over the 2:1 loads (V) | at most 1.6 (own rows) | 1.344 | 1.434 | 1.499 | 1.336 |
+| Largest held stress at VTUNE 0 and 1.2 V (V) | at most 1.6 (own rows) | 1.474 | 1.499 | 1.539 | 1.428 |
+| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.494 | 1.525 |  |
+| Largest held stress over the EN_OSC edge (V) | at most 1.6 (own rows) | 1.388 | 1.465 | 1.532 | 1.375 |
+| Same at 1.32 V and 0.38 V (V) | at most 1.6 (own rows) |  | 1.474 | 1.535 |  |
+| Port power after the logic's sequence (dBm) | at least 2 (own row) | 4.10 | 2.79 | 3.87 | 4.60 |
+| Leak before EN_PA, worse of two requests (dB) | at least 30 (own row) | 50.7 | 50.9 | 50.4 | 51.1 |
+| H2 / H3 at the port (dBc) | printed | -44.6 / -44.2 | -40.5 / -44.3 | -39.8 / -39.7 | -36.0 / -49.3 |
 
-Ten fixed-seed mismatch samples at tt (mirror, switch, band capacitor and pair matching, all
-extracted) give at least 3.81 dBm, and every sample trims at code 3 and covers the channel
-(lowest carrier at most 23.769 GHz, highest at least 24.487 GHz). Both stretch rows at tt are
-met. The stress over the EN_OSC edge at ss_cold with 1.32 V (1.593 V) meets our own 1.6 V row by
-7 mV.
+Ten fixed-seed mismatch samples at tt (mirror, switch, band capacitor and pair matching, all extracted) give 3.8228 to 4.3291 dBm, every sample trims at code 3 and covers the channel (lowest carrier at most 23.794 GHz, highest at least 24.494 GHz), with at least 0.327 GHz of range past one band step and the channel. The stretch rows at tt (drain efficiency and phase noise) are met.
 
 The real-number model (model) agrees with the whole circuit (extracted) within the specification's
-1 dB at every corner, from the CI run of 6efc75f. No constant is fitted to a whole-circuit run. Its parameters come from block runs at the same corner in the model bench,
-and it runs in Icarus Verilog and in Verilator with the same result.
+1 dB at every corner. No constant is fitted to a whole-circuit run. Its parameters come from block
+runs at the same corner in the model bench, one set a corner frozen before any point is judged,
+and it is judged also at supply pairs, a band code and a VTUNE outside that set. It runs in Icarus
+Verilog and in Verilator with the same result.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Output power, whole circuit (dBm, extracted) |  | 4.11 | 2.81 | 3.88 | 4.57 |
-| Output power, model (dBm, model) |  | 4.18 | 2.98 | 4.00 | 4.57 |
-| Model error at the corner, larger of Icarus and Verilator (dB) | at most 1 | 0.07 | 0.17 | 0.12 | 0.00 |
-| Worst model error at the corner and at both ends of VDD and VDDPA, trim held (dB) | at most 1 (own rows) | 0.08 | 0.17 | 0.12 | 0.03 |
-| Carrier, model (GHz, model) |  | 24.143 | 24.161 | 24.153 | 24.145 |
-| Drain efficiency, model (%, model) |  | 33.1 | 25.6 | 32.5 | 35.8 |
-| Output power of the model from the block runs alone at code 3 and 0.6 V (dBm, model) | at least 2 (own row) | 4.19 | 2.94 | 4.04 | 4.54 |
+| Output power, whole circuit (dBm, extracted) |  | 4.04 | 2.74 | 3.81 | 4.55 |
+| Output power, model (dBm, model) |  | 4.15 | 2.95 | 3.96 | 4.57 |
+| Model error at the corner (dB) | at most 1 | 0.11 | 0.21 | 0.15 | 0.02 |
+| Worst model error at the corner and at both ends of VDD and VDDPA (dB) | at most 1 (own rows) | 0.12 | 0.22 | 0.15 | 0.05 |
+| Worst model error off its fit set (dB) | at most 1 (own row) | 0.12 | 0.18 | 0.17 | 0.05 |
+| Carrier, model (GHz, model) |  | 24.142 | 24.144 | 24.151 | 24.149 |
+| Drain efficiency, model (%, model) |  | 32.9 | 25.8 | 32.5 | 35.6 |
+| Output power of the model from the block runs alone at code 3 and 0.6 V (dBm, model) | at least 2 (own row) | 4.15 | 2.69 | 3.90 | 4.59 |
+
+### Drive chain by finger
+
+The merged netlist, one multi-finger device per transistor, is the model of record. The by_finger
+bench writes the pair, the buffer's three devices and the switch as ng=1 fingers of the same card,
+the other legal netlist of the same layout, and trims afresh. That form carries about a quarter
+more gate capacitance on the switch, and the output power then rests on the buffer's resonance at
+BUFD. It is not met (signoff/pending), and `docs/failures.md` ("Drive chain by finger: all six
+and the buffer load") records the attempts.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Output power, six RF devices by finger (dBm) | at least 2 at tt (own row) | 0.40 | not printed | not run | not run |
+| Band code and VTUNE, by finger | printed | 24.139 (0 / 0.32 V) | not printed | not run | not run |
+| Output power, merged, the model of record (dBm) | at least 2 | 4.05 | 2.75 | 3.82 | 4.55 |
 
 ### Crossings
 
-`make crossings` on revision 449b9a2 (extracted, docs/crossings.md) runs start, stab, tune and tx
-at seven crossings of the specification's ranges. Every binding row holds at all seven. Two of
-our own rows are missed: the oscillator pair sees 1.72 V and 1.73 V at ss with 1.32 V, above the
-1.65 V that those rows hold at ff_cold, and at ff_worst_passives the trim takes code 0, the top
-of the bank, which still covers the channel with 0.23 GHz on each side.
+`make crossings` on revision ea4d7c6 (extracted, docs/crossings.md), before the tail-gate filter,
+runs start, stab, tune and tx at seven crossings of the specification's ranges. Every binding row
+holds at six of them. At ss_best_passives (slow, hot, 1.08 V, the kit's smaller MIMs) the output
+power is 1.72 dBm, under the specification's 2 dBm, and the trim sits at code 7, the end of
+the bank, while ff_worst_passives trims at code 0. Larger band steps that keep both crossings
+inside the bank cost power at ss_best_passives, which is why the bank stays as it is
+(docs/failures.md, "Bank ends at the crossings against tank Q").
 
 | Crossing | Band code | Output power (dBm) | Efficiency (%) | Tuning range (GHz) | Least K | t90 (ns) |
 |---|---|---|---|---|---|---|
-| ss_cold_top | 1 | 5.46 | 39.8 | 23.844 to 24.532 | 1.28 | 0.82 |
-| ss_hot_top | 1 | 4.73 | 35.0 | 23.943 to 24.590 | 1.58 | 1.40 |
-| ff_hot_low | 4 | 2.87 | 30.7 | 23.831 to 24.439 | 1.57 | 1.20 |
-| ss_best_passives | 5 | 2.61 | 30.2 | 23.884 to 24.555 | 1.42 | 1.65 |
-| ff_worst_passives | 0 | 5.41 | 39.2 | 23.815 to 24.477 | 1.35 | 0.53 |
-| sf | 3 | 4.42 | 37.8 | 23.676 to 24.325 | 1.36 | 0.95 |
-| fs | 2 | 4.37 | 37.8 | 23.832 to 24.491 | 1.35 | 0.94 |
+| ss_cold_top | 1 | 5.17 | 37.9 | 23.785 to 24.663 | 1.42 | 0.82 |
+| ss_hot_top | 1 | 4.20 | 31.6 | 23.846 to 24.698 | 1.75 | 1.47 |
+| ff_hot_low | 6 | 2.08 | 24.2 | 23.725 to 24.470 | 1.70 | 1.40 |
+| ss_best_passives | 7 | 1.72 | 24.3 | 23.672 to 24.442 | 1.54 | 3.01 |
+| ff_worst_passives | 0 | 5.10 | 36.8 | 23.831 to 24.722 | 1.50 | 0.53 |
+| sf | 3 | 4.07 | 35.4 | 23.799 to 24.619 | 1.49 | 1.07 |
+| fs | 3 | 3.97 | 34.9 | 23.703 to 24.532 | 1.48 | 0.91 |
 
 ## Power and efficiency by block
 
 The tx run splits the DC power by the current each block draws: the oscillator through the tank
 pair, the buffer through its load inductor, and the bias and enable inverters take the rest of
-the core supply. At the drain every path but the switch is measured (the DC feed's and the series
-arm's loss from their currents, the share of the neutralization branch that the drain supplies,
-the port), so the switch's dissipation is what the balance leaves. The shunt arm is a series trap
-(90 pH and a MIM capacitor). tx prints its inductor's loss apart as loss_trap_mw, but in the runs
-below it is still inside the switch's figure. All figures are extracted, from the tx runs of 449b9a2.
+the core supply. At the drain every path but the switch is measured (the DC feed's, the series
+arm's and the trap inductor's loss from their currents, the share of the neutralization branch
+that the drain supplies, the port), so the switch's dissipation is what the balance leaves. All
+figures are extracted, from the tx runs of the CI run of a3d7143.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Oscillator (mW) |  | 5.89 | 4.36 | 4.47 | 7.02 |
-| Buffer (mW) |  | 20.14 | 15.29 | 15.50 | 24.07 |
-| Bias and enable inverters (mW) |  | 0.81 | 0.64 | 0.61 | 1.01 |
-| Output stage, from VDDPA (mW) |  | 7.30 | 6.56 | 6.75 | 7.83 |
-| Total (mW) | at most 45 at tt | 34.13 | 26.86 | 27.32 | 39.94 |
-| Port, fundamental (mW) | | 2.77 | 2.02 | 2.53 | 3.15 |
-| Switch, by balance (mW) |  | 2.23 | 2.84 | 2.19 | 2.00 |
-| DC feed inductor (mW) |  | 1.15 | 0.91 | 1.04 | 1.31 |
-| Series arm (mW) |  | 0.45 | 0.38 | 0.48 | 0.44 |
-| Neutralization branch, drain's share (mW) |  | 0.62 | 0.34 | 0.44 | 0.84 |
-| Neutralization branch, whole loss (mW) |  | 1.11 | 0.65 | 0.87 | 1.34 |
-| Bench supply resistor, 0.1 ohm (mW) |  | 0.078 | 0.062 | 0.070 | 0.089 |
-| Drain efficiency (%) | at least 20 | 37.9 | 30.8 | 37.4 | 40.2 |
+| Oscillator (mW) |  | 4.52 | 4.13 | 4.46 | 4.32 |
+| Buffer (mW) |  | 18.28 | 14.82 | 15.01 | 20.81 |
+| Bias and enable inverters (mW) |  | 1.06 | 0.81 | 0.76 | 1.32 |
+| Output stage, from VDDPA (mW) |  | 7.20 | 6.36 | 6.61 | 7.89 |
+| Total (mW) | at most 45 at tt | 31.06 | 26.11 | 26.84 | 34.33 |
+| Port, fundamental (mW) |  | 2.54 | 1.88 | 2.41 | 2.85 |
+| Switch, by balance (mW) |  | 2.42 | 2.79 | 2.14 | 2.47 |
+| DC feed inductor (mW) |  | 1.09 | 0.86 | 1.00 | 1.25 |
+| Series arm (mW) |  | 0.44 | 0.37 | 0.48 | 0.43 |
+| Trap inductor (mW) |  | 0.102 | 0.096 | 0.123 | 0.090 |
+| Neutralization branch, drain's share (mW) |  | 0.54 | 0.29 | 0.39 | 0.71 |
+| Neutralization branch, whole loss (mW) |  | 0.96 | 0.65 | 0.96 | 1.00 |
+| Bench supply resistor, 0.1 ohm (mW) |  | 0.074 | 0.058 | 0.068 | 0.085 |
+| Drain efficiency (%) | at least 20 | 35.3 | 29.6 | 36.4 | 36.2 |
 
-The buffer dominates the DC power. It runs 14 to 18 mA because its drain can swing only about
+The buffer dominates the DC power. It runs 13 to 17 mA because its drain can swing only about
 0.55 V at 1.08 V before the cascode leaves saturation, so the gate of the 400 um switch is driven
-with current rather than with voltage swing (0.43 V at ss_hot). The switch loses about as much as
-the port receives, the price of a switch that is never hard on. The DC feed's loss is on the safe
-side, because the lumped inductor carries its 24.15 GHz series resistance at DC as well.
+with current rather than with voltage swing. The switch loses about as much as the port receives,
+the price of a switch that is never hard on. The DC feed's loss is on the safe side, because the
+lumped inductor carries its 24.15 GHz series resistance at DC as well.
 
 ## Phase noise
 
 pn is an estimate, since ngspice has no periodic noise analysis. It takes the oscillator's
 operating point with .noise for the excess noise factor F of the active devices, the loaded tank Q
-from an AC run and the amplitude from a transient, in Leeson's form, and adds the FM noise of the
-10 kohm tuning source through Kv from two short runs. The tank's own part is Leeson's form with
-F = 1, and the devices' part is the rest of it. Schematic oscillator, extracted core as its load.
-
-pn also counts the varactors' two 5 kohm bias resistors, which the runs of 449b9a2 in the table
-below did not. Each one moves only its own varactor gate, which carries half of Kv, and the two are
-uncorrelated, so together they act like 2.5 kohm in series with the tuning source. Their part lies
-about 6 dB under the tuning line's.
+from an AC run and the amplitude from a transient, in Leeson's form. To that it adds the frequency
+noise that reaches the carrier through a control node, each as (K x v_n)^2 / (2 fm^2): the 10 kohm
+tuning source and the varactors' two 5 kohm bias resistors through Kv, the tail gate through
+Kvbp from two runs with the gate offset, and the current noise of the tail and the enable switch
+at the centre tap through df/dI from a current injection there. The tail gate sits behind 5 kohm
+and about 10 pF of PMOS capacitance to VDD, a corner near 3 MHz, which takes its noise at 10 MHz
+from about 21 to 6 nV/rtHz. The figures are extracted, from the pn runs of the CI run of a3d7143.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Tank, Leeson with F = 1 (dBc/Hz) | | -130.2 | -128.1 | -130.9 | -131.5 |
-| Active devices, the rest of Leeson's part (dBc/Hz) | | -127.4 | -126.3 | -128.7 | -128.2 |
-| Tuning line, 10 kohm through Kv (dBc/Hz) | | -123.1 | -122.3 | -123.0 | -124.8 |
-| Sum, the estimate (dBc/Hz) | at most -105 | -121.2 | -120.1 | -121.5 | -122.6 |
-| Excess noise factor F |  | 2.90 | 2.50 | 2.67 | 3.12 |
-| Loaded tank Q |  | 7.33 | 7.59 | 7.65 | 7.18 |
-| Differential tank amplitude (V) |  | 1.44 | 1.24 | 1.35 | 1.50 |
-| Kv (GHz/V) |  | -0.77 | -0.75 | -0.88 | -0.72 |
+| Leeson's part, tank and active devices (dBc/Hz) |  | -124.6 | -123.8 | -127.1 | -124.9 |
+| Tuning line through Kv (dBc/Hz) |  | -119.6 | -118.8 | -120.7 | -121.4 |
+| Varactor bias resistors (dBc/Hz) |  | -125.6 | -124.4 | -126.4 | -127.9 |
+| Tail gate through Kvbp (dBc/Hz) |  | -126.9 | -140.0 | -131.2 | -127.5 |
+| Tail and enable switch current at CT (dBc/Hz) |  | -135.5 | -141.2 | -137.6 | -136.6 |
+| Sum, the estimate (dBc/Hz) | at most -105 | -117.1 | -116.7 | -118.6 | -118.5 |
+| Excess noise factor F |  | 2.51 | 2.37 | 2.55 | 2.45 |
+| Loaded tank Q |  | 7.67 | 7.92 | 8.00 | 7.68 |
+| Differential tank amplitude (V) |  | 1.10 | 1.09 | 1.28 | 0.99 |
+| Kv (GHz/V) |  | -1.15 | -1.13 | -1.15 | -1.07 |
+| Kvbp, tail gate (GHz/V) |  | 1.10 | -0.24 | 1.08 | 1.10 |
+| Tail gate noise at 10 MHz (nV/rtHz) |  | 5.8 | 5.8 | 3.6 | 5.4 |
 
-The tuning line is the largest part at every corner. A 10 kohm source with Kv near 0.75 GHz/V
-gives about -123 dBc/Hz at 10 MHz, so a loop filter with less source resistance, or a smaller
-Kv with more band codes, would lower the estimate most.
+The tuning line is the largest part at every corner. A 10 kohm source with Kv near 1.1 GHz/V
+at the trimmed VTUNE gives about -120 dBc/Hz at 10 MHz, so a loop filter with less source resistance, or a smaller Kv
+with more band codes, would lower the estimate most. At the slow hot corner the tail runs in
+triode, so Kvbp is small there and changes sign.
 
 ## Pulling, pushing, harmonics and start-up
 
 Into 2:1 VSWR the carrier moves by the shifts below from its 50 ohm value, with the code and
 VTUNE held. The control runs the same loads with L_n taken out. The repeat of the 50 ohm run
-through a matched line gives the numerical floor (0.016 to 0.022 MHz), and `make pull-step`
-(revision 449b9a2) showed the largest shift moving 0.040 MHz when the step was halved.
+through a matched line gives the numerical floor, and `make pull-step` (revision 449b9a2) showed
+the largest shift moving 0.040 MHz when the step was halved. Extracted, from the CI run of
+a3d7143.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Shift, line of 0 degrees, with L_n (MHz) | at most 10 | 0.23 | -0.34 | -0.03 | 0.19 |
-| Shift, line of 45 degrees, with L_n (MHz) | at most 10 | 0.35 | -0.11 | 0.04 | 0.81 |
-| Shift, line of 90 degrees, with L_n (MHz) | at most 10 | -0.16 | 0.31 | 0.03 | -0.10 |
-| Shift, line of 135 degrees, with L_n (MHz) | at most 10 | -0.20 | 0.13 | 0.03 | -0.51 |
-| Shift, line of 0 degrees, L_n removed (MHz) | control | -1.74 | -1.78 | -1.82 | -1.33 |
-| Shift, line of 45 degrees, L_n removed (MHz) | control | -0.61 | -0.07 | -0.19 | -0.91 |
-| Shift, line of 90 degrees, L_n removed (MHz) | control | 1.87 | 1.74 | 1.80 | 1.64 |
-| Shift, line of 135 degrees, L_n removed (MHz) | control | 0.50 | 0.11 | 0.21 | 0.68 |
-| Largest with L_n / largest without (MHz) | at most 10 | 0.35 / 1.87 | 0.34 / 1.78 | 0.04 / 1.82 | 0.81 / 1.64 |
-
-With L_n the largest shift is at most half the control's at every corner. The S12 null of the
-output stage sits within 0.65 GHz of the carrier at tt, ss_hot and ss_cold, but at 22.8 GHz at
-ff_cold, where the switch gate's bias leg runs about 35 mV above the reference diode.
+| Shift, line of 0 degrees, with L_n (MHz) | at most 10 | -0.36 | -0.48 | -0.26 | -0.38 |
+| Shift, line of 45 degrees, with L_n (MHz) | at most 10 | 0.12 | -0.07 | 0.16 | 0.01 |
+| Shift, line of 90 degrees, with L_n (MHz) | at most 10 | 0.31 | 0.38 | 0.20 | 0.34 |
+| Shift, line of 135 degrees, with L_n (MHz) | at most 10 | -0.05 | 0.08 | -0.10 | 0.04 |
+| Shift, line of 0 degrees, L_n removed (MHz) | control | -2.09 | -2.03 | -2.02 | -1.72 |
+| Shift, line of 45 degrees, L_n removed (MHz) | control | -0.91 | -0.18 | -0.29 | -1.82 |
+| Shift, line of 90 degrees, L_n removed (MHz) | control | 2.23 | 1.96 | 1.97 | 2.19 |
+| Shift, line of 135 degrees, L_n removed (MHz) | control | 0.74 | 0.20 | 0.28 | 1.30 |
+| Largest with L_n (MHz) | at most 10 | 0.36 | 0.48 | 0.26 | 0.38 |
+| Largest with L_n removed (MHz) | control | 2.23 | 2.03 | 2.02 | 2.19 |
+| Floor, the 50 ohm run repeated (MHz) |  | 0.019 | 0.009 | 0.018 | 0.018 |
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Supply pushing (MHz/V) |  | -185 | -43 | -159 | -240 |
-| H2 at the port (dBc) |  | -43.8 | -39.7 | -39.2 | -35.1 |
-| H3 at the port (dBc) |  | -43.5 | -46.7 | -41.2 | -43.8 |
-| Start-up to 90% amplitude (ns) | at most 5 | 0.97 | 2.14 | 1.51 | 0.51 |
-| Switch gate swing, half peak to peak (V) |  | 0.58 | 0.43 | 0.51 | 0.61 |
-| Buffer current (mA) |  | 16.8 | 14.2 | 14.3 | 18.2 |
-| S12 of the output stage at 24.15 GHz, with L_n (dB) |  | -25.9 | -25.6 | -25.3 | -26.0 |
-| S12 of the output stage at 24.15 GHz, L_n removed (dB) |  | -16.6 | -15.6 | -16.0 | -17.5 |
-| S12 null of the output stage (GHz) |  | 24.0 | 24.8 | 24.6 | 22.8 |
-| Tuning gain at the trim code (GHz/V) |  | -0.55 | -0.59 | -0.62 | -0.53 |
+| Supply pushing (MHz/V) |  | 98 | 344 | 21 | 72 |
+| H2 / H3 at the port (dBc) |  | -44.6 / -44.2 | -40.5 / -44.3 | -39.8 / -39.7 | -36.0 / -49.3 |
+| Start-up to 90% amplitude (ns) | at most 5 | 1.09 | 2.45 | 1.37 | 0.79 |
+| Switch gate swing, half peak to peak (V) |  | 0.50 | 0.42 | 0.53 | 0.47 |
+| Buffer current (mA) |  | 15.2 | 13.7 | 13.9 | 15.8 |
+| S12 of the output stage at 24.15 GHz, with L_n (dB) |  | -25.5 | -24.6 | -24.4 | -26.2 |
+| S12 of the output stage at 24.15 GHz, L_n removed (dB) |  | -16.0 | -14.9 | -15.1 | -17.0 |
+| S12 null of the output stage (GHz) |  | 24.87 | 25.76 | 25.63 | 23.53 |
+| Tuning gain at the trim code (GHz/V) |  | -0.69 | -0.72 | -0.73 | -0.68 |
+| Band step at the trim code (GHz) |  | 0.265 | 0.314 | 0.308 | 0.242 |
 
-The trap in the shunt arm holds H2 at the port 35 to 44 dB under the carrier. Without it the
-L-section, a low-pass of Q 1.2, left H2 at -17 to -21 dBc. H3 is not trapped and rests on the
-low-pass alone. The lumped inductor keeps its 24.15 GHz series resistance at 48 GHz, so a real
-coil with more loss there would trap less deeply.
+The trap in the shunt arm holds H2 at the port well under the carrier. Without it the L-section,
+a low-pass of Q 1.2, left H2 at -17 to -21 dBc. H3 is not trapped and rests on the low-pass
+alone. The lumped inductor keeps its 24.15 GHz series resistance at 48 GHz, so a real coil with
+more loss there would trap less deeply.
 
 ## Setting the band code
 
 The band code is a static trim for each part, corner and temperature. Each code tunes about
-0.65 GHz over VTUNE 0 to 1.2 V, and adjacent codes are about 1.6% apart, so two codes usually
-cover the 24.05 to 24.25 GHz channel. We pick the code that leaves the most margin to both
-channel edges:
+0.8 GHz over VTUNE 0 to 1.2 V, and adjacent codes lie 0.2 to 0.35 GHz apart, so two or three
+codes usually cover the 24.05 to 24.25 GHz channel. We pick the code that leaves the most margin
+to both channel edges:
 
 1. With EN_OSC high, measure the carrier at VTUNE 0 V and 1.2 V for each code, starting from the
    code that the table below gives for the temperature.
@@ -253,20 +271,20 @@ channel edges:
 
 | Corner or crossing | Code chosen by the trim search | VTUNE for 24.15 GHz (V) |
 |---|---|---|
-| tt | 2 | 0.70 |
-| ss_hot | 1 | 0.76 |
-| ss_cold | 1 | 0.71 |
-| ff_cold | 3 | 0.69 |
-| ss_cold_top (make crossings) | 1 | 0.68 |
-| ss_hot_top (make crossings) | 1 | 0.73 |
-| ff_hot_low (make crossings) | 4 | 0.48 |
-| ss_best_passives (make crossings) | 5 | 0.62 |
-| ff_worst_passives (make crossings) | 0 | 0.58 |
-| sf (make crossings) | 3 | 0.40 |
-| fs (make crossings) | 2 | 0.56 |
+| tt (CI) | 3 | 0.52 |
+| ss_hot (CI) | 1 | 0.60 |
+| ss_cold (CI) | 1 | 0.63 |
+| ff_cold (CI) | 5 | 0.56 |
+| ss_cold_top (make crossings on ea4d7c6) | 1 | 0.66 |
+| ss_hot_top (make crossings on ea4d7c6) | 1 | 0.62 |
+| ff_hot_low (make crossings on ea4d7c6) | 6 | 0.36 |
+| ss_best_passives (make crossings on ea4d7c6) | 7 | 0.39 |
+| ff_worst_passives (make crossings on ea4d7c6) | 0 | 0.62 |
+| sf (make crossings on ea4d7c6) | 3 | 0.59 |
+| fs (make crossings on ea4d7c6) | 3 | 0.45 |
 
-At the slow corners one code served from -40 to 105 C, while process and the MIM corner moved it
-from 0 to 5 across the crossings, so the search is run for each part at test and again whenever
+At the slow corners one code serves from -40 to 105 C, while process and the MIM corner move it
+from 0 to 7 across the crossings, so the search is run for each part at test and again whenever
 the loop runs VTUNE to a rail. The curves of every code at tt are in `docs/tuning_tt.png`.
 
 ## Control logic
@@ -286,9 +304,7 @@ A reset test in Icarus checks that no output is unknown after reset.
 | OFF_CYCLES | 3 | least clock cycles from EN_PA falling, or from the end of a reset, to EN_OSC rising |
 | READY_CYCLES | 7 | clock cycles from EN_PA rising to ready |
 
-The figures of this section come from `signoff sim signoff/hak24e.toml BENCH --corner C
---samples 0` on commit b6afa29, with `--schematic` for the analog benches, because the drawn core
-does not carry the bias's newest devices yet.
+From the ctrl and flow benches of the CI run of a3d7143:
 
 | Figure | Limit | Value |
 |---|---|---|
@@ -297,7 +313,7 @@ does not carry the bias's newest devices yet.
 | Shortest off time seen, Icarus and Verilator (ns) | | 30 |
 | EN_PA to ready seen, Icarus and Verilator (ns) | | 70 |
 | Worst slack at the slow Liberty, 5% derate (ns) | at least 0 | 0.294 (setup 7.00, hold 0.294) |
-| Worst slack at the fast Liberty, 5% derate (ns) | at least 0 | 0.125 (setup 7.58, hold 0.125) |
+| Worst slack at the fast Liberty, 5% derate (ns) | at least 0 | 0.124 (setup 7.58, hold 0.124) |
 | Detailed-routing violations | 0 | 0 |
 
 The whole-circuit sequence bench runs the transistors in ngspice with hak24e_ctrl in d_cosim
@@ -309,58 +325,55 @@ neighbouring band code at the same VTUNE. EN_PA falls at about 152 ns, and the o
 the second EN_OSC until 30 ns later. The first request is read up to the clock edge that drops
 EN_PA, and the run ends half a cycle after the second ready. The leak is the largest one-period
 port power from each EN_OSC to its EN_PA, while the tank starts or retunes with the output
-stage off. The table below comes from b6afa29, where the request fell at 137 ns and the second
-request was read up to 80 ns after its EN_PA.
+stage off. Extracted, from the CI run of a3d7143.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Band code, first / second request | | 2 / 3 | 1 / 2 | 1 / 2 | 3 / 4 |
-| End of reset to the first EN_OSC (ns) | | 31.7 | 31.7 | 31.7 | 31.7 |
-| EN_PA falling to the second EN_OSC (ns) | | 30.0 | 30.0 | 30.0 | 30.0 |
-| EN_PA to 90% of final output power, first / second (ns) | | 30.9 / 30.9 | 41.4 / 41.2 | 43.8 / 43.2 | 22.6 / 22.5 |
-| 90% power to ready, worse request (ns) | at least 0 (own row) | 39.0 | 28.5 | 26.1 | 47.4 |
-| Final output power, first request (dBm) | at least 2 (own row) | 3.93 | 1.89 | 3.26 | 4.65 |
-| Final output power, second request (dBm) | | 3.91 | 1.88 | 3.27 | 4.65 |
-| Final power over the largest from EN_OSC to EN_PA, worse request (dB) | at least 30 (own row) | 72.2 | 76.0 | 74.7 | 68.6 |
-
-The output power at ss_hot falls under 2 dBm on the schematic core, as in tx on the same core
-(1.81 dBm). The extracted core gave 3.09 dBm there in the CI run of 449b9a2 with the logic of
-that revision.
+| Band code, first / second request |  | 3 / 4 | 1 / 2 | 1 / 2 | 5 / 4 |
+| End of reset to the first EN_OSC (ns) |  | 31.7 | 31.7 | 31.7 | 31.7 |
+| EN_PA falling to the second EN_OSC (ns) |  | 30.0 | 30.0 | 30.0 | 30.0 |
+| EN_PA to 90% of final output power, first / second (ns) |  | 26.8 / 26.6 | 38.5 / 37.7 | 36.0 / 34.9 | 20.2 / 19.9 |
+| 90% power to ready, worse request (ns) | at least 0 (own row) | 43.1 | 31.3 | 33.9 | 49.8 |
+| Final output power, first request (dBm) | at least 2 (own row) | 4.10 | 2.79 | 3.87 | 4.60 |
+| Final output power, second request (dBm) |  | 4.07 | 2.67 | 3.81 | 4.64 |
+| Final power over the largest from EN_OSC to EN_PA, worse request (dB) | at least 30 (own row) | 50.7 | 50.9 | 50.4 | 51.1 |
 
 The release bench trims the carrier, then drops EN_PA with EN_OSC held high, and runs the carrier
 with EN_PA held low at the same code and VTUNE. The trim's last run holds EN_PA high, so it gives
-the other carrier. The buffer current is the current of its load inductor, averaged over 0.5 ns.
-The carriers of the table below come from b6afa29, where both held runs took 0.2 ps steps.
+the other carrier. The buffer current is the current of its load inductor, averaged over 0.5 ns,
+which is not a whole number of carrier periods (signoff/pending). Extracted, from the CI run of
+a3d7143.
 
-| Figure | Limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| Buffer current before EN_PA falls (mA) | | 16.75 | 14.00 | 18.33 |
-| Buffer current 10 ns after, share of the above (%) | at most 2 (own row) | 0.20 | 0.23 | 0.18 |
-| Buffer current 30 ns after (mA) | | 0.008 | 0.012 | 0.005 |
-| VDD current before, 10 ns and 30 ns after (mA) | | 22.4, 5.20, 5.26 | 18.7, 4.39, 4.40 | 24.5, 5.60, 5.71 |
-| Carrier with EN_PA high / low (GHz) | | 24.163 / 24.130 | 24.167 / 24.133 | 24.169 / 24.140 |
-| Carrier step as EN_PA rises (MHz) | at most 50 in size (own row) | +33.2 | +33.5 | +29.3 |
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Buffer current before EN_PA falls (mA) |  | 15.21 | 13.63 | 13.82 | 15.81 |
+| Buffer current 10 ns after, share of the above (%) | at most 2 (own row) | 0.19 | 0.20 | 0.22 | 0.24 |
+| Buffer current 30 ns after (mA) |  | 0.005 | 0.007 | 0.017 | 0.009 |
+| VDD current before, 10 ns and 30 ns after (mA) |  | 19.9, 4.30, 4.25 | 18.2, 4.32, 4.29 | 18.7, 4.60, 4.57 | 20.1, 3.86, 3.80 |
+| Carrier with EN_PA high / low (GHz) |  | 24.149 / 24.168 | 24.148 / 24.158 | 24.150 / 24.169 | 24.149 / 24.183 |
+| Carrier step as EN_PA rises (MHz) | at most 50 in size (own row) | -19.2 | -10.3 | -19.2 | -33.9 |
 
 ## Area
 
-The drawn core measures 19402 um2 (from the layout, `signoff run signoff/core.toml`). The whole
-IP below is an estimate by `docs/area.py`: each inductor as a single-turn square loop of a 6 um
-trace, sized by the loop inductance formula with a 15 um keep-out on each side, the two tank
-halves as one centre-tapped loop, and the undrawn blocks as twice their device and MIM area.
-The control logic's routed block is 16579 um2 (131 cells, from the flow).
+The drawn core and the drawn oscillator are measured from their layouts (`signoff run
+signoff/core.toml` and `signoff/vco.toml` in the CI run of a3d7143). The rest is an estimate by
+`docs/area.py`: each inductor as a single-turn square loop of a 6 um trace, sized by the loop
+inductance formula with a 15 um keep-out on each side, the two tank halves as one centre-tapped
+loop, and the match as twice its device and MIM area. The control logic's standard cells take
+2379 um2 at 22% utilization after routing (the flow bench's log of the same run).
 
 | Part | Area (um2) |
 |---|---|
-| hak24e_core, drawn | 19402 |
-| vco devices and MIMs, estimated | 3945 |
-| match devices and MIMs, estimated | 6918 |
-| XLTP and XLTN (one centre-tapped loop), 384 pH, 130 um loop | 25638 |
-| XLBUF, 85 pH, 42 um loop | 5136 |
-| XLN, 340 pH, 118 um loop | 21984 |
+| hak24e_core, drawn | 21988 |
+| vco, drawn | 6487 |
+| match devices and MIMs, estimated | 6911 |
+| XLTP and XLTN (one centre-tapped loop), 344 pH, 119 um loop | 22307 |
+| XLBUF, 78 pH, 39 um loop | 4786 |
+| XLN, 320 pH, 113 um loop | 20391 |
 | XLDC, 97 pH, 46 um loop | 5751 |
-| XLS, 205 pH, 80 um loop | 12102 |
-| XLP, 90 pH, 43 um loop | 5390 |
-| Whole IP | 106265 |
+| XLS, 210 pH, 81 um loop | 12431 |
+| XLP, 93 pH, 44 um loop | 5544 |
+| Whole IP | 106596 |
 
 ## Plots
 
@@ -373,6 +386,7 @@ All from the runs named in their titles.
 | Pulling against load phase, with and without L_n, at tt | `docs/pull_tt.png` |
 | S12 of the output stage with and without L_n, at tt | `docs/s12_tt.png` |
 | Layout of the drawn core | `docs/layout.png` |
+| Layout of the drawn oscillator | `docs/vco_layout.png` |
 
 ![Tuning curves](tuning_tt.png)
 
@@ -384,12 +398,14 @@ All from the runs named in their titles.
 
 ![Layout](layout.png)
 
+![Oscillator layout](vco_layout.png)
+
 ## Open items
 
 Every row of the specification is met at the four corners of CI, and every own row of
-`signoff/hak24e.toml` with it. What is not met is listed in `signoff/pending`, which CI prints:
-the 1.55 V window on the pair, the drive and gate swing at ss_hot, the bias headroom at 1.08 V,
-the spread of the S12 null, the crossings (the bank's ends with the passives against the
-transistors, and 1.90 dBm at ss_best_passives on a22f63c), the drive chain's margin on its
-capacitances, the dummy input, the reference finger and CI
-time. `docs/failures.md` records the attempts on each.
+`signoff/hak24e.toml` but the two rows of the drive chain by finger, which stand open in
+`signoff/pending`. What else is not met is listed there too, and CI prints it: the 1.55 V window
+on the pair in tune, the drive and gate swing at ss_hot, the bias headroom at 1.08 V, the spread
+of the S12 null, the crossings (the bank's ends, and the power at ss_best_passives), the drive
+chain's margin on its capacitances, the dummy input, the reference finger, the release bench's
+averaging window and CI time. `docs/failures.md` records the attempts on each.

@@ -728,6 +728,15 @@ went to 93 pH. The patch was written again on the new lines. An AC run of the tu
 alone gives 42.9 ohm at the drain, and `signoff sim signoff/hak24e.toml model_match` on a patched
 copy gives -0.66 dBm at ss_hot and 0.43 dBm at tt, so the fault fails its row as before.
 
+## Enable-polarity fault patch left behind by the tail filter
+
+The clean-clone CI run of 7ebf140 failed its faults check: `tests/faults/enable_polarity.patch`
+still carried the oscillator's device table as it was before the tail filter (XTAIL's gate on
+VBP, no XCTG), so it no longer applied to `layout/vco.py`. The patch was written again on the new
+lines, and `signoff run signoff/hak24e.toml --only faults` on the working tree catches it as
+before: start gives 5.5 ns at every corner against 5 ns. As with the L-section patch, a change
+to a patched file needs its fault patches written again.
+
 ## Tail gate filter and the bias path in pn
 
 The tail's gate is now VBPF, fed from VBP through XRTG (5 kohm rppd) and held to VDD by XCTG, a

@@ -65,7 +65,7 @@ oscillator and the core extracted.
 | R30 | The tail gate's noise is frequency noise that pn does not count, about -115 dBc/Hz at tt | high | XRTG (5 kohm) and XCTG (about 10 pF of PMOS to VDD) filter the tail gate, which takes its noise from 21 to 5.8 nV/rtHz at 10 MHz, and pn counts the gate through Kvbp and the centre tap's own current noise: -126.9 and -135.5 dBc/Hz at tt | pn prints pn_tail_gate_dbchz and pn_tail_current_dbchz; tests/test_pn.py; docs/failures.md, "Tail gate filter and the bias path in pn" | closed |
 | R31 | The model is judged only where R_ON was fitted | high | the model bench freezes one parameter set per corner from block runs, then judges supply pairs outside the fit set and a band code and VTUNE off the tank's grid; a point in the fit set is refused | model in CI (model_offfit at most 1 dB, model_offfit_target 0.5 dB stretch); tests/test_model.py | closed |
 | R32 | The match and the top level carry no wire loads | high | plain capacitors from a floorplan estimate on every route between the blocks and inside the match; tank 172 pH, L_buf 78 pH, L_s 210 pH, trap 93 pH with 116 fF, L_n 320 pH | every row in CI; docs/failures.md, "Wire loads on the match and the top level" | closed |
-| R33 | CI near its limit with a second variant to come | medium | each bench run leaves its CPU time and `docs/cpu_budget.py` tabulates it; `make signoff` prints each configuration's wall and CPU time. The sequence cannot be started first: signoff starts the benches in the order of the locked rows, whatever the configuration lists first (docs/failures.md, "CI: the sequence starts last") | docs/cpu-budget.md: 45.6 minutes and 294.8 CPU-minutes on a6e8ab5 | open: of the savings found there only the samples' pushing runs are taken, and the two trim savings did not hold up (pending row ci_time) |
+| R33 | CI near its limit with a second variant to come | medium | each bench run leaves its CPU time and `docs/cpu_budget.py` tabulates it; `make signoff` prints each configuration's wall and CPU time. The sequence cannot be started first: signoff starts the benches in the order of the locked rows, whatever the configuration lists first (docs/failures.md, "CI: the sequence starts last") | docs/cpu-budget.md: 41 minutes and 272.0 CPU-minutes in the clean-clone run of a3d7143, against 45.6 and 294.8 on a6e8ab5 | open: the samples' pushing runs, the sequence's timeline and the release's carrier run are cut, and the wall time is within 45 minutes; the CPU time is not within 200, and the two trim savings and pull at 0.5 ps did not hold up (pending row ci_time) |
 | R34 | Output power rests on the drive chain's exact capacitances | high | the element is found, not re-centred: `make by-finger` gives each RF device its by-finger form alone, and the switch's own gate capacitance costs 1.40 dB at tt (XM2 0.46, XM1 0.33, the pair and the dummy nothing). With all six by finger the power falls to 0.33 dBm at code 0, and buffer loads of 68 and 62 pH recover the by-finger form (1.51 and 2.13 dBm) but not the merged one, whose best lies at 78 pH | by_finger bench in CI (rows by_finger_power and by_finger_code_slow); docs/failures.md, "Drive chain by finger" and "Drive chain by finger: all six and the buffer load" | open (pending rows by_finger_margin, hak24e:by_finger_power, hak24e:by_finger_code_slow) |
 | R35 | The rfmode=1 comparison used the merged form as its control | medium | none yet: the by-finger form now runs as fast as the merged one, but the comparison was not redone | pending row by_finger_margin | open |
 | R36 | By-finger trim rows would fight the rows that stand | medium | the by_finger bench trims afresh and its rows stand at tt (power) and ss_hot (a code reaches the channel) alone, beside the merged rows, which stay the model of record | signoff/hak24e.toml, by_finger rows | closed for the form of the rows; the rows themselves are unmet (R34) |
